@@ -1,0 +1,111 @@
+# vibiasrings: `make` builds every cell and view, `make test` runs the whole check.
+# Per-cell work is independent: use make -j$(nproc).
+
+SHELL := bash
+.DELETE_ON_ERROR:
+.SUFFIXES:
+
+B       := build
+CELLS   := $(shell sed 's/\#.*//' cells/cells.list)
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
+KLAYOUT  = klayout -b -r
+VB_SRC  := $(wildcard tcl/vb/*.tcl) tcl/build.tcl
+TOOLS   := magic netgen klayout tclsh
+MARGIN   = $(shell sed -n 's/^ *margin *\([0-9.]*\)$$/\1/p' tcl/vb/tech.tcl)
+
+DAMAGE   := $(basename $(notdir $(wildcard tests/cases/damage/*.tcl)))
+BADINPUT := $(basename $(notdir $(wildcard tests/cases/badinput/*.tcl))) unknown_cell no_pdk no_tool
+
+.PHONY: all cells tb docs reports test check-tools clean
+all: cells docs reports
+
+check-tools:
+	@[ -n "$(PDK_ROOT)" ] || { echo "error: PDK_ROOT is not set (the folder that holds sky130A)" >&2; exit 1; }
+	@[ -f "$(MAGICRC)" ] || { echo "error: PDK_ROOT=$(PDK_ROOT) has no sky130A (missing $(MAGICRC))" >&2; exit 1; }
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "error: $$t is not on PATH (needed by vibiasrings)" >&2; exit 1; }; done
+
+$(B)/.tools: | check-tools
+	@mkdir -p $(B) && touch $@
+
+# ---- source -> layout ------------------------------------------------------------
+cells: $(CELLS:%=$(B)/gds/vb__%.gds)
+
+# One Magic per cell, all through tcl/build.tcl; the .mag is written with the .gds.
+$(B)/gds/vb__%.gds: cells/%.tcl $(VB_SRC) | $(B)/.tools
+	@mkdir -p $(B)/log
+	@echo "cell $*"
+	@VB_CELLS=$* $(MAGIC) tcl/build.tcl > $(B)/log/$*.log 2>&1 </dev/null \
+	  || { grep -h "build.tcl:" $(B)/log/$*.log >&2; exit 1; }
+
+# ---- layout -> test layouts (each cell between taps; the abutment array) ----------
+tb: $(CELLS:%=$(B)/tb/%.gds) $(B)/tb/abut.gds
+
+$(B)/tb/%.gds: $(B)/gds/vb__%.gds $(B)/gds/vb__tap.gds verify/arrays.py
+	@$(KLAYOUT) verify/arrays.py -rd gdsdir=$(B)/gds -rd out=$(B)/tb -rd cells=$* -rd which=cells
+
+$(B)/tb/abut.gds: $(CELLS:%=$(B)/gds/vb__%.gds) verify/arrays.py
+	@$(KLAYOUT) verify/arrays.py -rd gdsdir=$(B)/gds -rd out=$(B)/tb -rd cells="$(CELLS)" -rd which=abut
+
+# ---- committed, generated documents ----------------------------------------------
+docs: docs/template.md
+
+docs/template.md docs/template.svg &: tcl/vb/tech.tcl tcl/template_doc.tcl
+	@tclsh tcl/template_doc.tcl docs
+
+reports: reports/single_contacts.md
+
+reports/single_contacts.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts.py
+	@mkdir -p reports
+	@$(KLAYOUT) verify/contacts.py -rd gdsdir=$(B)/gds -rd cells="$(CELLS)" -rd out=$@
+
+# ---- checks ----------------------------------------------------------------------
+# Every check writes one line, PASS or FAIL, to $(B)/test/<check>/<name>.result.
+T := $(B)/test
+DRC_NAMES := $(CELLS) abut
+RESULTS := \
+  $(DRC_NAMES:%=$(T)/drc-magic/%.result) \
+  $(DRC_NAMES:%=$(T)/drc-klayout/%.result) \
+  $(DRC_NAMES:%=$(T)/margin/%.result) \
+  $(CELLS:%=$(T)/lvs/%.result) \
+  $(DAMAGE:%=$(T)/damage/%.result) \
+  $(BADINPUT:%=$(T)/badinput/%.result) \
+  $(T)/fresh/docs.result $(T)/fresh/single_contacts.result
+
+REC = verify/record.sh $@ $(words $(RESULTS))
+
+test: $(RESULTS)
+	@verify/summary.sh $(RESULTS)
+
+$(T)/drc-magic/%.result: $(B)/tb/%.gds verify/drc.sh verify/drc_magic.tcl
+	@$(REC) verify/drc.sh magic $< tb_$* $(B)/drc $*
+
+$(T)/drc-klayout/%.result: $(B)/tb/%.gds verify/drc.sh
+	@$(REC) verify/drc.sh klayout $< tb_$* $(B)/drc $*
+
+$(T)/margin/%.result: $(B)/tb/%.gds verify/margin.py verify/margin.sh tcl/vb/tech.tcl
+	@$(REC) verify/margin.sh $< tb_$* "$(MARGIN)" $(B)/drc $*
+
+$(T)/lvs/%.result: $(B)/gds/vb__%.gds netlists/%.spice verify/lvs.sh verify/extract.tcl
+	@$(REC) verify/lvs.sh $* $(B)/mag $(B)/lvs/$*
+
+$(T)/damage/%.result: tests/cases/damage/%.tcl $(CELLS:%=$(B)/gds/vb__%.gds) verify/damage.sh
+	@$(REC) verify/damage.sh $*
+
+$(T)/badinput/%.result: $(VB_SRC) verify/badinput.sh verify/badinput.tcl $(wildcard tests/cases/badinput/*.tcl) Makefile
+	@$(REC) verify/badinput.sh $*
+
+# The committed documents must equal what the sources generate now.
+$(T)/fresh/docs.result: tcl/vb/tech.tcl tcl/template_doc.tcl docs/template.md docs/template.svg verify/fresh.sh
+	@tclsh tcl/template_doc.tcl $(B)/fresh
+	@$(REC) bash -c 'verify/fresh.sh docs/template.svg $(B)/fresh/template.svg docs/template.svg "make docs" | grep -q ^PASS \
+	   || exec verify/fresh.sh docs/template.svg $(B)/fresh/template.svg docs/template.svg "make docs"; \
+	   verify/fresh.sh docs/template.md $(B)/fresh/template.md docs/template.md "make docs"'
+
+$(T)/fresh/single_contacts.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts.py verify/fresh.sh reports/single_contacts.md
+	@mkdir -p $(B)/fresh
+	@$(KLAYOUT) verify/contacts.py -rd gdsdir=$(B)/gds -rd cells="$(CELLS)" -rd out=$(B)/fresh/single_contacts.md
+	@$(REC) verify/fresh.sh reports/single_contacts.md $(B)/fresh/single_contacts.md reports/single_contacts.md "make reports"
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,2 @@
+# fill_4: rails, wells and implant bands only.
+vb::cell fill_4 4 {}

@@ -1,0 +1,3 @@
+* vb__fill_4: rails and wells only; no devices.
+.subckt vb__fill_4 VGND VNB VPB VPWR
+.ends

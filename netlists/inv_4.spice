@@ -1,0 +1,11 @@
+* vb__inv_4: Y = !A, 4 finger(s) of nfet 0.65 / hvt pfet 1.0, written by hand.
+.subckt vb__inv_4 A VGND VNB VPB VPWR Y
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends

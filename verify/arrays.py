@@ -1,0 +1,93 @@
+# Test layouts for DRC, built from the cells' own GDS (the product), with KLayout:
+#   tb/<cell>.gds   the cell between two tap cells
+#   tb/abut.gds     every cell side by side, as drawn and mirrored in x, in three rows
+#                   (the middle row as drawn, one mirrored above sharing VPWR, one
+#                   mirrored below sharing VGND), with a tap at both ends of each run.
+# klayout -b -r verify/arrays.py -rd gdsdir=build/gds -rd out=build/tb -rd cells="inv_1 ..."
+import os
+import pya
+
+gdsdir = globals().get("gdsdir")
+out = globals().get("out")
+cells = globals().get("cells", "").split()
+if not gdsdir or not out or not cells:
+    raise SystemExit("arrays.py: need -rd gdsdir=, -rd out=, -rd cells=")
+PREFIX = "vb__"
+SITE = 0.46
+HEIGHT = 4.08
+os.makedirs(out, exist_ok=True)
+
+
+def load(layout, name):
+    path = os.path.join(gdsdir, PREFIX + name + ".gds")
+    if not os.path.exists(path):
+        raise SystemExit("arrays.py: no GDS for cell '%s' (%s)" % (name, path))
+    layout.read(path)
+    c = layout.cell(PREFIX + name)
+    if c is None:
+        raise SystemExit("arrays.py: %s has no cell %s" % (path, PREFIX + name))
+    return c
+
+
+def width(cell, layout):
+    # Width from the boundary of the cell: a whole number of sites.
+    bb = cell.dbbox()
+    w = round(bb.right / SITE) * SITE
+    return w
+
+
+def place_row(layout, top, names, y, mirror_y, dbu):
+    """Place names left to right from x=0; names ending in '!' are mirrored in x."""
+    x = 0.0
+    for n in names:
+        flip = n.endswith("!")
+        c = layout.cell(PREFIX + n.rstrip("!"))
+        w = width(c, layout)
+        # r0 / m90 (mirror in x) / m0 (mirror in y) / r180 (both)
+        if flip and mirror_y:
+            t = pya.DCplxTrans(1, 180, False, x + w, y + HEIGHT)
+        elif flip:
+            t = pya.DCplxTrans(1, 180, True, x + w, y)       # m90: mirror about y axis
+        elif mirror_y:
+            t = pya.DCplxTrans(1, 0, True, x, y + HEIGHT)   # m0: mirror about x axis
+        else:
+            t = pya.DCplxTrans(1, 0, False, x, y)
+        top.insert(pya.DCellInstArray(c.cell_index(), t))
+        x += w
+    return x
+
+
+def tb_cell(name):
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    load(ly, "tap")
+    load(ly, name)
+    top = ly.create_cell("tb_" + name)
+    place_row(ly, top, ["tap", name, "tap"], 0.0, False, ly.dbu)
+    ly.write(os.path.join(out, name + ".gds"))
+
+
+def abut():
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    for n in set(cells) | {"tap"}:
+        load(ly, n)
+    body = [c for c in cells if c != "tap"]
+    run = ["tap"] + body + ["tap"] + [c + "!" for c in body] + ["tap"]
+    top = ly.create_cell("tb_abut")
+    place_row(ly, top, run, 0.0, False, ly.dbu)
+    # rows above and below start one cell later, so different cells meet across rails
+    shifted = ["tap"] + body[1:] + body[:1] + ["tap"] + [c + "!" for c in body[1:] + body[:1]] + ["tap"]
+    place_row(ly, top, shifted, HEIGHT, True, ly.dbu)
+    place_row(ly, top, shifted, -HEIGHT, True, ly.dbu)
+    ly.write(os.path.join(out, "abut.gds"))
+
+
+which = globals().get("which", "all")
+if which in ("all", "cells"):
+    for n in cells:
+        if n != "tap":
+            tb_cell(n)
+    tb_cell("tap")
+if which in ("all", "abut"):
+    abut()
