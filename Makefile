@@ -35,7 +35,7 @@ cells: $(CELLS:%=$(B)/gds/vb__%.gds)
 $(B)/gds/vb__%.gds: cells/%.tcl $(VB_SRC) | $(B)/.tools
 	@mkdir -p $(B)/log
 	@echo "cell $*"
-	@VB_CELLS=$* $(MAGIC) tcl/build.tcl > $(B)/log/$*.log 2>&1 </dev/null \
+	@VB_BUILD=$(B) VB_CELLS=$* $(MAGIC) tcl/build.tcl > $(B)/log/$*.log 2>&1 </dev/null \
 	  || { grep -h "build.tcl:" $(B)/log/$*.log >&2; exit 1; }
 
 # ---- layout -> test layouts (each cell between taps; the abutment array) ----------
@@ -72,7 +72,7 @@ RESULTS := \
   $(BADINPUT:%=$(T)/badinput/%.result) \
   $(T)/fresh/docs.result $(T)/fresh/single_contacts.result
 
-REC = verify/record.sh $@ $(words $(RESULTS))
+REC = VB_BUILD=$(B) verify/record.sh $@ $(words $(RESULTS))
 
 test: $(RESULTS)
 	@verify/summary.sh $(RESULTS)

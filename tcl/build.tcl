@@ -1,10 +1,12 @@
 # Entry point of `make cells`: draws every cell listed in cells/cells.list (or the ones
-# named in $VB_CELLS) from its own file in cells/, into build/mag and build/gds.
+# named in $VB_CELLS) from its own file in cells/, into $VB_BUILD/mag and /gds (build/).
 # A damaged copy is drawn when VB_DAMAGE names a file in tests/cases/damage/: it runs
 # after the cell body and writes under build/damage/<case>/ instead.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tcl/vb/vb.tcl
+# VB_BUILD: the build folder (default build), so separate builds can run side by side.
+if {[info exists env(VB_BUILD)] && $env(VB_BUILD) ne ""} { set ::vb::builddir $env(VB_BUILD) }
 
 proc die {msg} {
     puts stderr "build.tcl: $msg"
@@ -26,7 +28,7 @@ if {[catch {
         set damage $env(VB_DAMAGE)
         set dfile tests/cases/damage/$damage.tcl
         if {![file exists $dfile]} { error "no damage case '$damage' ($dfile)" }
-        set ::vb::builddir build/damage/$damage
+        set ::vb::builddir $::vb::builddir/damage/$damage
     }
     foreach c $want {
         if {[lsearch -exact $all $c] < 0} { error "unknown cell '$c' (not in cells/cells.list)" }

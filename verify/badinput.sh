@@ -7,7 +7,7 @@ set -u
 case_=$1
 root=$(cd "$(dirname "$0")/.." && pwd)
 say() { echo "$1 badinput $case_${2:+: $2}"; exit 0; }
-scratch=$root/build/badinput/$case_
+scratch=$root/${VB_BUILD:-build}/badinput/$case_
 rm -rf "$scratch"; mkdir -p "$scratch"
 rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 case $case_ in

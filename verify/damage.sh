@@ -3,7 +3,7 @@
 #   verify/damage.sh CASE      (tests/cases/damage/CASE.tcl)
 # The case names its cell ("# cell:") and the checks that must fail on it ("# expect:",
 # any of drc-magic drc-klayout margin lvs).  The damaged cell is drawn by tcl/build.tcl with
-# VB_DAMAGE=CASE into build/damage/CASE/, then each named check runs on it.
+# VB_DAMAGE=CASE into $VB_BUILD/damage/CASE/ (build/ by default), then each named check runs on it.
 # Prints "PASS damage CASE: caught by ..." or "FAIL damage CASE: why".
 set -u
 case_=$1
@@ -14,9 +14,10 @@ f=$root/tests/cases/damage/$case_.tcl
 cell=$(sed -n 's/^# cell: *//p' "$f" | head -1)
 expect=$(sed -n 's/^# expect: *//p' "$f" | head -1)
 [ -n "$cell" ] && [ -n "$expect" ] || say FAIL "case lacks '# cell:' or '# expect:'"
-d=$root/build/damage/$case_
+b=$root/${VB_BUILD:-build}
+d=$b/damage/$case_
 rm -rf "$d"; mkdir -p "$d"
-(cd "$root" && VB_CELLS=$cell VB_DAMAGE=$case_ magic -dnull -noconsole \
+(cd "$root" && VB_BUILD=${VB_BUILD:-build} VB_CELLS=$cell VB_DAMAGE=$case_ magic -dnull -noconsole \
    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" tcl/build.tcl) > "$d/build.log" 2>&1 </dev/null \
    || say FAIL "the damaged copy did not build (see $d/build.log)"
 [ -f "$d/gds/vb__$cell.gds" ] || say FAIL "no damaged GDS"
@@ -24,7 +25,7 @@ caught=()
 for chk in $expect; do
   case $chk in
     drc-magic|drc-klayout|margin)
-      if [ "$cell" != tap ]; then cp "$root/build/gds/vb__tap.gds" "$d/gds/"; fi
+      if [ "$cell" != tap ]; then cp "$b/gds/vb__tap.gds" "$d/gds/"; fi
       klayout -b -r "$root/verify/arrays.py" -rd gdsdir="$d/gds" -rd out="$d/tb" \
         -rd cells="$cell" -rd which=cells > "$d/arrays.log" 2>&1
       if [ "$chk" = margin ]; then
