@@ -6,7 +6,7 @@ SHELL := bash
 .SUFFIXES:
 
 B       := build
-CELLS   := $(shell sed 's/\#.*//' cells/cells.list)
+CELLS   := $(shell awk '{sub(/\#.*/,"")} NF {print $$1}' cells/cells.list)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT  = klayout -b -r
@@ -53,7 +53,11 @@ docs: docs/template.md
 docs/template.md docs/template.svg &: tcl/vb/tech.tcl tcl/template_doc.tcl
 	@tclsh tcl/template_doc.tcl docs
 
-reports: reports/single_contacts.md
+reports: reports/single_contacts.md reports/cells.md
+
+KIT_HD_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+reports/cells.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/area.py cells/cells.list
+	@python3 verify/area.py $(B)/mag $(KIT_HD_LEF) $@
 
 reports/single_contacts.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts.py
 	@mkdir -p reports
@@ -70,7 +74,7 @@ RESULTS := \
   $(CELLS:%=$(T)/lvs/%.result) \
   $(DAMAGE:%=$(T)/damage/%.result) \
   $(BADINPUT:%=$(T)/badinput/%.result) \
-  $(T)/fresh/docs.result $(T)/fresh/single_contacts.result
+  $(T)/fresh/docs.result $(T)/fresh/single_contacts.result $(T)/fresh/cells.result
 
 REC = VB_BUILD=$(B) verify/record.sh $@ $(words $(RESULTS))
 
@@ -106,6 +110,11 @@ $(T)/fresh/single_contacts.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts
 	@mkdir -p $(B)/fresh
 	@$(KLAYOUT) verify/contacts.py -rd gdsdir=$(B)/gds -rd cells="$(CELLS)" -rd out=$(B)/fresh/single_contacts.md
 	@$(REC) verify/fresh.sh reports/single_contacts.md $(B)/fresh/single_contacts.md reports/single_contacts.md "make reports"
+
+$(T)/fresh/cells.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/area.py verify/fresh.sh reports/cells.md cells/cells.list
+	@mkdir -p $(B)/fresh
+	@python3 verify/area.py $(B)/mag $(KIT_HD_LEF) $(B)/fresh/cells.md
+	@$(REC) verify/fresh.sh reports/cells.md $(B)/fresh/cells.md reports/cells.md "make reports"
 
 clean:
 	rm -rf $(B)

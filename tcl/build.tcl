@@ -18,7 +18,8 @@ if {[catch {
     set f [open cells/cells.list]
     foreach line [split [read $f] \n] {
         set line [string trim [regsub {#.*} $line {}]]
-        if {$line ne ""} { lappend all $line }
+        # first word: the cell; a second word names the kit cell it is compared with
+        if {$line ne ""} { lappend all [lindex $line 0] }
     }
     close $f
     set want $all
