@@ -15,10 +15,11 @@ TOOLS   := magic netgen klayout tclsh
 MARGIN   = $(shell sed -n 's/^ *margin *\([0-9.]*\)$$/\1/p' tcl/vb/tech.tcl)
 
 DAMAGE   := $(basename $(notdir $(wildcard tests/cases/damage/*.tcl)))
+LEFDAMAGE := $(basename $(notdir $(wildcard tests/cases/lefdamage/*.txt)))
 BADINPUT := $(basename $(notdir $(wildcard tests/cases/badinput/*.tcl))) unknown_cell no_pdk no_tool
 
-.PHONY: all cells tb docs reports test check-tools clean
-all: cells docs reports
+.PHONY: all cells lef tb docs reports test check-tools clean
+all: cells lef docs reports
 
 check-tools:
 	@[ -n "$(PDK_ROOT)" ] || { echo "error: PDK_ROOT is not set (the folder that holds sky130A)" >&2; exit 1; }
@@ -37,6 +38,23 @@ $(B)/gds/vb__%.gds: cells/%.tcl $(VB_SRC) | $(B)/.tools
 	@echo "cell $*"
 	@VB_BUILD=$(B) VB_CELLS=$* $(MAGIC) tcl/build.tcl > $(B)/log/$*.log 2>&1 </dev/null \
 	  || { grep -h "build.tcl:" $(B)/log/$*.log >&2; exit 1; }
+
+# ---- layout -> views ---------------------------------------------------------------
+# LEF: Magic `lef write` per cell, joined in cells.list order; the site in its own file.
+lef: lef/vibiasrings.lef lef/vbsite.lef
+
+$(B)/lef/vb__%.lef: $(B)/gds/vb__%.gds tcl/lef.tcl
+	@VB_BUILD=$(B) VB_CELLS=$* $(MAGIC) tcl/lef.tcl > $(B)/log/$*.lef.log 2>&1 </dev/null \
+	  || { cat $(B)/log/$*.lef.log >&2; exit 1; }
+
+$(B)/lef/vibiasrings.lef: $(CELLS:%=$(B)/lef/vb__%.lef) verify/lefjoin.sh cells/cells.list
+	@verify/lefjoin.sh $@ $(CELLS:%=$(B)/lef/vb__%.lef)
+
+$(B)/lef/vbsite.lef: tcl/vb/tech.tcl tcl/site_lef.tcl
+	@mkdir -p $(@D) && tclsh tcl/site_lef.tcl $@
+
+lef/%.lef: $(B)/lef/%.lef
+	@mkdir -p lef && cp $< $@
 
 # ---- layout -> test layouts (each cell between taps; the abutment array) ----------
 tb: $(CELLS:%=$(B)/tb/%.gds) $(B)/tb/abut.gds
@@ -74,7 +92,9 @@ RESULTS := \
   $(CELLS:%=$(T)/lvs/%.result) \
   $(DAMAGE:%=$(T)/damage/%.result) \
   $(BADINPUT:%=$(T)/badinput/%.result) \
-  $(T)/fresh/docs.result $(T)/fresh/single_contacts.result $(T)/fresh/cells.result
+  $(LEFDAMAGE:%=$(T)/lefdamage/%.result) $(T)/lefpins/library.result \
+  $(T)/fresh/docs.result $(T)/fresh/single_contacts.result $(T)/fresh/cells.result \
+  $(T)/fresh/vibiasrings.lef.result $(T)/fresh/vbsite.lef.result
 
 REC = VB_BUILD=$(B) verify/record.sh $@ $(words $(RESULTS))
 
@@ -99,19 +119,31 @@ $(T)/damage/%.result: tests/cases/damage/%.tcl $(CELLS:%=$(B)/gds/vb__%.gds) ver
 $(T)/badinput/%.result: $(VB_SRC) verify/badinput.sh verify/badinput.tcl $(wildcard tests/cases/badinput/*.tcl) Makefile
 	@$(REC) verify/badinput.sh $*
 
-# The committed documents must equal what the sources generate now.
-$(T)/fresh/docs.result: tcl/vb/tech.tcl tcl/template_doc.tcl docs/template.md docs/template.svg verify/fresh.sh
+# LEF pins on their own nets, on the regenerated library LEF; moved pins must be caught.
+$(T)/lefpins/library.result: $(B)/lef/vibiasrings.lef verify/lefpins.py verify/lefpins.sh
+	@$(REC) verify/lefpins.sh $< $(B)/gds $(B)/lefpins library
+
+$(T)/lefdamage/%.result: tests/cases/lefdamage/%.txt $(B)/lef/vibiasrings.lef verify/lefpins.py verify/lefdamage.sh
+	@$(REC) verify/lefdamage.sh $* $(B)/lef/vibiasrings.lef $(B)/gds
+
+$(T)/fresh/%.lef.result: $(B)/lef/%.lef verify/fresh.sh ALWAYS
+	@$(REC) verify/fresh.sh lef/$*.lef $< lef/$*.lef "make lef"
+
+# The committed documents must equal what the sources generate now.  These never name
+# the committed file as a prerequisite (make would regenerate it first) and always run.
+.PHONY: ALWAYS
+$(T)/fresh/docs.result: tcl/vb/tech.tcl tcl/template_doc.tcl verify/fresh.sh ALWAYS
 	@tclsh tcl/template_doc.tcl $(B)/fresh
 	@$(REC) bash -c 'verify/fresh.sh docs/template.svg $(B)/fresh/template.svg docs/template.svg "make docs" | grep -q ^PASS \
 	   || exec verify/fresh.sh docs/template.svg $(B)/fresh/template.svg docs/template.svg "make docs"; \
 	   verify/fresh.sh docs/template.md $(B)/fresh/template.md docs/template.md "make docs"'
 
-$(T)/fresh/single_contacts.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts.py verify/fresh.sh reports/single_contacts.md
+$(T)/fresh/single_contacts.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts.py verify/fresh.sh ALWAYS
 	@mkdir -p $(B)/fresh
 	@$(KLAYOUT) verify/contacts.py -rd gdsdir=$(B)/gds -rd cells="$(CELLS)" -rd out=$(B)/fresh/single_contacts.md
 	@$(REC) verify/fresh.sh reports/single_contacts.md $(B)/fresh/single_contacts.md reports/single_contacts.md "make reports"
 
-$(T)/fresh/cells.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/area.py verify/fresh.sh reports/cells.md cells/cells.list
+$(T)/fresh/cells.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/area.py verify/fresh.sh cells/cells.list ALWAYS
 	@mkdir -p $(B)/fresh
 	@python3 verify/area.py $(B)/mag $(KIT_HD_LEF) $(B)/fresh/cells.md
 	@$(REC) verify/fresh.sh reports/cells.md $(B)/fresh/cells.md reports/cells.md "make reports"

@@ -1,2 +1,2 @@
 # fill_2: rails, wells and implant bands only.
-vb::cell fill_2 2 {}
+vb::cell fill_2 2 {} {class {CORE SPACER}}

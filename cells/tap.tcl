@@ -15,6 +15,6 @@ vb::cell tap 1 {
     # The nwell overhangs both side edges (as the row's nwell does anyway) so a tap at
     # the end of a row still encloses its n-tap by 0.18 um.
     vb::rect nwell -0.04 2.04 0.50 4.08
-} {implants {
+} {class {CORE WELLTAP} implants {
     {PSDM 0 0    0.46 1.03} {NSDM 0 1.03 0.46 2.04}
     {PSDM 0 2.04 0.46 3.02} {NSDM 0 3.02 0.46 4.08} {HVTP 0 2.04 0.46 3.02}}}

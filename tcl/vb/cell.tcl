@@ -117,7 +117,7 @@ proc vb::template {sites {opts {}}} {
     set W [expr {$sites * $T(site)}]
     set H $T(height)
     set width $W
-    array set o {nwell 1 pwell 1 implants 1 bodypins 1}
+    array set o {nwell 1 pwell 1 implants 1 bodypins 1 class CORE}
     array set o $opts
     set hr [expr {$T(rail_m1_w)/2.0}]
     set hl [expr {$T(rail_li_w)/2.0}]
@@ -139,6 +139,7 @@ proc vb::template {sites {opts {}}} {
         if {$o(bodypins)} { vb::pin VNB pwell 0 0 $W $T(nwell_y) inout ground }
     }
     variable implants $o(implants)
+    variable lefclass $o(class)
     return $W
 }
 
@@ -153,6 +154,11 @@ proc vb::finish {{clipwell 1}} {
     variable implants
     set H $T(height)
     property FIXED_BBOX {*}[lmap v [list 0 0 $width $H] {vb::iu $v}]
+    # LEF view: the class OpenROAD expects (CORE, CORE WELLTAP, CORE SPACER), our site.
+    variable lefclass
+    property LEFclass $lefclass
+    property LEFsite $T(sitename)
+    property LEFsymmetry "X Y"
     if {$implants eq "1"} {
         set implants [list [list NSDM 0 0 $width $T(impl_y)] [list PSDM 0 $T(impl_y) $width $H] \
                           [list HVTP 0 $T(nwell_y) $width $H]]

@@ -7,6 +7,7 @@ namespace eval vb {
     array set T {
         grid        0.005
         site        0.46
+        sitename    vbsite
         height      4.08
         track       0.34
         ntracks     12

@@ -1,0 +1,107 @@
+# Every LEF pin rectangle lies on a layout shape of its layer whose net (through li1,
+# mcon, met1, taps and wells) carries the pin's own label, and every labelled net of
+# the layout has a LEF pin.
+# klayout -b -r verify/lefpins.py -rd lef=F.lef -rd gdsdir=build/gds -rd out=F.txt
+# Writes "errors N" and one line per problem.
+import os
+import re
+import pya
+
+lef = globals().get("lef")
+gdsdir = globals().get("gdsdir")
+out = globals().get("out")
+if not lef or not gdsdir or not out:
+    raise SystemExit("lefpins.py: need -rd lef= -rd gdsdir= -rd out=")
+# LEF layer: (drawing shapes, label texts) as GDS (layer, datatype)
+LAYERS = {
+    "li1": ((67, 20), (67, 5)),
+    "met1": ((68, 20), (68, 5)),
+    "nwell": ((64, 20), (64, 5)),
+    "pwell": ((122, 16), (64, 59)),
+}
+
+
+def parse(path):
+    macros = {}
+    macro = pin = layer = None
+    for raw in open(path):
+        w = raw.replace(";", " ").split()
+        if not w:
+            continue
+        if w[0] == "MACRO":
+            macro = w[1]
+            macros[macro] = []
+        elif w[0] == "PIN" and macro:
+            pin = w[1]
+        elif w[0] == "OBS":
+            pin = None
+        elif w[0] == "LAYER":
+            layer = w[1]
+        elif w[0] == "RECT" and pin:
+            macros[macro].append((pin, layer, tuple(float(v) for v in w[1:5])))
+        elif w[0] == "END" and len(w) > 1 and w[1] == pin:
+            pin = None
+    return macros
+
+
+def nets_of(ly, cell):
+    """Connectivity of the cell's pin layers: li1-mcon-met1, taps through licon to li1,
+    wells through their taps.  Returns (l2n, {lef layer: l2n layer})."""
+    l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(ly, cell, []))
+    def lay(l, d, name, text=False):
+        return (l2n.make_text_layer if text else l2n.make_layer)(ly.layer(l, d), name)
+    li, m1 = lay(67, 20, "li1"), lay(68, 20, "met1")
+    nw, pw = lay(64, 20, "nwell"), lay(122, 16, "pwell")
+    mcon, licon, tap = lay(67, 44, "mcon"), lay(66, 44, "licon"), lay(65, 44, "tap")
+    for a in (li, m1, nw, pw, mcon, licon, tap):
+        l2n.connect(a)
+    for a, b in ((li, mcon), (mcon, m1), (tap, licon), (licon, li), (nw, tap), (pw, tap)):
+        l2n.connect(a, b)
+    for layer, (l, d) in ((li, (67, 5)), (m1, (68, 5)), (nw, (64, 5)), (pw, (64, 59))):
+        t = lay(l, d, "t%d_%d" % (l, d), True)
+        l2n.connect(layer, t)
+    l2n.extract_netlist()
+    return l2n, {"li1": li, "met1": m1, "nwell": nw, "pwell": pw}
+
+
+errors = []
+macros = parse(lef)
+if not macros:
+    errors.append("no MACRO in %s" % lef)
+for macro, rects in macros.items():
+    path = os.path.join(gdsdir, macro + ".gds")
+    if not os.path.exists(path):
+        errors.append("%s: no layout %s" % (macro, path))
+        continue
+    ly = pya.Layout()
+    ly.read(path)
+    cell = ly.cell(macro)
+    dbu = ly.dbu
+    l2n, layers = nets_of(ly, cell)
+    labels = set()
+    for name, (draw, text) in LAYERS.items():
+        lt = ly.find_layer(*text)
+        if lt is not None:
+            labels |= {s.text.string for s in cell.shapes(lt).each() if s.is_text()}
+    covered = set()
+    for pin, layer, (x1, y1, x2, y2) in rects:
+        if layer not in LAYERS:
+            errors.append("%s %s: unknown layer %s" % (macro, pin, layer))
+            continue
+        box = pya.Box(int(round(x1 / dbu)), int(round(y1 / dbu)), int(round(x2 / dbu)), int(round(y2 / dbu)))
+        shapes = pya.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[layer][0]))).merged()
+        if not (pya.Region(box) - shapes).is_empty():
+            errors.append("%s %s: %s rect (%.3f %.3f %.3f %.3f) is not on a %s shape" % (macro, pin, layer, x1, y1, x2, y2, layer))
+            continue
+        net = l2n.probe_net(layers[layer], pya.DPoint((x1 + x2) / 2, (y1 + y2) / 2))
+        names = set(net.name.split(",")) if net is not None and net.name else set()
+        covered |= names
+        if pin not in names:
+            errors.append("%s %s: %s rect (%.3f %.3f %.3f %.3f) lies on net %s" % (
+                macro, pin, layer, x1, y1, x2, y2, sorted(names) or "unnamed"))
+    for p in sorted(labels - covered):
+        errors.append("%s: layout port %s has no LEF pin on its net" % (macro, p))
+with open(out, "w") as f:
+    f.write("errors %d\n" % len(errors))
+    for e in errors:
+        f.write(e + "\n")

@@ -24,3 +24,5 @@ where they fit. Each row below is a connection with one cut.
 | fill_2 | 2 | 4 |
 | fill_4 | 2 | 8 |
 | decap_4 | 8 | 20 |
+| buf_2 | 14 | 41 |
+| buf_8 | 24 | 83 |
