@@ -11,7 +11,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT  = klayout -b -r
 VB_SRC  := $(wildcard tcl/vb/*.tcl) tcl/build.tcl
-TOOLS   := magic netgen klayout tclsh
+TOOLS   := magic netgen klayout tclsh iverilog ngspice
 MARGIN   = $(shell sed -n 's/^ *margin *\([0-9.]*\)$$/\1/p' tcl/vb/tech.tcl)
 
 DAMAGE   := $(basename $(notdir $(wildcard tests/cases/damage/*.tcl)))
@@ -71,7 +71,10 @@ docs: docs/template.md
 docs/template.md docs/template.svg &: tcl/vb/tech.tcl tcl/template_doc.tcl
 	@tclsh tcl/template_doc.tcl docs
 
-reports: reports/single_contacts.md reports/cells.md
+reports: reports/single_contacts.md reports/cells.md reports/kit_xor.md
+
+reports/kit_xor.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/xor_kit.py verify/xor.sh
+	@verify/xor.sh $(B)/gds $(B)/xor/kit_xor.md "$(CELLS)" >/dev/null; cp $(B)/xor/kit_xor.md $@
 
 KIT_HD_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 reports/cells.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/area.py cells/cells.list
@@ -80,6 +83,61 @@ reports/cells.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/area.py cells/cells.list
 reports/single_contacts.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts.py
 	@mkdir -p reports
 	@$(KLAYOUT) verify/contacts.py -rd gdsdir=$(B)/gds -rd cells="$(CELLS)" -rd out=$@
+
+# ---- simulation (make sim) ---------------------------------------------------------
+# Every cell simulated from Magic's flat parasitic extraction (sim/pex.tcl) in ngspice,
+# against its Verilog model (verilog/<cell>.v) run in Icarus on the same vectors.
+# sim/sim.cfg says which check a cell gets (default: walk every input combination).
+#   make sim [CORNERS="tt ss"] [SIM_CELLS="inv_1 ..."]
+# Results: $(B)/test/sim/<corner>/<cell>.result, hyst-<corner>/, damage/, badinput/;
+# details in $(B)/sim/<corner>/<cell>/report.txt.
+CORNERS    ?= tt ss
+SIM_CELLS  ?= $(CELLS)
+SIM_LIB     = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+SIM_SRC    := sim/sim.py sim/sim.cfg $(wildcard sim/vectors/*.vec) $(wildcard verilog/*.v)
+SIM_DRV    := $(filter inv_1 inv_lvt_1,$(CELLS))
+HYST_CELLS := $(filter $(shell awk '{sub(/\#.*/,"")} $$0 ~ / hyst( |$$)/ {print $$1}' sim/sim.cfg),$(SIM_CELLS))
+SIM_DAMAGE := $(basename $(notdir $(wildcard tests/cases/simdamage/*.txt)))
+SIM_BADINPUT := unknown_cell unknown_corner no_iverilog no_ngspice
+S          := $(B)/test/sim
+SIM_RESULTS := \
+  $(foreach c,$(CORNERS),$(SIM_CELLS:%=$(S)/$(c)/%.result) $(HYST_CELLS:%=$(S)/hyst-$(c)/%.result)) \
+  $(SIM_DAMAGE:%=$(S)/damage/%.result) $(SIM_BADINPUT:%=$(S)/badinput/%.result)
+SIMREC = VB_BUILD=$(B) verify/record.sh $@ $(words $(SIM_RESULTS))
+
+ifneq ($(filter-out $(CELLS),$(SIM_CELLS)),)
+$(error unknown cell '$(firstword $(filter-out $(CELLS),$(SIM_CELLS)))' in SIM_CELLS (not in cells/cells.list))
+endif
+SIM_CORNERS_OK := $(if $(wildcard $(SIM_LIB)),$(shell sed -n 's/^\.lib  *\([^ ]*\).*/\1/p' $(SIM_LIB)))
+ifneq ($(SIM_CORNERS_OK),)
+ifneq ($(filter-out $(SIM_CORNERS_OK),$(CORNERS)),)
+$(error unknown corner '$(firstword $(filter-out $(SIM_CORNERS_OK),$(CORNERS)))' in CORNERS (sky130.lib.spice has $(SIM_CORNERS_OK)))
+endif
+endif
+
+.PHONY: sim
+sim: $(SIM_RESULTS)
+	@verify/summary.sh $(SIM_RESULTS)
+
+# Flat extraction, R+C for cells with devices, C for the rest (see sim/pex.tcl).
+$(B)/pex/%.ok: $(B)/gds/vb__%.gds netlists/%.spice sim/pex.tcl sim/sim.py
+	@python3 sim/sim.py pex $* $(B)/mag $(B)/pex/$* && touch $@
+
+define SIM_CORNER_RULES
+$(S)/$(1)/%.result: $(B)/pex/%.ok $(SIM_DRV:%=$(B)/pex/%.ok) $(SIM_SRC)
+	@$$(SIMREC) python3 sim/sim.py run $$* $(1) $(B)
+
+$(S)/hyst-$(1)/%.result: $(B)/pex/%.ok $(SIM_DRV:%=$(B)/pex/%.ok) $(SIM_SRC)
+	@$$(SIMREC) python3 sim/sim.py hyst $$* $(1) $(B)
+endef
+$(foreach c,$(CORNERS),$(eval $(call SIM_CORNER_RULES,$(c))))
+
+# A damaged model, layout or netlist (tests/cases/simdamage/) must fail its check.
+$(S)/damage/%.result: tests/cases/simdamage/%.txt $(CELLS:%=$(B)/pex/%.ok) $(SIM_SRC) $(VB_SRC) sim/pex.tcl
+	@$(SIMREC) python3 sim/sim.py damage $* $(B)
+
+$(S)/badinput/%.result: Makefile sim/sim.py
+	@$(SIMREC) python3 sim/sim.py badinput $* $(B)
 
 # ---- checks ----------------------------------------------------------------------
 # Every check writes one line, PASS or FAIL, to $(B)/test/<check>/<name>.result.
@@ -92,9 +150,11 @@ RESULTS := \
   $(CELLS:%=$(T)/lvs/%.result) \
   $(DAMAGE:%=$(T)/damage/%.result) \
   $(BADINPUT:%=$(T)/badinput/%.result) \
+  $(SIM_RESULTS) \
   $(LEFDAMAGE:%=$(T)/lefdamage/%.result) $(T)/lefpins/library.result \
-  $(T)/fresh/docs.result $(T)/fresh/single_contacts.result $(T)/fresh/cells.result \
-  $(T)/fresh/vibiasrings.lef.result $(T)/fresh/vbsite.lef.result
+  $(T)/fresh/template.md.result $(T)/fresh/template.svg.result $(T)/fresh/single_contacts.result $(T)/fresh/cells.result \
+  $(T)/fresh/vibiasrings.lef.result $(T)/fresh/vbsite.lef.result \
+  $(T)/xor/library.result $(T)/xor/plant.result $(T)/fresh/kit_xor.result
 
 REC = VB_BUILD=$(B) verify/record.sh $@ $(words $(RESULTS))
 
@@ -129,14 +189,24 @@ $(T)/lefdamage/%.result: tests/cases/lefdamage/%.txt $(B)/lef/vibiasrings.lef ve
 $(T)/fresh/%.lef.result: $(B)/lef/%.lef verify/fresh.sh ALWAYS
 	@$(REC) verify/fresh.sh lef/$*.lef $< lef/$*.lef "make lef"
 
+# XOR against every kit cell of the same width; a planted kit cell must be found.
+$(T)/xor/library.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/xor_kit.py verify/xor.sh
+	@$(REC) verify/xor.sh $(B)/gds $(B)/xor/kit_xor.md "$(CELLS)"
+
+$(T)/xor/plant.result: $(B)/gds/vb__inv_1.gds verify/xor_kit.py verify/xor.sh
+	@$(REC) verify/xor.sh $(B)/gds $(B)/xor/plant.md inv_1 sky130_fd_sc_hd__inv_1:inv_1
+
+$(T)/fresh/kit_xor.result: $(T)/xor/library.result verify/fresh.sh ALWAYS
+	@$(REC) verify/fresh.sh reports/kit_xor.md $(B)/xor/kit_xor.md reports/kit_xor.md "make reports"
+
 # The committed documents must equal what the sources generate now.  These never name
 # the committed file as a prerequisite (make would regenerate it first) and always run.
 .PHONY: ALWAYS
-$(T)/fresh/docs.result: tcl/vb/tech.tcl tcl/template_doc.tcl verify/fresh.sh ALWAYS
+$(B)/fresh/template.md $(B)/fresh/template.svg &: tcl/vb/tech.tcl tcl/template_doc.tcl
 	@tclsh tcl/template_doc.tcl $(B)/fresh
-	@$(REC) bash -c 'verify/fresh.sh docs/template.svg $(B)/fresh/template.svg docs/template.svg "make docs" | grep -q ^PASS \
-	   || exec verify/fresh.sh docs/template.svg $(B)/fresh/template.svg docs/template.svg "make docs"; \
-	   verify/fresh.sh docs/template.md $(B)/fresh/template.md docs/template.md "make docs"'
+
+$(T)/fresh/template.%.result: $(B)/fresh/template.% verify/fresh.sh ALWAYS
+	@$(REC) verify/fresh.sh docs/template.$* $< docs/template.$* "make docs"
 
 $(T)/fresh/single_contacts.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts.py verify/fresh.sh ALWAYS
 	@mkdir -p $(B)/fresh

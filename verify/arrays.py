@@ -6,12 +6,20 @@
 # klayout -b -r verify/arrays.py -rd gdsdir=build/gds -rd out=build/tb -rd cells="inv_1 ..."
 import os
 import pya
+import sys
+
+
+def die(msg):
+    """KLayout ends a script that raises SystemExit silently with status 0: say it and exit 1."""
+    sys.stderr.write(msg + "\n")
+    sys.exit(1)
+
 
 gdsdir = globals().get("gdsdir")
 out = globals().get("out")
 cells = globals().get("cells", "").split()
 if not gdsdir or not out or not cells:
-    raise SystemExit("arrays.py: need -rd gdsdir=, -rd out=, -rd cells=")
+    die("arrays.py: need -rd gdsdir=, -rd out=, -rd cells=")
 PREFIX = "vb__"
 SITE = 0.46
 HEIGHT = 4.08
@@ -21,11 +29,11 @@ os.makedirs(out, exist_ok=True)
 def load(layout, name):
     path = os.path.join(gdsdir, PREFIX + name + ".gds")
     if not os.path.exists(path):
-        raise SystemExit("arrays.py: no GDS for cell '%s' (%s)" % (name, path))
+        die("arrays.py: no GDS for cell '%s' (%s)" % (name, path))
     layout.read(path)
     c = layout.cell(PREFIX + name)
     if c is None:
-        raise SystemExit("arrays.py: %s has no cell %s" % (path, PREFIX + name))
+        die("arrays.py: %s has no cell %s" % (path, PREFIX + name))
     return c
 
 

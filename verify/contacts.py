@@ -5,12 +5,20 @@
 # klayout -b -r verify/contacts.py -rd gdsdir=build/gds -rd cells="inv_1 ..." -rd out=F.md
 import os
 import pya
+import sys
+
+
+def die(msg):
+    """KLayout ends a script that raises SystemExit silently with status 0: say it and exit 1."""
+    sys.stderr.write(msg + "\n")
+    sys.exit(1)
+
 
 gdsdir = globals().get("gdsdir")
 cells = globals().get("cells", "").split()
 out = globals().get("out")
 if not gdsdir or not cells or not out:
-    raise SystemExit("contacts.py: need -rd gdsdir= -rd cells= -rd out=")
+    die("contacts.py: need -rd gdsdir= -rd cells= -rd out=")
 # Run needed for two cuts: licon 0.17 + 0.17 + 0.17, mcon 0.17 + 0.19 + 0.17.
 NEED2 = {"licon": 0.51, "mcon": 0.53}
 HEIGHT = 4.08
@@ -27,7 +35,7 @@ totals = []
 for name in cells:
     path = os.path.join(gdsdir, "vb__%s.gds" % name)
     if not os.path.exists(path):
-        raise SystemExit("contacts.py: no GDS for cell '%s' (%s)" % (name, path))
+        die("contacts.py: no GDS for cell '%s' (%s)" % (name, path))
     ly = pya.Layout()
     ly.read(path)
     cell = ly.cell("vb__" + name)

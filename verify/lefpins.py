@@ -6,12 +6,20 @@
 import os
 import re
 import pya
+import sys
+
+
+def die(msg):
+    """KLayout ends a script that raises SystemExit silently with status 0: say it and exit 1."""
+    sys.stderr.write(msg + "\n")
+    sys.exit(1)
+
 
 lef = globals().get("lef")
 gdsdir = globals().get("gdsdir")
 out = globals().get("out")
 if not lef or not gdsdir or not out:
-    raise SystemExit("lefpins.py: need -rd lef= -rd gdsdir= -rd out=")
+    die("lefpins.py: need -rd lef= -rd gdsdir= -rd out=")
 # LEF layer: (drawing shapes, label texts) as GDS (layer, datatype)
 LAYERS = {
     "li1": ((67, 20), (67, 5)),

@@ -3,13 +3,21 @@
 # klayout -b -r verify/margin.py -rd gds=F.gds -rd top=CELL -rd margin=0.02 -rd out=F.txt
 # Writes "errors N" and one line per violation; the kit deck still checks the rules.
 import pya
+import sys
+
+
+def die(msg):
+    """KLayout ends a script that raises SystemExit silently with status 0: say it and exit 1."""
+    sys.stderr.write(msg + "\n")
+    sys.exit(1)
+
 
 gds = globals().get("gds")
 top = globals().get("top")
 out = globals().get("out")
 margin = float(globals().get("margin", "nan"))
 if not gds or not top or not out or margin != margin:
-    raise SystemExit("margin.py: need -rd gds= -rd top= -rd out= -rd margin=")
+    die("margin.py: need -rd gds= -rd top= -rd out= -rd margin=")
 
 # layer: (gds layer, datatype, kit minimum spacing in um)
 RULES = {
@@ -22,7 +30,7 @@ ly = pya.Layout()
 ly.read(gds)
 cell = ly.cell(top)
 if cell is None:
-    raise SystemExit("margin.py: no cell %s in %s" % (top, gds))
+    die("margin.py: no cell %s in %s" % (top, gds))
 lines = []
 for name, (ld, rule) in RULES.items():
     lds = ld if isinstance(ld[0], tuple) else (ld,)

@@ -1,12 +1,20 @@
 # Render a GDS cell to PNG with the kit's layer colours off: a fixed, readable palette.
 # klayout -b -r verify/render.py -rd gds=F.gds -rd png=F.png [-rd scale=200]
 import pya
+import sys
+
+
+def die(msg):
+    """KLayout ends a script that raises SystemExit silently with status 0: say it and exit 1."""
+    sys.stderr.write(msg + "\n")
+    sys.exit(1)
+
 
 gds = globals().get("gds")
 png = globals().get("png")
 scale = float(globals().get("scale", "200"))
 if not gds or not png:
-    raise SystemExit("render.py: need -rd gds=... -rd png=...")
+    die("render.py: need -rd gds=... -rd png=...")
 
 # (layer, datatype): (name, fill, frame, dither)
 STYLE = [

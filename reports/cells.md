@@ -16,3 +16,5 @@ Our rows are 4.08 um tall (12 tracks), the kit's hd rows 2.72 um.
 | fill_2 | 2 | 0.92 x 4.08 | 3.75 | sky130_fd_sc_hd__fill_2 | 0.92 x 2.72 | 2.50 | 1.50 |
 | fill_4 | 4 | 1.84 x 4.08 | 7.51 | sky130_fd_sc_hd__fill_4 | 1.84 x 2.72 | 5.00 | 1.50 |
 | decap_4 | 4 | 1.84 x 4.08 | 7.51 | sky130_fd_sc_hd__decap_4 | 1.84 x 2.72 | 5.00 | 1.50 |
+| buf_2 | 6 | 2.76 x 4.08 | 11.26 | sky130_fd_sc_hd__buf_2 | 1.84 x 2.72 | 5.00 | 2.25 |
+| buf_8 | 11 | 5.06 x 4.08 | 20.64 | sky130_fd_sc_hd__buf_8 | 5.52 x 2.72 | 15.01 | 1.38 |
