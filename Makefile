@@ -120,6 +120,7 @@ sim: $(SIM_RESULTS)
 	@verify/summary.sh $(SIM_RESULTS)
 
 # Flat extraction, R+C for cells with devices, C for the rest (see sim/pex.tcl).
+.PRECIOUS: $(B)/pex/%.ok
 $(B)/pex/%.ok: $(B)/gds/vb__%.gds netlists/%.spice sim/pex.tcl sim/sim.py
 	@python3 sim/sim.py pex $* $(B)/mag $(B)/pex/$* && touch $@
 
@@ -155,6 +156,58 @@ RESULTS := \
   $(T)/fresh/template.md.result $(T)/fresh/template.svg.result $(T)/fresh/single_contacts.result $(T)/fresh/cells.result \
   $(T)/fresh/vibiasrings.lef.result $(T)/fresh/vbsite.lef.result \
   $(T)/xor/library.result $(T)/xor/plant.result $(T)/fresh/kit_xor.result
+
+# ==== body bias (docs/bias.md) ======================================================
+# Test islands, tests/cases/bias/NAME.island: each biased cell inside a complete island
+# (end-caps, tapbias) and an abutment array of them, built from the cells' own layout
+# (verify/island.tcl).  Checks: Magic DRC (full), the kit's KLayout deck and the margin
+# check on the island as placed; LVS of its flat extraction, every label of the cells
+# erased, against the hand-written tests/cases/bias/NAME.spice, with every nfet body
+# on VNB and every pfet body on VPB.  A damage case in tests/cases/damage/ with an
+# "# island:" line must also break that island's LVS.
+ISLANDS     := $(basename $(notdir $(wildcard tests/cases/bias/*.island)))
+BIASDAMAGE  := $(basename $(notdir $(shell grep -l '^\# island:' $(wildcard tests/cases/damage/*.tcl) /dev/null)))
+ISL         := $(B)/island
+BIAS_RESULTS := \
+  $(ISLANDS:%=$(T)/island-drc-magic/%.result) $(ISLANDS:%=$(T)/island-drc-klayout/%.result) \
+  $(ISLANDS:%=$(T)/island-margin/%.result) $(ISLANDS:%=$(T)/island-lvs/%.result) \
+  $(BIASDAMAGE:%=$(T)/island-damage/%.result) \
+  $(T)/fresh/bias.md.result $(T)/fresh/bias.svg.result
+RESULTS += $(BIAS_RESULTS)
+
+.PHONY: islands
+.PRECIOUS: $(ISL)/%.gds $(ISL)/%.spice
+islands: $(ISLANDS:%=$(ISL)/%.gds)
+docs: docs/bias.md docs/bias.svg
+BIAS_DOC_SRC := tcl/vb/tech.tcl tcl/vb/bias.tcl tcl/bias_doc.tcl $(wildcard cells/tapbias.tcl cells/sti_1.tcl cells/pti_1.tcl cells/nti_1.tcl cells/sti_lvt_1.tcl)
+
+$(ISL)/%.gds $(ISL)/%.spice: tests/cases/bias/%.island $(CELLS:%=$(B)/gds/vb__%.gds) verify/island.tcl verify/island.sh
+	@r=$$(verify/island.sh build $* $(B)/mag $(ISL)); case $$r in PASS*) ;; *) echo "$$r" >&2; exit 1 ;; esac
+
+$(T)/island-drc-magic/%.result: $(ISL)/%.gds verify/drc.sh verify/drc_magic.tcl
+	@$(REC) verify/drc.sh magic $< $*_hier $(ISL)/drc $*
+
+$(T)/island-drc-klayout/%.result: $(ISL)/%.gds verify/drc.sh
+	@$(REC) verify/drc.sh klayout $< $*_hier $(ISL)/drc $*
+
+$(T)/island-margin/%.result: $(ISL)/%.gds verify/margin.py verify/margin.sh tcl/vb/tech.tcl
+	@$(REC) verify/margin.sh $< $*_hier "$(MARGIN)" $(ISL)/drc $*
+
+$(T)/island-lvs/%.result: $(ISL)/%.spice tests/cases/bias/%.spice $(wildcard netlists/*.spice) verify/island.sh
+	@$(REC) verify/island.sh lvs $* $(ISL)
+
+$(T)/island-damage/%.result: tests/cases/damage/%.tcl $(CELLS:%=$(B)/gds/vb__%.gds) $(wildcard tests/cases/bias/*) verify/island.sh verify/island.tcl
+	@$(REC) verify/island.sh damage $* $(B) $(ISL)/damage/$*
+
+docs/bias.md docs/bias.svg &: $(BIAS_DOC_SRC)
+	@tclsh tcl/bias_doc.tcl docs
+
+$(B)/fresh/bias.md $(B)/fresh/bias.svg &: $(BIAS_DOC_SRC)
+	@tclsh tcl/bias_doc.tcl $(B)/fresh
+
+$(T)/fresh/bias.%.result: $(B)/fresh/bias.% verify/fresh.sh ALWAYS
+	@$(REC) verify/fresh.sh docs/bias.$* $< docs/bias.$* "make docs"
+# ==== end of body bias ===============================================================
 
 REC = VB_BUILD=$(B) verify/record.sh $@ $(words $(RESULTS))
 

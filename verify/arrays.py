@@ -2,7 +2,8 @@
 #   tb/<cell>.gds   the cell between two tap cells
 #   tb/abut.gds     every cell side by side, as drawn and mirrored in x, in three rows
 #                   (the middle row as drawn, one mirrored above sharing VPWR, one
-#                   mirrored below sharing VGND), with a tap at both ends of each run.
+#                   mirrored below sharing VGND), a tap at both ends of each row and
+#                   between cells every 10 um.
 # klayout -b -r verify/arrays.py -rd gdsdir=build/gds -rd out=build/tb -rd cells="inv_1 ..."
 import os
 import pya
@@ -75,17 +76,55 @@ def tb_cell(name):
     ly.write(os.path.join(out, name + ".gds"))
 
 
+TAP_EVERY = 10.0  # um of cells between taps: keeps every diffusion well inside LU.2/LU.3 (15 um)
+
+
+def with_taps(ly, names):
+    """Insert a tap before any cell that would take the run past TAP_EVERY since the last one."""
+    run, since = ["tap"], 0.0
+    for n in names:
+        w = width(ly.cell(PREFIX + n.rstrip("!")), ly)
+        if since + w > TAP_EVERY and since > 0:
+            run.append("tap")
+            since = 0.0
+        run.append(n)
+        since += w
+    return run + ["tap"]
+
+
+def tap_xs(ly, names):
+    xs, x = [], 0.0
+    for n in names:
+        if n.rstrip("!") == "tap":
+            xs.append(x)
+        x += width(ly.cell(PREFIX + n.rstrip("!")), ly)
+    return xs
+
+
+def clear_of(ly, names, base):
+    """Prepend fill_1 until no tap sits 0.46 to 0.84 um (in x) from a tap of the base
+    row: the documented tap placement rule (docs/template.md), since two taps' implant
+    blocks would meet corner to corner across the shared rail."""
+    for k in range(8):
+        run = ["fill_1"] * k + names
+        if all(abs(a - b) < 1e-6 or abs(a - b) >= 0.84 - 1e-6
+               for a in tap_xs(ly, run) for b in tap_xs(ly, base)):
+            return run
+    die("arrays.py: no tap-safe offset for the shifted rows")
+
+
 def abut():
     ly = pya.Layout()
     ly.dbu = 0.001
-    for n in set(cells) | {"tap"}:
+    for n in set(cells) | {"tap", "fill_1"}:
         load(ly, n)
     body = [c for c in cells if c != "tap"]
-    run = ["tap"] + body + ["tap"] + [c + "!" for c in body] + ["tap"]
     top = ly.create_cell("tb_abut")
-    place_row(ly, top, run, 0.0, False, ly.dbu)
+    base = with_taps(ly, body + [c + "!" for c in body])
+    place_row(ly, top, base, 0.0, False, ly.dbu)
     # rows above and below start one cell later, so different cells meet across rails
-    shifted = ["tap"] + body[1:] + body[:1] + ["tap"] + [c + "!" for c in body[1:] + body[:1]] + ["tap"]
+    shifted = body[1:] + body[:1]
+    shifted = clear_of(ly, with_taps(ly, shifted + [c + "!" for c in shifted]), base)
     place_row(ly, top, shifted, HEIGHT, True, ly.dbu)
     place_row(ly, top, shifted, -HEIGHT, True, ly.dbu)
     ly.write(os.path.join(out, "abut.gds"))

@@ -1,5 +1,5 @@
 # Every LEF pin rectangle lies on a layout shape of its layer whose net (through li1,
-# mcon, met1, taps and wells) carries the pin's own label, and every labelled net of
+# mcon, met1, via1, met2, taps and wells) carries the pin's own label, and every labelled net of
 # the layout has a LEF pin.
 # klayout -b -r verify/lefpins.py -rd lef=F.lef -rd gdsdir=build/gds -rd out=F.txt
 # Writes "errors N" and one line per problem.
@@ -24,6 +24,7 @@ if not lef or not gdsdir or not out:
 LAYERS = {
     "li1": ((67, 20), (67, 5)),
     "met1": ((68, 20), (68, 5)),
+    "met2": ((69, 20), (69, 5)),
     "nwell": ((64, 20), (64, 5)),
     "pwell": ((122, 16), (64, 59)),
 }
@@ -58,18 +59,19 @@ def nets_of(ly, cell):
     l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(ly, cell, []))
     def lay(l, d, name, text=False):
         return (l2n.make_text_layer if text else l2n.make_layer)(ly.layer(l, d), name)
-    li, m1 = lay(67, 20, "li1"), lay(68, 20, "met1")
+    li, m1, m2 = lay(67, 20, "li1"), lay(68, 20, "met1"), lay(69, 20, "met2")
+    via = lay(68, 44, "via1")
     nw, pw = lay(64, 20, "nwell"), lay(122, 16, "pwell")
     mcon, licon, tap = lay(67, 44, "mcon"), lay(66, 44, "licon"), lay(65, 44, "tap")
-    for a in (li, m1, nw, pw, mcon, licon, tap):
+    for a in (li, m1, m2, via, nw, pw, mcon, licon, tap):
         l2n.connect(a)
-    for a, b in ((li, mcon), (mcon, m1), (tap, licon), (licon, li), (nw, tap), (pw, tap)):
+    for a, b in ((li, mcon), (mcon, m1), (m1, via), (via, m2), (tap, licon), (licon, li), (nw, tap), (pw, tap)):
         l2n.connect(a, b)
-    for layer, (l, d) in ((li, (67, 5)), (m1, (68, 5)), (nw, (64, 5)), (pw, (64, 59))):
+    for layer, (l, d) in ((li, (67, 5)), (m1, (68, 5)), (m2, (69, 5)), (nw, (64, 5)), (pw, (64, 59))):
         t = lay(l, d, "t%d_%d" % (l, d), True)
         l2n.connect(layer, t)
     l2n.extract_netlist()
-    return l2n, {"li1": li, "met1": m1, "nwell": nw, "pwell": pw}
+    return l2n, {"li1": li, "met1": m1, "met2": m2, "nwell": nw, "pwell": pw}
 
 
 errors = []

@@ -1,0 +1,18 @@
+// vb__decap_4: no logic: gate-oxide capacitance between VPWR and VGND
+// Behavioural model, written by hand.  Power pins with USE_POWER_PINS.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module vb__decap_4 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR, VPB;
+    supply0 VGND, VNB;
+`endif
+endmodule
+`default_nettype wire

@@ -1,0 +1,23 @@
+// vb__inv_4: Y = !A
+// Behavioural model, written by hand.  Power pins with USE_POWER_PINS.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module vb__inv_4 (
+    Y
+    ,A
+`ifdef USE_POWER_PINS
+    ,VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR, VPB;
+    supply0 VGND, VNB;
+`endif
+    not g0 (Y, A);
+endmodule
+`default_nettype wire

@@ -1,0 +1,28 @@
+// vb__sti_1: standard ternary inverter, Y = 2 - A
+// Ternary levels on a 2-bit thermometer code (one wire per threshold):
+//   A[1:0] / Y[1:0]   2'b00 = 0 (0 V)   2'b01 = 1 (0.9 V, VDD/2)   2'b11 = 2 (1.8 V, VDD)
+//   A[0] = "above the low threshold", A[1] = "above the high threshold"; 2'b10 is not a
+//   level: the output is 2'bxx for it (and for any x/z input bit).
+// STI: 0 -> 2, 1 -> 1, 2 -> 0, i.e. Y = {~A[0], ~A[1]}.
+// Behavioural model, written by hand.  Power pins with USE_POWER_PINS.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module vb__sti_1 (
+    Y
+    ,A
+`ifdef USE_POWER_PINS
+    ,VPWR, VGND, VPB, VNB
+`endif
+);
+    output [1:0] Y;
+    input  [1:0] A;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR, VPB;
+    supply0 VGND, VNB;
+`endif
+    assign Y = (A === 2'b00 || A === 2'b01 || A === 2'b11) ? {~A[0], ~A[1]} : 2'bxx;
+endmodule
+`default_nettype wire

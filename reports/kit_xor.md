@@ -19,5 +19,17 @@ left edges together, bottoms or tops together, as drawn or mirrored.
 | decap_4 | 1.84 | sky130_fd_sc_hd__fill_4 | 8.923 |
 | buf_2 | 2.76 | sky130_fd_sc_hd__lpflow_bleeder_1 | 11.874 |
 | buf_8 | 5.06 | sky130_fd_sc_hd__clkbuf_8 | 27.906 |
+| schmitt_inv_1 | 3.22 | sky130_fd_sc_hd__dlygate4sd2_1 | 16.865 |
+| schmitt_buf_1 | 4.14 | sky130_fd_sc_hd__clkdlybuf4s15_2 | 22.638 |
+| mux2_1 | 4.14 | sky130_fd_sc_hd__clkdlybuf4s15_2 | 22.453 |
+| dfrtp_1 | 10.12 | sky130_fd_sc_hd__xor3_4 | 59.030 |
+| tapbias | 0.92 | sky130_fd_sc_hd__fill_2 | 2.085 |
+| biasend | 6.90 | sky130_fd_sc_hd__dlxbn_1 | 29.428 |
+| inv_lvt_1 | 5.98 | sky130_fd_sc_hd__a41oi_2 | 27.834 |
+| nand2_lvt_1 | 11.04 | sky130_fd_sc_hd__dfrbp_2 | 55.204 |
+| sti_1 | 12.42 | sky130_fd_sc_hd__sdfstp_1 | 77.109 |
+| pti_1 | 9.66 | sky130_fd_sc_hd__dfstp_1 | 47.548 |
+| nti_1 | 5.52 | sky130_fd_sc_hd__ha_2 | 27.162 |
+| sti_lvt_1 | 18.40 | (no kit cell of this width) | - |
 
 equal to a kit cell: none

@@ -10,6 +10,50 @@ where they fit. Each row below is a connection with one cut.
 | tap | li1-met1 | 0.230, 4.080 | rail of a one-site cell: in a row the rail has one cut per site |
 | fill_1 | li1-met1 | 0.230, 0.000 | rail of a one-site cell: in a row the rail has one cut per site |
 | fill_1 | li1-met1 | 0.230, 4.080 | rail of a one-site cell: in a row the rail has one cut per site |
+| dfrtp_1 | li1-met1 | 0.290, 1.700 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 0.690, 1.240 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 1.570, 1.700 | overlap run 0.27 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 2.370, 1.700 | overlap run 0.27 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 3.170, 1.240 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 5.990, 1.700 | overlap run 0.27 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 6.790, 1.240 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 8.030, 1.240 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 9.290, 1.700 | overlap run 0.28 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 1.130, 2.640 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 2.370, 2.180 | overlap run 0.27 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 3.170, 2.640 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 4.810, 2.180 | overlap run 0.27 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 5.990, 2.180 | overlap run 0.27 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 6.790, 2.640 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 7.590, 2.640 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 0.910, 3.530 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 2.770, 2.640 | overlap run 0.29 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 3.970, 1.240 | overlap run 0.29 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 3.970, 2.180 | overlap run 0.29 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 5.210, 1.700 | overlap run 0.29 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 5.210, 2.640 | overlap run 0.29 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 5.770, 3.530 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 6.390, 1.700 | overlap run 0.29 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 7.190, 3.530 | overlap run 0.41 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 8.250, 3.530 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 8.850, 2.640 | overlap run 0.29 um < 0.53 um needed for two cuts |
+| inv_lvt_1 | diffusion | 2.990, 3.260 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| inv_lvt_1 | diffusion | 3.630, 3.260 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| nand2_lvt_1 | diffusion | 5.520, 3.260 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| nand2_lvt_1 | diffusion | 6.160, 3.260 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| nand2_lvt_1 | diffusion | 6.800, 3.260 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| sti_1 | diffusion | 3.300, 0.510 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| sti_1 | diffusion | 7.590, 0.510 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| sti_1 | diffusion | 11.880, 0.510 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| sti_1 | li1-met1 | 0.730, 1.145 | overlap run 0.20 um < 0.53 um needed for two cuts |
+| pti_1 | diffusion | 0.680, 0.510 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| pti_1 | diffusion | 8.970, 0.510 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| nti_1 | diffusion | 0.540, 3.450 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| nti_1 | diffusion | 4.830, 3.450 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| sti_lvt_1 | diffusion | 4.520, 0.510 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| sti_lvt_1 | diffusion | 10.810, 0.510 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| sti_lvt_1 | diffusion | 17.100, 0.510 | overlap run 0.42 um < 0.51 um needed for two cuts |
+| sti_lvt_1 | li1-met1 | 0.980, 1.145 | overlap run 0.20 um < 0.53 um needed for two cuts |
 
 | cell | connections | cuts |
 |---|---|---|
@@ -26,3 +70,15 @@ where they fit. Each row below is a connection with one cut.
 | decap_4 | 8 | 20 |
 | buf_2 | 14 | 41 |
 | buf_8 | 24 | 83 |
+| schmitt_inv_1 | 20 | 60 |
+| schmitt_buf_1 | 26 | 78 |
+| mux2_1 | 33 | 85 |
+| dfrtp_1 | 79 | 187 |
+| tapbias | 6 | 12 |
+| biasend | 4 | 34 |
+| inv_lvt_1 | 14 | 48 |
+| nand2_lvt_1 | 36 | 113 |
+| sti_1 | 27 | 128 |
+| pti_1 | 12 | 74 |
+| nti_1 | 8 | 34 |
+| sti_lvt_1 | 21 | 122 |
