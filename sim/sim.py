@@ -894,7 +894,8 @@ def run_check(what, cell, corner, build, model=None, dut_path=None, patch=None, 
 def damage(case, build):
     """tests/cases/simdamage/CASE.txt: '# cell:', '# check:' (sim or hyst), '# corner:',
     '# expect:' (text the failure must contain, so a crash does not count as caught),
-    and the damage: '# model: FILE' (a damaged Verilog model), '# layout: CASE' (a
+    and the damage: '# model-edit: OLD => NEW' (the cell's own verilog/<cell>.v with the
+    text OLD, which must occur once, replaced by NEW), '# layout: CASE' (a
     tests/cases/damage layout damage, built and extracted here), '# patch: LINE' (a line
     added to the extracted subcircuit), '# cfg: KIND OPTIONS' (the cell checked under
     another sim.cfg line).  PASS when the check fails."""
@@ -904,7 +905,7 @@ def damage(case, build):
         return say("FAIL", "no case %s" % os.path.relpath(f, ROOT))
     h = {}
     for line in open(f):
-        m = re.match(r"#\s*(\w+):\s*(.*\S)", line)
+        m = re.match(r"#\s*([\w-]+):\s*(.*\S)", line)
         if m:
             h.setdefault(m.group(1), m.group(2))
     for k in ("cell", "check", "expect"):
@@ -915,10 +916,15 @@ def damage(case, build):
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
     model = dut = None
-    if "model" in h:
-        model = os.path.join(ROOT, h["model"])
-        if not os.path.exists(model):
-            return say("FAIL", "no model %s" % h["model"])
+    if "model-edit" in h:
+        old, sep, new = h["model-edit"].partition(" => ")
+        src = os.path.join(ROOT, "verilog", cell + ".v")
+        text = open(src).read() if os.path.exists(src) else ""
+        if not sep or text.count(old) != 1:
+            return say("FAIL", "model-edit '%s' does not occur once in verilog/%s.v" % (old, cell))
+        model = os.path.join(work, "damaged.v")
+        with open(model, "w") as mf:
+            mf.write(text.replace(old, new))
     if "layout" in h:
         lc = h["layout"]
         if not os.path.exists(os.path.join(ROOT, "tests", "cases", "damage", lc + ".tcl")):
@@ -937,7 +943,7 @@ def damage(case, build):
         pex_cell(cell, magdir, os.path.join(work, "pex"))
         dut = os.path.join(work, "pex", "vb__%s.spice" % cell)
     if not (model or dut or "patch" in h or "cfg" in h):
-        return say("FAIL", "case names no damage (model, layout, patch or cfg)")
+        return say("FAIL", "case names no damage (model-edit, layout, patch or cfg)")
     v = run_check("hyst" if check == "hyst" else "sim", cell, corner, build, model=model,
                   dut_path=dut, patch=h.get("patch"), work=os.path.join(work, "run"),
                   override=h.get("cfg"))

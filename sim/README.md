@@ -85,8 +85,9 @@ anything else is one line in `sim/sim.cfg`.
 ## Damage cases (`tests/cases/simdamage/<case>.txt`)
 
 Header lines: `# cell:`, `# check:` (sim or hyst), `# expect:` (text the failure must
-contain, so a crash is not taken as a catch), `# corner:`, and the damage: `# model:` (a
-damaged Verilog model), `# layout:` (a `tests/cases/damage` case, drawn with
+contain, so a crash is not taken as a catch), `# corner:`, and the damage: `# model-edit: OLD => NEW`
+(the cell's own `verilog/<cell>.v` with OLD, which must occur once, replaced by NEW, so
+the damaged model follows the real one), `# layout:` (a `tests/cases/damage` case, drawn with
 `VB_DAMAGE` into `$(B)/sim/damage/<case>/` and extracted there), `# patch:` (a line added
 to the extracted subcircuit) or `# cfg:` (the cell checked under another sim.cfg line).
 The result passes only when the check fails.
