@@ -209,6 +209,10 @@ $(T)/fresh/bias.%.result: $(B)/fresh/bias.% verify/fresh.sh ALWAYS
 	@$(REC) verify/fresh.sh docs/bias.$* $< docs/bias.$* "make docs"
 # ==== end of body bias ===============================================================
 
+# ==== further areas: one file each in mk/ (views, structures, block, sweeps) =========
+# Each appends its checks to RESULTS and its products to `all` (all: <target>).
+include $(sort $(wildcard mk/*.mk))
+
 REC = VB_BUILD=$(B) verify/record.sh $@ $(words $(RESULTS))
 
 test: $(RESULTS)
