@@ -36,7 +36,7 @@ cells: $(CELLS:%=$(B)/gds/vb__%.gds)
 $(B)/gds/vb__%.gds: cells/%.tcl $(VB_SRC) | $(B)/.tools
 	@mkdir -p $(B)/log
 	@echo "cell $*"
-	@VB_BUILD=$(B) VB_CELLS=$* $(MAGIC) tcl/build.tcl > $(B)/log/$*.log 2>&1 </dev/null \
+	@VB_BUILD=$(B) VB_CELLS=$* verify/timed.sh $(B)/time/cells/$*.time $(MAGIC) tcl/build.tcl > $(B)/log/$*.log 2>&1 </dev/null \
 	  || { grep -h "build.tcl:" $(B)/log/$*.log >&2; exit 1; }
 
 # ---- layout -> views ---------------------------------------------------------------
@@ -122,7 +122,7 @@ sim: $(SIM_RESULTS)
 # Flat extraction, R+C for cells with devices, C for the rest (see sim/pex.tcl).
 .PRECIOUS: $(B)/pex/%.ok
 $(B)/pex/%.ok: $(B)/gds/vb__%.gds netlists/%.spice sim/pex.tcl sim/sim.py
-	@python3 sim/sim.py pex $* $(B)/mag $(B)/pex/$* && touch $@
+	@verify/timed.sh $(B)/time/pex/$*.time python3 sim/sim.py pex $* $(B)/mag $(B)/pex/$* && touch $@
 
 define SIM_CORNER_RULES
 $(S)/$(1)/%.result: $(B)/pex/%.ok $(SIM_DRV:%=$(B)/pex/%.ok) $(SIM_SRC)
@@ -215,7 +215,12 @@ include $(sort $(wildcard mk/*.mk))
 
 REC = VB_BUILD=$(B) verify/record.sh $@ $(words $(RESULTS))
 
+# Per-stage times: the run's start is noted when make reads this file for `test`.
+ifneq ($(filter test,$(MAKECMDGOALS)),)
+$(shell mkdir -p $(B)/test && date +%s.%N > $(B)/test/.start)
+endif
 test: $(RESULTS)
+	@python3 verify/times.py $(B) --md $(B)/test/times.md
 	@verify/summary.sh $(RESULTS)
 
 $(T)/drc-magic/%.result: $(B)/tb/%.gds verify/drc.sh verify/drc_magic.tcl
