@@ -16,8 +16,9 @@
 #
 # Floorplan, gate columns left to right (x of the gate):
 #   0.69 NAND_M RESET_B | 1.13 NAND_M mA | 1.57 MF (mB) || 2.37 TG2 | 3.17 TG1 ||
-#   4.37 inv CLK | 4.81 inv clkn || 5.99 TG3 | 6.79 TG4 || 7.59 NAND_S sB | 8.03 NAND_S RESET_B ||
-#   9.07, 9.51 inverters S and Q (gate sA, one poly bridge and contact at 9.29)
+#   4.81 inv clkn || 5.99 TG3 | 6.79 TG4 || 7.59 NAND_S sB | 8.03 NAND_S RESET_B ||
+#   9.07, 9.51 inverters S and Q (gate sA, one poly bridge and contact at 9.29) ||
+#   10.53 inv CLK (pin at 10.35, clear of every met1 track so a router reaches it)
 # Devices 0.44 apart share a rail or the NAND stack node; devices 0.80 apart share a
 # source/drain node (mF 1.97, mA 2.77, sA 6.39, sF 7.19) through filled diffusion and a
 # li1 strap that runs straight up through the gate zone.  Transmission gates have split
@@ -25,12 +26,12 @@
 # Source/drain nodes beside a gate contact leave the diffusion rows on li1 jogs
 # (mB 0.29, D 3.55, clkn 3.97, clkp 5.21, mB 5.59).
 # met1 tracks (y): A 0.50 RESET_B | B 1.24 clkn | C 1.70 clkp | D 2.18 clkn | E 2.64 clkp |
-#   G 3.53 mB.  Where a clock is not needed the same tracks carry mB (C, left), mA (E,
-#   left), sA (C, right), sB (E, right), sF (G, right) and RESET_B (B, at its contacts).
-vb::cell dfrtp_1 22 {
+#   F 3.08 clkn (from the CLK inverter at the right end) | G 3.53 mB.  Where a clock is
+#   not needed the same tracks carry mB (C, left), mA (E, left), sA (C, right), sB (E, right), sF (G, right) and RESET_B (B, at its contacts).
+vb::cell dfrtp_1 24 {
     # gate-zone levels: low and high gate contacts, met1 tracks
     set yL 1.49; set yH 2.39
-    set tA 0.50; set tB 1.24; set tC 1.70; set tD 2.18; set tE 2.64; set tG 3.53
+    set tA 0.50; set tB 1.24; set tC 1.70; set tD 2.18; set tE 2.64; set tF 3.08; set tG 3.53
     # (helper procs carry the cell's name: build.tcl may draw every cell in one Magic)
     proc dfrtp_1_nf {x} { return [vb::place [vb::fet nfet_01v8 -w 0.65 -l 0.15] -x $x] }
     proc dfrtp_1_pf {x} { return [vb::place [vb::fet pfet_01v8_hvt -w 0.84 -l 0.15] -x $x] }
@@ -99,19 +100,19 @@ vb::cell dfrtp_1 22 {
     dfrtp_1_jogcol 3.39 3.55
     vb::spin D 7 2 input
 
-    # ---- clock inverters CLK (4.37) -> clkn (4.81) -> clkp ---------------------------
-    set nI0 [dfrtp_1_nf 4.37]; set nI1 [dfrtp_1_nf 4.81]
-    set pI0 [dfrtp_1_pf 4.37]; set pI1 [dfrtp_1_pf 4.81]
-    vb::torail $nI0 1
-    vb::torail $pI0 1
-    dfrtp_1_cgate $nI0 $pI0 4.37 $yL
-    vb::spin CLK 9 4 input
+    # ---- clock: inverter clkn (4.81) -> clkp; the CLK input inverter sits at the right
+    # end (10.53, below), away from the clock tracks, so a router can reach its pin.
+    set nI1 [dfrtp_1_nf 4.81]
+    set pI1 [dfrtp_1_pf 4.81]
+    vb::torail $nI1 0
+    vb::torail $pI1 0
     dfrtp_1_cgate $nI1 $pI1 4.81 $yH
     vb::mcon 4.81 $tD 1 v
-    # clkn column 3.97 (B, D); clkp column 5.21 (C, E)
-    dfrtp_1_jogcol 4.15 3.97
+    # clkn column 3.97 (B, D, F); clkp column 5.21 (C, E)
+    vb::li 3.885 0.70 4.055 3.20
     vb::mcon 3.97 $tB 1 v
     vb::mcon 3.97 $tD 1 v
+    vb::mcon 3.97 $tF 1 h
     dfrtp_1_jogcol 5.03 5.21
     vb::mcon 5.21 $tC 1 v
     vb::mcon 5.21 $tE 1 v
@@ -180,4 +181,19 @@ vb::cell dfrtp_1 22 {
     vb::sdli $nQ 1 3.80
     vb::li 9.645 1.785 9.975 1.955
     vb::spin Q 21 5 output
+
+    # ---- CLK input inverter (10.53): source on the left strap, clkn on the right strap
+    # 10.75 straight up, carried on track F to the clkn column 3.97.  Its gate contact
+    # (the CLK pin) sits left of the gate at (10.35, 1.53), a little higher than the other
+    # low contacts to clear the source strap, with no met1 over it.
+    set nI0 [dfrtp_1_nf 10.53]
+    set pI0 [dfrtp_1_pf 10.53]
+    vb::torail $nI0 0
+    vb::torail $pI0 0
+    vb::sdli $nI0 1 3.80
+    vb::sdli $pI0 1 0.28
+    dfrtp_1_cgate $nI0 $pI0 10.35 1.53
+    vb::spin CLK 22 4 input
+    vb::mcon 10.75 $tF 1 h
+    vb::m1h $tF 3.97 10.75
 }

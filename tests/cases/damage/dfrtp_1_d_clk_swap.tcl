@@ -4,7 +4,7 @@
 # contact and CLK on the TG1 source/drain jog, so the layout's D drives the clock.
 vb::iubox 3.30 0.70 3.60 1.00
 erase labels
-vb::iubox 4.25 1.40 4.50 1.66
+vb::iubox 10.23 1.40 10.48 1.66
 erase labels
-vb::spin D 9 4 input
+vb::spin D 22 4 input
 vb::spin CLK 7 2 input

@@ -21,7 +21,7 @@ Our rows are 4.08 um tall (12 tracks), the kit's hd rows 2.72 um.
 | schmitt_inv_1 | 7 | 3.22 x 4.08 | 13.14 | sky130_fd_sc_hd__inv_1 | 1.38 x 2.72 | 3.75 | 3.50 |
 | schmitt_buf_1 | 9 | 4.14 x 4.08 | 16.89 | sky130_fd_sc_hd__buf_1 | 1.38 x 2.72 | 3.75 | 4.50 |
 | mux2_1 | 9 | 4.14 x 4.08 | 16.89 | sky130_fd_sc_hd__mux2_1 | 4.14 x 2.72 | 11.26 | 1.50 |
-| dfrtp_1 | 22 | 10.12 x 4.08 | 41.29 | sky130_fd_sc_hd__dfrtp_1 | 9.20 x 2.72 | 25.02 | 1.65 |
+| dfrtp_1 | 24 | 11.04 x 4.08 | 45.04 | sky130_fd_sc_hd__dfrtp_1 | 9.20 x 2.72 | 25.02 | 1.80 |
 | tapbias | 2 | 0.92 x 4.08 | 3.75 | - | - | - | - |
 | biasend | 15 | 6.90 x 4.08 | 28.15 | - | - | - | - |
 | inv_lvt_1 | 13 | 5.98 x 4.08 | 24.40 | sky130_fd_sc_hd__inv_1 | 1.38 x 2.72 | 3.75 | 6.50 |

@@ -22,7 +22,7 @@ left edges together, bottoms or tops together, as drawn or mirrored.
 | schmitt_inv_1 | 3.22 | sky130_fd_sc_hd__dlygate4sd2_1 | 16.865 |
 | schmitt_buf_1 | 4.14 | sky130_fd_sc_hd__clkdlybuf4s15_2 | 22.638 |
 | mux2_1 | 4.14 | sky130_fd_sc_hd__clkdlybuf4s15_2 | 22.453 |
-| dfrtp_1 | 10.12 | sky130_fd_sc_hd__xor3_4 | 59.030 |
+| dfrtp_1 | 11.04 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 64.889 |
 | tapbias | 0.92 | sky130_fd_sc_hd__fill_2 | 2.085 |
 | biasend | 6.90 | sky130_fd_sc_hd__dlxbn_1 | 29.428 |
 | inv_lvt_1 | 5.98 | sky130_fd_sc_hd__a41oi_2 | 27.834 |

@@ -26,10 +26,11 @@ where they fit. Each row below is a connection with one cut.
 | dfrtp_1 | li1-met1 | 5.990, 2.180 | overlap run 0.27 um < 0.53 um needed for two cuts |
 | dfrtp_1 | li1-met1 | 6.790, 2.640 | overlap run 0.23 um < 0.53 um needed for two cuts |
 | dfrtp_1 | li1-met1 | 7.590, 2.640 | overlap run 0.23 um < 0.53 um needed for two cuts |
-| dfrtp_1 | li1-met1 | 0.910, 3.530 | overlap run 0.23 um < 0.53 um needed for two cuts |
-| dfrtp_1 | li1-met1 | 2.770, 2.640 | overlap run 0.29 um < 0.53 um needed for two cuts |
 | dfrtp_1 | li1-met1 | 3.970, 1.240 | overlap run 0.29 um < 0.53 um needed for two cuts |
 | dfrtp_1 | li1-met1 | 3.970, 2.180 | overlap run 0.29 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 3.970, 3.080 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 0.910, 3.530 | overlap run 0.23 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 2.770, 2.640 | overlap run 0.29 um < 0.53 um needed for two cuts |
 | dfrtp_1 | li1-met1 | 5.210, 1.700 | overlap run 0.29 um < 0.53 um needed for two cuts |
 | dfrtp_1 | li1-met1 | 5.210, 2.640 | overlap run 0.29 um < 0.53 um needed for two cuts |
 | dfrtp_1 | li1-met1 | 5.770, 3.530 | overlap run 0.23 um < 0.53 um needed for two cuts |
@@ -37,6 +38,7 @@ where they fit. Each row below is a connection with one cut.
 | dfrtp_1 | li1-met1 | 7.190, 3.530 | overlap run 0.41 um < 0.53 um needed for two cuts |
 | dfrtp_1 | li1-met1 | 8.250, 3.530 | overlap run 0.23 um < 0.53 um needed for two cuts |
 | dfrtp_1 | li1-met1 | 8.850, 2.640 | overlap run 0.29 um < 0.53 um needed for two cuts |
+| dfrtp_1 | li1-met1 | 10.750, 3.080 | overlap run 0.23 um < 0.53 um needed for two cuts |
 | inv_lvt_1 | diffusion | 2.990, 3.260 | overlap run 0.42 um < 0.51 um needed for two cuts |
 | inv_lvt_1 | diffusion | 3.630, 3.260 | overlap run 0.42 um < 0.51 um needed for two cuts |
 | nand2_lvt_1 | diffusion | 5.520, 3.260 | overlap run 0.42 um < 0.51 um needed for two cuts |
@@ -73,7 +75,7 @@ where they fit. Each row below is a connection with one cut.
 | schmitt_inv_1 | 20 | 60 |
 | schmitt_buf_1 | 26 | 78 |
 | mux2_1 | 33 | 85 |
-| dfrtp_1 | 79 | 187 |
+| dfrtp_1 | 83 | 197 |
 | tapbias | 6 | 12 |
 | biasend | 4 | 34 |
 | inv_lvt_1 | 14 | 48 |
