@@ -5,7 +5,6 @@ set -eu
 out=$1; shift
 {
   echo "VERSION 5.7 ;"
-  echo "  NOWIREEXTENSIONATPIN ON ;"
   echo "  DIVIDERCHAR \"/\" ;"
   echo "  BUSBITCHARS \"[]\" ;"
   for f in "$@"; do
