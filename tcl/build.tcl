@@ -23,6 +23,16 @@ if {[catch {
     }
     close $f
     set want $all
+    # Cells with their own list and checks (cells/bd.list: bulk-driven, mk/bd.mk) may be
+    # named in VB_CELLS; they are not drawn by default.
+    if {[file exists cells/bd.list]} {
+        set f [open cells/bd.list]
+        foreach line [split [read $f] \n] {
+            set line [string trim [regsub {#.*} $line {}]]
+            if {$line ne ""} { lappend all [lindex $line 0] }
+        }
+        close $f
+    }
     if {[info exists env(VB_CELLS)] && [string trim $env(VB_CELLS)] ne ""} { set want $env(VB_CELLS) }
     set damage ""
     if {[info exists env(VB_DAMAGE)] && $env(VB_DAMAGE) ne ""} {

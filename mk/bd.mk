@@ -1,0 +1,80 @@
+# ==== bulk-driven cells (issue 11): cells/bd.list, tcl/vb/bd.tcl, sim/bd.py ==========
+# They hold deep nwell and are 3-row macros, so they are not in cells/cells.list (the
+# plain between-taps layout, the 4.08 abutment array, LEF and the kit XOR assume row
+# cells); they get their own checks here, none loosened:
+#   bd-drc-magic / bd-drc-klayout / bd-margin   each cell alone (it carries its own
+#        substrate and well taps) and bd_abut (every bd cell as drawn and mirrored, rows
+#        sharing VPWR and VGND: deep nwells meet across each kind of edge)
+#   lvs       verify/lvs.sh against netlists/bd_*.spice (input nets on the bodies)
+#   bd-sim    sim/bd.py on the R+C extraction at tt and ss, 0.4 V, against the Verilog
+#             model; bd-damage: tests/cases/bddamage/ must fail the bench
+#   fresh     reports/bulk_driven.md (make bd-report) against a regenerated copy
+# The damage case tests/cases/damage/bd_inv_1_well_open.tcl runs with the others.
+BD_CELLS := $(shell awk '{sub(/\#.*/,"")} NF {print $$1}' cells/bd.list)
+BD_CMP   := inv_lvt_1 nand2_lvt_1 kit_inv_1 kit_nand2_1
+BD_CORNERS := tt ss
+BD_DAMAGE := $(basename $(notdir $(wildcard tests/cases/bddamage/*.txt)))
+BDW      := $(B)/bd
+BD_DRC_NAMES := $(BD_CELLS) bd_abut
+BD_RESULTS := \
+  $(BD_DRC_NAMES:%=$(T)/bd-drc-magic/%.result) $(BD_DRC_NAMES:%=$(T)/bd-drc-klayout/%.result) \
+  $(BD_DRC_NAMES:%=$(T)/bd-margin/%.result) $(BD_CELLS:%=$(T)/lvs/%.result) \
+  $(foreach c,$(BD_CORNERS),$(BD_CELLS:%=$(T)/bd-sim/$(c)/%.result)) \
+  $(BD_DAMAGE:%=$(T)/bd-damage/%.result) $(T)/fresh/bulk_driven.result
+RESULTS += $(BD_RESULTS)
+
+.PHONY: bd bd-sim bd-report bd-test
+bd-test: $(BD_RESULTS) $(T)/damage/bd_inv_1_well_open.result
+	@verify/summary.sh $^
+bd: $(BD_CELLS:%=$(B)/gds/vb__%.gds) $(BDW)/bd_abut.gds
+bd-sim: $(foreach c,$(BD_CORNERS),$(BD_CELLS:%=$(T)/bd-sim/$(c)/%.result))
+	@verify/summary.sh $^
+bd-report: reports/bulk_driven.md
+all: bd bd-report
+
+$(BDW)/bd_abut.gds: $(BD_CELLS:%=$(B)/gds/vb__%.gds) verify/bd_abut.py
+	@mkdir -p $(@D) && $(KLAYOUT) verify/bd_abut.py -rd gdsdir=$(B)/gds -rd out=$@ -rd cells="$(BD_CELLS)"
+
+# DRC: each cell alone (top vb__NAME), and the abutment (top bd_abut).
+define BD_DRC_RULES
+$(T)/bd-drc-magic/$(1).result: $(2) verify/drc.sh verify/drc_magic.tcl
+	@$$(REC) verify/drc.sh magic $$< $(3) $(BDW)/drc $(1)
+$(T)/bd-drc-klayout/$(1).result: $(2) verify/drc.sh
+	@$$(REC) verify/drc.sh klayout $$< $(3) $(BDW)/drc $(1)
+$(T)/bd-margin/$(1).result: $(2) verify/margin.py verify/margin.sh tcl/vb/tech.tcl
+	@$$(REC) verify/margin.sh $$< $(3) "$$(MARGIN)" $(BDW)/drc $(1)
+endef
+$(foreach c,$(BD_CELLS),$(eval $(call BD_DRC_RULES,$(c),$(B)/gds/vb__$(c).gds,vb__$(c))))
+$(eval $(call BD_DRC_RULES,bd_abut,$(BDW)/bd_abut.gds,bd_abut))
+
+# Extraction (sim.py's flat R+C) of bd cells; the lvt comparison cells use $(B)/pex/%.ok.
+.PRECIOUS: $(BDW)/pex/%.ok
+$(BDW)/pex/%.ok: $(B)/gds/vb__%.gds netlists/%.spice sim/pex.tcl sim/sim.py sim/bd.py
+	@python3 sim/bd.py pex $* $(B)/mag $(B)/pex/$* && mkdir -p $(@D) && touch $@
+
+BD_SIM_SRC := sim/bd.py sim/sim.py $(wildcard verilog/bd_*.v)
+define BD_CORNER_RULES
+$(T)/bd-sim/$(1)/%.result: $(BDW)/pex/%.ok $(BDW)/pex/bd_inv_1.ok $(BD_SIM_SRC)
+	@$$(REC) python3 sim/bd.py run $$* $(1) $(B)
+
+# comparison cells: measured on the same bench for the report, no verdict
+$(BD_CMP:%=$(BDW)/sim/$(1)/%/result.json): $(BDW)/sim/$(1)/%/result.json: $(BD_SIM_SRC) $(B)/pex/inv_lvt_1.ok $(B)/pex/nand2_lvt_1.ok
+	@echo "bd bench $(1) $$*"; r=$$$$(python3 sim/bd.py run $$* $(1) $(B) | tail -1); \
+	  case $$$$r in PASS*) ;; *) echo "$$$$r" >&2; exit 1 ;; esac
+endef
+$(foreach c,$(BD_CORNERS),$(eval $(call BD_CORNER_RULES,$(c))))
+
+$(T)/bd-damage/%.result: tests/cases/bddamage/%.txt $(BDW)/pex/bd_nand2_1.ok $(BDW)/pex/bd_inv_1.ok $(BD_SIM_SRC)
+	@$(REC) python3 sim/bd.py damage $* $(B)
+
+BD_REPORT_IN := $(foreach c,$(BD_CORNERS),$(BD_CELLS:%=$(T)/bd-sim/$(c)/%.result) $(BD_CMP:%=$(BDW)/sim/$(c)/%/result.json)) \
+  $(BD_CELLS:%=$(B)/gds/vb__%.gds) reports/cells.md
+reports/bulk_driven.md: $(BD_REPORT_IN) sim/bd.py
+	@python3 sim/bd.py report $(B) $@
+
+$(BDW)/fresh/bulk_driven.md: $(BD_REPORT_IN) sim/bd.py
+	@mkdir -p $(@D) && python3 sim/bd.py report $(B) $@
+
+$(T)/fresh/bulk_driven.result: $(BDW)/fresh/bulk_driven.md verify/fresh.sh ALWAYS
+	@$(REC) verify/fresh.sh reports/bulk_driven.md $< reports/bulk_driven.md "make bd-report"
+# ==== end of bulk-driven cells ========================================================
