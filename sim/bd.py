@@ -34,6 +34,9 @@ import sim as S  # noqa: E402
 ROOT = S.ROOT
 VDD = 0.4
 PERIOD = 2e-6
+# The kit's hd cells (hvt pfet, standard nfet) take microseconds per stage at 0.4 V
+# (an 11-stage hd inv_1 ring runs at 8.6 kHz there): the same bench, longer vectors.
+PERIOD_OF = {"bd": PERIOD, "lvt": PERIOD, "kit": 100e-6}
 EDGE = 20e-9
 IIN_MAX = 1e-6      # a well input may draw at most 1 uA (forward junctions at <= 0.4 V)
 CORNERS = ("tt", "ss")
@@ -116,6 +119,7 @@ def model_expect(cell, inputs, vecs, work, model=None):
 
 def bench(cell, corner, build, model=None):
     fam, mcell, inputs = CELLS[cell]
+    per = PERIOD_OF[fam]
     lib = S.pdk_lib()
     work = os.path.abspath(os.path.join(build, "bd", "sim", corner, cell) if model is None else
                            os.path.join(build, "bd", "damage", os.path.splitext(os.path.basename(model))[0]))
@@ -146,12 +150,12 @@ def bench(cell, corner, build, model=None):
             dpower = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
     deck = S.header(lib, corner, "bd bench %s %s" % (cell, corner)) + inc
     deck += ["Vdut vdut 0 %g" % VDD, "Vdd vdd 0 %g" % VDD, "Vgn vgn 0 %g" % VDD]
-    stop = PERIOD * len(vecs)
+    stop = per * len(vecs)
     for p in inputs:
         pts = []
         for k, v in enumerate(vecs):
             lvl = (1 - v[p]) * VDD            # the driver inverts
-            t = k * PERIOD
+            t = k * per
             pts += ["%.4e %g" % (t, lvl if k == 0 else (1 - vecs[k - 1][p]) * VDD), "%.4e %g" % (t + EDGE, lvl)]
         pts[0] = "0 %g" % ((1 - vecs[0][p]) * VDD)
         deck.append("Vs_%s s_%s 0 PWL(%s)" % (p, p, " ".join(pts)))
@@ -162,7 +166,7 @@ def bench(cell, corner, build, model=None):
         deck.append(drv.inst("Xl%d" % k, dict(dpower, A="y"), "nl%d" % k))
     cols = ["v(y)"] + ["v(in_%s)" % p for p in inputs] + ["i(Vdut)"] + ["i(Vp_%s)" % p for p in inputs]
     deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             "tran %g %g 0 %g" % (PERIOD / 2000, stop, PERIOD / 400),
+             "tran %g %g 0 %g" % (per / 2000, stop, per / 400),
              "wrdata %s %s" % (os.path.join(work, "wave.txt"), " ".join(cols)), ".endc"]
     S.spice(deck, work, "bench", lib)
     w = S.read_wrdata(os.path.join(work, "wave.txt"))
@@ -174,7 +178,7 @@ def bench(cell, corner, build, model=None):
         [str(FUNC[mcell.replace("_lvt", "")](v)) for v in vecs]
     tpd, energy, static, iin = [], [], [], 0.0
     for k, v in enumerate(vecs):
-        t0, ts9 = k * PERIOD, k * PERIOD + 0.9 * PERIOD
+        t0, ts9 = k * per, k * per + 0.9 * per
         yv = S.at(ts9, ts, y)
         got = S.level(yv, VDD)
         st = S.at(ts9, ts, idut)
@@ -329,7 +333,8 @@ def report(build, out):
          "by its family's inverter (bd: extracted bd_inv_1; lvt: extracted inv_lvt_1; kit:",
          "sky130_fd_sc_hd__inv_1 from the kit's schematic netlist) from an ideal source through",
          "a 0 V probe; output loaded with four inputs of that inverter; every input combination",
-         "up and back down, %g us per vector, sampled at 90 %%.  bd and lvt rows are Magic R+C" % (PERIOD * 1e6),
+         "up and back down, %g us per vector (kit rows %g us: see below), sampled at 90 %%.  bd and" % (PERIOD * 1e6, PERIOD_OF["kit"] * 1e6),
+         "lvt rows are Magic R+C",
          "extractions of our layout; kit rows are the kit's schematic netlists (no parasitics).",
          "tpd: DUT input at VDD/2 to output at VDD/2, mean over output transitions.  Energy: the",
          "DUT's VPWR charge in the 90 % window after an edge, less its static current, x VDD.",
@@ -347,10 +352,9 @@ def report(build, out):
         L.append("| %s | %s | %s | %.3f / %.3f | %s | %s | %s | %s |" % (
             r["cell"], r["corner"], ok, lo, hi, f(r["tpd"], 1e9), f(r["energy"], 1e15),
             f(r["idd"], 1e9), f(r["iin"], 1e9)))
-    L += ["", "\"no swing\": the kit's hd cells (hvt pfet) do not switch within %g us per vector at" % (PERIOD * 1e6),
-          "0.4 V (their output stays near VDD, so no tpd); DESIGN-FACTS.md measured an 11-stage",
-          "kit inv_1 ring at 8.6 kHz at 0.4 V, about 5 us per stage.  Their static and energy",
-          "columns are what they drew while stuck.",
+    L += ["", "Kit rows use %g us per vector: the hd cells (hvt pfet) need microseconds per" % (PERIOD_OF["kit"] * 1e6),
+          "stage at 0.4 V (DESIGN-FACTS.md: an 11-stage hd inv_1 ring at 8.6 kHz).  A row marked",
+          "\"no swing\" did not reach its levels within that time.",
           "", "## Area", "",
           "bd cells are 3-row (12.24 um) macros, not row cells: each deep nwell keeps 3.17 um",
           "(half of dnwell.3 6.30, + 0.02) from every cell edge, so bd cells abut on any side.",

@@ -20,7 +20,8 @@ Same bench for every row (sim/bd.py): VDD 0.4 V, 27 C, gmin 1e-15; each input dr
 by its family's inverter (bd: extracted bd_inv_1; lvt: extracted inv_lvt_1; kit:
 sky130_fd_sc_hd__inv_1 from the kit's schematic netlist) from an ideal source through
 a 0 V probe; output loaded with four inputs of that inverter; every input combination
-up and back down, 2 us per vector, sampled at 90 %.  bd and lvt rows are Magic R+C
+up and back down, 2 us per vector (kit rows 100 us: see below), sampled at 90 %.  bd and
+lvt rows are Magic R+C
 extractions of our layout; kit rows are the kit's schematic netlists (no parasitics).
 tpd: DUT input at VDD/2 to output at VDD/2, mean over output transitions.  Energy: the
 DUT's VPWR charge in the 90 % window after an edge, less its static current, x VDD.
@@ -42,15 +43,14 @@ both devices are always on, the body only moves their thresholds).  Input: large
 | inv_lvt_1 | ss | pass | 0.000 / 0.400 | 154 | 3.84 | 0.0107 | 0.000412 |
 | nand2_lvt_1 | tt | pass | 0.001 / 0.400 | 97.7 | 4.02 | 0.331 | 0.0369 |
 | nand2_lvt_1 | ss | pass | 0.000 / 0.400 | 243 | 3.9 | 0.0445 | 0.0386 |
-| kit_inv_1 | tt | no swing | 0.405 / 0.400 | - | 0.0147 | -0.0121 | 0.0812 |
-| kit_inv_1 | ss | no swing | 0.399 / 0.400 | - | 0.00244 | -0.00134 | 0.0113 |
-| kit_nand2_1 | tt | no swing | 0.407 / 0.395 | - | 0.011 | -0.0297 | 0.081 |
-| kit_nand2_1 | ss | no swing | 0.400 / 0.399 | - | 0.00255 | -0.00422 | 0.0112 |
+| kit_inv_1 | tt | pass | 0.000 / 0.400 | 7.57e+03 | 0.438 | 0.00148 | 0.0116 |
+| kit_inv_1 | ss | no swing | 0.003 / 0.222 | 5.43e+04 | 0.0683 | 0.00361 | 0.00227 |
+| kit_nand2_1 | tt | pass | 0.000 / 0.400 | 9.65e+03 | 0.462 | 0.00325 | 0.0109 |
+| kit_nand2_1 | ss | no swing | 0.008 / 0.215 | 6.02e+04 | 0.106 | 0.00171 | 0.00323 |
 
-"no swing": the kit's hd cells (hvt pfet) do not switch within 2 us per vector at
-0.4 V (their output stays near VDD, so no tpd); DESIGN-FACTS.md measured an 11-stage
-kit inv_1 ring at 8.6 kHz at 0.4 V, about 5 us per stage.  Their static and energy
-columns are what they drew while stuck.
+Kit rows use 100 us per vector: the hd cells (hvt pfet) need microseconds per
+stage at 0.4 V (DESIGN-FACTS.md: an 11-stage hd inv_1 ring at 8.6 kHz).  A row marked
+"no swing" did not reach its levels within that time.
 
 ## Area
 
