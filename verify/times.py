@@ -25,8 +25,8 @@ def main():
                     t0, t1 = map(float, open(os.path.join(d, f)).read().split())
                 except ValueError:
                     continue
-                st = os.path.relpath(d, b).replace("test/", "", 1)
-                st = st.replace("test" + os.sep, "")
+                st = os.path.relpath(d, os.path.join(b, top))
+                st = ("build " + st) if top == "time" else st
                 s = stages.setdefault(st, [0, 0.0, t0, t1])
                 s[0] += 1; s[1] += t1 - t0; s[2] = min(s[2], t0); s[3] = max(s[3], t1)
     start = os.path.join(b, "test", ".start")
