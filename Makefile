@@ -77,8 +77,8 @@ reports/kit_xor.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/xor_kit.py verify/xor.s
 	@verify/xor.sh $(B)/gds $(B)/xor/kit_xor.md "$(CELLS)" >/dev/null; cp $(B)/xor/kit_xor.md $@
 
 KIT_HD_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
-reports/cells.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/area.py cells/cells.list
-	@python3 verify/area.py $(B)/mag $(KIT_HD_LEF) $@
+reports/cells.md: $(CELLS:%=$(B)/gds/vb__%.gds) $(CELLS:%=$(B)/pex/%.ok) verify/area.py char/report.py char/char.py cells/cells.list
+	@python3 char/report.py $(B) $(KIT_HD_LEF) $@
 
 reports/single_contacts.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts.py
 	@mkdir -p reports
@@ -275,9 +275,9 @@ $(T)/fresh/single_contacts.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts
 	@$(KLAYOUT) verify/contacts.py -rd gdsdir=$(B)/gds -rd cells="$(CELLS)" -rd out=$(B)/fresh/single_contacts.md
 	@$(REC) verify/fresh.sh reports/single_contacts.md $(B)/fresh/single_contacts.md reports/single_contacts.md "make reports"
 
-$(T)/fresh/cells.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/area.py verify/fresh.sh cells/cells.list ALWAYS
+$(T)/fresh/cells.result: $(CELLS:%=$(B)/gds/vb__%.gds) $(CELLS:%=$(B)/pex/%.ok) verify/area.py char/report.py char/char.py verify/fresh.sh cells/cells.list ALWAYS
 	@mkdir -p $(B)/fresh
-	@python3 verify/area.py $(B)/mag $(KIT_HD_LEF) $(B)/fresh/cells.md
+	@python3 char/report.py $(B) $(KIT_HD_LEF) $(B)/fresh/cells.md
 	@$(REC) verify/fresh.sh reports/cells.md $(B)/fresh/cells.md reports/cells.md "make reports"
 
 clean:

@@ -1,0 +1,956 @@
+#!/usr/bin/env python3
+"""vibiasrings characterizer: a thin driver of ngspice on the extracted netlists
+($(B)/pex/<cell>/vb__<cell>.spice, sim/sim.py pex), writing Liberty.
+
+  char/char.py cell CELL CORNER BUILD     measure one cell at one corner
+                                          -> BUILD/char/CORNER/CELL.json and CELL.lib
+  char/char.py lib CORNER BUILD OUT       join the cell groups into one Liberty file
+  char/char.py jobs                       print "CORNER CELL" for every job (make uses it)
+
+One ngspice start per cell x corner (two more for the flop's constraints): every arc is
+an independent copy of the cell in one deck; slews and loads are stepped inside the same
+run with `alter` (no re-parse, no model reload).  Standard library only.
+"""
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "sim"))
+import importlib.util  # noqa: E402
+_spec = importlib.util.spec_from_file_location("vbsim", os.path.join(ROOT, "sim", "sim.py"))
+vbsim = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(vbsim)
+
+SLEW_STEPS = (1, 3, 8, 20, 50)         # x corner step: 20-80 % input slews
+LOAD_STEPS = (1, 4, 10, 25, 60)        # x LOAD_UNIT x drive
+LOAD_UNIT = 0.5e-15
+LO_TH, HI_TH = 0.2, 0.8                # slew thresholds (fraction of VDD), as the kit
+DIGITS = 4                             # significant digits written to Liberty
+NPTS = 300                             # transient step: stop time / NPTS, at most
+TMAX = 2                               # TMAX x the corner step x sqrt(slow)
+BP_SPAN = 20                           # fine steps for BP_SPAN corner steps after an input edge
+WIN = 20                               # settling window: WIN x step x slow x (1 + load / 5 fF x drive)
+
+
+class Bad(Exception):
+    pass
+
+
+def die(msg):
+    print("error: " + msg, file=sys.stderr)
+    sys.exit(2)
+
+
+# ---- configuration -------------------------------------------------------------------
+def cells_cfg():
+    cfg = {}
+    order = vbsim.cells_list()
+    for n, line in enumerate(open(os.path.join(ROOT, "char", "cells.cfg")), 1):
+        w = line.split("#", 1)[0].split()
+        if not w:
+            continue
+        cell, kind = w[0], (w[1] if len(w) > 1 else "")
+        if kind not in ("comb", "ff", "tie", "phys"):
+            raise Bad("char/cells.cfg line %d: kind of %s must be comb, ff, tie or phys" % (n, cell))
+        c = {"kind": kind, "funcs": [], "drive": 1.0, "slow": 1.0, "schmitt": False, "ternary": False}
+        for x in w[2:]:
+            if x.startswith("drive="):
+                c["drive"] = float(x[6:])
+            elif x.startswith("slow="):
+                c["slow"] = float(x[5:])
+            elif x in ("schmitt", "ternary"):
+                c[x] = True
+            elif "=" in x and kind == "comb":
+                for f in x.split(";"):
+                    o, _, e = f.partition("=")
+                    c["funcs"].append((o, e))
+            else:
+                raise Bad("char/cells.cfg line %d: unknown option '%s'" % (n, x))
+        if kind == "comb" and not c["funcs"]:
+            raise Bad("char/cells.cfg line %d: %s has no function" % (n, cell))
+        cfg[cell] = c
+    missing = [c for c in order if c not in cfg]
+    if missing:
+        raise Bad("char/cells.cfg has no line for %s" % " ".join(missing))
+    return cfg
+
+
+def corners_cfg():
+    out = {}
+    for n, line in enumerate(open(os.path.join(ROOT, "char", "corners.cfg")), 1):
+        w = line.split("#", 1)[0].split()
+        if not w:
+            continue
+        if len(w) < 8:
+            raise Bad("char/corners.cfg line %d: want name model temp vdd vnb vpb-vdd step cells" % n)
+        cells = vbsim.cells_list() if w[7:] == ["ROW"] else w[7:]
+        for c in cells:
+            if c not in vbsim.cells_list():
+                raise Bad("char/corners.cfg line %d: unknown cell '%s'" % (n, c))
+        out[w[0]] = {"name": w[0], "model": w[1], "temp": float(w[2]), "vdd": float(w[3]),
+                     "vnb": float(w[4]), "vpb": float(w[3]) + float(w[5]),
+                     "step": float(w[6]) * 1e-9, "cells": [c for c in vbsim.cells_list() if c in cells]}
+    return out
+
+
+def jobs():
+    out = []
+    for name, c in corners_cfg().items():
+        for cell in c["cells"]:
+            out.append((name, cell))
+    return out
+
+
+def lef_cells():
+    """macro -> (width, height, [(pin, use)]) from the committed LEF."""
+    path = os.path.join(ROOT, "lef", "vibiasrings.lef")
+    out, macro, pin = {}, None, None
+    for line in open(path):
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "MACRO":
+            macro = w[1][4:] if w[1].startswith("vb__") else w[1]
+            out[macro] = [0, 0, []]
+        elif w[0] == "SIZE" and macro:
+            out[macro][0], out[macro][1] = float(w[1]), float(w[3])
+        elif w[0] == "PIN" and macro:
+            pin = w[1]
+            out[macro][2].append([pin, "SIGNAL", "INPUT"])
+        elif w[0] == "USE" and pin and macro:
+            out[macro][2][-1][1] = w[1]
+        elif w[0] == "DIRECTION" and pin and macro:
+            out[macro][2][-1][2] = w[1]
+        elif w[0] == "END" and len(w) > 1 and w[1] == pin:
+            pin = None
+    return out
+
+
+# ---- boolean functions ---------------------------------------------------------------
+def fvars(expr):
+    return sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr)))
+
+
+def feval(expr, env):
+    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    py = re.sub(r"[A-Za-z_][A-Za-z0-9_]*",
+                lambda m: m.group(0) if m.group(0) in ("not", "and", "or") else str(int(env[m.group(0)])), py)
+    return int(bool(eval(py)))
+
+
+def sensitize(expr, pins, p):
+    """(side-input values, (timing_sense, sense under those values)) for pin p of expr;
+    the first sensitizing assignment, a positive one preferred."""
+    others = [q for q in pins if q != p]
+    found = []
+    for code in range(2 ** len(others)):
+        env = {q: (code >> (len(others) - 1 - i)) & 1 for i, q in enumerate(others)}
+        a = feval(expr, dict(env, **{p: 0}))
+        b = feval(expr, dict(env, **{p: 1}))
+        if a != b:
+            found.append((env, "positive_unate" if b > a else "negative_unate"))
+    if not found:
+        return None, None
+    senses = set(s for _, s in found)
+    sense = senses.pop() if len(senses) == 1 else "non_unate"
+    env, s = ([f for f in found if f[1] == "positive_unate"] or found)[0]
+    return env, (sense, s)
+
+
+# ---- ngspice ---------------------------------------------------------------------------
+def run_spice(deck, work, name):
+    lib = vbsim.pdk_lib()
+    vbsim.need("ngspice")
+    os.makedirs(work, exist_ok=True)
+    shutil.copy(os.path.join(os.path.dirname(lib), "spinit"), os.path.join(work, ".spiceinit"))
+    # one thread: on these small decks more threads cost CPU (2.5 x on dfrtp_1) for little time
+    with open(os.path.join(work, ".spiceinit"), "a") as f:
+        f.write("set num_threads=1\n")
+    with open(os.path.join(work, name + ".sp"), "w") as f:
+        f.write("\n".join(deck) + "\n.end\n")
+    r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=work, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    log = r.stdout + r.stderr
+    with open(os.path.join(work, name + ".log"), "w") as f:
+        f.write(log)
+    if r.returncode:
+        raise Bad("ngspice failed on %s/%s.sp (see .log)" % (work, name))
+    return log
+
+
+def header(corner, title):
+    lib = vbsim.pdk_lib()
+    return ["* " + title, ".lib \"%s\" %s" % (lib, corner["model"]), ".temp %g" % corner["temp"],
+            ".option gmin=1e-15", "VDD vdd 0 %g" % corner["vdd"], "VPBS vpb 0 %g" % corner["vpb"],
+            "VNBS vnb 0 %g" % corner["vnb"]]
+
+
+def values(log, tag):
+    """Lines 'TAG a=1 b=2 ...' -> list of dicts; a blank value is None."""
+    out = []
+    for line in log.splitlines():
+        w = line.split()
+        if w and w[0] == tag:
+            d = {}
+            for x in w[1:]:
+                k, _, v = x.partition("=")
+                try:
+                    d[k] = float(v)
+                except ValueError:
+                    d[k] = None
+            out.append(d)
+    return out
+
+
+def axes(corner, c):
+    slews = [corner["step"] * s for s in SLEW_STEPS]
+    loads = [LOAD_UNIT * c["drive"] * l for l in LOAD_STEPS]
+    return slews, loads
+
+
+def window(corner, c, slew, load):
+    """Time allowed for one output edge to settle."""
+    tr = slew / (HI_TH - LO_TH)
+    return WIN * corner["step"] * c.get("slow", 1.0) * (1 + load / (LOAD_UNIT * 10 * c["drive"])) + 2 * tr
+
+
+def tstep(corner, c, tstop):
+    """Transient step (and so its largest step): stop / NPTS, but never above TMAX x
+    sqrt(slow) corner steps."""
+    return min(tstop / NPTS, TMAX * corner["step"] * math.sqrt(c.get("slow", 1.0)))
+
+
+def bp_alter(corner, edges, tstop):
+    """alter line for VBP, a dummy PWL source whose corners are breakpoints every half
+    corner step from each input edge start to BP_SPAN steps after its end: the output
+    edges are resolved finely, the settling tails take the coarse step."""
+    dt = corner["step"] / 2
+    ts = []
+    for t0, t1 in edges:
+        t, end = t0, t1 + BP_SPAN * corner["step"]
+        while t < end and t < tstop:
+            if not ts or t > ts[-1] + dt / 10:
+                ts.append(t)
+            t += dt
+    pts = " ".join("%.6g %g" % (t, (n % 2) * 1e-3) for n, t in enumerate(ts))
+    return "alter @VBP[pwl] = [ %s %.6g 0 ]" % (pts, tstop * 2)
+
+
+def pin_order(cell, lef):
+    return [p for p, use, _ in lef[cell][2] if use == "SIGNAL"]
+
+
+def leak_copy(net, ins, n):
+    """Leakage copy n: every input from its own DC source (VLS<n>_<pin>), VPWR metered by VL<n>."""
+    nodes = {"VGND": "0", "VPB": "vpb", "VNB": "vnb", "VPWR": "lvp%d" % n}
+    out = ["VL%d vdd lvp%d 0" % (n, n)]
+    for p in ins:
+        nodes[p] = "ls%d_%s" % (n, p.lower())
+        out.append("VLS%d_%s ls%d_%s 0 0" % (n, p, n, p.lower()))
+    return out + [net.inst("XLEAK%d" % n, nodes, "lk%d" % n)]
+
+
+def static_copy(net, n):
+    """Leakage copy n of a cell without inputs; pins Magic merged (the tap: VPWR = VPB)
+    are driven once, as the first of VPWR VGND VPB VNB."""
+    nodes, taken = {}, set()
+    for p in ("VPWR", "VGND", "VPB", "VNB"):
+        if p in net.alias and net.alias[p] not in taken:
+            taken.add(net.alias[p])
+            nodes[p] = {"VPWR": "lvp%d" % n, "VGND": "0", "VPB": "vpb", "VNB": "vnb"}[p]
+    return ["VL%d vdd lvp%d 0" % (n, n), net.inst("XLEAK%d" % n, nodes, "lk%d" % n)]
+
+
+def leak_ops(cells, states, vdd):
+    """An operating point per input-state index; every cell's leakage copy takes its
+    state of that index (or its last), and every VL current is echoed."""
+    out = []
+    for s in range(max(len(states[c]) for c in cells)):
+        for n, cell in enumerate(cells):
+            if s < len(states[cell]):
+                out += ["alter VLS%d_%s dc = %g" % (n, p, v * vdd) for p, v in states[cell][s].items()]
+        out.append("op")
+        for n, cell in enumerate(cells):
+            if s < len(states[cell]):
+                out += ["let lk = i(VL%d)" % n, "echo LEAK n=%d s=%d i=$&lk" % (n, s)]
+        out.append("destroy all")
+    return out
+
+
+def leak_values(log, cell, n, corner, states, vdd):
+    got = {int(d["s"]): d["i"] for d in values(log, "LEAK")
+           if d.get("s") is not None and d.get("n") == n}
+    if len(got) != len(states) or any(v is None for v in got.values()):
+        raise Bad("%s %s: no operating point for every input state" % (cell, corner["name"]))
+    return [(states[s], vdd * abs(got[s])) for s in range(len(states))]
+
+
+# ---- combinational cells ---------------------------------------------------------------
+def char_group(cells, cfg, corner, build, work, lef):
+    """Every combinational cell of CELLS (one settling factor `slow`, so one set of
+    windows) and every static cell in one ngspice run: one copy per arc, one leakage
+    copy per cell.  Returns {cell: result}."""
+    vdd = corner["vdd"]
+    comb = [x for x in cells if cfg[x]["kind"] == "comb"]
+    static = [x for x in cells if cfg[x]["kind"] not in ("comb", "ff")]
+    if len(set(cfg[x]["slow"] for x in comb)) > 1:
+        raise Bad("group %s mixes settling factors (slow=)" % " ".join(comb))
+    nets = {x: vbsim.Netlist(vbsim.pex_path(build, x), x, "vb__" + x) for x in cells}
+    deck = header(corner, "%s %s: NLDM tables" % (" ".join(cells), corner["name"]))
+    deck += [nets[x].text for x in cells]
+    power = {"VGND": "0", "VPB": "vpb", "VNB": "vnb"}
+    arcs, ins_of = [], {}
+    for cell in comb:
+        c = cfg[cell]
+        outs = [o for o, _ in c["funcs"]]
+        ins = [p for p in pin_order(cell, lef) if p not in outs]
+        ins_of[cell] = ins
+        for o, f in c["funcs"]:
+            for p in ins:
+                side, sense = sensitize(f, ins, p)
+                if side is not None:
+                    arcs.append({"cell": cell, "in": p, "out": o, "side": side,
+                                 "sense": sense[0], "meas": sense[1]})
+    for k, a in enumerate(arcs):
+        nodes = dict(power, VPWR="vp%d" % k)
+        nodes[a["in"]] = "in%d" % k
+        nodes[a["out"]] = "out%d" % k
+        for q, v in a["side"].items():
+            nodes[q] = "vdd" if v else "0"
+        deck.append("VM%d vdd vp%d 0" % (k, k))
+        deck.append("VIN%d in%d 0 0" % (k, k))
+        deck.append("CL%d out%d 0 1f" % (k, k))
+        deck.append(nets[a["cell"]].inst("XA%d" % k, nodes, "a%d" % k))
+    # leakage: one copy per cell, every input state of every cell in the same `op`s
+    states = {}
+    for n, cell in enumerate(cells):
+        if cell in comb:
+            ins = ins_of[cell]
+            states[cell] = [{p: (s >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)}
+                            for s in range(2 ** len(ins))]
+            deck += leak_copy(nets[cell], ins, n)
+        else:
+            states[cell] = [{}]
+            deck += static_copy(nets[cell], n)
+    deck += ["VBP bp 0 PWL(0 0 1 0)", "RBP bp 0 1k"]
+    ctl = [".control"] + leak_ops(cells, states, vdd)
+    if arcs:
+        c0 = cfg[comb[0]]
+        slews, _ = axes(corner, c0)
+        h = vdd / 2
+        ctl.append("save " + " ".join("v(in%d) v(out%d) i(VM%d) i(VIN%d)" % (k, k, k, k)
+                                      for k in range(len(arcs))))
+        for i, sl in enumerate(slews):
+            for j in range(len(LOAD_STEPS)):
+                tr = sl / (HI_TH - LO_TH)
+                W = window(corner, c0, sl, axes(corner, c0)[1][j])
+                td = tr
+                t1, t2 = td + tr + W, td + 2 * tr + 2 * W
+                for k, a in enumerate(arcs):
+                    ld = axes(corner, cfg[a["cell"]])[1][j]
+                    ctl.append("alter @VIN%d[pulse] = [ 0 %g %g %g %g %g %g ]" % (k, vdd, td, tr, tr, W, 4 * t2))
+                    ctl.append("alter CL%d = %g" % (k, ld))
+                if c0["slow"] > 1:      # coarse step (long windows): refine the edges
+                    ctl.append(bp_alter(corner, ((td, td + tr), (t1, t1 + tr)), t2))
+                ctl.append("tran %g %g" % (tstep(corner, c0, t2), t2))
+                fields = []
+                for k, a in enumerate(arcs):
+                    pos = a["meas"] == "positive_unate"
+                    e1, e2 = ("RISE", "FALL") if pos else ("FALL", "RISE")
+                    m = [("d1", "TRIG v(in%d) VAL=%g RISE=1 TARG v(out%d) VAL=%g %s=1" % (k, h, k, h, e1)),
+                         ("d2", "TRIG v(in%d) VAL=%g FALL=1 TARG v(out%d) VAL=%g %s=1" % (k, h, k, h, e2))]
+                    for nm, e in (("t1", e1), ("t2", e2)):
+                        a_, b_ = (LO_TH, HI_TH) if e == "RISE" else (HI_TH, LO_TH)
+                        m.append((nm, "TRIG v(out%d) VAL=%g %s=1 TARG v(out%d) VAL=%g %s=1"
+                                  % (k, a_ * vdd, e, k, b_ * vdd, e)))
+                    m += [("e1", "INTEG i(VM%d) FROM=%g TO=%g" % (k, td, t1)),
+                          ("e2", "INTEG i(VM%d) FROM=%g TO=%g" % (k, t1, t2)),
+                          ("i1", "FIND i(VM%d) AT=%g" % (k, t1 - 0.01 * W)),
+                          ("i2", "FIND i(VM%d) AT=%g" % (k, t2 - 0.01 * W)),
+                          ("s1", "FIND v(out%d) AT=%g" % (k, t1 - 0.01 * W)),
+                          ("s2", "FIND v(out%d) AT=%g" % (k, t2 - 0.01 * W)),
+                          ("q1", "INTEG i(VIN%d) FROM=%g TO=%g" % (k, td, td + tr + 0.5 * W)),
+                          ("q2", "INTEG i(VIN%d) FROM=%g TO=%g" % (k, t1, t1 + tr + 0.5 * W))]
+                    for nm, spec in m:
+                        ctl.append("meas tran %s_%d %s" % (nm, k, spec))
+                        fields.append("%s_%d=$&%s_%d" % (nm, k, nm, k))
+                ctl.append("echo PT i=%d j=%d %s" % (i, j, " ".join(fields)))
+                ctl.append("destroy all")
+    ctl += ["quit", ".endc"]
+    log = run_spice(deck + ctl, work, "tables")
+    out = {}
+    for n, cell in enumerate(cells):
+        leakage = leak_values(log, cell, n, corner, states[cell], vdd)
+        if cell in static:
+            out[cell] = {"cell": cell, "kind": cfg[cell]["kind"], "corner": corner["name"], "leakage": leakage}
+        else:
+            sl_, ld_ = axes(corner, cfg[cell])
+            out[cell] = {"cell": cell, "kind": "comb", "corner": corner["name"], "slews": sl_, "loads": ld_,
+                         "arcs": [], "leakage": leakage, "pincap": {}}
+    if not arcs:
+        return out
+    pts = values(log, "PT")
+    npts = len(SLEW_STEPS) * len(LOAD_STEPS)
+    if len(pts) != npts:
+        raise Bad("%s %s: %d of %d table points" % (" ".join(comb), corner["name"], len(pts), npts))
+    for k, a in enumerate(arcs):
+        cell, c = a["cell"], cfg[a["cell"]]
+        slews, loads = axes(corner, c)
+        pos = a["meas"] == "positive_unate"
+        T = {n: [[None] * len(loads) for _ in slews] for n in
+             ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        cap = {}
+        for pt in pts:
+            i, j = int(pt["i"]), int(pt["j"])
+            g = lambda n: pt.get("%s_%d" % (n, k))
+            for n in ("d1", "d2", "t1", "t2", "e1", "e2", "i1", "i2", "s1", "s2", "q1", "q2"):
+                if g(n) is None:
+                    raise Bad("%s %s: arc %s->%s, slew %g, load %g: measurement %s failed"
+                              % (cell, corner["name"], a["in"], a["out"], slews[i], loads[j], n))
+            ld = loads[j]
+            W = window(corner, c, slews[i], ld)
+            # settled: the output at the end of each window within 5 % of its rail
+            for n, want in (("s1", 1 if pos else 0), ("s2", 0 if pos else 1)):
+                if abs(g(n) - want * vdd) > 0.05 * vdd:
+                    raise Bad("%s %s: arc %s->%s, slew %g, load %g: output not settled (%.3f V)"
+                              % (cell, corner["name"], a["in"], a["out"], slews[i], ld, g(n)))
+            tr = slews[i] / (HI_TH - LO_TH)
+            # energy from VPWR in each window, static current taken out
+            E1 = vdd * (g("e1") - g("i1") * (tr + W))
+            E2 = vdd * (g("e2") - g("i2") * (tr + W))
+            r_, f_ = ("d1", "d2") if pos else ("d2", "d1")
+            T["cell_rise"][i][j] = g(r_)
+            T["cell_fall"][i][j] = g(f_)
+            T["rise_transition"][i][j] = g("t1" if pos else "t2")
+            T["fall_transition"][i][j] = g("t2" if pos else "t1")
+            Er, Ef = (E1, E2) if pos else (E2, E1)
+            # internal energy: the output rise less the energy the load takes (C VDD^2)
+            T["rise_power"][i][j] = Er - ld * vdd * vdd
+            T["fall_power"][i][j] = Ef
+            if j == 0 and i == 2:
+                cap = {"rise": abs(g("q1")) / vdd, "fall": abs(g("q2")) / vdd}
+        out[cell]["arcs"].append(dict(a, tables=T))
+        out[cell]["pincap"].setdefault(a["in"], cap)
+    return out
+
+
+# ---- the flop --------------------------------------------------------------------------
+def ff_nodes(k, pre):
+    return {"VGND": "0", "VPB": "vpb", "VNB": "vnb", "VPWR": "%svp%d" % (pre, k),
+            "D": "%sd%d" % (pre, k), "CLK": "%sc%d" % (pre, k), "RESET_B": "%sr%d" % (pre, k),
+            "Q": "%sq%d" % (pre, k)}
+
+
+def pwl(pts):
+    return "PWL(" + " ".join("%.6g %.6g" % p for p in pts) + ")"
+
+
+def char_ff(cell, c, corner, build, work, lef):
+    vdd, h = corner["vdd"], corner["vdd"] / 2
+    net = vbsim.Netlist(vbsim.pex_path(build, cell), cell, "vb__" + cell)
+    slews, loads = axes(corner, c)
+    fast = corner["step"]        # edge of the signals that are not timed
+    deck = header(corner, "%s %s: NLDM tables" % (cell, corner["name"])) + [net.text]
+    # k=0: CLK -> Q (capture 1, then 0); k=1: RESET_B -> Q (clear after capturing 1)
+    for k in range(2):
+        deck += ["VM%d vdd vp%d 0" % (k, k), "VC%d c%d 0 0" % (k, k), "VD%d d%d 0 0" % (k, k),
+                 "VR%d r%d 0 0" % (k, k), "CL%d q%d 0 1f" % (k, k),
+                 net.inst("XA%d" % k, ff_nodes(k, ""), "a%d" % k)]
+    states = [{"CLK": (s >> 2) & 1, "D": (s >> 1) & 1, "RESET_B": s & 1} for s in range(8)]
+    deck += leak_copy(net, ["CLK", "D", "RESET_B"], 0)
+    ctl = [".control"] + leak_ops([cell], {cell: states}, vdd)
+    ctl.append("save v(c0) v(q0) v(r1) v(q1) i(VM0) i(VM1) i(VC0) i(VR1)")
+    for i, sl in enumerate(slews):
+        for j, ld in enumerate(loads):
+            tr = sl / (HI_TH - LO_TH)
+            W = window(corner, c, sl, ld)
+            T1 = W                         # first CLK edge starts (capture 1)
+            T2 = T1 + tr + 2 * W           # second CLK edge starts (capture 0)
+            tend = T2 + tr + W
+            # k0: RESET_B pulse at the start, D 1 until the middle of CLK high, then 0
+            ctl.append("alter @VR0[pwl] = [ 0 0 %g 0 %g %g ]" % (0.3 * W, 0.3 * W + fast, vdd))
+            ctl.append("alter @VD0[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T1 + tr + W, vdd, T1 + tr + W + fast))
+            ctl.append("alter @VC0[pwl] = [ 0 0 %g 0 %g %g %g %g %g 0 %g 0 %g %g ]" % (
+                T1, T1 + tr, vdd, T1 + tr + 0.5 * W, vdd, T1 + tr + 0.5 * W + fast, T2, T2 + tr, vdd))
+            # k1: D 1, one fast CLK edge captures it, RESET_B falls at T2 with the slew
+            ctl.append("alter @VD1[pwl] = [ 0 %g 1 %g ]" % (vdd, vdd))
+            ctl.append("alter @VC1[pwl] = [ 0 0 %g 0 %g %g ]" % (T1, T1 + fast, vdd))
+            ctl.append("alter @VR1[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T2, vdd, T2 + tr))
+            ctl += ["alter CL0 = %g" % ld, "alter CL1 = %g" % ld]
+            ctl.append("tran %g %g" % (tstep(corner, c, tend), tend))
+            m = [("dr", "TRIG v(c0) VAL=%g RISE=1 TARG v(q0) VAL=%g RISE=1" % (h, h)),
+                 ("df", "TRIG v(c0) VAL=%g RISE=2 TARG v(q0) VAL=%g FALL=1" % (h, h)),
+                 ("tr", "TRIG v(q0) VAL=%g RISE=1 TARG v(q0) VAL=%g RISE=1" % (LO_TH * vdd, HI_TH * vdd)),
+                 ("tf", "TRIG v(q0) VAL=%g FALL=1 TARG v(q0) VAL=%g FALL=1" % (HI_TH * vdd, LO_TH * vdd)),
+                 ("er", "INTEG i(VM0) FROM=%g TO=%g" % (T1, T1 + tr + W)),
+                 ("ef", "INTEG i(VM0) FROM=%g TO=%g" % (T2, tend)),
+                 ("ir", "FIND i(VM0) AT=%g" % (T1 + tr + 0.99 * W)),
+                 ("if", "FIND i(VM0) AT=%g" % (tend - 0.01 * W)),
+                 ("s1", "FIND v(q0) AT=%g" % (T1 + tr + 0.99 * W)),
+                 ("s2", "FIND v(q0) AT=%g" % (tend - 0.01 * W)),
+                 ("qc", "INTEG i(VC0) FROM=%g TO=%g" % (T1, T1 + tr + 0.5 * W)),
+                 ("dc", "TRIG v(r1) VAL=%g FALL=1 TARG v(q1) VAL=%g FALL=1" % (h, h)),
+                 ("tc", "TRIG v(q1) VAL=%g FALL=1 TARG v(q1) VAL=%g FALL=1" % (HI_TH * vdd, LO_TH * vdd)),
+                 ("ec", "INTEG i(VM1) FROM=%g TO=%g" % (T2, tend)),
+                 ("ic", "FIND i(VM1) AT=%g" % (tend - 0.01 * W)),
+                 ("s3", "FIND v(q1) AT=%g" % (T2 - 0.01 * W)),
+                 ("s4", "FIND v(q1) AT=%g" % (tend - 0.01 * W)),
+                 ("qr", "INTEG i(VR1) FROM=%g TO=%g" % (T2, T2 + tr + 0.5 * W))]
+            fields = []
+            for nm, spec in m:
+                ctl.append("meas tran %s %s" % (nm, spec))
+                fields.append("%s=$&%s" % (nm, nm))
+            ctl.append("echo PT i=%d j=%d %s" % (i, j, " ".join(fields)))
+            ctl.append("destroy all")
+    ctl += ["quit", ".endc"]
+    log = run_spice(deck + ctl, work, "tables")
+    leakage = leak_values(log, cell, 0, corner, states, vdd)
+    pts = values(log, "PT")
+    if len(pts) != len(slews) * len(loads):
+        raise Bad("%s %s: %d of %d table points" % (cell, corner["name"], len(pts), len(slews) * len(loads)))
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    Tq = {n: [[None] * len(loads) for _ in slews] for n in names}
+    Tc = {n: [[None] * len(loads) for _ in slews] for n in ("cell_fall", "fall_transition", "fall_power")}
+    pincap = {}
+    for pt in pts:
+        i, j = int(pt["i"]), int(pt["j"])
+        for n, v in pt.items():
+            if v is None:
+                raise Bad("%s %s: slew %g, load %g: measurement %s failed"
+                          % (cell, corner["name"], slews[i], loads[j], n))
+        ld = loads[j]
+        tr = slews[i] / (HI_TH - LO_TH)
+        W = window(corner, c, slews[i], ld)
+        for n, want in (("s1", 1), ("s2", 0), ("s3", 1), ("s4", 0)):
+            if abs(pt[n] - want * vdd) > 0.05 * vdd:
+                raise Bad("%s %s: slew %g, load %g: Q not settled (%s %.3f V)"
+                          % (cell, corner["name"], slews[i], ld, n, pt[n]))
+        Tq["cell_rise"][i][j], Tq["cell_fall"][i][j] = pt["dr"], pt["df"]
+        Tq["rise_transition"][i][j], Tq["fall_transition"][i][j] = pt["tr"], pt["tf"]
+        Tq["rise_power"][i][j] = vdd * (pt["er"] - pt["ir"] * (tr + W)) - ld * vdd * vdd
+        Tq["fall_power"][i][j] = vdd * (pt["ef"] - pt["if"] * (tr + W))
+        Tc["cell_fall"][i][j], Tc["fall_transition"][i][j] = pt["dc"], pt["tc"]
+        Tc["fall_power"][i][j] = vdd * (pt["ec"] - pt["ic"] * (tr + W))
+        if i == 2 and j == 0:
+            pincap["CLK"] = {"rise": abs(pt["qc"]) / vdd, "fall": abs(pt["qc"]) / vdd}
+            pincap["RESET_B"] = {"rise": abs(pt["qr"]) / vdd, "fall": abs(pt["qr"]) / vdd}
+    cons = constraints(cell, c, corner, net, work, pincap)
+    return {"cell": cell, "kind": "ff", "corner": corner["name"], "slews": slews, "loads": loads,
+            "leakage": leakage, "pincap": pincap, "clkq": Tq, "clear": Tc, "constraints": cons}
+
+
+CONS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
+BISECT = 7
+
+
+def constraints(cell, c, corner, net, work, pincap):
+    """Setup/hold on D, recovery/removal on RESET_B, against the CLK rising edge, at the
+    third table slew (both pins) and the first load.  One copy of the flop per
+    constraint, all bisected together in one ngspice run (the offsets are altered from
+    the control language): first the offset +W (must pass), then -W (must fail), then
+    BISECT halvings.  Pass = Q ends at the value the check wants."""
+    vdd = corner["vdd"]
+    slews, loads = axes(corner, c)
+    sl = slews[2]
+    tr = sl / (HI_TH - LO_TH)
+    W = window(corner, c, sl, loads[0])
+    fast = corner["step"]
+    T0, T1 = W, 3 * W                 # CLK rising edges: prepare, test (ramps start there)
+    tc = T1 + tr / 2                  # the test edge's 50 % point
+    tend = T1 + 2 * W
+    deck = header(corner, "%s %s: constraints" % (cell, corner["name"])) + [net.text]
+    deck.append("VCLK clk 0 " + pwl([(0, 0), (T0, 0), (T0 + tr, vdd), (T0 + tr + W * 0.8, vdd),
+                                     (T0 + 2 * tr + W * 0.8, 0), (T1, 0), (T1 + tr, vdd)]))
+    # per copy: (pwl of D as a function of x, pwl of RESET_B, wanted Q); x in the
+    # control language is the vector xK; times are strings of let-expressions.
+    spec = []
+    for k, name in enumerate(CONS):
+        rb = [("0", 0), ("%g" % (0.3 * W), 0), ("%g" % (0.3 * W + fast), vdd)]
+        if name.startswith(("setup", "hold")):
+            v = 1 if name.endswith("rise") else 0
+            if name.startswith("setup"):
+                d = [("0", 1 - v), ("%g-x%d-%g" % (tc, k, tr / 2), 1 - v), ("%g-x%d+%g" % (tc, k, tr / 2), v)]
+            else:
+                d = [("0", 1 - v), ("%g" % (T0 + tr + 0.5 * W), 1 - v), ("%g" % (T0 + tr + 0.5 * W + fast), v),
+                     ("%g+x%d-%g" % (tc, k, tr / 2), v), ("%g+x%d+%g" % (tc, k, tr / 2), 1 - v)]
+            d = [(t, lv * vdd) for t, lv in d]
+            want = v
+        else:
+            d = [("0", vdd), ("%g" % tend, vdd)]
+            sgn = "-" if name == "recovery" else "+"
+            rb = [("0", 0), ("%g%sx%d-%g" % (tc, sgn, k, tr / 2), 0), ("%g%sx%d+%g" % (tc, sgn, k, tr / 2), vdd)]
+            want = 1 if name == "recovery" else 0
+        spec.append((name, d, rb, want))
+        nodes = ff_nodes(k, "")
+        nodes["CLK"] = "clk"
+        nodes["VPWR"] = "vdd"
+        deck += ["VD%d d%d 0 PWL(0 0 1 0)" % (k, k), "VR%d r%d 0 PWL(0 0 1 0)" % (k, k),
+                 "CL%d q%d 0 %g" % (k, k, loads[0]), net.inst("XF%d" % k, nodes, "f%d" % k)]
+    ctl = [".control", "save " + " ".join("v(q%d)" % k for k in range(len(CONS)))]
+    for k in range(len(CONS)):
+        ctl += ["set lo%d = %g" % (k, -W), "set hi%d = %g" % (k, W)]
+
+    def step(xexpr, tag):
+        out = []
+        for k, (name, d, rb, want) in enumerate(spec):
+            out.append("let x%d = %s" % (k, xexpr.replace("K", str(k))))
+            for nm, pts in (("VD", d), ("VR", rb)):
+                vals = []
+                for n, (t, v) in enumerate(pts):
+                    out.append("let t%d_%d = %s" % (k, n, t))
+                    vals.append("$&t%d_%d %g" % (k, n, v))
+                out.append("alter @%s%d[pwl] = [ %s ]" % (nm, k, " ".join(vals)))
+        out.append("tran %g %g" % (tstep(corner, c, tend), tend))
+        for k, (name, d, rb, want) in enumerate(spec):
+            out.append("meas tran q%d FIND v(q%d) AT=%g" % (k, k, tend - 0.01 * W))
+            out.append("let p%d = abs(q%d - %g) lt %g" % (k, k, want * vdd, 0.1 * vdd))
+        out.append("echo %s %s" % (tag, " ".join("p%d=$&p%d" % (k, k) for k in range(len(spec)))))
+        return out
+
+    ctl += step("$hiK", "HI")
+    ctl += ["destroy all"]
+    ctl += step("$loK", "LO")
+    ctl += ["destroy all"]
+    for n in range(BISECT):
+        ctl += step("($loK + $hiK) / 2", "STEP")
+        for k in range(len(spec)):
+            ctl += ["if p%d" % k, "set hi%d = $&x%d" % (k, k), "else", "set lo%d = $&x%d" % (k, k), "end"]
+        ctl += ["destroy all"]
+    ctl += ["echo RESULT " + " ".join("hi%d=$hi%d lo%d=$lo%d" % (k, k, k, k) for k in range(len(spec))),
+            "quit", ".endc"]
+    log = run_spice(deck + ctl, work, "constraints")
+    for tag, want in (("HI", 1), ("LO", 0)):
+        got = values(log, tag)
+        if not got:
+            raise Bad("%s %s: constraint run gave no %s values" % (cell, corner["name"], tag))
+        for k, (name, *_r) in enumerate(spec):
+            if got[0].get("p%d" % k) != want:
+                raise Bad("%s %s: %s %s at offset %s%.3g s" % (cell, corner["name"], name,
+                          "fails" if want else "passes", "+" if want else "-", W))
+    r = values(log, "RESULT")
+    if not r:
+        raise Bad("%s %s: constraint bisection gave no result" % (cell, corner["name"]))
+    return {name: r[0]["hi%d" % k] for k, (name, *_r) in enumerate(spec)}
+
+
+def clean(pts):
+    out = []
+    for t, v in sorted(pts):
+        t = max(t, 0.0)
+        if out and t <= out[-1][0]:
+            t = out[-1][0] + 1e-15
+        out.append((t, v))
+    return out
+
+
+# ---- Liberty ---------------------------------------------------------------------------
+def num(x):
+    if x == 0:
+        return "0"
+    return "%.*g" % (DIGITS, x)
+
+
+def table(name, tmpl, slews, loads, T, tscale, indent):
+    p = " " * indent
+    rows = ", \\\n".join(p + "  \"" + ", ".join(num(v * tscale) for v in row) + "\"" for row in T)
+    return [p + "%s (%s) {" % (name, tmpl),
+            p + "  index_1 (\"%s\");" % ", ".join(num(s * 1e9) for s in slews),
+            p + "  index_2 (\"%s\");" % ", ".join(num(l * 1e12) for l in loads),
+            p + "  values ( \\", rows + " \\", p + "  );", p + "}"]
+
+
+def when(st):
+    return "&".join(("%s" if v else "!%s") % p for p, v in st.items())
+
+
+def pg_lines(pins):
+    out = []
+    types = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    for p in ("VPWR", "VGND", "VPB", "VNB"):
+        if p in pins:
+            out += ["    pg_pin (%s) {" % p, "      voltage_name : %s;" % p,
+                    "      pg_type : %s;" % types[p], "    }"]
+    return out
+
+
+def related(pins):
+    out = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+    bias = [p for p in ("VPB", "VNB") if p in pins]
+    if bias:
+        out.append("      related_bias_pin : \"%s\";" % " ".join(bias))
+    return out
+
+
+def cell_lib(res, c, corner, lef):
+    cell = res["cell"]
+    w, hgt, lpins = lef[cell]
+    pins = [p for p, _, _ in lpins]
+    L = ["  cell (vb__%s) {" % cell, "    area : %s;" % num(w * hgt)]
+    if c["kind"] == "phys":
+        L.append("    dont_use : true;")
+    if c["ternary"]:
+        L.append("    /* ternary cell: binary-compatible arcs only (inputs 0 / VDD); its 0.9 V level is not in Liberty */")
+    if c["schmitt"]:
+        L.append("    /* Schmitt cell: output %s follows the upper input threshold VT+, output %s the lower VT- */"
+                 % (("fall", "rise") if c["funcs"][0][1].startswith("!") else ("rise", "fall")))
+    lk = res["leakage"]
+    L.append("    cell_leakage_power : %s;" % num(sum(v for _, v in lk) / len(lk) * 1e9))
+    if len(lk) > 1:
+        for st, v in lk:
+            L += ["    leakage_power () {", "      when : \"%s\";" % when(st),
+                  "      value : %s;" % num(v * 1e9), "    }"]
+    L += pg_lines(pins)
+    if c["kind"] == "ff":
+        L += ["    ff (IQ, IQN) {", "      clocked_on : \"CLK\";", "      next_state : \"D\";",
+              "      clear : \"!RESET_B\";", "    }"]
+    if c["kind"] == "tie":
+        for p, f in (("HI", "1"), ("LO", "0")):
+            if p in pins:
+                L += ["    pin (%s) {" % p, "      direction : output;", "      function : \"%s\";" % f]
+                L += related(pins) + ["    }"]
+    if c["kind"] == "comb":
+        outs = [o for o, _ in c["funcs"]]
+        for p in [q for q in pins if q in res["pincap"]]:
+            cp = res["pincap"][p]
+            L += ["    pin (%s) {" % p, "      direction : input;"] + related(pins)
+            L += ["      capacitance : %s;" % num((cp["rise"] + cp["fall"]) / 2 * 1e12),
+                  "      rise_capacitance : %s;" % num(cp["rise"] * 1e12),
+                  "      fall_capacitance : %s;" % num(cp["fall"] * 1e12), "    }"]
+        for o, f in c["funcs"]:
+            L += ["    pin (%s) {" % o, "      direction : output;", "      function : \"%s\";" % f]
+            L += related(pins)
+            L.append("      max_capacitance : %s;" % num(res["loads"][-1] * 1e12))
+            for a in [a for a in res["arcs"] if a["out"] == o]:
+                T = a["tables"]
+                L += ["      timing () {", "        related_pin : \"%s\";" % a["in"],
+                      "        timing_sense : %s;" % a["sense"], "        timing_type : combinational;"]
+                for n in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    L += table(n, "delay_5x5", res["slews"], res["loads"], T[n], 1e9, 8)
+                L.append("      }")
+            for a in [a for a in res["arcs"] if a["out"] == o]:
+                T = a["tables"]
+                L += ["      internal_power () {", "        related_pin : \"%s\";" % a["in"]]
+                L += table("rise_power", "power_5x5", res["slews"], res["loads"], T["rise_power"], 1e12, 8)
+                L += table("fall_power", "power_5x5", res["slews"], res["loads"], T["fall_power"], 1e12, 8)
+                L.append("      }")
+            L.append("    }")
+    if c["kind"] == "ff":
+        cons = res["constraints"]
+        for p in ("CLK", "D", "RESET_B"):
+            L += ["    pin (%s) {" % p, "      direction : input;"] + related(pins)
+            if p == "CLK":
+                L.append("      clock : true;")
+            cp = res["pincap"].get(p)
+            if cp is None:
+                cp = res["pincap"]["CLK"] if False else None
+            if cp is not None:
+                L += ["      capacitance : %s;" % num((cp["rise"] + cp["fall"]) / 2 * 1e12)]
+            if p == "D":
+                for typ, a, b in (("setup_rising", "setup_rise", "setup_fall"), ("hold_rising", "hold_rise", "hold_fall")):
+                    L += ["      timing () {", "        related_pin : \"CLK\";", "        timing_type : %s;" % typ,
+                          "        rise_constraint (scalar) {", "          values (\"%s\");" % num(cons[a] * 1e9),
+                          "        }", "        fall_constraint (scalar) {",
+                          "          values (\"%s\");" % num(cons[b] * 1e9), "        }", "      }"]
+            if p == "RESET_B":
+                for typ, a in (("recovery_rising", "recovery"), ("removal_rising", "removal")):
+                    L += ["      timing () {", "        related_pin : \"CLK\";", "        timing_type : %s;" % typ,
+                          "        rise_constraint (scalar) {", "          values (\"%s\");" % num(cons[a] * 1e9),
+                          "        }", "      }"]
+            L.append("    }")
+        Tq, Tc = res["clkq"], res["clear"]
+        L += ["    pin (Q) {", "      direction : output;", "      function : \"IQ\";"] + related(pins)
+        L.append("      max_capacitance : %s;" % num(res["loads"][-1] * 1e12))
+        L += ["      timing () {", "        related_pin : \"CLK\";", "        timing_sense : non_unate;",
+              "        timing_type : rising_edge;"]
+        for n in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += table(n, "delay_5x5", res["slews"], res["loads"], Tq[n], 1e9, 8)
+        L += ["      }", "      timing () {", "        related_pin : \"RESET_B\";",
+              "        timing_sense : positive_unate;", "        timing_type : clear;"]
+        for n in ("cell_fall", "fall_transition"):
+            L += table(n, "delay_5x5", res["slews"], res["loads"], Tc[n], 1e9, 8)
+        L += ["      }", "      internal_power () {", "        related_pin : \"CLK\";"]
+        L += table("rise_power", "power_5x5", res["slews"], res["loads"], Tq["rise_power"], 1e12, 8)
+        L += table("fall_power", "power_5x5", res["slews"], res["loads"], Tq["fall_power"], 1e12, 8)
+        L += ["      }", "      internal_power () {", "        related_pin : \"RESET_B\";"]
+        L += table("fall_power", "power_5x5", res["slews"], res["loads"], Tc["fall_power"], 1e12, 8)
+        L += ["      }", "    }"]
+    L.append("  }")
+    return "\n".join(L) + "\n"
+
+
+def lib_header(corner):
+    name = corner["name"]
+    vdd = corner["vdd"]
+    slews, loads = axes(corner, {"drive": 1})
+    H = """/* vibiasrings, corner %(name)s: model section %(model)s, %(temp)g C, VPWR %(vdd)g V,
+   VGND 0 V, VPB %(vpb)g V, VNB %(vnb)g V.
+   Generated by `make lib` (char/char.py, ngspice on Magic's flat R+C extraction of each
+   cell); do not edit.  Slews 20-80 %% of VPWR, delays 50 %% to 50 %%, ideal-ramp inputs.
+   Tables: index_1 input slew (ns), index_2 output load (pF); the load axis is scaled by
+   each cell's drive (char/cells.cfg).
+   internal_power: energy (pJ) drawn from VPWR per output transition, less C_load * VDD^2
+   for an output rise (OpenSTA adds 1/2 C VDD^2 per transition as switching energy).
+   Leakage per input state (nW) from a DC operating point; cell_leakage_power is their mean.
+   Schmitt cells (vb__schmitt_inv_1, vb__schmitt_buf_1): one table per edge; the edge
+   switched by a rising input follows the upper threshold VT+, the other the lower VT-.
+   Ternary cells (vb__sti_1, vb__pti_1, vb__nti_1, vb__sti_lvt_1): binary-compatible arcs
+   only (input at 0 V or VPWR); their 0.9 V middle level is not described here.
+   dfrtp_1: setup/hold/recovery/removal are scalars at slew %(cs)s ns, bisected (7 halvings
+   from +/- one settling window; pass = Q takes the value the check wants).
+   Bias pins: VPB (pg_type nwell) and VNB (pg_type pwell) are related_bias_pin of every
+   signal pin; they are driven apart from VPWR/VGND only through tapbias cells. */
+library (vibiasrings__%(name)s) {
+  delay_model : table_lookup;
+  technology (cmos);
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  revision : 1.0;
+  nom_process : 1.0;
+  nom_temperature : %(temp)g;
+  nom_voltage : %(vdd)g;
+  operating_conditions (%(name)s) {
+    process : 1.0;
+    temperature : %(temp)g;
+    voltage : %(vdd)g;
+  }
+  default_operating_conditions : %(name)s;
+  voltage_map (VPWR, %(vdd)g);
+  voltage_map (VGND, 0);
+  voltage_map (VPB, %(vpb)g);
+  voltage_map (VNB, %(vnb)g);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_max_transition : %(maxtr)s;
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("%(i1)s");
+    index_2 ("%(i2)s");
+  }
+  power_lut_template (power_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("%(i1)s");
+    index_2 ("%(i2)s");
+  }
+""" % dict(name=name, model=corner["model"], temp=corner["temp"], vdd=vdd, vpb=corner["vpb"],
+           vnb=corner["vnb"], cs=num(slews[2] * 1e9), maxtr=num(slews[-1] * 1e9),
+           i1=", ".join(num(s * 1e9) for s in slews), i2=", ".join(num(l * 1e12) for l in loads))
+    return H
+
+
+# ---- commands ---------------------------------------------------------------------------
+def groups(cname):
+    """[(group, [cells])] of a corner: one ngspice run each.  ff: the flop; sN: the
+    combinational cells with slow=N (one set of settling windows); the cells without
+    arcs join the group of the smallest N (or 'static' if there is none)."""
+    cfg = cells_cfg()
+    cells = corners_cfg()[cname]["cells"]
+    out = {}
+    for x in cells:
+        k = cfg[x]["kind"]
+        if k == "ff":
+            out.setdefault("ff", []).append(x)
+        elif k == "comb":
+            out.setdefault("s%g" % cfg[x]["slow"], []).append(x)
+    comb = sorted((g for g in out if g != "ff"), key=lambda g: float(g[1:]))
+    static = [x for x in cells if cfg[x]["kind"] not in ("comb", "ff")]
+    if static:
+        out.setdefault(comb[0] if comb else "static", []).extend(static)
+    order = comb + ["ff"] + ["static"]
+    return [(g, out[g]) for g in order if g in out]
+
+
+def all_groups():
+    return [(cn, g, cells) for cn in corners_cfg() for g, cells in groups(cn)]
+
+
+def cmd_group(cname, group, build):
+    cfg = cells_cfg()
+    cors = corners_cfg()
+    if cname not in cors:
+        raise Bad("unknown corner '%s' (char/corners.cfg has %s)" % (cname, " ".join(cors)))
+    corner = cors[cname]
+    gs = dict(groups(cname))
+    if group not in gs:
+        raise Bad("corner %s has no group '%s' (it has %s)" % (cname, group, " ".join(gs)))
+    cells = gs[group]
+    every = all_groups()
+    n = [(a, b) for a, b, _ in every].index((cname, group)) + 1
+    print("char [%d/%d] %s %s: %s" % (n, len(every), cname, group, " ".join(cells)), flush=True)
+    lef = lef_cells()
+    for cell in cells:
+        if cell not in lef:
+            raise Bad("lef/vibiasrings.lef has no macro vb__%s" % cell)
+    outdir = os.path.join(build, "char", cname)
+    work = os.path.join(outdir, group)
+    os.makedirs(work, exist_ok=True)
+    if group == "ff":
+        res = {x: char_ff(x, cfg[x], corner, build, work, lef) for x in cells}
+    else:
+        res = char_group(cells, cfg, corner, build, work, lef)
+    for cell in cells:
+        text = cell_lib(res[cell], cfg[cell], corner, lef)
+        for ext, data in ((".json", json.dumps(res[cell], indent=1)), (".lib", text)):
+            tmp = os.path.join(outdir, cell + ext + ".tmp")
+            with open(tmp, "w") as f:
+                f.write(data)
+            os.replace(tmp, os.path.join(outdir, cell + ext))
+
+
+def cmd_lib(cname, build, out):
+    cors = corners_cfg()
+    if cname not in cors:
+        raise Bad("unknown corner '%s' (char/corners.cfg has %s)" % (cname, " ".join(cors)))
+    corner = cors[cname]
+    parts = []
+    for cell in corner["cells"]:
+        p = os.path.join(build, "char", cname, cell + ".lib")
+        if not os.path.exists(p):
+            raise Bad("no %s (run make lib)" % p)
+        parts.append(open(p).read())
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(out + ".tmp", "w") as f:
+        f.write(lib_header(corner) + "".join(parts) + "}\n")
+    os.replace(out + ".tmp", out)
+    print("lib %s: %d cells" % (out, len(parts)))
+
+
+def main(argv):
+    try:
+        if len(argv) == 4 and argv[0] == "group":
+            cmd_group(argv[1], argv[2], argv[3])
+        elif len(argv) == 4 and argv[0] == "lib":
+            cmd_lib(argv[1], argv[2], argv[3])
+        elif len(argv) == 1 and argv[0] == "groups":
+            for cn, g, cells in all_groups():
+                print(cn, g, " ".join(cells))
+        else:
+            die("usage: char.py group CORNER GROUP BUILD | lib CORNER BUILD OUT | groups")
+    except (Bad, vbsim.Bad, vbsim.Fail) as e:
+        die(str(e))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,125 @@
+# ==== block (issue 8): OpenROAD block with our library, STA, merged-GDS DRC and LVS =====
+# flow/: synth.sh (Yosys, abc on our Liberty), cutobs.py (router LEF: cells' cuts as OBS),
+# pnr.tcl (OpenROAD: rows, body-bias island, taps, PDN, bias straps, place, fill, route,
+# rcx SPEF), def2gds.py (KLayout merge), lvs.sh + extract.tcl + v2spice.py (Magic flat
+# extraction vs the routed netlist in netgen), sta.tcl (OpenSTA + SPEF, tt and ss).
+# The same script P&Rs the design with sky130_fd_sc_hd for comparison (hd).
+#   make B=build-x block [BLOCK_LIB_TT=... BLOCK_LIB_SS=... BLOCK_PERIOD=ns]
+#   make block-report      regenerates reports/block.md (fresh-checked in make test)
+#   make plots             + $(B)/plots/vbblock.png (routed block, KLayout; not committed)
+# Damage cases: tests/cases/blockdamage/*.txt (flow/damage.sh); bad input: flow/badinput.sh.
+BLOCK_LIB_TT ?= lib/vibiasrings__tt_025C_1v80.lib
+BLOCK_LIB_SS ?= lib/vibiasrings__ss_100C_1v60.lib
+# 25 ns: the ternary probe outputs are the slowest paths (vb__nti_1 rise into 10 fF:
+# 7.7 ns tt, 12.6 ns ss); at 10 ns they fail setup at tt and ss.
+BLOCK_PERIOD ?= 25
+HD_LIB_DIR    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_TT         = $(HD_LIB_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SS         = $(HD_LIB_DIR)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+BK           := $(B)/block
+BLOCK_SRC    := flow/vbblock.v flow/synth.sh flow/stubs.py flow/hd_map.v flow/pnr.tcl lef/vibiasrings.lef lef/vbsite.lef
+BLOCK_GDS     = $(CELLS:%=$(B)/gds/vb__%.gds)
+# island numbers for the merge (as tcl/vb/bias.tcl and verify/island.tcl draw them):
+# end-cap width, dnwell past the end-cap, joining-nwell outer and inner x, half height, y
+ISLAND_NUMS   = 6.9 1.26 1.66 0.23 0.66 3.68
+BLOCK_DAMAGE := $(basename $(notdir $(wildcard tests/cases/blockdamage/*.txt)))
+BLOCK_BADINPUT := pnr_libset pnr_no_netlist v2spice_unknown_cell report_no_stats lvs_no_layout
+BLOCK_RESULTS := $(T)/block/synth-vb.result $(T)/block/route-vb.result \
+  $(T)/block/drc-magic-vb.result $(T)/block/drc-klayout-vb.result $(T)/block/lvs-vb.result $(T)/block/cells-used-vb.result \
+  $(T)/block/sta-vb-tt.result $(T)/block/sta-vb-ss.result \
+  $(T)/block/synth-hd.result $(T)/block/route-hd.result $(T)/block/drc-klayout-hd.result \
+  $(T)/block/sta-hd-tt.result $(T)/block/sta-hd-ss.result \
+  $(BLOCK_DAMAGE:%=$(T)/block-damage/%.result) $(BLOCK_BADINPUT:%=$(T)/block-badinput/%.result) \
+  $(T)/fresh/block.md.result
+RESULTS += $(BLOCK_RESULTS)
+
+.PHONY: block block-report
+all: block-report
+block: $(BLOCK_RESULTS)
+	@verify/summary.sh $(BLOCK_RESULTS)
+
+# The Liberty files are read, never made here: naming lib/*.lib as a prerequisite would
+# run mk/lib.mk's characterization.  $(BK)/lib.sum changes only when their content does.
+$(BK)/lib.sum: ALWAYS
+	@mkdir -p $(@D)
+	@md5sum $(BLOCK_LIB_TT) $(BLOCK_LIB_SS) > $@.tmp 2>&1 || true
+	@cmp -s $@.tmp $@ && rm -f $@.tmp || mv $@.tmp $@
+
+$(T)/block/synth-vb.result: $(BLOCK_SRC) $(BK)/lib.sum
+	@$(REC) flow/synth.sh vb $(BLOCK_LIB_TT) $(BK)/vb/syn.v
+$(T)/block/synth-hd.result: $(BLOCK_SRC)
+	@$(REC) flow/synth.sh hd $(HD_TT) $(BK)/hd/syn.v
+
+$(BK)/vibiasrings_cuts.lef: lef/vibiasrings.lef $(BLOCK_GDS) flow/cutobs.py
+	@mkdir -p $(@D)
+	@$(KLAYOUT) flow/cutobs.py -rd lef=lef/vibiasrings.lef -rd gds="$(BLOCK_GDS)" -rd out=$@ >/dev/null
+
+# PASS only with zero routed DRC violations
+BLOCK_ROUTE = $(REC) bash -c "VB_LIBSET=$(1) VB_NET=$(BK)/$(1)/syn.v VB_LIB=$(2) VB_OUT=$(BK)/$(1) $(3) \
+	  openroad -no_splash -no_init -exit flow/pnr.tcl > $(BK)/$(1)/pnr.log 2>&1; \
+	  d=\$$(awk '\$$1==\"route_drc\" {print \$$2}' $(BK)/$(1)/stats.txt 2>/dev/null); \
+	  if [ \"\$$d\" = 0 ]; then echo PASS route $(1): 0 routed DRC violations; \
+	  elif [ -n \"\$$d\" ]; then echo FAIL route $(1): \$$d routed DRC violations, see $(BK)/$(1)/route_drc.rpt; \
+	  else echo FAIL route $(1): \$$(tail -1 $(BK)/$(1)/pnr.log); fi"
+$(T)/block/route-vb.result: $(T)/block/synth-vb.result $(BK)/vibiasrings_cuts.lef
+	@$(call BLOCK_ROUTE,vb,$(BLOCK_LIB_TT),VB_CELL_LEF=$(BK)/vibiasrings_cuts.lef)
+$(T)/block/route-hd.result: $(T)/block/synth-hd.result
+	@$(call BLOCK_ROUTE,hd,$(HD_TT),)
+
+# the routed block merged with the cells' GDS (vb: with the island's deep nwell)
+$(BK)/vb/vbblock.gds: $(T)/block/route-vb.result $(BLOCK_GDS) flow/def2gds.py
+	@$(KLAYOUT) flow/def2gds.py -rd defin=$(BK)/vb/vbblock.def \
+	  -rd lefs="$(HD_LIB_DIR)/techlef/sky130_fd_sc_hd__nom.tlef $(CURDIR)/lef/vbsite.lef $(CURDIR)/lef/vibiasrings.lef" \
+	  -rd gds="$(BLOCK_GDS)" -rd island="$$(awk '{print $$2, $$3, $$4}' $(BK)/vb/island.txt) $(ISLAND_NUMS)" -rd out=$@ >/dev/null
+$(BK)/hd/vbblock.gds: $(T)/block/route-hd.result flow/def2gds.py
+	@$(KLAYOUT) flow/def2gds.py -rd defin=$(BK)/hd/vbblock.def \
+	  -rd lefs="$(HD_LIB_DIR)/techlef/sky130_fd_sc_hd__nom.tlef $(HD_LIB_DIR)/lef/sky130_fd_sc_hd.lef" \
+	  -rd gds="$(HD_LIB_DIR)/gds/sky130_fd_sc_hd.gds" -rd out=$@ >/dev/null
+
+$(T)/block/drc-magic-vb.result: $(BK)/vb/vbblock.gds verify/drc.sh verify/drc_magic.tcl
+	@$(REC) verify/drc.sh magic $< vbblock $(BK)/drc vb
+$(T)/block/drc-klayout-vb.result: $(BK)/vb/vbblock.gds verify/drc.sh
+	@$(REC) verify/drc.sh klayout $< vbblock $(BK)/drc vb
+$(T)/block/drc-klayout-hd.result: $(BK)/hd/vbblock.gds verify/drc.sh
+	@$(REC) verify/drc.sh klayout $< vbblock $(BK)/drc hd
+$(T)/block/lvs-vb.result: $(BK)/vb/vbblock.gds flow/lvs.sh flow/extract.tcl flow/v2spice.py $(wildcard netlists/*.spice)
+	@$(REC) flow/lvs.sh $< vbblock $(BK)/vb/vbblock.v $(BK)/lvs vb
+
+$(T)/block/cells-used-vb.result: $(T)/block/route-vb.result flow/cellsused.py
+	@$(REC) python3 flow/cellsused.py $(BLOCK_LIB_TT) $(BK)/vb/vbblock.v
+
+$(T)/block/sta-vb-%.result: $(T)/block/route-vb.result flow/sta.tcl $(BK)/lib.sum
+	@$(REC) env VB_LIB=$(if $(filter tt,$*),$(BLOCK_LIB_TT),$(BLOCK_LIB_SS)) \
+	  VB_NET=$(BK)/vb/vbblock_sta.v VB_SPEF=$(BK)/vb/vbblock.spef VB_PERIOD=$(BLOCK_PERIOD) VB_CORNER=vb-$* \
+	  sta -no_init -exit flow/sta.tcl
+$(T)/block/sta-hd-%.result: $(T)/block/route-hd.result flow/sta.tcl
+	@$(REC) env VB_LIB=$(if $(filter tt,$*),$(HD_TT),$(HD_SS)) \
+	  VB_NET=$(BK)/hd/vbblock_sta.v VB_SPEF=$(BK)/hd/vbblock.spef VB_PERIOD=$(BLOCK_PERIOD) VB_CORNER=hd-$* \
+	  sta -no_init -exit flow/sta.tcl
+
+$(T)/block-damage/%.result: tests/cases/blockdamage/%.txt $(BK)/vb/vbblock.gds $(BK)/lib.sum flow/damage.sh flow/damage.py flow/lvs.sh flow/sta.tcl flow/cellsused.py
+	@$(REC) flow/damage.sh $* $(BK) $(BLOCK_LIB_TT)
+
+$(T)/block-badinput/%.result: flow/badinput.sh flow/pnr.tcl flow/v2spice.py flow/report.py flow/lvs.sh
+	@$(REC) flow/badinput.sh $* $(BK)/badinput/$*
+
+# ---- reports/block.md ------------------------------------------------------------------
+BLOCK_REPORT_IN = $(filter-out $(T)/fresh/block.md.result $(BLOCK_DAMAGE:%=$(T)/block-damage/%.result) $(BLOCK_BADINPUT:%=$(T)/block-badinput/%.result),$(BLOCK_RESULTS)) flow/report.py
+BLOCK_REPORT = python3 flow/report.py $(BK) $(T)/block $(BLOCK_LIB_TT) $(BLOCK_LIB_SS) $(BLOCK_PERIOD)
+block-report: $(BLOCK_REPORT_IN)
+	@$(BLOCK_REPORT) reports/block.md
+# fresh: regenerated copy against the committed one, the "(measured)" run-time lines left out
+$(T)/fresh/block.md.result: $(BLOCK_REPORT_IN) verify/fresh.sh ALWAYS
+	@mkdir -p $(BK)/fresh
+	@$(BLOCK_REPORT) $(BK)/fresh/block.md >/dev/null
+	@grep -v '(measured)$$' $(BK)/fresh/block.md > $(BK)/fresh/block.new.md
+	@rm -f $(BK)/fresh/block.old.md; [ ! -f reports/block.md ] || grep -v '(measured)$$' reports/block.md > $(BK)/fresh/block.old.md
+	@$(REC) verify/fresh.sh reports/block.md $(BK)/fresh/block.new.md $$([ -f reports/block.md ] && echo $(BK)/fresh/block.old.md || echo reports/block.md) "make block-report"
+
+# ---- make plots: the routed block as PNG ----------------------------------------------
+plots: $(B)/plots/vbblock.png
+$(B)/plots/vbblock.png: $(BK)/vb/vbblock.gds verify/render.py
+	@mkdir -p $(@D)
+	@$(KLAYOUT) verify/render.py -rd gds=$< -rd png=$@ -rd scale=20 >/dev/null
+	@echo "plot $@"
+# ==== end of block =====================================================================

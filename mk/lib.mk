@@ -1,0 +1,67 @@
+# ==== Liberty views (issue 7): char/, lib/ ==========================================
+# char/char.py drives ngspice on the flat R+C extraction ($(B)/pex) of each cell, one
+# run per corner x group of cells (`python3 char/char.py groups`; char/corners.cfg says
+# which cells each corner has), so make -j spreads the groups.
+#   make lib                      every lib/vibiasrings__<corner>.lib
+#   make lib LIB_CORNERS="tt_025C_1v80"
+# Checks (RESULTS): fresh (committed = regenerated), sta (OpenSTA read_liberty),
+# libparse (liberty-parser, pinned, in $(B)/venv), resim (an independent transient per
+# cell lands within 10 % of the table), libdamage (a halved delay must fail resim).
+LIB_ALL      := $(shell awk '{sub(/\#.*/,"")} NF {print $$1}' char/corners.cfg)
+LIB_CORNERS  ?= $(LIB_ALL)
+LIB_SRC      := char/char.py char/cells.cfg char/corners.cfg sim/sim.py lef/vibiasrings.lef
+LIB_DAMAGE   := $(basename $(notdir $(wildcard tests/cases/libdamage/*.txt)))
+LIB_RESIM    := tt_025C_1v80 tt_025C_0v40
+LIBREQ       := char/requirements.txt
+# One ngspice run per corner x group (char/char.py groups): words corner:group:cell,cell,...
+LIB_GROUPS   := $(shell python3 char/char.py groups | awk '{c = $$3; for (i = 4; i <= NF; i++) c = c "," $$i; print $$1 ":" $$2 ":" c}')
+lib_w = $(word $(2),$(subst :, ,$(1)))
+lib_cells = $(subst $(comma), ,$(call lib_w,$(1),3))
+comma := ,
+
+.PHONY: lib
+lib: $(LIB_CORNERS:%=lib/vibiasrings__%.lib)
+all: lib
+
+define LIB_GROUP_RULE
+$(B)/char/$(call lib_w,$(1),1)/$(call lib_w,$(1),2).ok: $(foreach c,$(call lib_cells,$(1)),$(B)/pex/$(c).ok) $(LIB_SRC)
+	@python3 char/char.py group $(call lib_w,$(1),1) $(call lib_w,$(1),2) $(B) && touch $$@
+endef
+$(foreach g,$(LIB_GROUPS),$(eval $(call LIB_GROUP_RULE,$(g))))
+
+define LIB_CORNER_RULE
+$(B)/lib/vibiasrings__$(1).lib: $(foreach g,$(filter $(1):%,$(LIB_GROUPS)),$(B)/char/$(1)/$(call lib_w,$(g),2).ok)
+	@python3 char/char.py lib $(1) $(B) $$@
+endef
+$(foreach k,$(LIB_ALL),$(eval $(call LIB_CORNER_RULE,$(k))))
+
+lib/%.lib: $(B)/lib/%.lib
+	@mkdir -p lib && cp $< $@
+
+# liberty-parser, the one Python package the project imports, pinned, in its own venv.
+$(B)/venv/.ok: $(LIBREQ)
+	@python3 -m venv $(B)/venv >/dev/null 2>&1 || { echo "error: python3 -m venv failed (install python3-venv)" >&2; exit 1; }
+	@$(B)/venv/bin/pip install -q -r $(LIBREQ) >$(B)/venv.log 2>&1 || { echo "error: pip could not install $$(tr '\n' ' ' < $(LIBREQ))(see $(B)/venv.log)" >&2; exit 1; }
+	@touch $@
+
+LIB_RESULTS := \
+  $(LIB_ALL:%=$(T)/fresh/vibiasrings__%.lib.result) \
+  $(LIB_ALL:%=$(T)/sta/%.result) $(LIB_ALL:%=$(T)/libparse/%.result) \
+  $(LIB_RESIM:%=$(T)/resim/%.result) $(LIB_DAMAGE:%=$(T)/libdamage/%.result)
+RESULTS += $(LIB_RESULTS)
+
+$(T)/fresh/vibiasrings__%.lib.result: $(B)/lib/vibiasrings__%.lib char/libfresh.sh ALWAYS
+	@$(REC) char/libfresh.sh lib/vibiasrings__$*.lib $< "make lib"
+
+$(T)/sta/%.result: $(B)/lib/vibiasrings__%.lib char/sta.sh
+	@$(REC) char/sta.sh $< $(B)/sta/$*
+
+$(T)/libparse/%.result: $(B)/lib/vibiasrings__%.lib $(B)/venv/.ok char/libparse.py
+	@$(REC) $(B)/venv/bin/python char/libparse.py $<
+
+$(T)/resim/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
+	@$(REC) python3 char/resim.py $< $* $(B) $(B)/resim/$*
+
+$(T)/libdamage/%.result: tests/cases/libdamage/%.txt $(B)/lib/vibiasrings__tt_025C_1v80.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
+	@$(REC) python3 char/resim.py --damage $< $(B)/lib/vibiasrings__tt_025C_1v80.lib tt_025C_1v80 $(B) $(B)/libdamage/$*
+# ==== end of Liberty views ===========================================================

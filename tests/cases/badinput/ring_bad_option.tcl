@@ -1,0 +1,2 @@
+# expect: vb::ring: unknown option '-stage'
+vb::ring inv_1 -stage 31

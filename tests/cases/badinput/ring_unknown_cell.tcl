@@ -1,0 +1,2 @@
+# expect: vb::ring: unknown cell 'inv_9'
+vb::ring inv_9 -stages 31

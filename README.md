@@ -19,8 +19,11 @@ generate now.
 ## Requirements
 
 - Magic (8.3), netgen, KLayout (0.30, with its Python), ngspice, Icarus Verilog, tclsh,
-  GNU make, python3 (standard library only: the project imports no Python package yet,
-  so there is nothing to install).
+  GNU make, python3 (with `venv`), OpenSTA (`sta`, for the Liberty check).
+- One Python package: liberty-parser (PyPI), pinned with its dependencies in
+  `char/requirements.txt`. It is the only package the project imports, only to read the
+  Liberty files back in `make test`; make installs it itself into `$(B)/venv` (nothing
+  is installed system-wide). Everything else is python3's standard library.
 - `PDK_ROOT` pointing at the folder that holds `sky130A` (open_pdks).
 
 Both commands stop with a one-line error when `PDK_ROOT` or a tool is missing
@@ -33,9 +36,25 @@ Both commands stop with a one-line error when `PDK_ROOT` or a tool is missing
 | cells | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tcl/build.tcl`, one run per cell (`VB_CELLS=<cell>`) | `build/mag/vb__<cell>.mag`, `build/gds/vb__<cell>.gds` |
 | lef | Magic `lef write` per cell, joined; the site from `tcl/vb/tech.tcl` | `lef/vibiasrings.lef`, `lef/vbsite.lef` |
 | docs | `tcl/template_doc.tcl`, `tcl/bias_doc.tcl` | `docs/template.md`, `docs/bias.md` and their figures |
-| reports | `verify/contacts.py`, `verify/area.py`, `verify/xor_kit.py` | `reports/single_contacts.md`, `reports/cells.md`, `reports/kit_xor.md` |
+| reports | `verify/contacts.py`, `char/report.py` (area table from `verify/area.py`, then FO4 delay, energy, leakage beside the kit's inv_1/nand2_1), `verify/xor_kit.py` | `reports/single_contacts.md`, `reports/cells.md`, `reports/kit_xor.md` |
+| lib | `char/char.py`: ngspice on the R+C extraction, one run per corner x group of cells | `lib/vibiasrings__<corner>.lib` |
 
 `make B=build-x ...` uses another build folder, so separate builds can run side by side.
+
+Other targets, each in its own fragment `mk/<area>.mk`:
+
+| target | what | output |
+|---|---|---|
+| `make structures` | `vb::ring` / `vb::chain` macros from `tcl/structures.tcl` (calls in `mk/structures.mk`) | `build/struct/<name>/` |
+| `make block` | the OpenROAD block `flow/vbblock.v`: Yosys, OpenROAD, merged GDS, DRC, LVS, OpenSTA at tt and ss, and the same Verilog through sky130_fd_sc_hd | `build/block/`, `reports/block.md` |
+| `make bd` | the bulk-driven cells (`cells/bd.list`, 3-row macros) | `build/gds/vb__bd_*.gds`, `reports/bulk_driven.md` |
+| `make sim` | every simulation proof (cells, ternary VTCs, body effect, Schmitt, lvt ring, ring/chain macros) at tt and ss | `build/test/sim/` |
+| `make sweep` | every corner x every body-bias step, in parallel | `reports/sweep.csv`, `reports/sweep.md`, `reports/lvt_ring.md` |
+| `make plots` | VTC families, ring waveforms, the routed block (PNG, not committed) | `build/plots/` |
+| `make ci-time` | `make test` on a clean clone on 2 cores (`taskset -c 0,1 make -j2`) | `reports/ci_time.md` |
+
+At the end of `make test` a table gives each stage's time (`verify/times.py`: busy
+seconds and span per check folder and build step) and the wall time of the run.
 
 ## What `make test` checks
 
@@ -51,20 +70,26 @@ Both commands stop with a one-line error when `PDK_ROOT` or a tool is missing
 | xor | no cell equal to a kit cell (XOR of diff, tap, poly, li1, met1 against every same-width hd cell); a planted kit cell must be found | each cell |
 | island | biased cells inside a complete deep-nwell island: both DRCs, margin, LVS with every body proven on VNB/VPB | `tests/cases/bias/` |
 | sim | ngspice on the Magic R+C extraction against the Verilog model run in Icarus, at tt and ss (`make sim`) | each cell; `tests/cases/simdamage/` must fail |
-| fresh | committed `docs/`, `reports/` and `lef/` equal what the sources generate | |
+| fresh | committed `docs/`, `reports/`, `lef/` and `lib/` equal what the sources generate | |
+| sta, libparse | OpenSTA `read_liberty` (no error or warning); liberty-parser in `$(B)/venv` reads every file, pg/bias pins checked | `lib/*.lib` |
+| resim | an independent transient per cell at a table point lands within 10 % of the table; a halved delay (`tests/cases/libdamage/`) must fail it | `lib/` at tt 1.8 V and 0.4 V |
 
 The abutment array (`build/tb/abut.gds`) places every cell side by side, as drawn and
 mirrored in x, in three rows: one as drawn, one mirrored above it sharing VPWR, one
 mirrored below sharing VGND, with taps at the ends of each run.
 
-Damage cases (`tests/cases/damage/`, each names the check that must fail): li1 and poly
-spacing cut below the rule (both DRCs), an li1 shape legal but inside the margin
-(margin), the only contact of inv_1's input removed, nand2_1's input B cut, the tap's
-n-tap contacts removed, buf_8's stage link cut, mux2_1's A0/A1 swapped, dfrtp_1's D/CLK
-swapped, nand2_lvt_1's A/B swapped, schmitt_inv_1's feedback cut, a tapbias p-tap moved
-onto VGND (LVS, and island LVS). LEF pins moved off their shapes (`tests/cases/lefdamage/`),
-a kit cell planted in the library (xor), and the simulation damages in
-`tests/cases/simdamage/` (inverted models, cut feedback, leaky decap, ...).
+Damage cases: each makes a damaged copy in the build folder, runs the real check on it,
+and passes only when that check fails; the test report lists every case with the check
+that caught it, and a case no check catches fails the run.
+
+| folder | cases (check that must fail) |
+|---|---|
+| `tests/cases/damage/` | li1, poly and met1 spacing cut below the rule (Magic DRC and KLayout); an li1 shape legal but inside the margin (margin); the only contact of inv_1's input, and dfrtp_1's single RESET_B mcon from `reports/single_contacts.md`, removed; nand2_1's input B and buf_8's stage link cut; mux2_1 A0/A1, dfrtp_1 D/CLK and nand2_lvt_1 A/B swapped; schmitt_inv_1's feedback cut; the tap's n-tap contacts removed; a tapbias p-tap moved onto VGND (LVS, and island LVS); bd_inv_1's input cut from its p-well (LVS) |
+| `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands |
+| `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net (lefpins) |
+| `tests/cases/libdamage/` | a Liberty delay halved (resim) |
+| `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain (LVS, oscillation); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model |
+| xor | a kit cell planted in the library must be found |
 
 ## Cells
 
@@ -100,6 +125,19 @@ allowed bias ranges: `docs/bias.md`. Simulation benches: `sim/README.md`.
 3. One line in `cells/cells.list`: the cell and the kit cell it is compared with.
 4. `make -j test`. A new wiring primitive goes in a file of its own in `tcl/vb/`.
 
+## Liberty views (lib/)
+
+`make lib` writes `lib/vibiasrings__<corner>.lib` for the corners of `char/corners.cfg`:
+tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (every row cell), tt_025C_0v90 (all but sti_1
+and nti_1, which reach no rail at 0.9 V), tt_025C_0v40 and ss_100C_0v40 (lvt cells and
+the physical cells), and tt_025C_1v80_rbb0v40 / _fbb0v40 (VNB -/+0.4 V, VPB VDD +/-0.4 V;
+ternary cells, tapbias, biasend). `char/char.py` is our own characterizer (stdlib):
+5 x 5 slew x load NLDM tables, internal power, leakage per input state, pin capacitance,
+dfrtp_1 clock-to-Q, clear, setup/hold and recovery/removal. Schmitt cells: the edge a
+rising input switches follows VT+, the other VT-. Ternary cells: binary-compatible arcs
+only. Pins VPWR/VGND are primary power/ground, VPB nwell, VNB pwell, and every signal pin
+names them as related power, ground and bias pins. Details: `char/README.md`.
+
 ## Layout of the repository
 
     tcl/vb/        the vb:: package: tech.tcl (all numbers), fet.tcl, cell.tcl, stage.tcl
@@ -108,4 +146,8 @@ allowed bias ranges: `docs/bias.md`. Simulation benches: `sim/README.md`.
     netlists/      hand-written schematics
     verify/        DRC, LVS, margin, damage, bad-input checks and report generators
     tests/cases/   damage and bad-input cases written by the project
+    char/          the Liberty characterizer and its checks; lib/ its committed output
+    sim/           simulation benches (sim.py per cell, bench.py measurements, structures.py, bd.py)
+    flow/          the OpenROAD block (synthesis, place and route, merge, LVS, STA)
+    mk/            one Makefile fragment per area (lib, block, structures, sweep, bd, ci-time)
     docs/ reports/ generated, committed

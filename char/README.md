@@ -1,0 +1,68 @@
+# char/: Liberty views (make lib)
+
+    make B=build-x -j3 lib                               # every lib/vibiasrings__<corner>.lib
+    make B=build-x -j3 lib LIB_CORNERS=tt_025C_1v80
+
+`char/char.py` is our own characterizer: a thin Python (stdlib) driver of ngspice on the
+flat R+C extraction of each cell (`$(B)/pex/<cell>/`, `sim/sim.py pex`).  One ngspice run
+per corner x group of cells (`char/char.py groups`; make target
+`$(B)/char/<corner>/<group>.ok`, progress `char [n/m] corner group: cells`): a group is
+every combinational cell with the same settling factor `slow=` (so one set of windows:
+s1, s4, s40, s120), with the cells without arcs joining the first; the flop is a group of
+its own (two runs: tables, constraints).  Every arc is an independent copy of its cell in
+the group's deck, and the 5 x 5 slew x load points are stepped inside the run with
+`alter` (no re-parse, no model reload).  `char/char.py lib` joins the cell groups into
+the corner's file.  ngspice runs with one thread (`set num_threads=1` in .spiceinit):
+on these small decks more threads cost 2.5 x the CPU for little time.
+
+- Slews 20-80 % (slew_derate_from_library 1), ideal-ramp inputs, delays 50-50 %.
+- Axes: slews = step x (1 3 8 20 50), loads = (1 4 10 25 60) x 0.5 fF x drive
+  (char/corners.cfg `step`, char/cells.cfg `drive=`).  Each edge gets a settling window
+  (20 x step x slow x (1 + load / 5 fF x drive), plus twice the input ramp); an output
+  that has not reached its rail (within 5 %) at the end of a window stops the run with an
+  error.  Transient step: run length / 300, at most 2 x step x sqrt(slow); groups with
+  slow > 1 also get breakpoints every half step over each input edge and 20 steps after
+  it (their fast edge, e.g. pti_1's rise, next to a slow one).
+- internal_power: energy from VPWR per output edge (leakage taken out), less C VDD^2 for
+  an output rise.  Leakage per input state from DC operating points of one extra copy.
+  Pin capacitance from the charge the input source delivers over an edge.
+- dfrtp_1: CLK -> Q (rising_edge), RESET_B -> Q (clear), ff group; setup/hold on D and
+  recovery/removal on RESET_B are scalars, bisected together (one flop copy per
+  constraint, 7 halvings in the control language of one ngspice run; pass = Q ends at the
+  value the check wants).
+- Schmitt cells: an inverting cell's output fall is switched by the input crossing the
+  upper threshold VT+, its rise by the lower VT-; the tables hold those delays (50 % of
+  the input to 50 % of the output), so both thresholds show.  Buffers the other way round.
+- Ternary cells (sti_1, pti_1, nti_1, sti_lvt_1): binary-compatible arcs only (inputs at
+  0 V and VPWR); the 0.9 V level is not in Liberty.  Stated in each file's header.
+- pg_pins: VPWR primary_power, VGND primary_ground, VPB nwell, VNB pwell (as the LEF has
+  them); every signal pin has related_power_pin VPWR, related_ground_pin VGND and
+  related_bias_pin "VPB VNB".  Bias corners (`_rbb0v40`, `_fbb0v40`) set VNB/VPB in the
+  voltage_map and the simulation.
+
+## Checks (`make test`, mk/lib.mk)
+| check | how |
+|---|---|
+| fresh/vibiasrings__<corner>.lib | committed file = regenerated (date/version lines normalised), char/libfresh.sh |
+| sta/<corner> | OpenSTA `read_liberty`: no error, no warning (char/sta.sh) |
+| libparse/<corner> | liberty-parser (PyPI, pinned in char/requirements.txt, installed by make in `$(B)/venv`) reads the file; pg and related pins are checked (char/libparse.py) |
+| resim/tt_025C_1v80, resim/tt_025C_0v40 | char/resim.py: an independent plain transient (one copy per cell, waveforms written out, crossings found in Python, step = stop / 4000, one transient per bucket of cells whose stop times lie within 8 x) at the middle table point; cell_rise and cell_fall of each cell's first unate arc (dfrtp_1: CLK -> Q) within 10 % |
+| libdamage/<case> | tests/cases/libdamage/*.txt: a table of a cell scaled (inv_1 cell_fall x 0.5); resim must fail naming it |
+
+liberty-parser (and what pip pulls with it: lark, numpy, sympy, mpmath) is the only
+Python package the project imports; it lives only in the venv under the build folder.
+
+## Corners and what is left out
+char/corners.cfg lists each corner's cells.  tt_025C_0v90 leaves out sti_1 and nti_1
+(at 0.9 V sti_1's output stops near 0.46 V and nti_1's rise near 0.07 V: no rail, so no
+binary arc); its step is 0.4 ns (nor2_1's rise at 0.9 V needs the longer window).  The
+0.4 V corners hold the lvt cells and the physical cells.  The bias corners hold the
+ternary cells (the biased cells of the row) with tapbias and biasend.
+
+## reports/cells.md (char/report.py)
+`make reports` / fresh/cells: verify/area.py's area table, then an FO4 bench (one
+ngspice run at 1.8 V with the kit's inv_1 and nand2_1 beside our cells; the ternary cells
+in a second run with a 100 ns period; the lvt cells at 0.4 V in a third, again beside
+the two kit cells).  Leakage there is from DC operating points (input low and high), not
+from the transient (its current is below the simulator's absolute tolerance).  A
+negative rise or fall (nti_1) means the cell switches before its input crosses 50 %.
