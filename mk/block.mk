@@ -108,13 +108,11 @@ BLOCK_REPORT_IN = $(filter-out $(T)/fresh/block.md.result $(BLOCK_DAMAGE:%=$(T)/
 BLOCK_REPORT = python3 flow/report.py $(BK) $(T)/block $(BLOCK_LIB_TT) $(BLOCK_LIB_SS) $(BLOCK_PERIOD)
 block-report: $(BLOCK_REPORT_IN)
 	@$(BLOCK_REPORT) reports/block.md
-# fresh: regenerated copy against the committed one, the "(measured)" run-time lines left out
+# fresh: a regenerated copy against the committed one
 $(T)/fresh/block.md.result: $(BLOCK_REPORT_IN) verify/fresh.sh ALWAYS
 	@mkdir -p $(BK)/fresh
 	@$(BLOCK_REPORT) $(BK)/fresh/block.md >/dev/null
-	@grep -v '(measured)$$' $(BK)/fresh/block.md > $(BK)/fresh/block.new.md
-	@rm -f $(BK)/fresh/block.old.md; [ ! -f reports/block.md ] || grep -v '(measured)$$' reports/block.md > $(BK)/fresh/block.old.md
-	@$(REC) verify/fresh.sh reports/block.md $(BK)/fresh/block.new.md $$([ -f reports/block.md ] && echo $(BK)/fresh/block.old.md || echo reports/block.md) "make block-report"
+	@$(REC) verify/fresh.sh reports/block.md $(BK)/fresh/block.md reports/block.md "make block-report"
 
 # ---- make plots: the routed block as PNG ----------------------------------------------
 plots: $(B)/plots/vbblock.png
