@@ -69,6 +69,18 @@ def check_cell(cell):
         raise Bad("unknown cell '%s' (not in cells/cells.list)" % cell)
 
 
+def structure_cells():
+    """Cells of the test structures' own list (cells/array.list): extracted, not walked."""
+    out = []
+    p = os.path.join(ROOT, "cells", "array.list")
+    if os.path.exists(p):
+        for line in open(p):
+            line = line.split("#", 1)[0].split()
+            if line:
+                out.append(line[0])
+    return out
+
+
 def pdk_lib():
     pdk = os.environ.get("PDK_ROOT", "")
     if not pdk:
@@ -1030,7 +1042,8 @@ def main(argv):
     cmd, args = argv[1], argv[2:]
     try:
         if cmd == "pex" and len(args) == 3:
-            check_cell(args[0])
+            if args[0] not in structure_cells():
+                check_cell(args[0])
             pex_cell(args[0], args[1], args[2])
             return
         if cmd in ("run", "hyst") and len(args) == 3:

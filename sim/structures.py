@@ -1,16 +1,21 @@
 #!/usr/bin/env python3
-"""Simulation proofs of the test-structure macros (tcl/vb/ring.tcl, chain.tcl), on the
-flat R+C extraction of each macro (verify/struct_extract.tcl, mode rc) in ngspice.
+"""Simulation proofs of the test-structure macros (tcl/vb/ring.tcl, chain.tcl, array.tcl), on the
+flat extraction of each macro (verify/struct_extract.tcl; mode c, grounded C, unless
+VB_STRUCT_PEX=rc) in ngspice.
 
-  sim/structures.py pex NAME BUILD [DIR]      extract BUILD/struct/NAME (or DIR/NAME) with R+C
+  sim/structures.py pex NAME BUILD [DIR]      extract BUILD/struct/NAME (or DIR/NAME)
   sim/structures.py ring NAME CORNER BUILD    EN high: the ring oscillates (RO and OUT);
                                               EN low: it stops; frequency against supply
                                               (and against body bias for a biased ring;
                                               the lowest working supply for the lvt ring)
   sim/structures.py chain NAME CORNER BUILD   a step at IN: delay per stage from the taps
+  sim/structures.py array NAME CORNER BUILD   every address in turn: DC VTC of the selected
+                                              cell at VOUT against the cell alone, a transient
+                                              through the addresses, tgsw_1's on-resistance
+                                              and leakage
   sim/structures.py damage CASE BUILD         tests/cases/structdamage/CASE.txt built with
                                               its damage (verify/struct.sh damage) must
-                                              fail the ring check
+                                              fail its macro's check
   sim/structures.py report BUILD OUT NAME=CALL...  reports/structures.md from the JSON results
                                               and the generator calls
 
@@ -30,6 +35,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "sim"))
+from sim import Netlist, pex_path  # noqa: E402  (one extracted-netlist reader for all benches)
 TEMP = 27
 PAD_LOAD = 1e-12
 
@@ -409,6 +416,225 @@ def chain(name, corner, build, d=None, tag_out=None):
         "%.2f ns" % (res["by_vdd"][1]["per_stage"] * 1e9), taps[0], taps[-1])
 
 
+# ---- vb::array ------------------------------------------------------------------------
+ARRAY_STEP = 0.1         # VIN staircase step (V), 0 .. VDD
+ARRAY_BSTEP = 0.02        # biased arrays: VIN step of the bias sweeps
+ARRAY_BIAS = (-0.4, 0.4)  # biased arrays: VNB = b, VPB = VDD - b, besides zero
+ARRAY_WINDOW = 1e-6      # transient: time per address (pti_1 at ss lifts 1 pF slowly at VIN 0.9 V)
+ARRAY_TRAN_TOL = 0.100   # transient: VOUT within 100 mV of the DC level at the window's end
+ARRAY_TOL = 0.030        # VOUT through the array within 30 mV of the cell's own DC VTC
+ARRAY_ID = 0.100         # ... and at least 100 mV closer to it than to any other kind's VTC
+
+
+def thresholds(vins, curve, vdd):
+    """VIN where VOUT first falls through 0.75 VDD and 0.25 VDD (linear between points)."""
+    out = []
+    for lvl in (0.75 * vdd, 0.25 * vdd):
+        x = None
+        for (a, ya), (b, yb) in zip(zip(vins, curve), zip(vins[1:], curve[1:])):
+            if ya >= lvl > yb:
+                x = a + (b - a) * (ya - lvl) / (ya - yb)
+                break
+        out.append(x)
+    return out
+
+
+def array_layout(d, name):
+    """Sites of an array macro from its NAME.cells: {(r, c): cell}, and the column bits."""
+    sites = {}
+    for line in open(os.path.join(d, name + ".cells")):
+        w = line.split()
+        m = re.fullmatch(r"x(\d+)_(\d+)", w[0]) if w else None
+        if m:
+            sites[(int(m.group(1)), int(m.group(2)))] = w[1]
+    if not sites:
+        raise Fail("%s.cells lists no sites" % name)
+    cols = 1 + max(c for r, c in sites)
+    nc = 0
+    while (1 << nc) < cols:
+        nc += 1
+    return sites, nc
+
+
+def cell_vtc(cell, corner, build, work, vins, vdd=1.8, b=0.0):
+    """DC VTC of the cell's own R+C extraction (build/pex), ideal input, no load; body
+    bias b: VNB = b, VPB = VDD - b (b > 0 forward)."""
+    nl = Netlist(pex_path(build, cell), cell, "dut_" + cell)
+    out = "Y" if "Y" in nl.alias else "X"
+    step = vins[1] - vins[0]
+    d = ["* %s DC VTC %s" % (cell, corner), '.lib "%s" %s' % (lib(), corner), ".temp %g" % TEMP,
+         ".option gmin=1e-15 reltol=1e-4", nl.text,
+         "VDD VPWR 0 %g" % vdd, "VSS VGND 0 0", "VIN IN 0 0", "VNB VNB 0 %g" % b, "VPB VPB 0 %g" % (vdd - b),
+         nl.inst("XD", {"A": "IN", out: "OUT", "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPB", "VNB": "VNB"}, "xd"),
+         ".dc VIN 0 %g %g" % (vdd + step / 2, step), ".control", "set wr_singlescale", "set wr_vecnames",
+         "option numdgt=7", "run", "wrdata wave.txt v(OUT)", ".endc"]
+    tag = "vtc_%s_%g_%g" % (cell, b, step)
+    run(d, work, tag)
+    w = wave(os.path.join(work, "wave.txt"))
+    shutil.move(os.path.join(work, "wave.txt"), os.path.join(work, tag + ".txt"))
+    xs, ys = w[list(w)[0]], w[list(w)[1]]
+    return [min(zip(xs, ys), key=lambda p: abs(p[0] - v))[1] for v in vins]
+
+
+def tgsw_bench(corner, build, work, vdd=1.8):
+    """tgsw_1 alone (R+C extraction): on-resistance VIN -> DA (1 uA drawn from DA) over
+    VIN, and the off-state leakage of each gate at the worst drain-source (VDD)."""
+    nl = Netlist(pex_path(build, "tgsw_1"), "tgsw_1", "tgsw")
+    vs = [round(0.1 * k, 3) for k in range(1, 18)]
+    base = ['.lib "%s" %s' % (lib(), corner), ".temp %g" % TEMP, ".option gmin=1e-15 reltol=1e-4", nl.text,
+            "VDD VPWR 0 %g" % vdd, "VSS VGND 0 0"]
+    pins = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR", "VNB": "VGND", "VIN": "IN", "DA": "DA",
+            "DY": "DY", "VOUT": "OUT", "S": "S", "SB": "SB"}
+    on = ["* tgsw_1 on %s" % corner] + base + [
+        "VS S 0 %g" % vdd, "VSB SB 0 0", "VIN IN 0 0", "IDA DA 0 1u", "VDY DY 0 0", "VO OUT 0 0",
+        nl.inst("XG", pins, "xg"), ".dc VIN 0.1 1.7 0.1", ".control", "set wr_singlescale", "set wr_vecnames",
+        "option numdgt=7", "run", "wrdata wave.txt v(IN) v(DA)", ".endc"]
+    run(on, work, "tgsw_on")
+    w = wave(os.path.join(work, "wave.txt"))
+    k = list(w)
+    ron = [(a - b) / 1e-6 for a, b in zip(w[k[1]], w[k[2]])]
+    off = ["* tgsw_1 off %s" % corner] + base + [
+        "VS S 0 0", "VSB SB 0 %g" % vdd, "VIN IN 0 %g" % vdd, "VDY DY 0 %g" % vdd, "VO OUT 0 0",
+        nl.inst("XG", pins, "xg"), ".op", ".control", "run",
+        "print i(VIN)", "print i(VO)", ".endc"]
+    run(off, work, "tgsw_off")
+    log = open(os.path.join(work, "tgsw_off.log")).read()
+    def cur(src):
+        m = re.search(r"^i\(%s\)\s*=\s*([-+0-9.eE]+)" % src, log, re.I | re.M)
+        if not m:
+            raise Fail("no current of %s in tgsw_off.log" % src)
+        return abs(float(m.group(1)))
+    return {"ron_max": max(ron), "ron_at": vs[ron.index(max(ron))], "ron_min": min(ron),
+            "leak_in": cur("VIN"), "leak_out": cur("VO")}
+
+
+def array(name, corner, build, d=None, tag_out=None, vdd=1.8):
+    """DC: select every address in turn (alter the address sources) and sweep VIN from 0
+    to VDD; VOUT must follow the selected cell's own DC VTC (ARRAY_TOL) and be told apart
+    from the other kinds' (ARRAY_ID).  Transient: the addresses in turn with VIN at VDD/2
+    and the 1 pF pad load on VOUT; at the end of each window VOUT must sit within
+    ARRAY_TRAN_TOL of the selected cell's DC level there."""
+    d = os.path.abspath(os.path.join(d or os.path.join(build, "struct"), name))
+    net = os.path.join(d, "pex", name + ".spice")
+    if not os.path.exists(net):
+        raise Fail("no extraction %s" % net)
+    pl = ports(net, name)
+    sites, nc = array_layout(d, name)
+    abits = sorted(int(p[1:]) for p in pl if re.fullmatch(r"A\d+", p))
+    work = os.path.join(build, "sim", "struct", corner, tag_out or name)
+    os.makedirs(work, exist_ok=True)
+    jp = os.path.join(build, "sim", "struct", corner, (tag_out or name) + ".json")
+    if os.path.exists(jp):
+        os.remove(jp)
+    nstep = int(round(vdd / ARRAY_STEP))
+    vins = [round(k * ARRAY_STEP, 4) for k in range(nstep + 1)]
+    kinds = sorted(set(sites.values()))
+    ref = {c: cell_vtc(c, corner, build, work, vins, vdd) for c in kinds}
+    order = sorted(sites, key=lambda rc: (rc[0] << nc) + rc[1])
+    addr = {rc: (rc[0] << nc) + rc[1] for rc in order}
+    biased = "VNB" in pl and "VPB" in pl
+    head = ["* %s %s" % (name, corner), '.lib "%s" %s' % (lib(), corner), ".temp %g" % TEMP,
+            ".option gmin=1e-15", ".include \"%s\"" % net, "VDD VPWR 0 %g" % vdd, "VSS VGND 0 0",
+            "XM %s %s" % (" ".join(pl), name), "CL VOUT 0 %g" % PAD_LOAD]
+    if biased:
+        head += ["VNB VNB 0 0", "VPB VPB 0 %g" % vdd]
+    # a biased array: the first site of each kind again at every bias, on a finer grid
+    bvins = [round(k * ARRAY_BSTEP, 4) for k in range(int(round(vdd / ARRAY_BSTEP)) + 1)]
+    first = {}
+    for rc in order:
+        first.setdefault(sites[rc], rc)
+    bruns = [(b, first[c]) for b in ARRAY_BIAS for c in kinds] if biased else []
+    # ---- DC: one sweep per address
+    dk = head + ["VIN VIN 0 0"] + ["VA%d A%d 0 0" % (b, b) for b in abits]
+    dk += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for rc in order:
+        for b in abits:
+            dk.append("alter VA%d dc = %g" % (b, vdd if (addr[rc] >> b) & 1 else 0.0))
+        dk += ["dc VIN 0 %g %g" % (vdd + ARRAY_STEP / 2, ARRAY_STEP), "wrdata dc_%d.txt v(VOUT) i(VIN)" % addr[rc]]
+    for b, rc in bruns:
+        dk += ["alter VNB dc = %g" % b, "alter VPB dc = %g" % (vdd - b)]
+        for bit in abits:
+            dk.append("alter VA%d dc = %g" % (bit, vdd if (addr[rc] >> bit) & 1 else 0.0))
+        dk += ["dc VIN 0 %g %g" % (vdd + ARRAY_BSTEP / 2, ARRAY_BSTEP), "wrdata dcb_%g_%d.txt v(VOUT)" % (b, addr[rc])]
+    dk.append(".endc")
+    run(dk, work, "dc")
+    res = {"name": name, "corner": corner, "vdd": vdd, "vins": vins, "pad_load": PAD_LOAD,
+           "ref": ref, "sites": []}
+    worst = (0.0, None)
+    for rc in order:
+        r, c = rc
+        cell = sites[rc]
+        w = wave(os.path.join(work, "dc_%d.txt" % addr[rc]))
+        k = list(w)
+        curve = w[k[1]][:len(vins)]
+        iin = [abs(x) for x in w[k[2]][:len(vins)]]
+        if len(curve) != len(vins):
+            raise Fail("address %d: the DC sweep has %d points, not %d" % (addr[rc], len(curve), len(vins)))
+        dev = max(abs(a - b) for a, b in zip(curve, ref[cell]))
+        other = min((max(abs(a - b) for a, b in zip(curve, ref[o])) for o in kinds if o != cell), default=None)
+        res["sites"].append({"row": r, "col": c, "addr": addr[rc], "cell": cell, "vout": curve, "dev": dev,
+                             "other": other, "iin_max": max(iin)})
+        if dev > ARRAY_TOL:
+            raise Fail("address %d (%s, row %d col %d): VOUT through the array is %.0f mV off the cell's own VTC"
+                       " (allowed %.0f mV)" % (addr[rc], cell, r, c, dev * 1e3, ARRAY_TOL * 1e3))
+        if other is not None and other - dev < ARRAY_ID:
+            raise Fail("address %d (row %d col %d): the curve does not tell %s from the other cells"
+                       " (%.0f mV from its own VTC, %.0f mV from the nearest other)" % (addr[rc], r, c, cell, dev * 1e3, other * 1e3))
+        worst = max(worst, (dev, addr[rc]))
+    # ---- body bias through the array (biased arrays)
+    res["bias"] = []
+    for b, rc in bruns:
+        cell = sites[rc]
+        w = wave(os.path.join(work, "dcb_%g_%d.txt" % (b, addr[rc])))
+        curve = w[list(w)[1]][:len(bvins)]
+        own = cell_vtc(cell, corner, build, work, bvins, vdd, b)
+        dev = max(abs(x - y) for x, y in zip(curve, own))
+        res["bias"].append({"b": b, "addr": addr[rc], "cell": cell, "vins": bvins, "vout": curve, "ref": own,
+                            "dev": dev, "th": thresholds(bvins, curve, vdd), "th_ref": thresholds(bvins, own, vdd)})
+        if dev > ARRAY_TOL:
+            raise Fail("bias %+g V, address %d (%s): VOUT through the array is %.0f mV off the cell's own VTC at"
+                       " that bias (allowed %.0f mV)" % (b, addr[rc], cell, dev * 1e3, ARRAY_TOL * 1e3))
+        worst = max(worst, (dev, addr[rc]))
+    # ---- transient: the addresses in turn at VIN = VDD/2
+    jm = vins.index(min(vins, key=lambda v: abs(v - vdd / 2)))
+    tr = 1e-9
+    pw_a = {b: ["0 0"] for b in abits}
+    for k, rc in enumerate(order):
+        t0 = k * ARRAY_WINDOW
+        for b in abits:
+            lvl = vdd if (addr[rc] >> b) & 1 else 0.0
+            pw_a[b] += ["%.12g %g" % (t0 + tr, lvl), "%.12g %g" % (t0 + ARRAY_WINDOW, lvl)]
+    tk = head + ["VIN VIN 0 %g" % vins[jm]] + ["VA%d A%d 0 PWL(%s)" % (b, b, " ".join(pw_a[b])) for b in abits]
+    tk += [".tran %g %g" % (ARRAY_WINDOW / 100, ARRAY_WINDOW * len(order)), ".control", "set wr_singlescale",
+           "set wr_vecnames", "option numdgt=7", "run", "wrdata wave.txt v(VOUT)", ".endc"]
+    run(tk, work, "tran")
+    w = wave(os.path.join(work, "wave.txt"))
+    shutil.move(os.path.join(work, "wave.txt"), os.path.join(work, "tran.txt"))
+    t, vo = w["time"], w[list(w)[1]]
+    def at_t(ts):
+        return vo[min(range(len(t)), key=lambda i: abs(t[i] - ts))]
+    tworst = 0.0
+    for k, rc in enumerate(order):
+        v = at_t((k + 1) * ARRAY_WINDOW - 1e-9)
+        want = ref[sites[rc]][jm]
+        res["sites"][k]["tran_vout"] = v
+        tworst = max(tworst, abs(v - want))
+        if abs(v - want) > ARRAY_TRAN_TOL:
+            raise Fail("transient, address %d (%s): VOUT %.3f V at the end of its %g ns window, the cell's DC level"
+                       " at VIN %g V is %.3f V" % (addr[rc], sites[rc], v, ARRAY_WINDOW * 1e9, vins[jm], want))
+    res["tran"] = {"window": ARRAY_WINDOW, "vin": vins[jm], "worst": tworst}
+    res["tgsw"] = tgsw_bench(corner, build, work, vdd)
+    with open(jp, "w") as fh:
+        json.dump(res, fh, indent=1)
+    if bruns:
+        return ("%s %s: %d addresses; DC: each VTC within %.1f mV of its cell's own (also at body bias %s V); transient at VIN %g V: "
+                "within %.0f mV after %g ns" % (name, corner, len(order), worst[0] * 1e3, "/".join("%+g" % b for b in ARRAY_BIAS),
+                                               vins[jm], tworst * 1e3, ARRAY_WINDOW * 1e9))
+    return ("%s %s: %d addresses; DC: each VTC within %.1f mV of its cell's own; transient at VIN %g V: "
+            "within %.0f mV after %g ns" % (name, corner, len(order), worst[0] * 1e3, vins[jm], tworst * 1e3,
+                                           ARRAY_WINDOW * 1e9))
+
+
 def damage(case, build):
     f = os.path.join(ROOT, "tests", "cases", "structdamage", case + ".txt")
     if not os.path.exists(f):
@@ -426,20 +652,20 @@ def damage(case, build):
     if not r.stdout.startswith("PASS"):
         raise Fail("the damaged macro did not build: " + r.stdout.strip())
     pex(mac, build, out)
-    kind = "chain" if mac.startswith("chain_") else "ring"
+    kind = mac.split("_", 1)[0]
+    if kind not in ("ring", "chain", "array"):
+        raise Fail("macro %s is not a ring, chain or array" % mac)
     try:
-        if kind == "chain":
-            msg = chain(mac, "tt", build, out, tag_out="damage_" + case)
-        else:
-            msg = ring(mac, "tt", build, out, tag_out="damage_" + case)
+        msg = {"ring": ring, "chain": chain, "array": array}[kind](mac, "tt", build, out, tag_out="damage_" + case)
     except Fail as e:
         return "caught by the %s check [%s]" % (kind, e)
     raise Fail("not caught: " + msg)
 
 
 def parse_call(call):
-    """'vb::ring inv_1 -stages 31 -en EN' -> ('vb::ring', 'inv_1', {'-stages': '31', ...})."""
-    w = call.split()
+    """'vb::ring inv_1 -stages 31 -en EN' -> ('vb::ring', 'inv_1', {'-stages': '31', ...});
+    a braced list ({sti_1 pti_1}) is one word."""
+    w = [x.strip("{}") for x in re.findall(r"\{[^}]*\}|\S+", call)]
     if len(w) < 2 or len(w) % 2:
         raise Fail("cannot read the generator call '%s'" % call)
     return w[0], w[1], dict(zip(w[2::2], w[3::2]))
@@ -457,9 +683,9 @@ def report(build, outp, calls):
     rings = [n for n in gen if gen[n][1] == "vb::ring"]
     chains = [n for n in gen if gen[n][1] == "vb::chain"]
     corners = ("tt", "ss")
-    L = ["# Test structures: rings, chain", "",
+    L = ["# Test structures: rings, chain, array", "",
          "Generated by `make structures-report` from the `make sim` results of the macros' flat",
-         "R+C extraction (sim/structures.py); do not edit.  %g C; OUT loaded with %g pF (the" % (TEMP, PAD_LOAD * 1e12),
+         "extraction with C (sim/structures.py); do not edit.  %g C; OUT loaded with %g pF (the" % (TEMP, PAD_LOAD * 1e12),
          "stated pad load).  Generator calls (mk/structures.mk):", ""]
     for n in gen:
         L.append("- `%s`: `%s`" % (n, gen[n][0]))
@@ -550,12 +776,95 @@ def report(build, outp, calls):
                 else:
                     lib_s = "lib/ not present: no comparison"
                 L.append("| %s | %g V | %s | %s |" % (c, b["vdd"], fmt_t(b["per_stage"]), lib_s))
-    L += ["", "## Array", "",
-          "`vb::array` is not built yet (issue 9, open).  Two things are missing: a transmission-gate",
-          "cell (the library has none; mux2_1's gates are internal to it), and room for the buses: a",
-          "vb::mac macro is one two-row island with seven met1 tracks per row, while a 4 x 8 array",
-          "needs IN, OUT and ten address lines (or four row and eight column select lines) along",
-          "its length, i.e. a routing channel or met3 buses.", ""]
+    arrays = [n for n in gen if gen[n][1] == "vb::array"]
+    for n in arrays:
+        call = gen[n][0]
+        d = os.path.join(build, "struct", n)
+        mag = open(os.path.join(d, n + ".mag")).read()
+        ma, mb = map(int, re.search(r"magscale (\d+) (\d+)", mag).groups())
+        x1, y1, x2, y2 = map(int, re.search(r"FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", mag).groups())
+        u = 0.01 * ma / mb
+        refsp = open(os.path.join(d, n + ".ref.spice")).read()
+        body = refsp[refsp.index(".subckt %s " % n):]
+        nx = sum(1 for l in body.splitlines() if l.startswith("X"))
+        sites, nc = array_layout(d, n)
+        pins = re.search(r"^\.subckt %s (.*)$" % n, refsp, re.M).group(1).split()
+        nb = sum(1 for p in pins if re.fullmatch(r"A\d+", p))
+        win = next((load(c, n)["tran"]["window"] for c in corners if load(c, n)), ARRAY_WINDOW)
+        L += ["", "## %s: addressable DC-test array" % n, "",
+              "`%s`: %d sites (%d rows x %d columns, cells %s in turn), address A0..A%d (A0..A%d the column)," % (
+                  call, len(sites), 1 + max(r for r, c in sites), 1 + max(c for r, c in sites),
+                  ", ".join(gen[n][2].split()), nb - 1, nc - 1),
+              "%.2f x %.2f um, %d cell instances (decoder, sites, taps, fills).  A site is nand2_1 (row and column" % (
+                  (x2 - x1) * u, (y2 - y1) * u, nx),
+              "select) -> inv_1 -> tgsw_1 (transmission gates VIN -> A and Y -> VOUT; not selected: A held at",
+              "VGND, Y cut from VOUT) -> the cell.  DC: every address in turn, VIN swept 0 .. 1.8 V in %g V steps;" % ARRAY_STEP,
+              "each curve is compared with the cell's own extracted DC VTC (ideal input, no load).",
+              "Transient: the addresses in turn, %g ns each, VIN at 0.9 V, VOUT loaded with %g pF." % (
+                  win * 1e9, PAD_LOAD * 1e12), "",
+              "| corner | worst DC deviation from the cell's own VTC | nearest other cell's VTC | transient, end of window | VIN pad current (max) |",
+              "|---|---|---|---|---|"]
+        for c in corners:
+            r = load(c, n)
+            if not r:
+                L.append("| %s | (not run or failed) | | | |" % c); continue
+            w = max(r["sites"], key=lambda x: x["dev"])
+            o = min(x["other"] for x in r["sites"] if x["other"] is not None) if len(set(sites.values())) > 1 else None
+            L.append("| %s | %.1f mV (address %d, %s) | %s | within %.0f mV of the DC level | %s |" % (
+                c, w["dev"] * 1e3, w["addr"], w["cell"], "%.0f mV away (least)" % (o * 1e3) if o is not None else "-",
+                r["tran"]["worst"] * 1e3, "%.3g pA" % (max(x["iin_max"] for x in r["sites"]) * 1e12)))
+        L += ["", "VOUT at VIN = 0.9 V through the array (all sites of the kind) against the cell alone:", "",
+              "| corner | cell | through the array | cell alone |", "|---|---|---|---|"]
+        for c in corners:
+            r = load(c, n)
+            if not r:
+                continue
+            j = r["vins"].index(min(r["vins"], key=lambda v: abs(v - 0.9)))
+            for cell in sorted(r["ref"]):
+                vs = [x["vout"][j] for x in r["sites"] if x["cell"] == cell]
+                L.append("| %s | %s | %.3f .. %.3f V | %.3f V |" % (c, cell, min(vs), max(vs), r["ref"][cell][j]))
+        L += ["", "Access path (tgsw_1 alone, R+C extraction): on-resistance VIN -> A with 1 uA drawn, over",
+              "VIN 0.1 .. 1.7 V; off-state leakage of one gate with VDD across it.", "",
+              "| corner | on-resistance | worst at VIN | leakage, input gate | leakage, output gate | all %d unselected output gates |" % (len(sites) - 1),
+              "|---|---|---|---|---|---|"]
+        for c in corners:
+            r = load(c, n)
+            if not r:
+                continue
+            g = r["tgsw"]
+            L.append("| %s | %.2f .. %.1f kohm | %g V | %.3g pA | %.3g pA | %.3g pA |" % (
+                c, g["ron_min"] / 1e3, g["ron_max"] / 1e3, g["ron_at"], g["leak_in"] * 1e12, g["leak_out"] * 1e12,
+                g["leak_out"] * (len(sites) - 1) * 1e12))
+        L += ["", "The on-resistance peaks where both gates of the pair are weakest (VIN near VDD/2); it",
+              "carries only the cell's gate current and the off gates' leakage, so at DC the drop is",
+              "below a microvolt."]
+        if any((load(c, n) or {}).get("bias") for c in corners):
+            L += ["", "Body bias through the array (bodies on the island's VNB / VPB pins: VNB = b, VPB = 1.8 V - b,",
+                  "b > 0 forward), the first site of each kind, VIN in %g V steps; thresholds are the VIN" % ARRAY_BSTEP,
+                  "where VOUT falls through 0.75 and 0.25 VDD (array / cell alone):", "",
+                  "| corner | cell (address) | b | VOUT at VIN 0.9 V | VIN at VOUT 1.35 V | VIN at VOUT 0.45 V | max deviation |",
+                  "|---|---|---|---|---|---|---|"]
+            def th(x):
+                return "%.3f" % x if x is not None else "-"
+            for c in corners:
+                r = load(c, n)
+                if not r:
+                    continue
+                rows = [dict(x) for x in r.get("bias", [])]
+                # zero bias from the full sweep, for the same sites
+                for x in list(rows):
+                    if not any(y["b"] == 0 and y["addr"] == x["addr"] for y in rows):
+                        z = next(y for y in r["sites"] if y["addr"] == x["addr"])
+                        rows.append({"b": 0.0, "addr": x["addr"], "cell": x["cell"], "vins": r["vins"], "vout": z["vout"],
+                                     "ref": r["ref"][x["cell"]], "dev": z["dev"], "th": thresholds(r["vins"], z["vout"], r["vdd"]),
+                                     "th_ref": thresholds(r["vins"], r["ref"][x["cell"]], r["vdd"])})
+                for x in sorted(rows, key=lambda y: (y["cell"], y["b"])):
+                    j = x["vins"].index(min(x["vins"], key=lambda v: abs(v - 0.9)))
+                    L.append("| %s | %s (%d) | %+g V | %.3f / %.3f V | %s / %s V | %s / %s V | %.1f mV |" % (
+                        c, x["cell"], x["addr"], x["b"], x["vout"][j], x["ref"][j], th(x["th"][0]), th(x["th_ref"][0]),
+                        th(x["th"][1]), th(x["th_ref"][1]), x["dev"] * 1e3))
+            L += ["", "Zero-bias rows come from the full sweep (%g V steps), so their thresholds are coarser." % ARRAY_STEP]
+    L.append("")
     os.makedirs(os.path.dirname(os.path.abspath(outp)), exist_ok=True)
     with open(outp + ".tmp", "w") as f:
         f.write("\n".join(L))
@@ -572,18 +881,19 @@ def main(a):
             print("PASS struct-pex %s" % a[1]); return
         if what == "report":
             report(a[1], a[2], a[3:]); return
-        if what in ("ring", "chain"):
+        if what in ("ring", "chain", "array"):
             name, corner, build = a[1], a[2], a[3]
             if corner not in ("tt", "ss", "ff", "sf", "fs"):
                 die("unknown corner '%s'" % corner)
             os.makedirs(os.path.join(build, "sim", "struct", corner), exist_ok=True)
-            msg = ring(name, corner, build) if what == "ring" else chain(name, corner, build)
+            msg = {"ring": ring, "chain": chain, "array": array}[what](name, corner, build)
             print("PASS struct-%s %s" % (what, msg)); return
         if what == "damage":
             print("PASS struct-simdamage %s: %s" % (a[1], damage(a[1], a[2]))); return
         die("unknown step '%s'" % what)
     except Fail as e:
-        print("FAIL struct-%s %s: %s" % (what, a[1], e))
+        where = " " + a[2] if what in ("ring", "chain", "array") and len(a) > 2 else ""
+        print("FAIL struct-%s %s%s: %s" % (what, a[1], where, e))
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ source [file join $root tcl/vb/bias.tcl]
 set out [lindex $argv 0]
 if {$out eq ""} { puts stderr "bias_doc.tcl: give the output folder"; exit 1 }
 file mkdir $out
-array set T [array get vb::T]
-array set B [array get vb::BIAS]
+::array set T [::array get vb::T]
+::array set B [::array get vb::BIAS]
 proc f {x} { return [format %.2f $x] }
 proc f3 {x} { return [format %.3f $x] }
 set H $T(height); set S $T(site)

@@ -23,10 +23,12 @@ if {[catch {
     }
     close $f
     set want $all
-    # Cells with their own list and checks (cells/bd.list: bulk-driven, mk/bd.mk) may be
-    # named in VB_CELLS; they are not drawn by default.
-    if {[file exists cells/bd.list]} {
-        set f [open cells/bd.list]
+    # Cells with their own list and checks (cells/bd.list: bulk-driven, mk/bd.mk;
+    # cells/array.list: the array's access switch, mk/structures.mk) may be named in
+    # VB_CELLS; they are not drawn by default.
+    foreach lf [lsort [glob -nocomplain cells/*.list]] {
+        if {$lf eq "cells/cells.list"} continue
+        set f [open $lf]
         foreach line [split [read $f] \n] {
             set line [string trim [regsub {#.*} $line {}]]
             if {$line ne ""} { lappend all [lindex $line 0] }

@@ -5,7 +5,7 @@ source [file join $root tcl/vb/tech.tcl]
 set out [lindex $argv 0]
 if {$out eq ""} { puts stderr "template_doc.tcl: give the output folder"; exit 1 }
 file mkdir $out
-array set T [array get vb::T]
+::array set T [::array get vb::T]
 proc f {x} { return [format %.3f $x] }
 set m $T(margin)
 set md [open [file join $out template.md.tmp] w]

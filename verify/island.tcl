@@ -26,7 +26,7 @@ if {[catch {
     file mkdir $out
     set name [file rootname [file tail $env(VB_SPEC)]]
     set H $::vb::T(height)
-    array set rows {}
+    ::array set rows {}
     set f [open $env(VB_SPEC)]
     foreach line [split [read $f] \n] {
         set line [string trim [regsub {#.*} $line {}]]

@@ -28,6 +28,9 @@ STYLE = [
     ((67, 20), "li1", 0xbb66ff, 0x7722bb, 0),
     ((67, 44), "mcon", 0x000000, 0x000000, 0),
     ((68, 20), "met1", 0x4488ff, 0x2244aa, 0),
+    ((69, 20), "met2", 0xff9933, 0xaa5500, 3),
+    ((70, 20), "met3", 0x33bbbb, 0x117777, 4),
+    ((64, 18), "dnwell", 0xffffff, 0x888888, 1),
     ((235, 4), "boundary", 0xffffff, 0x000000, 0),
 ]
 view = pya.LayoutView()

@@ -19,7 +19,7 @@
 # buses right of the last island.  All numbers in um, cell origin lower-left.
 namespace eval vb {
     variable BD
-    array set BD {
+    ::array set BD {
         rows        3
         edge        3.17
         dnw_sp      6.30
@@ -104,15 +104,15 @@ proc vb::bd_cell {name islands lower upper {after {}}} {
         vb::mcon $sx 0 1 h
     }
     # --- buses: y per net
-    array set bus {}
+    ::array set bus {}
     set k 0
     foreach n $lower { set bus(lo,$n) [expr {$BD(bus_y0) + $k * $BD(bus_pitch)}]; incr k }
     set k 0
     foreach n $upper { set bus(hi,$n) [expr {$H - $BD(bus_y0) - $k * $BD(bus_pitch)}]; incr k }
     variable bdvias
-    array unset bdvias
+    ::array unset bdvias
     variable bdhints {}
-    array set bdvias {}
+    ::array set bdvias {}
     # --- islands
     set Hd [dict get [lindex [lindex $plans 0] 1] hd]
     foreach pl $plans { set Hd [expr {max($Hd, [dict get [lindex $pl 1] hd])}] }
@@ -122,7 +122,7 @@ proc vb::bd_cell {name islands lower upper {after {}}} {
     foreach isl $islands pl $plans {
         lassign $isl net nf pf riser
         lassign $pl xd p
-        lappend pins {*}[vb::bd_island $xd $yd $Hd $p $net $nf $pf $riser [array get bus] $H]
+        lappend pins {*}[vb::bd_island $xd $yd $Hd $p $net $nf $pf $riser [::array get bus] $H]
     }
     # --- buses and links (met2 from the first to the last via on it)
     set k 0
@@ -133,7 +133,7 @@ proc vb::bd_cell {name islands lower upper {after {}}} {
         lappend bdvias(lo,$n) $x; lappend bdvias(hi,$n) $x
         incr k
     }
-    foreach key [array names bdvias] {
+    foreach key [::array names bdvias] {
         lassign [split $key ,] side n
         set xs [lsort -real $bdvias($key)]
         set y $bus($side,$n)
@@ -161,7 +161,7 @@ proc vb::bd_cell {name islands lower upper {after {}}} {
     if {[info exists after_body] && $after_body ne ""} { uplevel #0 $after_body }
     property FIXED_BBOX {*}[lmap v [list 0 0 $W $H] {vb::iu $v}]
     property LEFclass BLOCK
-    array set hint {NSDM {} PSDM {}}
+    ::array set hint {NSDM {} PSDM {}}
     foreach hb $bdhints {
         lassign $hb layer x1 y1 x2 y2
         foreach v [list $x1 $y1 $x2 $y2] { lappend hint($layer) [vb::iu $v] }
@@ -219,7 +219,7 @@ proc vb::bd_plan {nfets pfets} {
 # the net's bus (a via there) or to the rail.  dir: down (nfet) or up (pfet).
 proc vb::bd_col {h i net dir busv H} {
     variable bdvias
-    array set bus $busv
+    ::array set bus $busv
     lassign [vb::sdbox $h $i] x1 y1 x2 y2
     vb::li $x1 $y1 $x2 $y2
     set x [expr {($x1 + $x2) / 2.0}]
@@ -244,7 +244,7 @@ proc vb::bd_col {h i net dir busv H} {
 proc vb::bd_island {xd yd Hd p net nfets pfets riser busv H} {
     variable BD
     variable bdvias
-    array set bus $busv
+    ::array set bus $busv
     set wd [dict get $p wd]
     set din $BD(dnw_in); set dout $BD(dnw_out)
     # wells: deep nwell, nwell over it (0.40 outside), the p-well hole
@@ -288,7 +288,7 @@ proc vb::bd_island {xd yd Hd p net nfets pfets riser busv H} {
         set fl {}; for {set i 0} {$i < [dict get $h nf]} {incr i} { lappend fl $i }
         vb::gatepc $h $fl $xgn $ygn 2 h
         set i 0
-        foreach n $nets { vb::bd_col $h $i $n down [array get bus] $H; incr i }
+        foreach n $nets { vb::bd_col $h $i $n down [::array get bus] $H; incr i }
     }
     vb::mcon $xgn $ygn 2 h
     vb::bd_via $xgn $bus(lo,VGN)
@@ -309,7 +309,7 @@ proc vb::bd_island {xd yd Hd p net nfets pfets riser busv H} {
         set fl {}; for {set i 0} {$i < [dict get $h nf]} {incr i} { lappend fl $i }
         vb::gatepc $h $fl $xgp $ygp 2 h
         set i 0
-        foreach n $nets { vb::bd_col $h $i $n up [array get bus] $H; incr i }
+        foreach n $nets { vb::bd_col $h $i $n up [::array get bus] $H; incr i }
     }
     vb::mcon $xgp $ygp 2 h
     vb::bd_via $xgp $bus(hi,VGP)

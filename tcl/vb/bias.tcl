@@ -6,7 +6,7 @@
 # figure and verify/island.tcl mirror them for the lower row.  um throughout.
 namespace eval vb {
     variable BIAS
-    array set BIAS {
+    ::array set BIAS {
         dnw_y       3.68
         pdiff_top   3.66
         dnw_in      1.03

@@ -117,8 +117,8 @@ proc vb::template {sites {opts {}}} {
     set W [expr {$sites * $T(site)}]
     set H $T(height)
     set width $W
-    array set o {nwell 1 pwell 1 implants 1 bodypins 1 class CORE}
-    array set o $opts
+    ::array set o {nwell 1 pwell 1 implants 1 bodypins 1 class CORE}
+    ::array set o $opts
     set hr [expr {$T(rail_m1_w)/2.0}]
     set hl [expr {$T(rail_li_w)/2.0}]
     foreach {y net use} [list 0 VGND ground $H VPWR power] {
@@ -165,13 +165,13 @@ proc vb::finish {{clipwell 1}} {
     } elseif {$implants eq "0"} {
         set implants {}
     }
-    array set hint {NSDM {} PSDM {} HVTP {} LVTN {}}
+    ::array set hint {NSDM {} PSDM {} HVTP {} LVTN {}}
     foreach b $implants {
         lassign $b layer x1 y1 x2 y2
         foreach v [list $x1 $y1 $x2 $y2] { lappend hint($layer) [vb::iu $v] }
     }
     # Values must be separate words, in um: Magic reads bare numbers as lambda.
-    foreach layer [array names hint] {
+    foreach layer [::array names hint] {
         if {$hint($layer) ne ""} { property MASKHINTS_$layer {*}$hint($layer) }
     }
     # The pfet generator's own nwell may poke past the top edge: clip it to the boundary.

@@ -11,7 +11,7 @@
 
 namespace eval vb {
     variable gencache
-    array set gencache {}
+    ::array set gencache {}
 }
 
 proc vb::fail {msg} {
@@ -26,10 +26,10 @@ proc vb::num {name v} {
 proc vb::fet {type args} {
     variable DEV
     if {![info exists DEV($type)]} {
-        vb::fail "unknown device '$type' (known: [lsort [array names DEV]])"
+        vb::fail "unknown device '$type' (known: [lsort [::array names DEV]])"
     }
-    array set d $DEV($type)
-    array set o {-w {} -l {} -nf 1 -cont 2}
+    ::array set d $DEV($type)
+    ::array set o {-w {} -l {} -nf 1 -cont 2}
     if {[llength $args] % 2} { vb::fail "vb::fet $type: options come in pairs: $args" }
     foreach {k v} $args {
         if {![info exists o($k)]} { vb::fail "vb::fet $type: unknown option '$k' (use -w -l -nf -cont)" }
@@ -86,7 +86,7 @@ proc vb::_geometry {cell kind gatetype} {
     set f [open [file join $tmp $cell.mag]]
     set layer ""
     set u 0.01
-    array set r {}
+    ::array set r {}
     while {[gets $f line] >= 0} {
         # sky130A: one lambda is 0.01 um; "magscale a b" makes a unit a/b lambda.
         if {[regexp {^magscale (\d+) (\d+)} $line -> ma mb]} { set u [expr {0.01 * $ma / double($mb)}] }
@@ -123,7 +123,7 @@ proc vb::bbox {rects} {
 # Returns the handle in cell coordinates.
 proc vb::place {h args} {
     variable T
-    array set o {-x {} -y {}}
+    ::array set o {-x {} -y {}}
     foreach {k v} $args {
         if {![info exists o($k)]} { vb::fail "vb::place: unknown option '$k'" }
         set o($k) $v

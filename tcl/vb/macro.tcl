@@ -1,8 +1,9 @@
 # vb::macro -- test-structure macros (vb::ring, vb::chain, vb::array) built from the
 # library's own built cells (instances of $builddir/mag/vb__<cell>.mag).
 #
-# A macro is two rows that share a VGND rail (the lower row mirrored in y), the same
-# pair as a body-bias island (docs/bias.md).  Cells are placed left to right in
+# A macro is a stack of rows, even rows mirrored in y, so row pairs share a VGND rail
+# (rows 0-1 are the same pair as a body-bias island, docs/bias.md) and pairs share VPWR.
+# vb::ring and vb::chain use two rows, vb::array one decoder row and one row per array row.  Cells are placed left to right in
 # segments; a tap column (`tap`, or `tapbias` in a biased macro) stands before, between
 # and after the segments, at the same x in both rows, so no nfet is more than 12.5 um
 # from a well tap (segment <= 25 um; LU.2 / LU.2.1 allow 15).  Rows are padded with
@@ -30,9 +31,11 @@
 
 namespace eval vb::mac {
     variable S 0.16   ;# spacing kept by routes (met1, met2): kit 0.14 + margin 0.02
+    variable S3 0.32  ;# met3 (vb::array's trunks): kit 0.30 + margin 0.02
     variable outdir ""  ;# where macros go (default $builddir/struct)
     # damage (tests/cases/structdamage): {drop NET} leaves NET unwired (the reference
-    # keeps it); {bump INST PIN} paints a met1 square 0.08 below that pin's pad
+    # keeps it); {bump INST PIN} paints a met1 square 0.08 below that pin's pad;
+    # vb::array also takes {swap NET1 NET2} (two address literals, see array.tcl)
     variable damage {}
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
@@ -41,7 +44,7 @@ namespace eval vb::mac {
 proc vb::mac::begin {name biased vnb vpb} {
     variable M
     variable CI
-    array unset M
+    ::array unset M
     set M(name) $name
     set M(biased) $biased
     set M(vnb) $vnb
@@ -57,6 +60,8 @@ proc vb::mac::begin {name biased vnb vpb} {
     set M(paint) {}
     set M(ref) {}
     set M(netnames) {}
+    set M(gpads) {}
+    set M(nrows) 2
 }
 
 proc vb::mac::magdir {} { return [file normalize [file join $::vb::builddir mag]] }
@@ -121,14 +126,20 @@ proc vb::mac::gap {a b} {
     return [expr {max($gx, $gy)}]
 }
 
-# Cell coordinates -> macro coordinates.  Row 1 (upper): as drawn from y H; row 0
-# (lower): mirrored in y about y H.  flip: mirrored in x.
+# Row k's y origin and orientation: an odd row as drawn from y kH (VGND below), an even
+# row mirrored with its VGND rail at y (k+1)H.
+proc vb::mac::rowy {row} {
+    set H $::vb::T(height)
+    return [expr {$row % 2 ? $row * $H : ($row + 1) * $H}]
+}
+proc vb::mac::rowsign {row} { return [expr {$row % 2 ? 1 : -1}] }
+
+# Cell coordinates -> macro coordinates (row k: see rowy).  flip: mirrored in x.
 proc vb::mac::xf {inst x y} {
     variable M
     lassign [dict get $M(insts) $inst] cell row x0 w flip
-    set H $::vb::T(height)
     set X [expr {$flip ? $x0 + $w - $x : $x0 + $x}]
-    set Y [expr {$row ? $H + $y : $H - $y}]
+    set Y [expr {[rowy $row] + [rowsign $row] * $y}]
     return [list $X $Y]
 }
 proc vb::mac::xfbox {inst box} {
@@ -144,14 +155,13 @@ proc vb::mac::place {inst cell row x flip} {
     lassign [cellinfo $cell] w pins m1c m2 vi
     dict set M(insts) $inst [list $cell $row $x $w $flip]
     foreach r $vi { lappend M(vias) [xfbox $inst $r] }
-    set H $::vb::T(height)
     set ox [expr {$flip ? $x + $w : $x}]
-    if {$row} { set orient [expr {$flip ? "h" : "0"}] } else { set orient [expr {$flip ? "180" : "v"}] }
+    if {$row % 2} { set orient [expr {$flip ? "h" : "0"}] } else { set orient [expr {$flip ? "180" : "v"}] }
     select clear
     if {$orient eq "0"} {
-        getcell vb__$cell child 0 0 parent [vb::iu $ox] [vb::iu $H]
+        getcell vb__$cell child 0 0 parent [vb::iu $ox] [vb::iu [rowy $row]]
     } else {
-        getcell vb__$cell $orient child 0 0 parent [vb::iu $ox] [vb::iu $H]
+        getcell vb__$cell $orient child 0 0 parent [vb::iu $ox] [vb::iu [rowy $row]]
     }
     identify $inst
     select clear
@@ -174,6 +184,8 @@ proc vb::mac::netof {tag} {
 proc vb::mac::free {layer box net} {
     variable M
     variable S
+    variable S3
+    set sp [expr {$layer eq "m3" ? $S3 : $S}]
     # pieces of one connected shape (a cell's met1 component, or this net's wiring)
     # that the new shape touches: the rest of that shape may be near it (it is one
     # polygon); a shape of this net not touched must keep the spacing (no notches)
@@ -183,7 +195,7 @@ proc vb::mac::free {layer box net} {
         lassign $o l x1 y1 x2 y2 n
         if {$l ne $layer} continue
         set g [gap $box [list $x1 $y1 $x2 $y2]]
-        if {$g >= $S - 1e-6} continue
+        if {$g >= $sp - 1e-6} continue
         if {$g <= 1e-6} {
             if {[netof $n] ne $net} {
                 if {[info exists ::env(VB_MACDEBUG)]} { puts "blocked $layer $box ($net) by $o" }
@@ -234,17 +246,15 @@ proc vb::mac::connect {net src args} {
 
 # Row-local track ys the router tries (row coordinates: VGND at 0, VPWR at 4.08).
 proc vb::mac::tracks {row prefer} {
-    set H $::vb::T(height)
     set out {}
-    foreach y [concat $prefer {1.53 2.21 2.38 2.55 1.87 1.19 2.89}] {
-        set Y [snap [expr {$row ? $H + $y : $H - $y}]]
+    foreach y [concat $prefer {1.53 2.21 2.38 2.55 1.87 1.19 2.89 0.85 3.23 0.51 3.57}] {
+        set Y [snap [expr {[rowy $row] + [rowsign $row] * $y}]]
         if {$Y ni $out} { lappend out $Y }
     }
     return $out
 }
 proc vb::mac::local {row Y} {
-    set H $::vb::T(height)
-    return [snap [expr {$row ? $Y - $H : $H - $Y}]]
+    return [snap [expr {($Y - [rowy $row]) * [rowsign $row]}]]
 }
 
 proc vb::mac::hseg {y x1 x2} { set w 0.07; return [list [expr {min($x1,$x2)-$w}] [expr {$y-$w}] [expr {max($x1,$x2)+$w}] [expr {$y+$w}]] }
@@ -252,9 +262,12 @@ proc vb::mac::vseg {x y1 y2} { set w 0.07; return [list [expr {$x-$w}] [expr {mi
 proc vb::mac::m1pad {x y} { return [list [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]] }
 proc vb::mac::vpad {x y} { return [list [expr {$x-0.145}] [expr {$y-0.16}] [expr {$x+0.145}] [expr {$y+0.16}]] }
 
-# Draw every pad, then route every connection.
-proc vb::mac::route_all {} {
+# Draw every pad (those of M(conns), and with a via those of M(gpads): pins that the
+# caller wires on met2/met3 itself), run hook (the caller's own wiring, in its scope),
+# then route every connection.
+proc vb::mac::route_all {{hook {}}} {
     variable M
+    variable S
     set H $::vb::T(height)
     # which pins need a via (source of a net that leaves its row or reaches an edge)
     set pads {}
@@ -272,7 +285,19 @@ proc vb::mac::route_all {} {
         }
         lappend pads [list $net $P $needvia]
     }
+    foreach g $M(gpads) {
+        lassign $g net inst pin via
+        lappend pads [list $net [pinpt $inst $pin] [expr {$via eq "" ? 1 : $via}]]
+    }
+    # one pad per pin: with a via if any use of the pin wants one
+    set seen {}
     foreach p $pads {
+        lassign $p net P via
+        set k [lrange $P 0 1]
+        if {[dict exists $seen $k]} { set via [expr {$via || [lindex [dict get $seen $k] 2]}] }
+        dict set seen $k [list $net $P $via]
+    }
+    foreach p [dict values $seen] {
         lassign $p net P via
         lassign $P x y row lay
         # an mcon of the cell already under the pad: the cell's met1 is the pin
@@ -290,12 +315,21 @@ proc vb::mac::route_all {} {
                 dict set M(alias) $n $net
             }
         }
+        # a pad closer than the spacing to another net's met1 is an error here, not
+        # something for DRC to find later
+        foreach o $M(obs) {
+            lassign $o l x1 y1 x2 y2 n
+            if {$l in [expr {$via ? {m1 m2} : {m1}}] && [netof $n] ne $net && [gap $box [list $x1 $y1 $x2 $y2]] < $S - 1e-6} {
+                vb::fail "the pad of net $net at ($x, $y) is too close to [expr {[string match cell:* $n] ? "the met1 of [lindex [split $n :] 1]" : "net [netof $n]"}]"
+            }
+        }
         draw m1 $box $net
         if {$via} {
             draw m2 $box $net
             lappend M(paint) [list via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]]
         }
     }
+    if {$hook ne ""} { uplevel 1 $hook }
     # same-row connections first, then between rows, then to the edges
     set jobs {}
     foreach c $M(conns) {
@@ -324,7 +358,7 @@ proc vb::mac::try {net options what} {
         }
         if {$ok} {
             foreach s $shapes {
-                if {[lindex $s 0] eq "via1"} {
+                if {[lindex $s 0] in {via1 via2}} {
                     variable M
                     lappend M(paint) $s
                 } else {
@@ -391,7 +425,7 @@ proc vb::mac::route {net P Q} {
 proc vb::mac::edge {net P side} {
     variable M
     lassign $P px py
-    set y2 [expr {$side eq "top" ? 2 * $::vb::T(height) : 0.0}]
+    set y2 [expr {$side eq "top" ? $M(nrows) * $::vb::T(height) : 0.0}]
     set box [vseg $px $py $y2]
     try $net [list [list [list m2 {*}$box]]] "to the $side edge"
     set e [expr {$side eq "top" ? $y2 - 0.3 : 0.0}]
@@ -407,7 +441,7 @@ proc vb::mac::paint_all {} {
     }
     foreach p $M(paint) {
         lassign $p layer x1 y1 x2 y2
-        set l [dict get {m1 metal1 m2 metal2 via1 via1 mcon mcon} $layer]
+        set l [dict get {li li m1 metal1 m2 metal2 m3 metal3 via1 via1 via2 via2 mcon mcon} $layer]
         vb::rect $l $x1 $y1 $x2 $y2
     }
 }
@@ -421,34 +455,43 @@ proc vb::mac::fills {n} {
     return $out
 }
 
-# Lay out two rows.  rows: {lower-items upper-items}, each a list of segments, each
-# segment a list of {inst cell flip}.  Returns the macro width.  Tap columns before,
-# between and after the segments; fills pad each segment to the wider row's width.
-proc vb::mac::rows {segs0 segs1} {
+# Lay out the rows.  args: one list of segments per row (row 0 first), each segment a
+# list of {inst cell flip}.  Returns the macro width.  Tap columns before, between and
+# after the segments, at the same x in every row; fills pad each segment to the widest
+# row's width.  A biased macro is one island of an even number of rows.
+proc vb::mac::rows {args} {
     variable M
     set site $::vb::T(site)
-    set ns [expr {max([llength $segs0], [llength $segs1])}]
+    set nr [llength $args]
+    set M(nrows) $nr
+    # an island closes on nwell at its top and bottom: the outer rows' VPWR sides
+    if {$M(biased) && $nr % 2} { vb::fail "a biased macro has an even number of rows (an island), not $nr" }
+    set rl {}
+    for {set r 0} {$r < $nr} {incr r} { lappend rl $r }
+    set ns 0
+    foreach segs $args { set ns [expr {max($ns, [llength $segs])}] }
     set tapc [expr {$M(biased) ? "tapbias" : "tap"}]
     set x 0.0
-    set k 0
     if {$M(biased)} {
-        foreach row {0 1} { place end${row}_l biasend $row $x 1 }
+        foreach row $rl { place end${row}_l biasend $row $x 1 }
         set x [expr {$x + [lindex [cellinfo biasend] 0]}]
     }
     set M(taps) {}
+    set M(segx) {}
     for {set s 0} {$s <= $ns} {incr s} {
-        foreach row {0 1} { place tap${row}_$s $tapc $row $x 0 }
+        foreach row $rl { place tap${row}_$s $tapc $row $x 0 }
         lappend M(taps) $x
         set x [expr {$x + [lindex [cellinfo $tapc] 0]}]
         if {$s == $ns} break
+        lappend M(segx) $x
         set wmax 0.0
-        foreach row {0 1} segs [list $segs0 $segs1] {
+        foreach row $rl segs $args {
             set w 0.0
             foreach it [lindex $segs $s] { set w [expr {$w + [lindex [cellinfo [lindex $it 1]] 0]}] }
             set wr($row) $w
             set wmax [expr {max($wmax, $w)}]
         }
-        foreach row {0 1} segs [list $segs0 $segs1] {
+        foreach row $rl segs $args {
             set xx $x
             foreach it [lindex $segs $s] {
                 lassign $it inst cell flip
@@ -462,7 +505,7 @@ proc vb::mac::rows {segs0 segs1} {
         set x [expr {$x + $wmax}]
     }
     if {$M(biased)} {
-        foreach row {0 1} { place end${row}_r biasend $row $x 0 }
+        foreach row $rl { place end${row}_r biasend $row $x 0 }
         set x [expr {$x + [lindex [cellinfo biasend] 0]}]
     }
     set M(W) $x
@@ -488,32 +531,42 @@ proc vb::mac::finish_macro {} {
     variable M
     set H $::vb::T(height)
     set W $M(W)
-    set H2 [expr {2 * $H}]
-    # VPWR of both rows joined by a met2 strap at the left end (via1 on each rail)
+    set N $M(nrows)
+    set H2 [expr {$N * $H}]
+    # The VPWR rails (y 0, 2H, ...) joined by a met2 strap at the left end, the VGND
+    # rails (y H, 3H, ...; more than one from three rows on) by one at the right end,
+    # with a via1 on each rail.
     if {$M(biased)} {
         set xv [expr {[vb::bias_x we] - 3.0}]
     } else {
         set xv [expr {[lindex $M(taps) 0] + 0.23}]
     }
-    foreach y [list 0.0 $H2] {
-        lappend M(paint) [list via1 [expr {$xv-0.13}] [expr {$y-0.13}] [expr {$xv+0.13}] [expr {$y+0.13}]]
+    set xg [expr {$M(biased) ? $W - [vb::bias_x we] + 3.0 : [lindex $M(taps) end] + 0.23}]
+    foreach {net xs k0} [list VPWR $xv 0 VGND $xg 1] {
+        set ys {}
+        for {set k $k0} {$k <= $N} {incr k 2} { lappend ys [expr {$k * $H}] }
+        if {[llength $ys] < 2} continue
+        foreach y $ys {
+            lappend M(paint) [list via1 [expr {$xs-0.13}] [expr {$y-0.13}] [expr {$xs+0.13}] [expr {$y+0.13}]]
+        }
+        draw m2 [list [expr {$xs-0.13}] [expr {[lindex $ys 0]-0.16}] [expr {$xs+0.13}] [expr {[lindex $ys end]+0.16}]] $net
     }
-    draw m2 [list [expr {$xv-0.13}] -0.16 [expr {$xv+0.13}] [expr {$H2+0.16}]] VPWR
     paint_all
     set hr [expr {$::vb::T(rail_m1_w)/2.0}]
     lappend M(pins) [list VGND metal1 0 [expr {$H-$hr}] $W [expr {$H+$hr}]]
-    lappend M(pins) [list VPWR metal1 0 [expr {$H2-$hr}] $W [expr {$H2+$hr}]]
+    lappend M(pins) [list VPWR metal1 0 [expr {2*$H-$hr}] $W [expr {2*$H+$hr}]]
     if {$M(biased)} {
         set dy 3.82
         set we [vb::bias_x we]; set xd [vb::bias_x xd]; set xo [vb::bias_x xo]; set xn [vb::bias_x xn]
         set y0 $::vb::BIAS(end_y0)
-        vb::rect dnwell [expr {$we - $xd}] [expr {$H - $dy}] [expr {$W - $we + $xd}] [expr {$H + $dy}]
-        vb::rect nwell [expr {$we - $xo}] [expr {$H - $y0}] [expr {$we - $xn}] [expr {$H + $y0}]
-        vb::rect nwell [expr {$W - $we + $xn}] [expr {$H - $y0}] [expr {$W - $we + $xo}] [expr {$H + $y0}]
+        set Ht [expr {($N - 1) * $H}]
+        vb::rect dnwell [expr {$we - $xd}] [expr {$H - $dy}] [expr {$W - $we + $xd}] [expr {$Ht + $dy}]
+        vb::rect nwell [expr {$we - $xo}] [expr {$H - $y0}] [expr {$we - $xn}] [expr {$Ht + $y0}]
+        vb::rect nwell [expr {$W - $we + $xn}] [expr {$H - $y0}] [expr {$W - $we + $xo}] [expr {$Ht + $y0}]
         set ext [expr {$dy + 0.42 - $H}]
         vb::rect nwell [expr {$we - $xo}] $H2 [expr {$W - $we + $xo}] [expr {$H2 + $ext}]
         vb::rect nwell [expr {$we - $xo}] [expr {-$ext}] [expr {$W - $we + $xo}] 0
-        # bias pins: the straps of the first tapbias column (both rows)
+        # bias pins: the straps of the first tapbias column (through every row)
         set x [lindex $M(taps) 0]
         foreach {net sx} [list $M(vnb) $::vb::BIAS(vnb_x) $M(vpb) $::vb::BIAS(vpb_x)] {
             lappend M(pins) [list $net metal2 [expr {$x+$sx-0.13}] [expr {$H2-0.3}] [expr {$x+$sx+0.13}] $H2]
@@ -614,6 +667,22 @@ proc vb::mac::parse {what defaults argl} {
         dict set o $k $v
     }
     return $o
+}
+
+# -vbn/-vbp of a generator: both or neither, net names, different, none of the macro's
+# own nets (taken).  Returns {biased vnb vpb}.
+proc vb::mac::biasopts {what o taken} {
+    set vnb [dict get $o -vbn]; set vpb [dict get $o -vbp]
+    if {($vnb eq "") != ($vpb eq "")} { vb::fail "$what: give both -vbn and -vbp, or neither" }
+    if {$vnb eq ""} { return [list 0 {} {}] }
+    netname $what -vbn $vnb; netname $what -vbp $vpb
+    if {$vnb eq $vpb} { vb::fail "$what: -vbn and -vbp must be different nets" }
+    foreach net [list $vnb $vpb] {
+        foreach t $taken {
+            if {[regexp "^(?:$t)\$" $net]} { vb::fail "$what: net name '$net' is taken ([join $taken { }])" }
+        }
+    }
+    return [list 1 $vnb $vpb]
 }
 
 proc vb::mac::posint {what name v {min 1}} {

@@ -31,19 +31,11 @@ proc vb::ring {args} {
     set n [vb::mac::posint vb::ring -stages [dict get $o -stages] 3]
     if {$n % 2 == 0} { vb::fail "vb::ring: -stages must be odd (a ring of $n inverting stages does not oscillate)" }
     set en [vb::mac::netname vb::ring -en [dict get $o -en]]
-    set vnb [dict get $o -vbn]; set vpb [dict get $o -vbp]
-    if {($vnb eq "") != ($vpb eq "")} { vb::fail "vb::ring: give both -vbn and -vbp, or neither" }
-    set biased [expr {$vnb ne ""}]
-    if {$biased} {
-        vb::mac::netname vb::ring -vbn $vnb; vb::mac::netname vb::ring -vbp $vpb
-        if {$vnb eq $vpb} { vb::fail "vb::ring: -vbn and -vbp must be different nets" }
-    }
+    lassign [vb::mac::biasopts vb::ring $o {VGND VPWR OUT RO}] biased vnb vpb
     set name [dict get $o -name]
     if {$name eq ""} { set name ring_$cell[expr {$biased ? "_bias" : ""}] }
     vb::mac::netname vb::ring -name $name
-    foreach net [list $en $vnb $vpb] {
-        if {$net in {VGND VPWR OUT RO}} { vb::fail "vb::ring: net name '$net' is taken (VGND VPWR OUT RO)" }
-    }
+    if {$en in {VGND VPWR OUT RO}} { vb::fail "vb::ring: net name '$en' is taken (VGND VPWR OUT RO)" }
     set nand [expr {$cell eq "inv_lvt_1" ? "nand2_lvt_1" : "nand2_1"}]
 
     vb::mac::begin $name $biased $vnb $vpb

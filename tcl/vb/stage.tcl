@@ -9,7 +9,7 @@
 #   n p (placed handles)  pad (li1 box of the gate contact)  out (li1 box of the strap)
 proc vb::inv {args} {
     variable T
-    array set o {-x {} -nf 1 -wn {} -wp {} -l 0.15 -ntype nfet_01v8 -ptype pfet_01v8_hvt
+    ::array set o {-x {} -nf 1 -wn {} -wp {} -l 0.15 -ntype nfet_01v8 -ptype pfet_01v8_hvt
                  -pcx {} -pcy 1.70 -ys 1.53 -lp {}}
     foreach {k v} $args {
         if {![info exists o($k)]} { vb::fail "vb::inv: unknown option '$k'" }

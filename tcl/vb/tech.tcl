@@ -4,7 +4,7 @@
 
 namespace eval vb {
     variable T
-    array set T {
+    ::array set T {
         grid        0.005
         site        0.46
         sitename    vbsite
@@ -53,7 +53,7 @@ namespace eval vb {
     # Device types the library may use: generator, kind (n/p), kit minimum W, our minimum L.
     # lvt types are held to L >= 0.35 um by the mission (near-threshold cells).
     variable DEV
-    array set DEV {
+    ::array set DEV {
         nfet_01v8       {gen sky130_fd_pr__nfet_01v8     kind n wmin 0.42 lmin 0.15 gate nmos}
         pfet_01v8_hvt   {gen sky130_fd_pr__pfet_01v8_hvt kind p wmin 0.42 lmin 0.15 gate pmoshvt}
         nfet_01v8_lvt   {gen sky130_fd_pr__nfet_01v8_lvt kind n wmin 0.42 lmin 0.35 gate nmoslvt}

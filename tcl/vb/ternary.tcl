@@ -29,7 +29,7 @@
 proc vb::sti {args} {
     variable T
     variable BIAS
-    array set o {-nfp 10 -wp 1.33 -lp 0.15 -ptype pfet_01v8_hvt -nfn 2 -wn 0.8
+    ::array set o {-nfp 10 -wp 1.33 -lp 0.15 -ptype pfet_01v8_hvt -nfn 2 -wn 0.8
                  -wtn 0.42 -ltn 4 -wtp 1.36 -ltp 2 -tgptype pfet_01v8_hvt -ptop {} -pkeep 0}
     foreach {k v} $args {
         if {![info exists o($k)]} { vb::fail "vb::sti: unknown option '$k'" }

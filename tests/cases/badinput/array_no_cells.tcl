@@ -1,0 +1,2 @@
+# expect: no cells given
+vb::array {} -rows 2 -cols 2

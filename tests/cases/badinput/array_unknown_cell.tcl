@@ -1,0 +1,2 @@
+# expect: unknown cell 'nosuch'
+vb::array {sti_1 nosuch} -rows 2 -cols 2

@@ -45,10 +45,11 @@ Other targets, each in its own fragment `mk/<area>.mk`:
 
 | target | what | output |
 |---|---|---|
-| `make structures` | `vb::ring` / `vb::chain` macros from `tcl/structures.tcl` (calls in `mk/structures.mk`) | `build/struct/<name>/` |
+| `make structures` | `vb::ring` / `vb::chain` / `vb::array` macros from `tcl/structures.tcl` (calls in `mk/structures.mk`) | `build/struct/<name>/` |
 | `make block` | the OpenROAD block `flow/vbblock.v`: Yosys, OpenROAD, merged GDS, DRC, LVS, OpenSTA at tt and ss, and the same Verilog through sky130_fd_sc_hd | `build/block/`, `reports/block.md` |
 | `make bd` | the bulk-driven cells (`cells/bd.list`, 3-row macros) | `build/gds/vb__bd_*.gds`, `reports/bulk_driven.md` |
-| `make sim` | every simulation proof (cells, ternary VTCs, body effect, Schmitt, lvt ring, ring/chain macros) at tt and ss | `build/test/sim/` |
+| `make sim` | every simulation proof (cells, ternary VTCs, body effect, Schmitt, lvt ring, ring/chain/array macros) at tt and ss | `build/test/sim/` |
+| `make structures-report` | the macros' proofs at tt and ss, summarised | `reports/structures.md` |
 | `make sweep` | every corner x every body-bias step, in parallel | `reports/sweep.csv`, `reports/sweep.md`, `reports/lvt_ring.md` |
 | `make plots` | VTC families, ring waveforms, the routed block (PNG, not committed) | `build/plots/` |
 | `make ci-time` | `make test` on a clean clone on 2 cores (`taskset -c 0,1 make -j2`) | `reports/ci_time.md` |
@@ -66,6 +67,7 @@ seconds and span per check folder and build step) and the wall time of the run.
 | lvs | Magic extraction vs the hand-written `netlists/<cell>.spice` in netgen; "Final result", property errors and port names are all read | each cell |
 | damage | a damaged copy of a cell (`tests/cases/damage/`) must fail the named check | see below |
 | badinput | bad input to the Tcl (`tests/cases/badinput/`, unknown cell, no `PDK_ROOT`, no tool) stops with a one-line error and writes nothing | |
+| struct-* | Magic DRC, KLayout deck, margin and LVS (against the generator's reference netlist) of every test-structure macro; `tests/cases/structdamage/` must fail | `mk/structures.mk` |
 | lefpins | every LEF pin rectangle lies on a layout shape of its own net; moved pins must be caught | `lef/vibiasrings.lef` |
 | xor | no cell equal to a kit cell (XOR of diff, tap, poly, li1, met1 against every same-width hd cell); a planted kit cell must be found | each cell |
 | island | biased cells inside a complete deep-nwell island: both DRCs, margin, LVS with every body proven on VNB/VPB | `tests/cases/bias/` |
@@ -88,7 +90,7 @@ that caught it, and a case no check catches fails the run.
 | `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands |
 | `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net (lefpins) |
 | `tests/cases/libdamage/` | a Liberty delay halved (resim) |
-| `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain (LVS, oscillation); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model |
+| `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model |
 | xor | a kit cell planted in the library must be found |
 
 ## Cells
@@ -112,6 +114,26 @@ on its extracted netlist at tt and ss (`make test` runs all of it).
 | tap, fill_1, fill_2, fill_4, decap_4 | ties, fillers, gate-oxide decap |
 | tapbias, biasend | body-bias taps to met2 VNB/VPB straps; the island end-cap |
 | sti_1, pti_1, nti_1, sti_lvt_1 | ternary inverters (levels 0 / 0.9 / 1.8 V), bodies on VNB/VPB |
+
+`cells/array.list` holds cells made for the test structures only, with DRC between taps
+and LVS in `make test` but no Liberty, LEF or block use: tgsw_1, the access switch of a
+`vb::array` site (S = 1: VIN -> DA and DY -> VOUT through transmission gates; S = 0:
+both open, DA held at VGND).
+
+## Test structures (make structures)
+
+Generator calls live in `mk/structures.mk`; each macro is built from the library's own
+cells by `tcl/vb/macro.tcl` (rows of cells between tap columns, a small router on met1,
+met2 and met3) and written with a reference netlist made from the same connection list,
+never from the layout. `make test` runs Magic DRC, the KLayout deck, the margin check and
+LVS on each; `make sim` proves them on the extraction (`sim/structures.py`) and
+`make structures-report` writes `reports/structures.md`.
+
+| call | what |
+|---|---|
+| `vb::ring CELL -stages N [-en EN] [-vbn VNB -vbp VPB]` | NAND-enabled ring, buf_2 -> buf_8 to OUT (1 pF); biased: one deep-nwell island |
+| `vb::chain CELL -stages N [-tap K]` | delay chain, every K-th stage tapped through a buffer |
+| `vb::array {CELLS} -rows R -cols C` | addressable DC-test array: NAND/NOR decoder from library cells, per site nand2_1 -> inv_1 -> tgsw_1 -> the cell; pads VIN, VOUT, A0.. (column bits first); unselected cells have their input held at 0 V and their output cut from VOUT |
 
 Sizes beside the kit's hd cells: `reports/cells.md`. The template, with every
 dimension and the yield margin: `docs/template.md`. Body bias, islands and the
@@ -140,9 +162,10 @@ names them as related power, ground and bias pins. Details: `char/README.md`.
 
 ## Layout of the repository
 
-    tcl/vb/        the vb:: package: tech.tcl (all numbers), fet.tcl, cell.tcl, stage.tcl
+    tcl/vb/        the vb:: package: tech.tcl (all numbers), fet.tcl, cell.tcl, stage.tcl;
+                   macro.tcl, ring.tcl, chain.tcl, array.tcl (test structures)
     tcl/build.tcl  entry point of `make cells`
-    cells/         one Tcl file per cell; cells.list
+    cells/         one Tcl file per cell; cells.list (row cells), bd.list, array.list
     netlists/      hand-written schematics
     verify/        DRC, LVS, margin, damage, bad-input checks and report generators
     tests/cases/   damage and bad-input cases written by the project
