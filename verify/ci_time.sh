@@ -17,7 +17,9 @@ t0=$(date +%s)
 rc=$?
 t1=$(date +%s)
 wall=$((t1 - t0))
-verdict=$(tail -1 "$work/test.log")
+# the summary line of verify/summary.sh (make may print "Leaving directory" after it)
+verdict=$(grep -E '^[0-9]+ passed, [0-9]+ failed' "$work/test.log" | tail -1)
+[ -n "$verdict" ] || verdict="no summary line; the log ends: $(tail -1 "$work/test.log")"
 {
   echo "# CI time on 2 cores"
   echo
