@@ -22,10 +22,10 @@
 # row's gates on a short met3 trunk; CS_c a met2 spine up each column (through the nand2
 # B pins); VIN, VOUT and RS_r met3 trunks along each array row, VIN and VOUT joined by
 # met2 at the right end up to their pins on the top edge.  met3 trunks 0.34 wide on a
-# 0.68 pitch (kit met3 0.30 / 0.30, + 0.02 margin).  Routed and checked here: up to 8
-# rows and 16 columns with single-input cells of the library (the schmitt_inv_1 output
-# is not reached in every placement); where the router finds no legal path the
-# generator stops and names the net.
+# 0.68 pitch (kit met3 0.30 / 0.30, + 0.02 margin).  Routed clean besides the two arrays
+# of mk/structures.mk: 8x8, 4x16 and 16x4 of inverters and ternary cells; an 8x16 with
+# schmitt_inv_1 found no path to that cell's output.  Where the router finds no legal
+# path the generator stops and names the net.
 # With -vbn and -vbp (both or neither) the whole array is one deep-nwell island (vb::mac):
 # every nfet body on VNB, every pfet body on VPB, through tapbias columns and end caps,
 # with an empty top row where the rows would be odd in number.  Without them the bodies
