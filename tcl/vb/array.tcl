@@ -161,23 +161,6 @@ proc vb::arr::trunk {net row drops crossings} {
     vb::mac::try $net $opts "met3 trunk in row $row"
 }
 
-# Pin P (its pad without via already drawn) to the met2 spine of net at xs, on met1
-# along a track of P's row, with a via1 pad on the spine.
-proc vb::arr::spinetap {net P xs} {
-    lassign $P px py row
-    set opts {}
-    foreach t [vb::mac::tracks $row [vb::mac::local $row $py]] {
-        if {![vb::mac::okt $t $py]} continue
-        set sh {}
-        if {abs($t - $py) > 1e-6} { lappend sh [list m1 {*}[vb::mac::vseg $px $py $t]] }
-        lappend sh [list m1 {*}[vb::mac::hseg $t $px $xs]]
-        lappend sh [list m1 {*}[vb::mac::vpad $xs $t]] [list m2 {*}[vb::mac::vpad $xs $t]] \
-            [list via1 [expr {$xs-0.13}] [expr {$t-0.13}] [expr {$xs+0.13}] [expr {$t+0.13}]]
-        lappend opts $sh
-    }
-    vb::mac::try $net $opts "to its spine at x $xs"
-}
-
 proc vb::array {args} {
     if {[llength $args] < 1} { vb::fail "vb::array: usage: vb::array {CELLS} ?-rows R? ?-cols C? ?-vbn VNB -vbp VPB? ?-name NAME?" }
     set cells [lindex $args 0]
@@ -241,7 +224,7 @@ proc vb::array {args} {
         lappend rows [list $s]
     }
     # sites: nand2_1, inv_1, tgsw_1, the cell; the column's tree below, its output under
-    # the nand2_1 B pin (the CS spine) where a fill offset can put it there
+    # the nand2_1 B pin (the CS spine) (fills before it, see below)
     # a site wider than 25 um (LU: 12.5 um to a tap) is split by a tap column after its
     # inv_1, in every column alike, so the select logic stays aligned down the columns
     set wsel [expr {[lindex [vb::mac::cellinfo nand2_1] 0] + $winv}]
@@ -278,17 +261,14 @@ proc vb::array {args} {
         if {$wsw + $wc > 25.0} { vb::fail "vb::array: $cell with tgsw_1 is [format %.2f [expr {$wsw + $wc}]] um wide, more than 25 um between taps" }
         if {$wsel + $shift * $site + $wsw + $wc > 25.0} { set split 1 }
     }
-    set csalign {}
     for {set c 0} {$c < $C} {incr c} {
         set items {}
-        dict set csalign $c 0
         if {[dict exists $corder $c]} {
+            # pins lie on the site grid, so a whole number of fill sites always aligns
             set k [expr {[dict get $ck $c] + $shift}]
-            if {abs($k - round($k)) < 1e-6} {
-                set f 0
-                foreach fc [vb::mac::fills [expr {int(round($k))}]] { lappend items [list d${c}_f[incr f] $fc 0] }
-                dict set csalign $c 1
-            }
+            if {abs($k - round($k)) > 1e-6} { vb::fail "vb::array: column $c's select output is off the site grid" }
+            set f 0
+            foreach fc [vb::mac::fills [expr {int(round($k))}]] { lappend items [list d${c}_f[incr f] $fc 0] }
             set gates [dict get $colgates $c]
             foreach i [dict get $corder $c] { lappend items [list $i [lindex [lsearch -inline -index 0 $gates $i] 1] 0] }
         }
@@ -405,10 +385,7 @@ proc vb::array {args} {
     }
     # select-line sources that sit under their spine or feed a trunk get a via pad
     dict for {c src} $colsrc {
-        if {[lindex $src 0] eq "pin"} {
-            if {[dict get $csalign $c]} { lappend gpads [list [vb::arr::srcnet $src] {*}[lrange $src 1 2]] } \
-            else { lappend gpads [list [vb::arr::srcnet $src] {*}[lrange $src 1 2] 0] }
-        }
+        if {[lindex $src 0] eq "pin"} { lappend gpads [list [vb::arr::srcnet $src] {*}[lrange $src 1 2]] }
     }
     dict for {r src} $rowsrc {
         if {[lindex $src 0] eq "pin"} { lappend gpads [list [vb::arr::srcnet $src] {*}[lrange $src 1 2]] }
@@ -441,11 +418,9 @@ proc vb::array {args} {
             set net [vb::arr::srcnet $src]
             lassign [vb::mac::pinpt n[expr {$R-1}]_$c B] x y2
             dict set csx $c $x
-            set y1 [expr {[dict get $csalign $c] ? [lindex [vb::mac::pinpt {*}[lrange $src 1 2]] 1] : 0.3}]
+            # from the decoder output under it, or (a literal) down across the decoder row's trunks
+            set y1 [expr {[lindex $src 0] eq "pin" ? [lindex [vb::mac::pinpt {*}[lrange $src 1 2]] 1] : 0.3}]
             if {$net ne $skip} { vb::arr::vline $net $x $y1 $y2 "column select $c" }
-            if {[lindex $src 0] eq "pin" && ![dict get $csalign $c] && $net ne $skip} {
-                vb::arr::spinetap $net [vb::mac::pinpt {*}[lrange $src 1 2]] $x
-            }
         }
         # VIN and VOUT risers at the right end, pins on the top edge
         set xr [expr {[lindex $::vb::mac::M(segx) end] + 0.46}]
