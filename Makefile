@@ -211,7 +211,8 @@ $(T)/fresh/bias.%.result: $(B)/fresh/bias.% verify/fresh.sh ALWAYS
 
 # ==== further areas: one file each in mk/ (views, structures, block, sweeps) =========
 # Each appends its checks to RESULTS and its products to `all` (all: <target>).
-include $(sort $(wildcard mk/*.mk))
+# structures.mk first: bd.mk's arrays are vb::array macros, built and checked by its rules.
+include mk/structures.mk $(filter-out mk/structures.mk,$(sort $(wildcard mk/*.mk)))
 
 REC = VB_BUILD=$(B) verify/record.sh $@ $(words $(RESULTS))
 

@@ -9,8 +9,20 @@
 #   bd-sim    sim/bd.py on the R+C extraction at tt and ss, 0.4 V, against the Verilog
 #             model; bd-damage: tests/cases/bddamage/ must fail the bench
 #   fresh     reports/bulk_driven.md (make bd-report) against a regenerated copy
+#   bd arrays  each cell in its own vb::array (tcl/vb/array.tcl: 3-row bands, 1.8 V
+#        access, the cell on VDUT): the struct-* checks of mk/structures.mk (Magic DRC,
+#        KLayout, margin, LVS against the generator's reference), bd-array: sim/bd.py
+#        array on the flat R+C extraction at tt and ss (DC curves of every address
+#        against the cell's own, island probes for the addressing, every vector in a
+#        transient against the Verilog model); bddamage cases with '# macro:' build a
+#        damaged array that LVS and / or the array proof must catch
 # The damage case tests/cases/damage/bd_inv_1_well_open.tcl runs with the others.
 BD_CELLS := $(shell awk '{sub(/\#.*/,"")} NF {print $$1}' cells/bd.list)
+BD_ARRAYS := $(BD_CELLS:%=array_%)
+call_array_bd_inv_1   := vb::array bd_inv_1 -rows 4 -cols 4
+call_array_bd_nand2_1 := vb::array bd_nand2_1 -rows 2 -cols 2
+call_array_bd_nor2_1  := vb::array bd_nor2_1 -rows 2 -cols 2
+call_array_bd_xor2_1  := vb::array bd_xor2_1 -rows 2 -cols 2
 BD_CMP   := inv_lvt_1 nand2_lvt_1 kit_inv_1 kit_nand2_1
 BD_CORNERS := tt ss
 BD_DAMAGE := $(basename $(notdir $(wildcard tests/cases/bddamage/*.txt)))
@@ -20,13 +32,16 @@ BD_RESULTS := \
   $(BD_DRC_NAMES:%=$(T)/bd-drc-magic/%.result) $(BD_DRC_NAMES:%=$(T)/bd-drc-klayout/%.result) \
   $(BD_DRC_NAMES:%=$(T)/bd-margin/%.result) $(BD_CELLS:%=$(T)/lvs/%.result) \
   $(foreach c,$(BD_CORNERS),$(BD_CELLS:%=$(T)/bd-sim/$(c)/%.result)) \
-  $(BD_DAMAGE:%=$(T)/bd-damage/%.result) $(T)/fresh/bulk_driven.result
+  $(BD_DAMAGE:%=$(T)/bd-damage/%.result) $(T)/fresh/bulk_driven.result \
+  $(BD_ARRAYS:%=$(T)/struct-drc-magic/%.result) $(BD_ARRAYS:%=$(T)/struct-drc-klayout/%.result) \
+  $(BD_ARRAYS:%=$(T)/struct-margin/%.result) $(BD_ARRAYS:%=$(T)/struct-lvs/%.result) \
+  $(foreach c,$(BD_CORNERS),$(BD_ARRAYS:%=$(T)/bd-array/$(c)/%.result))
 RESULTS += $(BD_RESULTS)
 
 .PHONY: bd bd-sim bd-report bd-test
 bd-test: $(BD_RESULTS) $(T)/damage/bd_inv_1_well_open.result
 	@verify/summary.sh $^
-bd: $(BD_CELLS:%=$(B)/gds/vb__%.gds) $(BDW)/bd_abut.gds
+bd: $(BD_CELLS:%=$(B)/gds/vb__%.gds) $(BDW)/bd_abut.gds $(BD_ARRAYS:%=$(SB)/%/.ok)
 bd-sim: $(foreach c,$(BD_CORNERS),$(BD_CELLS:%=$(T)/bd-sim/$(c)/%.result))
 	@verify/summary.sh $^
 bd-report: reports/bulk_driven.md
@@ -66,8 +81,20 @@ $(foreach c,$(BD_CORNERS),$(eval $(call BD_CORNER_RULES,$(c))))
 
 $(T)/bd-damage/%.result: tests/cases/bddamage/%.txt $(BDW)/pex/bd_nand2_1.ok $(BDW)/pex/bd_inv_1.ok $(BD_SIM_SRC)
 	@$(REC) python3 sim/bd.py damage $* $(B)
+# array cases build their macro: the row cells and the generator too
+$(filter $(BD_DAMAGE:%=$(T)/bd-damage/%.result),$(patsubst tests/cases/bddamage/%.txt,$(T)/bd-damage/%.result,$(shell grep -l '^\# macro:' tests/cases/bddamage/*.txt))): \
+  $(STRUCT_GDS) $(STRUCT_SRC) $(BD_CELLS:%=$(BDW)/pex/%.ok) $(BD_CELLS:%=$(B)/gds/vb__%.gds) sim/structures.py
 
-BD_REPORT_IN := $(foreach c,$(BD_CORNERS),$(BD_CELLS:%=$(T)/bd-sim/$(c)/%.result) $(BD_CMP:%=$(BDW)/sim/$(c)/%/result.json)) \
+# the arrays: built by mk/structures.mk's rules (call_NAME above), from their bd cell
+$(foreach a,$(BD_ARRAYS),$(eval $(SB)/$(a)/.ok: $(B)/gds/vb__$(a:array_%=%).gds mk/bd.mk))
+define BD_ARRAY_RULES
+$(T)/bd-array/$(1)/array_%.result: $(SB)/array_%/pex/.ok $(BDW)/pex/%.ok $(BD_SIM_SRC) sim/structures.py
+	@$$(REC) python3 sim/bd.py array array_$$* $(1) $(B)
+endef
+$(foreach c,$(BD_CORNERS),$(eval $(call BD_ARRAY_RULES,$(c))))
+
+BD_REPORT_IN := $(foreach c,$(BD_CORNERS),$(BD_CELLS:%=$(T)/bd-sim/$(c)/%.result) $(BD_CMP:%=$(BDW)/sim/$(c)/%/result.json) \
+    $(BD_ARRAYS:%=$(T)/bd-array/$(c)/%.result)) \
   $(BD_CELLS:%=$(B)/gds/vb__%.gds) reports/cells.md
 reports/bulk_driven.md: $(BD_REPORT_IN) sim/bd.py
 	@python3 sim/bd.py report $(B) $@

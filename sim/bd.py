@@ -6,7 +6,11 @@ cells they are compared with.
   sim/bd.py run CELL CORNER BUILD     bench one cell; bd_* cells: PASS/FAIL against the
                                       Verilog model; others (inv_lvt_1, nand2_lvt_1, kit
                                       inv_1 / nand2_1 as kit_inv_1 / kit_nand2_1): measured
-  sim/bd.py damage CASE BUILD         tests/cases/bddamage/CASE.txt: the bench must fail
+  sim/bd.py array NAME CORNER BUILD   a bd cell's vb::array (BUILD/struct/NAME, extracted
+                                      by sim/structures.py pex): PASS/FAIL, see array()
+  sim/bd.py damage CASE BUILD         tests/cases/bddamage/CASE.txt: a model edit the
+                                      bench must catch, or ('# macro:') a damaged array
+                                      that LVS and / or the array proof must catch
   sim/bd.py report BUILD OUT          reports/bulk_driven.md from BUILD/bd/sim/*/*.json
 
 The bench (the same for every cell): VDD 0.4 V, 27 C, gmin 1e-15.  Each input is driven
@@ -269,6 +273,8 @@ def damage(case, build):
     if not os.path.exists(path):
         die("no case %s" % path)
     h = dict(re.findall(r"^# (\w[\w-]*): *(.*)$", open(path).read(), re.M))
+    if "macro" in h:
+        return array_damage(case, build, h)
     cell, corner, edit = h.get("cell"), h.get("corner", "tt"), h.get("model-edit", "")
     if cell not in CELLS or CELLS[cell][0] != "bd" or " => " not in edit:
         die("%s needs '# cell:' (a bd cell) and '# model-edit: OLD => NEW'" % path)
@@ -291,6 +297,275 @@ def damage(case, build):
         print("PASS %s: caught (%s)" % (what, r["fails"][0]))
     else:
         print("FAIL %s: not caught, the damaged model matched" % what)
+
+
+# ---- the bd arrays (vb::array of one bd cell, mk/bd.mk) --------------------------------
+# Access logic on VPWR = VACC, the cell on VDUT = VDD, VGN = VDD, VGP = 0, VOUT loaded
+# with the pad's 1 pF.
+VACC = 1.8
+ARRAY_STEP = 0.02        # DC sweep step of an input (V)
+ARRAY_TOL = 0.010        # DC: VOUT through the array within 10 mV of the cell's own extraction
+ARRAY_WINDOW = 10e-6     # transient: time per input vector (1 pF behind a bd output at ss)
+ARRAY_TRAN_TOL = 0.030   # ... VOUT at 90 % of it within 30 mV of the cell's DC level
+ARRAY_HOLD = 0.002       # DC: an island within 2 mV of its input's level (selected) or of 0 V
+
+
+def cell_dc(cell, inputs, corner, build, work, sweeps, vins):
+    """The cell's own extraction, ideal inputs, no load: one DC curve of Y per sweep
+    (p, {other input: level})."""
+    dut = S.Netlist(S.pex_path(build, cell), cell, "dut")
+    deck = S.header(S.pdk_lib(), corner, "%s DC %s" % (cell, corner)) + [".option reltol=1e-4", dut.text]
+    deck += ["Vdut vdut 0 %g" % VDD, "Vgn vgn 0 %g" % VDD] + ["Vin_%s in_%s 0 0" % (p, p) for p in inputs]
+    deck.append(dut.inst("Xdut", dict({"VPWR": "vdut", "VGND": "0", "VGN": "vgn", "VGP": "0", "Y": "y"},
+                                      **{p: "in_" + p for p in inputs}), "ndut"))
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for k, (p, oth) in enumerate(sweeps):
+        deck += ["alter Vin_%s dc = %g" % (q, VDD * v) for q, v in oth.items()]
+        deck += ["dc Vin_%s 0 %g %g" % (p, VDD + ARRAY_STEP / 2, ARRAY_STEP), "wrdata ref_%d.txt v(y)" % k]
+    deck.append(".endc")
+    S.spice(deck, work, "ref", S.pdk_lib())
+    out = []
+    for k in range(len(sweeps)):
+        w = S.read_wrdata(os.path.join(work, "ref_%d.txt" % k))
+        out.append(w["v(y)"][:len(vins)])
+    return out
+
+
+def islands(build, d, name, cell, inputs):
+    """{(r, c): {input: node}}: the extracted node of each site's input island.  Magic
+    names an unlabelled node after its lowest-left tile, here the island's deep nwell:
+    dw_X_Y# (X, Y in its internal 0.005 um units, as placed in the macro); the inputs'
+    islands are the cell's first deep nwells from the left (tcl/vb/bd.tcl)."""
+    t = open(os.path.join(build, "mag", "vb__%s.mag" % cell)).read()
+    ma, mb = map(int, re.search(r"magscale (\d+) (\d+)", t).groups())
+    u = 0.01 * ma / mb
+    dn, layer = [], None
+    for line in t.splitlines():
+        m = re.match(r"<< (\S+) >>", line)
+        if m:
+            layer = m.group(1)
+        elif layer == "dnwell" and line.startswith("rect "):
+            dn.append([int(v) * u for v in line.split()[1:5]])
+    dn.sort()
+    if len(dn) < len(inputs):
+        raise S.Fail("vb__%s has %d deep nwells for %d inputs" % (cell, len(dn), len(inputs)))
+    hc = magsize(build, cell)[1]
+    H = 4.08
+    out = {}
+    for line in open(os.path.join(d, name + ".cells")):
+        w = line.split()
+        m = re.fullmatch(r"x(\d+)_(\d+)", w[0]) if w else None
+        if not m:
+            continue
+        row, x0, flip = int(float(w[2])), float(w[3]), float(w[5])
+        if flip:
+            raise S.Fail("site %s is mirrored in x" % w[0])
+        out[(int(m.group(1)), int(m.group(2)))] = nodes = {}
+        for p, (x1, y1, x2, y2) in zip(inputs, dn):
+            ly = row * H + y1 if row % 2 else (row + hc / H) * H - y2
+            nodes[p] = "dw_%d_%d#" % (round((x0 + x1) * 200), round(ly * 200))
+    text = open(os.path.join(d, "pex", name + ".spice")).read()
+    for rc, nodes in out.items():
+        for p, nd in nodes.items():
+            if nd + " " not in text:
+                raise S.Fail("no node %s (site %s input %s) in the extraction" % (nd, rc, p))
+    return out
+
+
+def array(name, corner, build, d=None, tag=None):
+    """Every address in turn: DC, each input swept 0 .. VDD with the others at 0 and at VDD,
+    VOUT within ARRAY_TOL of the cell's own extraction; transient, every input vector up
+    and back down (ARRAY_WINDOW each, 1 pF on VOUT), VOUT at 90 % is the Verilog model's
+    level and within ARRAY_TRAN_TOL of the cell's DC level."""
+    import structures as ST
+    d = os.path.abspath(os.path.join(d or os.path.join(build, "struct"), name))
+    net = os.path.join(d, "pex", name + ".spice")
+    if not os.path.exists(net):
+        raise S.Fail("no extraction %s" % net)
+    pl = ST.ports(net, name)
+    sites, nc = ST.array_layout(d, name)
+    cells = sorted(set(sites.values()))
+    if len(cells) != 1 or cells[0] not in CELLS or CELLS[cells[0]][0] != "bd":
+        raise S.Fail("%s is not an array of one bd cell (%s)" % (name, " ".join(cells)))
+    cell = cells[0]
+    fam, mcell, inputs = CELLS[cell]
+    for p in ["VIN" + q for q in inputs] + ["VOUT", "VDUT", "VGN", "VGP"]:
+        if p not in pl:
+            raise S.Fail("%s has no pin %s" % (name, p))
+    abits = sorted(int(p[1:]) for p in pl if re.fullmatch(r"A\d+", p))
+    work = os.path.abspath(os.path.join(build, "bd", "array", corner, tag or name))
+    os.makedirs(work, exist_ok=True)
+    jp = os.path.join(work, "result.json")
+    if os.path.exists(jp):
+        os.remove(jp)
+    order = sorted(sites, key=lambda rc: (rc[0] << nc) + rc[1])
+    addr = {rc: (rc[0] << nc) + rc[1] for rc in order}
+    nst = int(round(VDD / ARRAY_STEP))
+    vins = [round(k * ARRAY_STEP, 4) for k in range(nst + 1)]
+    sweeps = []
+    for p in inputs:
+        oth = [q for q in inputs if q != p]
+        for c in range(2 ** len(oth)):
+            sweeps.append((p, {q: (c >> i) & 1 for i, q in enumerate(oth)}))
+    ref = cell_dc(cell, inputs, corner, build, work, sweeps, vins)
+    isl = islands(build, d, name, cell, inputs)
+    probes = [(rc, p, isl[rc][p]) for rc in order for p in inputs]
+    head = S.header(S.pdk_lib(), corner, "%s %s" % (name, corner)) + [
+        ".include \"%s\"" % net, "XM %s %s" % (" ".join(pl), name), "CL VOUT 0 1p",
+        "VPWR VPWR 0 %g" % VACC, "VGND VGND 0 0", "VDUT VDUT 0 %g" % VDD, "VGN VGN 0 %g" % VDD, "VGP VGP 0 0"]
+    # ---- DC
+    dk = head + [".option reltol=1e-4"] + ["VA%d A%d 0 0" % (b, b) for b in abits] + ["VIN%s VIN%s 0 0" % (p, p) for p in inputs]
+    # an op first: the first sweep's first point, solved from nothing, can land off (200 nA
+    # of VIN current at 0 V seen once); later sweeps start from a solved point
+    dk += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "op"]
+    for rc in order:
+        dk += ["alter VA%d dc = %g" % (b, VACC if (addr[rc] >> b) & 1 else 0.0) for b in abits]
+        for k, (p, oth) in enumerate(sweeps):
+            dk += ["alter VIN%s dc = %g" % (q, VDD * v) for q, v in oth.items()]
+            dk += ["dc VIN%s 0 %g %g" % (p, VDD + ARRAY_STEP / 2, ARRAY_STEP),
+                   "wrdata dc_%d_%d.txt v(VOUT) %s" % (addr[rc], k, " ".join("v(xm.%s)" % q[2] for q in probes))]
+    dk.append(".endc")
+    S.spice(dk, work, "dc", S.pdk_lib())
+    res = {"name": name, "cell": cell, "corner": corner, "vdd": VDD, "vacc": VACC, "sites": len(order),
+           "rows": 1 + max(r for r, c in order), "cols": 1 + max(c for r, c in order),
+           "devices": sum(1 for l in open(net) if l[:1] in "Xx"), "size": macsize(d, name),
+           "blank": blank(d, name)}
+    dcw, iin = 0.0, 0.0
+    for rc in order:
+        for k, (p, oth) in enumerate(sweeps):
+            w = S.read_wrdata(os.path.join(work, "dc_%d_%d.txt" % (addr[rc], k)))
+            cols = list(w)
+            curve = w[cols[1]][:len(vins)]
+            if len(curve) != len(vins):
+                raise S.Fail("address %d: the DC sweep has %d points, not %d" % (addr[rc], len(curve), len(vins)))
+            dev = max(abs(a - b) for a, b in zip(curve, ref[k]))
+            if dev > ARRAY_TOL:
+                raise S.Fail("address %d (row %d col %d), %s swept%s: VOUT is %.1f mV off the cell's own DC curve"
+                             " (allowed %.0f mV)" % (addr[rc], rc[0], rc[1], p, "".join(
+                                 " %s=%d" % qv for qv in oth.items()), dev * 1e3, ARRAY_TOL * 1e3))
+            dcw = max(dcw, dev)
+            # addressing: at the sweep's end the selected site's islands are at the inputs'
+            # levels, every other site's held at 0 V
+            lv = dict(oth, **{p: 1})
+            for j, (rc2, q, nd) in enumerate(probes):
+                v = w[cols[2 + j]][len(vins) - 1]
+                want = VDD * lv[q] if rc2 == rc else 0.0
+                if abs(v - want) > ARRAY_HOLD:
+                    raise S.Fail("address %d, %s swept%s: site row %d col %d input %s (%s) at %.4f V, not %.3f V" % (
+                        addr[rc], p, "".join(" %s=%d" % qv for qv in oth.items()), rc2[0], rc2[1], q, nd, v, want))
+    # ---- transient: addresses in turn, every vector up and back down in each
+    n = len(inputs)
+    codes = list(range(2 ** n)) + list(range(2 ** n - 2, -1, -1))
+    vecs = [{p: (c >> (n - 1 - i)) & 1 for i, p in enumerate(inputs)} for c in codes]
+    expect = model_expect(mcell, inputs, vecs, work)
+    steps = [(rc, k) for rc in order for k in range(len(vecs))]
+    pw = {}
+    for j, (rc, k) in enumerate(steps):
+        t0 = j * ARRAY_WINDOW
+        lv = {"A%d" % b: VACC if (addr[rc] >> b) & 1 else 0.0 for b in abits}
+        lv.update({"VIN" + p: VDD * vecs[k][p] for p in inputs})
+        for nd, v in lv.items():
+            pw.setdefault(nd, ["0 %g" % v])
+            pw[nd] += ["%.6e %g" % (t0 + EDGE, v), "%.6e %g" % (t0 + ARRAY_WINDOW, v)]
+    # gear: trapezoidal integration rings on the pads' capacitive currents (+-30 nA at
+    # the samples, alternating in sign); gear's match the DC currents
+    tk = head + [".option method=gear"] + ["V%s %s 0 PWL(%s)" % (nd, nd, " ".join(v)) for nd, v in pw.items()]
+    stop = ARRAY_WINDOW * len(steps)
+    tk += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+           "tran %g %g 0 %g" % (ARRAY_WINDOW / 200, stop, ARRAY_WINDOW / 50),
+           "wrdata tran.txt v(VOUT) %s" % " ".join("i(VVIN%s)" % p for p in inputs), ".endc"]
+    S.spice(tk, work, "tran", S.pdk_lib())
+    w = S.read_wrdata(os.path.join(work, "tran.txt"))
+    ts, vo = w["time"], w[list(w)[1]]
+    trw, lo, hi = 0.0, 0.0, VDD
+    for j, (rc, k) in enumerate(steps):
+        v = S.at((j + 0.9) * ARRAY_WINDOW, ts, vo)
+        vec = vecs[k]
+        # the cell's DC level at this vector: the first sweep, at its input's level
+        p0, oth0 = next((p, o) for p, o in sweeps if all(vec[q] == x for q, x in o.items()))
+        want = ref[sweeps.index((p0, oth0))][nst if vec[p0] else 0]
+        got = S.level(v, VDD)
+        tag_v = "".join(str(vec[p]) for p in inputs)
+        if got != expect[k]:
+            raise S.Fail("transient, address %d, %s=%s: VOUT %.3f V (%s), the model says %s" % (
+                addr[rc], "".join(inputs), tag_v, v, got, expect[k]))
+        if abs(v - want) > ARRAY_TRAN_TOL:
+            raise S.Fail("transient, address %d, %s=%s: VOUT %.3f V after %g us, the cell's DC level is %.3f V" % (
+                addr[rc], "".join(inputs), tag_v, v, 0.9 * ARRAY_WINDOW * 1e6, want))
+        trw = max(trw, abs(v - want))
+        # the input pads' current at the sample: the selected cell's well current
+        iin = max([iin] + [abs(S.at((j + 0.9) * ARRAY_WINDOW, ts, w["i(VVIN%s)" % p])) for p in inputs])
+        if expect[k] == "0":
+            lo = max(lo, v)
+        else:
+            hi = min(hi, v)
+    res.update(dc_worst=dcw, tran_worst=trw, iin_max=iin, window=ARRAY_WINDOW, vectors=len(vecs),
+               vout_lo=lo, vout_hi=hi)
+    with open(jp, "w") as f:
+        json.dump(res, f, indent=1)
+    return ("%s %s: %d addresses; DC curves within %.2f mV of the cell's own; %d vectors each: VOUT the model's level,"
+            " within %.1f mV of the DC level after %g us" % (name, corner, len(order), dcw * 1e3, len(vecs), trw * 1e3,
+                                                               0.9 * ARRAY_WINDOW * 1e6))
+
+
+def blank(d, name):
+    """The empty gap left of site (0, 0)'s cell: its x less the end of the tap column before it."""
+    pl = [l.split() for l in open(os.path.join(d, name + ".cells"))]
+    x0, row = next((float(w[3]), w[2]) for w in pl if w[0] == "x0_0")
+    ends = [float(w[3]) + float(w[4]) for w in pl if w[1] == "tap" and w[2] == row and float(w[3]) < x0]
+    return round(x0 - max(ends), 3)
+
+
+def macsize(d, name):
+    t = open(os.path.join(d, name + ".mag")).read()
+    ma, mb = map(int, re.search(r"magscale (\d+) (\d+)", t).groups())
+    a, b, c, e = map(int, re.search(r"FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", t).groups())
+    u = 0.01 * ma / mb
+    return [round((c - a) * u, 3), round((e - b) * u, 3)]
+
+
+def run_array(name, corner, build):
+    what = "bd-array %s %s" % (corner, name)
+    if corner not in CORNERS:
+        die("unknown corner '%s' (the bd bench runs %s)" % (corner, " ".join(CORNERS)))
+    try:
+        print("PASS %s: %s" % (what, array(name, corner, build)))
+    except S.Fail as e:
+        print("FAIL %s: %s" % (what, e))
+
+
+def array_damage(case, build, h):
+    """A bd array built with a damage ('# macro:', '# call:', '# damage:', see
+    vb::mac::damage) and '# expect: lvs sim' or '# expect: sim': the array proof (tt) must
+    fail, and LVS against the undamaged reference too where expected (an array of one
+    cell swapped site for site is the same circuit: only the proof's probes see it)."""
+    import structures as ST
+    what = "bd-damage %s" % case
+    mac, call, dmg, exp = h.get("macro"), h.get("call"), h.get("damage"), h.get("expect", "").split()
+    if not (mac and call and dmg) or "sim" not in exp or not set(exp) <= {"lvs", "sim"}:
+        die("%s needs '# macro:', '# call:', '# damage:' and '# expect: [lvs] sim'" % case)
+    out = os.path.abspath(os.path.join(build, "bd", "damage", case))
+    S.shutil.rmtree(out, ignore_errors=True)
+    os.makedirs(out)
+    sh = os.path.join(ROOT, "verify", "struct.sh")
+    env = dict(os.environ, VB_STRUCT_OUT=out, VB_STRUCT_DAMAGE=dmg)
+    r = S.subprocess.run([sh, "build", mac, build, call], env=env, capture_output=True, text=True).stdout
+    if not r.startswith("PASS"):
+        print("FAIL %s: the damaged macro did not build (%s)" % (what, r.strip()))
+        return
+    lvs = S.subprocess.run([sh, "lvs", mac, build, os.path.join(out, mac)], capture_output=True, text=True).stdout.strip()
+    if "lvs" in exp and not lvs.startswith("FAIL"):
+        print("FAIL %s: not caught by LVS (%s)" % (what, lvs))
+        return
+    try:
+        ST.pex(mac, build, out)
+        msg = array(mac, "tt", build, out, "damage_" + case)
+    except (S.Fail, ST.Fail) as e:
+        print("PASS %s: %s the array proof [%s]" % (
+            what, "caught by LVS [%s] and by" % lvs.split(": ", 1)[-1] if "lvs" in exp else
+            "LVS %s; caught by" % lvs.split(" ", 1)[0], e))
+        return
+    print("FAIL %s: not caught by the array proof (%s)" % (what, msg))
 
 
 def eng(x, unit):
@@ -365,6 +640,37 @@ def report(build, out):
         rw, rh = area.get(ref, (0, 0))
         L.append("| %s | %.2f x %.2f | %.1f | %s %.2f x %.2f = %.1f um2: %.0fx |" % (
             cell, w, h, w * h, ref, rw, rh, rw * rh, (w * h) / (rw * rh) if rw else 0))
+    L += ["", "## Arrays", "",
+          "Each cell in its own `vb::array` (tcl/vb/array.tcl, built and checked by mk/bd.mk):",
+          "one band of 3 rows per array row, the cell with a %.2f um blank either side (a row" %
+          json.load(open(os.path.join(build, "bd", "array", "tt", "array_bd_inv_1", "result.json")))["blank"],
+          "cell's nwell keeps nwell.7, 4.5 um + margin, from the cell's deep nwell).  The access",
+          "logic (address inverters and NAND/NOR decoder, nand2_1 + inv_1 select, one tgsw_1 per",
+          "input) runs on VPWR = %g V, so a selected switch passes 0 .. 0.4 V at full gate drive;" % VACC,
+          "the cell runs on its own VDUT = %g V with VGN = %g V, VGP = 0 V.  Pads: A0.. (address)," % (VDD, VDD),
+          "VIN<pin> (one per input, to the selected cell's wells), VOUT (the selected Y), VGN, VGP,",
+          "VDUT, VGND, VPWR.  An unselected cell's inputs are held at 0 V (wells at VGND).",
+          "",
+          "Proof (`make test`: sim/bd.py array, flat R+C extraction, 1 pF on VOUT): every address",
+          "in turn; DC, each input swept 0 .. %g V in %g V steps with the other at 0 and at %g V," % (VDD, ARRAY_STEP, VDD),
+          "VOUT within %.0f mV of the cell's own extraction, and at the sweep's end the selected" % (ARRAY_TOL * 1e3),
+          "site's input islands at the input levels, every other site's at 0 V (within %.0f mV:" % (ARRAY_HOLD * 1e3),
+          "the probes that see a wrong address); transient, every input vector up and back down,",
+          "%g us each: VOUT at 90 %% is the Verilog model's level and within %.0f mV of the DC level." % (
+              ARRAY_WINDOW * 1e6, ARRAY_TRAN_TOL * 1e3),
+          "VIN current: the largest input pad current at the transient's samples (the selected",
+          "cell's well current; the other sites' switches are off).",
+          "", "| array | rows x cols | size (um) | devices | corner | DC worst (mV) | VOUT low / high (V) |"
+          " transient worst (mV) | VIN current (nA) |", "|---|---|---|---|---|---|---|---|---|"]
+    for cell in [c for c in CELLS if CELLS[c][0] == "bd"]:
+        for c in CORNERS:
+            p = os.path.join(build, "bd", "array", c, "array_" + cell, "result.json")
+            if not os.path.exists(p):
+                die("no result %s (run: make B=%s test)" % (p, build))
+            a = json.load(open(p))
+            L.append("| %s | %d x %d | %.2f x %.2f | %d | %s | %.2f | %.3f / %.3f | %.2f | %.3g |" % (
+                a["name"], a["rows"], a["cols"], a["size"][0], a["size"][1], a["devices"], c,
+                a["dc_worst"] * 1e3, a["vout_lo"], a["vout_hi"], a["tran_worst"] * 1e3, a["iin_max"] * 1e9))
     L += ["", "Not run: sf / fs.  Both devices are always on, so the output levels are an n/p",
           "current ratio: schematic trials at sf and fs with VGN = VPWR, VGP = VGND give no",
           "logic swing; VGN / VGP are pins so a skewed die can be trimmed (schematic, sf:",
@@ -391,12 +697,15 @@ def main(argv):
         S.pex_cell(argv[2], argv[3], argv[4])
     elif len(argv) == 5 and argv[1] == "run":
         run(argv[2], argv[3], argv[4])
+    elif len(argv) == 5 and argv[1] == "array":
+        run_array(argv[2], argv[3], argv[4])
     elif len(argv) == 4 and argv[1] == "damage":
         damage(argv[2], argv[3])
     elif len(argv) == 4 and argv[1] == "report":
         report(argv[2], argv[3])
     else:
-        die("usage: sim/bd.py run CELL CORNER BUILD | report BUILD OUT")
+        die("usage: sim/bd.py pex CELL MAGDIR OUTDIR | run CELL CORNER BUILD | array NAME CORNER BUILD"
+            " | damage CASE BUILD | report BUILD OUT")
 
 
 if __name__ == "__main__":

@@ -30,6 +30,7 @@
 # every nfet body on VNB, every pfet body on VPB, through tapbias columns and end caps,
 # with an empty top row where the rows would be odd in number.  Without them the bodies
 # are the rails.
+# A bulk-driven cell (cells/bd.list) is alone in its array, unbiased: see below.
 # Writes $builddir/struct/NAME/ (vb::mac::write); NAME defaults to array_<cells>
 # (array_<cells>_bias when biased).
 
@@ -161,19 +162,81 @@ proc vb::arr::trunk {net row drops crossings} {
     vb::mac::try $net $opts "met3 trunk in row $row"
 }
 
+# A bulk-driven cell (3 rows tall, deep nwell, tcl/vb/bd.tcl) is the only cell of its
+# array; its pads are A0.., VIN<pin> per input, VOUT, VGN, VGP, VDUT, VGND, VPWR.
+# Routed clean: 2x2 of each bd cell, 4x4 of bd_inv_1 (mk/bd.mk).  Its rows are a band of 3 rows per array row: the select nand2_1 and inv_1 in the
+# band's lowest row, one tgsw_1 per input in the middle row (input k: VIN<pin> -> DA ->
+# the pin; every tgsw's DY on the cell's Y, its VOUT on VOUT), the cell in a segment of
+# its own with a blank on each side: a row cell's nwell keeps nwell.7 (4.5 + margin) from
+# the cell's deep nwell, 3.17 inside its edge, so the blank is gap_sites wide (no cell, no
+# well).  The cell runs on its own supply VDUT (0.4 V) with gates on VGN / VGP; the
+# access logic on VPWR (1.8 V), so a selected switch passes 0 .. 0.4 V at full gate drive.
+# Wiring of the band: the cell's pins (A, B on its tap strips; Y at its met1 link) on
+# met3 trunks to the switches; VGN / VGP by a via2 on the cell's bus under a met3 trunk
+# along the band; VDUT from the cell's rail (a met1 stub into the left blank, via1, via2)
+# on a met3 trunk; VGND rails cross the blanks as met1 stripes; the row cells' rails,
+# which the cell interrupts, are joined by a VPWR and a VGND met2 strap on the tap
+# columns either side of each access segment, down to the decoder row's full-width rails.
+namespace eval vb::arr {
+    variable NW7 4.52     ;# nwell to deep nwell (nwell.7 4.50) + margin
+    variable TAPNW 0.04   ;# tap cell nwell past its edge
+}
+proc vb::arr::gap_sites {} {
+    variable NW7
+    variable TAPNW
+    return [expr {int(ceil(($NW7 + $TAPNW - $::vb::BD(edge)) / $::vb::T(site) - 1e-6))}]
+}
+
+# A tall cell's Y: its met1 link (the vertical met1 that joins its lower and upper Y
+# buses), as a pseudo pin Ylink at the cell's half height, for a via pad.
+proc vb::arr::ylink {cell} {
+    lassign [vb::mac::cellinfo $cell] w pins m1c m2 vi n
+    if {![dict exists $pins Y] || [lindex [dict get $pins Y] 0] ne "metal2"} { vb::fail "vb::array: $cell has no Y pin on metal2" }
+    lassign [dict get $pins Y] - lx1 ly1 lx2 ly2
+    # the bus: met2 (and via1) pieces in a chain along x from the label
+    set bus [list $lx1 $ly1 $lx2 $ly2]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach r $m2 {
+            lassign $r x1 y1 x2 y2
+            if {$y1 <= $ly1 && $y2 >= $ly2 && [vb::mac::gap $r $bus] <= 0 && ($x1 < [lindex $bus 0] || $x2 > [lindex $bus 2])} {
+                set bus [list [expr {min($x1, [lindex $bus 0])}] $y1 [expr {max($x2, [lindex $bus 2])}] $y2]
+                set grown 1
+            }
+        }
+    }
+    if {[lindex $bus 2] - [lindex $bus 0] < 1.0} { vb::fail "vb::array: $cell: no met2 bus under its Y label" }
+    set hc [expr {$n * $::vb::T(height)}]
+    set best {}
+    foreach r $m1c {
+        lassign $r - x1 y1 x2 y2
+        # tall, crossing the half height, its foot on the bus's right end
+        if {$y1 <= $hc / 2 - 0.3 && $y2 >= $hc / 2 + 0.3 && $x1 <= [lindex $bus 2] && $x2 >= [lindex $bus 2] - 0.3 && $y1 <= [lindex $bus 3]} { set best [list $x1 $x2] }
+    }
+    if {$best eq ""} { vb::fail "vb::array: $cell: no met1 link on its Y bus" }
+    lassign $best x1 x2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    dict set pins Ylink [list metal1 [expr {$xc - 0.07}] [expr {$hc/2 - 0.07}] [expr {$xc + 0.07}] [expr {$hc/2 + 0.07}]]
+    set ::vb::mac::CI($cell) [lreplace $::vb::mac::CI($cell) 1 1 $pins]
+}
+
 proc vb::array {args} {
     if {[llength $args] < 1} { vb::fail "vb::array: usage: vb::array {CELLS} ?-rows R? ?-cols C? ?-vbn VNB -vbp VPB? ?-name NAME?" }
     set cells [lindex $args 0]
     if {[llength $cells] == 0} { vb::fail "vb::array: no cells given" }
+    set fh [open [file join $::vb::mac::root cells bd.list]]
+    set bdl [regsub -all -line {#.*$} [read $fh] {}]
+    close $fh
     set outp {}
     foreach c $cells {
         if {![file exists [file join $::vb::mac::root cells $c.tcl]]} { vb::fail "vb::array: unknown cell '$c'" }
-        dict set outp $c [vb::arr::outpin $c]
+        if {$c ni $bdl} { dict set outp $c [vb::arr::outpin $c] }
     }
     set o [vb::mac::parse vb::array {-rows 4 -cols 8 -vbn {} -vbp {} -name {}} [lrange $args 1 end]]
     set R [vb::mac::posint vb::array -rows [dict get $o -rows]]
     set C [vb::mac::posint vb::array -cols [dict get $o -cols]]
-    lassign [vb::mac::biasopts vb::array $o {VGND VPWR VIN VOUT {A[0-9]+(_N)?}}] biased vnb vpb
+    lassign [vb::mac::biasopts vb::array $o {VGND VPWR VIN VOUT VDUT VGN VGP {VIN[A-Z]} {A[0-9]+(_N)?}}] biased vnb vpb
     set name [dict get $o -name]
     if {$name eq ""} { set name array_[join $cells _][expr {$biased ? "_bias" : ""}] }
     vb::mac::netname vb::array -name $name
@@ -182,11 +245,34 @@ proc vb::array {args} {
     set nb [expr {$nc + $nr}]
     set site $::vb::T(site)
 
+    # a bulk-driven cell (cells/bd.list): alone, unbiased
+    set tall [llength [lmap c $cells {expr {$c in $bdl ? $c : [continue]}}]]
+    if {$tall && [llength $cells] > 1} { vb::fail "vb::array: a bulk-driven cell ([join $cells {, }]) has an array of its own" }
+    if {$tall && $biased} { vb::fail "vb::array: [lindex $cells 0] has its inputs on its wells: no -vbn / -vbp" }
+
     vb::mac::begin $name $biased $vnb $vpb
     foreach c [concat $cells {nand2_1 nor2_1 inv_1 conb tgsw_1 tap tapbias biasend fill_1 fill_2 fill_4}] { vb::mac::cellinfo $c }
+    # ns rows per array row: a bulk-driven cell's height
+    set ns [lindex [vb::mac::cellinfo [lindex $cells 0]] 5]
+    if {$tall} {
+        set cell [lindex $cells 0]
+        set ins [lmap p [split [vb::mac::ports $cell]] {expr {$p in {VGND VPWR VNB VPB VGN VGP Y} ? [continue] : $p}}]
+        if {[lsort [concat $ins Y VGN VGP VGND VPWR]] ne [lsort [split [vb::mac::ports $cell]]] || ![llength $ins]} {
+            vb::fail "vb::array: $cell: want pins Y, VGN, VGP, VGND, VPWR and inputs"
+        }
+        vb::arr::ylink $cell
+        dict set outp $cell Ylink
+        set gap [expr {[vb::arr::gap_sites] * $site}]
+    } else {
+        set ins A
+    }
+    # the lowest std row of array row r; input k's switch; the pad net of input k
+    set rb [lmap r [lsearch -all [lrepeat $R x] x] {expr {1 + $ns * $r}}]
+    set vinet [lmap p $ins {expr {$tall ? "VIN$p" : "VIN"}}]
     set ref {}
     set gpads {}     ;# {net inst pin ?via?}: pins wired by this generator (not vb::mac)
     set taps {}      ;# {net inst pin}: row-decoder inputs, on their literal's spine
+    set owntr {}     ;# {net row drops}: the cell's own pins to its switches (tall)
 
     # ---- the decoder trees
     # column c: the tree's gates in the decoder row under site c; row r: at its left end
@@ -212,14 +298,17 @@ proc vb::array {args} {
     for {set k 0} {$k < $nc} {incr k} { lappend seg0 [list ia$k inv_1 0] }
     set rows [list [list $seg0]]
     set nsp [expr {$nr ? int(round($nr * $winv / $site)) + 1 : 0}]
-    for {set r 0} {$r < $R} {incr r} {
+    for {set k 1} {$k <= $ns * $R} {incr k} {
         set s {}
         set f 0
-        foreach fc [vb::mac::fills $nsp] { lappend s [list sp${r}_[incr f] $fc 0] }
-        set gates [dict get $rowgates $r]
-        set src [dict get $rowsrc $r]
-        if {[lindex $src 0] eq "pin"} {
-            foreach i [vb::arr::order $gates [lindex $src 1]] { lappend s [list $i [lindex [lsearch -inline -index 0 $gates $i] 1] 0] }
+        foreach fc [vb::mac::fills $nsp] { lappend s [list sp[expr {$k - 1}]_[incr f] $fc 0] }
+        set r [lsearch $rb $k]
+        if {$r >= 0} {
+            set gates [dict get $rowgates $r]
+            set src [dict get $rowsrc $r]
+            if {[lindex $src 0] eq "pin"} {
+                foreach i [vb::arr::order $gates [lindex $src 1]] { lappend s [list $i [lindex [lsearch -inline -index 0 $gates $i] 1] 0] }
+            }
         }
         lappend rows [list $s]
     }
@@ -244,9 +333,9 @@ proc vb::array {args} {
         dict set corder $c $ord
         set pre 0.0
         foreach i $ord {
-            set cell [lindex [lsearch -inline -index 0 $gates $i] 1]
+            set gc [lindex [lsearch -inline -index 0 $gates $i] 1]
             if {$i eq [lindex $src 1]} break
-            set pre [expr {$pre + [lindex [vb::mac::cellinfo $cell] 0]}]
+            set pre [expr {$pre + [lindex [vb::mac::cellinfo $gc] 0]}]
         }
         set rc [lindex [lsearch -inline -index 0 $gates [lindex $src 1]] 1]
         set pp [dict get [lindex [vb::mac::cellinfo $rc] 1] [lindex $src 2]]
@@ -254,11 +343,29 @@ proc vb::array {args} {
         dict set ck $c $k
         if {$k < -1e-6} { set shift [expr {max($shift, int(ceil(-$k - 1e-6)))}] }
     }
+    # tall: the CS spine also crosses the switches' row, so it must pass between their pins
+    if {$tall} {
+        set px {}
+        foreach k [lsearch -all $ins *] {
+            dict for {pn pb} [lindex [vb::mac::cellinfo tgsw_1] 1] { lappend px [expr {$k * $wsw + ([lindex $pb 1] + [lindex $pb 3]) / 2.0}] }
+        }
+        set s0 $shift
+        while {1} {
+            set x [expr {$xB + $shift * $site}]
+            set d [tcl::mathfunc::min {*}[lmap p $px {expr {abs($p - $x)}}]]
+            if {$d >= $site - 1e-6} break
+            if {[incr shift] > $s0 + 16} { vb::fail "vb::array: no column for the select spine between tgsw_1's pins" }
+        }
+    }
     set xB [expr {$xB + $shift * $site}]
-    set split 0
-    foreach cell $cells {
-        set wc [lindex [vb::mac::cellinfo $cell] 0]
-        if {$wsw + $wc > 25.0} { vb::fail "vb::array: $cell with tgsw_1 is [format %.2f [expr {$wsw + $wc}]] um wide, more than 25 um between taps" }
+    set split [expr {$tall}]
+    foreach c $cells {
+        set wc [lindex [vb::mac::cellinfo $c] 0]
+        if {$tall} {
+            if {[llength $ins] * $wsw > 25.0} { vb::fail "vb::array: $c: [llength $ins] switches are more than 25 um between taps" }
+            continue
+        }
+        if {$wsw + $wc > 25.0} { vb::fail "vb::array: $c with tgsw_1 is [format %.2f [expr {$wsw + $wc}]] um wide, more than 25 um between taps" }
         if {$wsel + $shift * $site + $wsw + $wc > 25.0} { set split 1 }
     }
     for {set c 0} {$c < $C} {incr c} {
@@ -275,23 +382,37 @@ proc vb::array {args} {
         lset rows 0 end+1 $items
         if {$split} { lset rows 0 end+1 {} }
         for {set r 0} {$r < $R} {incr r} {
+            set b [lindex $rb $r]
             set i [expr {$r * $C + $c}]
             set cell [lindex $cells [expr {$i % [llength $cells]}]]
             set sel {}
             set f 0
             foreach fc [vb::mac::fills $shift] { lappend sel [list n${r}_${c}_f[incr f] $fc 0] }
             lappend sel [list n${r}_$c nand2_1 0] [list i${r}_$c inv_1 0]
-            set dut [list [list g${r}_$c tgsw_1 0] [list x${r}_$c $cell 0]]
+            set sw [lmap k [lsearch -all $ins *] {list [expr {$tall ? "g${r}_${c}_$k" : "g${r}_$c"}] tgsw_1 0}]
+            if {$tall} {
+                # access segment: select logic, switches above; the cell's segment
+                set wc [lindex [vb::mac::cellinfo $cell] 0]
+                lset rows $b end+1 $sel
+                lset rows [expr {$b + 1}] end+1 $sw
+                for {set k 2} {$k < $ns} {incr k} { lset rows [expr {$b + $k}] end+1 {} }
+                lset rows $b end+1 [list [list bl${r}_$c blank 0 $gap] [list x${r}_$c $cell 0] [list br${r}_$c blank 0 $gap]]
+                for {set k 1} {$k < $ns} {incr k} { lset rows [expr {$b + $k}] end+1 [list [list bk${r}_${c}_$k blank 0 [expr {2 * $gap + $wc}]]] }
+                continue
+            }
+            set dut [concat $sw [list [list x${r}_$c $cell 0]]]
             if {$split} {
-                lset rows [expr {$r + 1}] end+1 $sel
-                lset rows [expr {$r + 1}] end+1 $dut
+                lset rows $b end+1 $sel
+                lset rows $b end+1 $dut
             } else {
-                lset rows [expr {$r + 1}] end+1 [concat $sel $dut]
+                lset rows $b end+1 [concat $sel $dut]
             }
         }
     }
-    # right end: room for the VIN and VOUT risers
-    lset rows 0 end+1 [list {rv fill_4 0}]
+    # right end: room for the risers of the pad nets (two sites each)
+    set risers [concat $vinet VOUT [expr {$tall ? {VGN VGP VDUT} : {}}]]
+    set rvn 0
+    lset rows 0 end+1 [lmap fc [vb::mac::fills [expr {2 * [llength $risers]}]] {list rv[expr {[incr rvn] > 1 ? "_$rvn" : ""}] $fc 0}]
 
     # an island needs an even number of rows: an empty (filled) row on top
     if {$biased && [llength $rows] % 2} { lappend rows {} }
@@ -306,7 +427,7 @@ proc vb::array {args} {
     # track of abutting cells, so a li1 strip joins them.
     set abridge {}
     lassign [dict get [lindex [vb::mac::cellinfo tgsw_1] 1] DA] - - dy1 - dy2
-    foreach c $cells {
+    foreach c [expr {$tall ? {} : $cells}] {
         lassign [vb::mac::cellinfo $c] - pins m1c
         lassign [dict get $pins A] - ax1 ay1 ax2 ay2
         set ax [expr {($ax1 + $ax2) / 2.0}]; set ay [expr {($ay1 + $ay2) / 2.0}]
@@ -334,10 +455,10 @@ proc vb::array {args} {
     foreach {what gd} [list col $colgates row $rowgates] {
         dict for {idx gates} $gd {
             foreach g $gates {
-                lassign $g gi gc ins
+                lassign $g gi gc gins
                 set map [dict create]
                 if {$gc eq "conb"} { dict set map LO nc_$gi }
-                foreach {pin src} $ins {
+                foreach {pin src} $gins {
                     if {[lindex $src 0] eq "lit"} {
                         set net [lindex $src 1]
                         # damage {swap NET1 NET2}: the layout takes the gates of one literal
@@ -371,16 +492,48 @@ proc vb::array {args} {
             set cell [lindex $cells [expr {$i % [llength $cells]}]]
             set y [dict get $outp $cell]
             set t ${r}_$c
-            lappend gpads [list $rs n$t A] [list $cs n$t B] [list VIN g$t VIN] [list VOUT g$t VOUT]
-            vb::mac::connect sb$t [list n$t Y] [list i$t A] [list g$t SB]
-            vb::mac::connect s$t [list i$t Y] [list g$t S]
-            if {[dict get $abridge $cell]} { lappend bridges [list da$t g$t DA x$t A] } \
-            else { vb::mac::connect da$t [list g$t DA] [list x$t A] }
-            vb::mac::connect dy$t [list x$t $y] [list g$t DY]
+            lappend gpads [list $rs n$t A] [list $cs n$t B]
             lappend ref [vb::mac::refinst n$t nand2_1 [dict create A $rs B $cs Y sb$t]]
             lappend ref [vb::mac::refinst i$t inv_1 [dict create A sb$t Y s$t]]
-            lappend ref [vb::mac::refinst g$t tgsw_1 [dict create S s$t SB sb$t VIN VIN VOUT VOUT DA da$t DY dy$t]]
-            lappend ref [vb::mac::refinst x$t $cell [dict create A da$t $y dy$t]]
+            set sb [list [list n$t Y] [list i$t A]]
+            set sn [list [list i$t Y]]
+            set xmap [dict create]
+            set dys [list [list x$t $y]]
+            set das {}
+            foreach p $ins vin $vinet k [lsearch -all $ins *] {
+                set g [expr {$tall ? "g${t}_$k" : "g$t"}]
+                lappend gpads [list $vin $g VIN] [list VOUT $g VOUT]
+                lappend sb [list $g SB]
+                lappend sn [list $g S]
+                set da [expr {$tall ? "da${t}_$p" : "da$t"}]
+                if {$tall} {
+                    # the cell's own pins on met3 (vb::arr::trunk, in the hook below)
+                    lappend gpads [list $da $g DA] [list $da x$t $p]
+                    lappend owntr [list $da [expr {[lindex $rb $r] + 1}] [list [list $g DA] [list x$t $p]]]
+                } elseif {[dict get $abridge $cell]} {
+                    lappend bridges [list $da $g DA x$t A]
+                } else {
+                    lappend das [list $da [list $g DA] [list x$t A]]
+                }
+                lappend dys [list $g DY]
+                lappend ref [vb::mac::refinst $g tgsw_1 [dict create S s$t SB sb$t VIN $vin VOUT VOUT DA $da DY dy$t]]
+                dict set xmap $p $da
+            }
+            vb::mac::connect sb$t {*}$sb
+            vb::mac::connect s$t {*}$sn
+            foreach d $das { vb::mac::connect {*}$d }
+            if {$tall} {
+                foreach d $dys { lappend gpads [list dy$t {*}$d] }
+                lappend owntr [list dy$t [expr {[lindex $rb $r] + 1}] $dys]
+                dict set xmap Y dy$t
+                dict set xmap VGN VGN
+                dict set xmap VGP VGP
+                dict set xmap VPWR VDUT
+            } else {
+                vb::mac::connect dy$t {*}$dys
+                dict set xmap $y dy$t
+            }
+            lappend ref [vb::mac::refinst x$t $cell $xmap]
         }
     }
     # select-line sources that sit under their spine or feed a trunk get a via pad
@@ -391,6 +544,7 @@ proc vb::array {args} {
         if {[lindex $src 0] eq "pin"} { lappend gpads [list [vb::arr::srcnet $src] {*}[lrange $src 1 2]] }
     }
     set ::vb::mac::M(gpads) $gpads
+    if {$tall} { set ::vb::mac::M(vpwr_y) 0.0 }
 
     # ---- the generator's own wiring (after every pad is drawn, before local routes)
     set damage $::vb::mac::damage
@@ -401,7 +555,11 @@ proc vb::array {args} {
         lassign [vb::mac::pinpt $xi $xp] x2
         lappend ::vb::mac::M(paint) [list li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]]
     }
+    set xr [expr {[lindex $::vb::mac::M(segx) end] + 0.46}]
+    set riser {}
+    foreach net $risers { dict set riser $net [expr {$xr + 0.92 * [dict size $riser]}] }
     vb::mac::route_all {
+        if {$tall} { vb::arr::tallwire $R $C $rb $ns $riser $skip }
         # row-literal spines: from the address inverters' pins up through every row
         set spx {}
         for {set k $nc} {$k < $nb} {incr k} {
@@ -422,21 +580,25 @@ proc vb::array {args} {
             set y1 [expr {[lindex $src 0] eq "pin" ? [lindex [vb::mac::pinpt {*}[lrange $src 1 2]] 1] : 0.3}]
             if {$net ne $skip} { vb::arr::vline $net $x $y1 $y2 "column select $c" }
         }
-        # VIN and VOUT risers at the right end, pins on the top edge
-        set xr [expr {[lindex $::vb::mac::M(segx) end] + 0.46}]
-        set riser [dict create VIN $xr VOUT [expr {$xr + 0.92}]]
+        # risers at the right end, pins on the top edge
         dict for {net x} $riser {
             if {$net ne $skip} { vb::arr::vline $net $x [expr {$H + 0.3}] $top "riser $net" }
             lappend ::vb::mac::M(pins) [list $net metal2 [expr {$x-0.07}] [expr {$top-0.3}] [expr {$x+0.07}] $top]
         }
-        # trunks of each array row: VIN, VOUT, RS_r
+        # trunks of each array row: the VIN nets and VOUT in the switches' row, RS_r
         for {set r 0} {$r < $R} {incr r} {
-            set row [expr {$r + 1}]
-            foreach net {VIN VOUT} {
+            set row [lindex $rb $r]
+            foreach net [concat $vinet VOUT] {
                 if {$net eq $skip} continue
                 set d {}
-                for {set c 0} {$c < $C} {incr c} { lappend d [lrange [vb::mac::pinpt g${r}_$c $net] 0 1] }
-                vb::arr::trunk $net $row $d [list [dict get $riser $net]]
+                for {set c 0} {$c < $C} {incr c} {
+                    foreach vin $vinet k [lsearch -all $vinet *] {
+                        set g [expr {$tall ? "g${r}_${c}_$k" : "g${r}_$c"}]
+                        if {$net eq "VOUT"} { lappend d [lrange [vb::mac::pinpt $g VOUT] 0 1] } \
+                        elseif {$net eq $vin} { lappend d [lrange [vb::mac::pinpt $g VIN] 0 1] }
+                    }
+                }
+                vb::arr::trunk $net [expr {$row + $tall}] $d [list [dict get $riser $net]]
             }
             set src [dict get $rowsrc $r]
             set net [vb::arr::srcnet $src]
@@ -447,6 +609,11 @@ proc vb::array {args} {
             if {[lindex $src 0] eq "pin"} { lappend d [lrange [vb::mac::pinpt {*}[lrange $src 1 2]] 0 1] } \
             else { lappend cross [dict get $spx $net] }
             vb::arr::trunk $net $row $d $cross
+        }
+        # a tall cell's pins to its switches
+        foreach tr $owntr {
+            lassign $tr net row pins
+            if {$net ne $skip} { vb::arr::trunk $net $row [lmap p $pins {lrange [vb::mac::pinpt {*}$p] 0 1}] {} }
         }
         # decoder row: one trunk per column literal
         for {set k 0} {$k < $nc} {incr k} {
@@ -475,7 +642,72 @@ proc vb::array {args} {
 
     set ports {}
     for {set k 0} {$k < $nb} {incr k} { lappend ports A$k }
-    lappend ports VIN VOUT VGND VPWR
+    lappend ports {*}[lsort -unique $vinet] VOUT
+    if {$tall} { lappend ports VGN VGP VDUT }
+    lappend ports VGND VPWR
     if {$biased} { lappend ports $vnb $vpb }
     return [vb::mac::write $ref $ports]
+}
+
+# A tall cell's supplies (see above): VGND stripes and VDUT stubs in the blanks, VPWR and
+# VGND straps on the tap columns of each access segment, VGN / VGP / VDUT met3 trunks to
+# their risers.
+proc vb::arr::tallwire {R C rb ns riser skip} {
+    variable W3
+    set H $::vb::T(height)
+    set N $::vb::mac::M(nrows)
+    set hr [expr {$::vb::T(rail_m1_w) / 2.0}]
+    set taps $::vb::mac::M(taps)
+    # straps: column c's access segment lies between tap columns 1+2c and 2+2c
+    for {set c 0} {$c < $C} {incr c} {
+        foreach {net ti k0} [list VPWR [expr {1 + 2*$c}] 0 VGND [expr {2 + 2*$c}] 1] {
+            set xs [expr {[lindex $taps $ti] + 0.23}]
+            set ys {}
+            for {set k $k0} {$k <= $N} {incr k 2} { lappend ys [expr {$k * $H}] }
+            foreach y $ys { lappend ::vb::mac::M(paint) [list via1 [expr {$xs-0.13}] [expr {$y-0.13}] [expr {$xs+0.13}] [expr {$y+0.13}]] }
+            vb::mac::draw m2 [list [expr {$xs-0.13}] [expr {[lindex $ys 0]-0.16}] [expr {$xs+0.13}] [expr {[lindex $ys end]+0.16}]] $net
+        }
+    }
+    set drops {}   ;# {net y} -> x list (via2 points of the trunk at y)
+    for {set r 0} {$r < $R} {incr r} {
+        set b [lindex $rb $r]
+        for {set c 0} {$c < $C} {incr c} {
+            set x ${r}_$c
+            lassign [dict get $::vb::mac::M(insts) x$x] cell - x0 w
+            # the cell's rails: VGND at its local y 0, VDUT (its VPWR) at its top
+            set yg [expr {$b % 2 ? $b * $H : ($b + $ns) * $H}]
+            set yv [expr {$b % 2 ? ($b + $ns) * $H : $b * $H}]
+            set gw [expr {[gap_sites] * $::vb::T(site)}]
+            foreach x1 [list [expr {$x0 - $gw}] [expr {$x0 + $w}]] {
+                vb::mac::draw m1 [list $x1 [expr {$yg - $hr}] [expr {$x1 + $gw}] [expr {$yg + $hr}]] VGND
+            }
+            # VDUT: a stub down the left blank to its via, clear of the VGP trunks 0.75
+            # either side of the rail (inside the macro at its top edge)
+            set xv [expr {$x0 - 0.6}]
+            set yd [expr {$yv - 1.5}]
+            vb::mac::draw m1 [list [expr {$x0 - 0.9}] [expr {$yd - 0.2}] $x0 [expr {$yv + $hr}]] VDUT
+            if {"VDUT" ne $skip} {
+                lappend ::vb::mac::M(paint) [list via1 [expr {$xv-0.13}] [expr {$yd-0.13}] [expr {$xv+0.13}] [expr {$yd+0.13}]]
+                dict lappend drops [list VDUT $yd] $xv
+            }
+            # VGN, VGP: a via2 on the bus under the label
+            foreach net {VGN VGP} {
+                if {$net eq $skip} continue
+                lassign [vb::mac::pinpt x$x $net] px py
+                vb::mac::draw m2 [list [expr {$px-0.185}] [expr {$py-0.14}] [expr {$px+0.185}] [expr {$py+0.14}]] $net
+                dict lappend drops [list $net $py] $px
+            }
+        }
+    }
+    dict for {k xs} $drops {
+        lassign $k net y
+        set xs [lsort -real -unique $xs]
+        set xe [dict get $riser $net]
+        set sh [list [list m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - $W3/2}] [expr {$xe + 0.2}] [expr {$y + $W3/2}]]]
+        foreach x [concat $xs $xe] {
+            if {$net eq "VDUT" || $x == $xe} { lappend sh {*}[via2 $x $y] } \
+            else { lappend sh [list via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]] }
+        }
+        vb::mac::try $net [list $sh] "$net trunk at y $y"
+    }
 }

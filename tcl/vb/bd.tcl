@@ -37,7 +37,7 @@ namespace eval vb {
         bus_pitch   0.50
         bus_y0      0.75
         link_dx     0.90
-        sub_x       0.60
+        sub_x       0.69
     }
     # edge       deep nwell to the cell edge: 6.30 / 2 + margin
     # ndiff_nw   ndiff to nwell (diff/tap.9 0.34) + margin; pdiff_nw nwell over pdiff
@@ -46,6 +46,8 @@ namespace eval vb {
     # gate_dy    gate-contact centre beyond the diffusion edge (licon to diff 0.19 + cut)
     # gcon_dx    gate contact centre beyond the outer column
     # bus_*      met2 buses, 0.26 wide (via1 pad), first one bus_y0 from the rail
+    # sub_x      substrate tap (its rail mcon) on a site centre, where a row cell
+    #            abutting the rail (vb::array's decoder row) has its own rail mcons
     variable bdc
 }
 

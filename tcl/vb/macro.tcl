@@ -7,7 +7,9 @@
 # segments; a tap column (`tap`, or `tapbias` in a biased macro) stands before, between
 # and after the segments, at the same x in both rows, so no nfet is more than 12.5 um
 # from a well tap (segment <= 25 um; LU.2 / LU.2.1 allow 15).  Rows are padded with
-# fill cells to equal segment widths.
+# fill cells to equal segment widths.  A cell n rows tall (a bulk-driven cell, with its
+# own taps) is listed in its lowest row, mirrored as that row is, with blanks (no cell)
+# of its width in the rows it covers.
 #   plain macro    tap columns tie the wells to VPWR/VGND; bodies are the rails
 #   biased macro   (-vbn/-vbp) the pair is an island: biasend at both ends, tapbias
 #                  columns (their met2 straps carry VNB/VPB through both rows), one deep
@@ -78,11 +80,12 @@ proc vb::mac::cellinfo {cell} {
     if {![regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t -> bx1 by1 bx2 by2]} { vb::fail "vb__$cell has no FIXED_BBOX" }
     set pins {}
     foreach {- lay x1 y1 x2 y2 txt} [regexp -all -inline -line {^[rf]label (\S+) (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $t] {
-        if {$lay in {locali viali metal1} && $txt ni {VGND VPWR}} {
+        if {$lay in {locali viali metal1 metal2} && $txt ni {VGND VPWR}} {
             dict set pins $txt [list $lay [expr {$x1*$u}] [expr {$y1*$u}] [expr {$x2*$u}] [expr {$y2*$u}]]
         }
     }
     # metal1 (and the met1 of viali contacts) and metal2 rectangles, rails excluded
+    set hc [expr {($by2 - $by1) * $u}]
     set m1 {}; set m2 {}; set vi {}
     set layer ""
     foreach line [split $t \n] {
@@ -90,8 +93,8 @@ proc vb::mac::cellinfo {cell} {
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             set r [list [expr {$x1*$u}] [expr {$y1*$u}] [expr {$x2*$u}] [expr {$y2*$u}]]
             if {$layer in {metal1 viali via1}} {
-                # the rails (met1 around y 0 and y 4.08) are left out
-                if {[lindex $r 3] <= 0.30 || [lindex $r 1] >= 3.78} continue
+                # the rails (met1 around y 0 and the cell's top) are left out
+                if {[lindex $r 3] <= 0.30 || [lindex $r 1] >= $hc - 0.30} continue
                 lappend m1 $r
             }
             if {$layer in {metal2 via1}} { lappend m2 $r }
@@ -112,7 +115,8 @@ proc vb::mac::cellinfo {cell} {
     }
     set m1c {}
     for {set i 0} {$i < $n} {incr i} { lappend m1c [list [_find comp $i] {*}[lindex $m1 $i]] }
-    set CI($cell) [list [expr {($bx2 - $bx1) * $u}] $pins $m1c $m2 $vi]
+    # rows: 1 for a row cell, 3 for a bulk-driven cell (a macro of its own)
+    set CI($cell) [list [expr {($bx2 - $bx1) * $u}] $pins $m1c $m2 $vi [expr {int(round($hc / $::vb::T(height)))}]]
     return $CI($cell)
 }
 
@@ -128,18 +132,19 @@ proc vb::mac::gap {a b} {
 
 # Row k's y origin and orientation: an odd row as drawn from y kH (VGND below), an even
 # row mirrored with its VGND rail at y (k+1)H.
-proc vb::mac::rowy {row} {
+proc vb::mac::rowy {row {n 1}} {
     set H $::vb::T(height)
-    return [expr {$row % 2 ? $row * $H : ($row + 1) * $H}]
+    return [expr {$row % 2 ? $row * $H : ($row + $n) * $H}]
 }
 proc vb::mac::rowsign {row} { return [expr {$row % 2 ? 1 : -1}] }
 
-# Cell coordinates -> macro coordinates (row k: see rowy).  flip: mirrored in x.
+# Cell coordinates -> macro coordinates (row k: see rowy; a cell n rows tall spans rows
+# k .. k+n-1, mirrored as row k is).  flip: mirrored in x.
 proc vb::mac::xf {inst x y} {
     variable M
     lassign [dict get $M(insts) $inst] cell row x0 w flip
     set X [expr {$flip ? $x0 + $w - $x : $x0 + $x}]
-    set Y [expr {[rowy $row] + [rowsign $row] * $y}]
+    set Y [expr {[rowy $row [lindex [cellinfo $cell] 5]] + [rowsign $row] * $y}]
     return [list $X $Y]
 }
 proc vb::mac::xfbox {inst box} {
@@ -152,16 +157,16 @@ proc vb::mac::xfbox {inst box} {
 # Place cell as instance inst in row (0 lower, 1 upper) at x; flip mirrors it in x.
 proc vb::mac::place {inst cell row x flip} {
     variable M
-    lassign [cellinfo $cell] w pins m1c m2 vi
+    lassign [cellinfo $cell] w pins m1c m2 vi n
     dict set M(insts) $inst [list $cell $row $x $w $flip]
     foreach r $vi { lappend M(vias) [xfbox $inst $r] }
     set ox [expr {$flip ? $x + $w : $x}]
     if {$row % 2} { set orient [expr {$flip ? "h" : "0"}] } else { set orient [expr {$flip ? "180" : "v"}] }
     select clear
     if {$orient eq "0"} {
-        getcell vb__$cell child 0 0 parent [vb::iu $ox] [vb::iu [rowy $row]]
+        getcell vb__$cell child 0 0 parent [vb::iu $ox] [vb::iu [rowy $row $n]]
     } else {
-        getcell vb__$cell $orient child 0 0 parent [vb::iu $ox] [vb::iu [rowy $row]]
+        getcell vb__$cell $orient child 0 0 parent [vb::iu $ox] [vb::iu [rowy $row $n]]
     }
     identify $inst
     select clear
@@ -234,6 +239,8 @@ proc vb::mac::pinpt {inst pin} {
     # a label clipped by Magic: keep the mcon on the li1 strip the pin was drawn on
     if {$lay eq "locali"} { set cy [expr {$::vb::T(track)/2.0 + round(($cy - $::vb::T(track)/2.0)/$::vb::T(track))*$::vb::T(track)}] }
     lassign [xf $inst $cx $cy] X Y
+    # a tall cell's pin is in the row it lies in
+    if {[lindex [cellinfo $cell] 5] > 1} { set row [expr {int(floor($Y / $::vb::T(height)))}] }
     return [list [snap $X] [snap $Y] $row $lay]
 }
 
@@ -375,6 +382,13 @@ proc vb::mac::try {net options what} {
 # (same-net spacing) between the pad and the track.
 proc vb::mac::okt {t y} { return [expr {abs($t - $y) < 1e-6 || abs($t - $y) >= 0.40}] }
 
+# May a via pad (vpad, 0.32 tall) sit on track Y of row?  Not next to a rail (the rails
+# are not obstacles): 0.24 half rail + 0.16 + 0.16 half pad.
+proc vb::mac::padt {row Y} {
+    set t [local $row $Y]
+    return [expr {$t >= 0.56 - 1e-6 && $t <= $::vb::T(height) - 0.56 + 1e-6}]
+}
+
 proc vb::mac::route {net P Q} {
     lassign $P px py prow
     lassign $Q qx qy qrow
@@ -399,9 +413,9 @@ proc vb::mac::route {net P Q} {
         foreach xc $cols {
             set tps [expr {abs($xc - $px) < 1e-6 ? [list $py] : [tracks $prow [local $prow $py]]}]
             foreach tp $tps {
-                if {![okt $tp $py]} continue
+                if {![okt $tp $py] || (abs($xc - $px) > 1e-6 && ![padt $prow $tp])} continue
                 foreach tq [tracks $qrow [local $qrow $qy]] {
-                    if {![okt $tq $qy]} continue
+                    if {![okt $tq $qy] || ![padt $qrow $tq]} continue
                     set sh {}
                     if {abs($xc - $px) > 1e-6} {
                         if {abs($tp - $py) > 1e-6} { lappend sh [list m1 {*}[vseg $px $py $tp]] }
@@ -455,8 +469,16 @@ proc vb::mac::fills {n} {
     return $out
 }
 
+# Width of a row item: a cell, or {inst blank 0 W}: W um left empty (no cell, no rail,
+# no well), under or beside a cell taller than one row.
+proc vb::mac::itemw {it} {
+    if {[lindex $it 1] eq "blank"} { return [lindex $it 3] }
+    return [lindex [cellinfo [lindex $it 1]] 0]
+}
+
 # Lay out the rows.  args: one list of segments per row (row 0 first), each segment a
-# list of {inst cell flip}.  Returns the macro width.  Tap columns before, between and
+# list of {inst cell flip} (or a blank, see itemw); a cell n rows tall is listed in its
+# lowest row, with blanks of its width in the n-1 rows above.  Returns the macro width.  Tap columns before, between and
 # after the segments, at the same x in every row; fills pad each segment to the widest
 # row's width.  A biased macro is one island of an even number of rows.
 proc vb::mac::rows {args} {
@@ -487,7 +509,7 @@ proc vb::mac::rows {args} {
         set wmax 0.0
         foreach row $rl segs $args {
             set w 0.0
-            foreach it [lindex $segs $s] { set w [expr {$w + [lindex [cellinfo [lindex $it 1]] 0]}] }
+            foreach it [lindex $segs $s] { set w [expr {$w + [itemw $it]}] }
             set wr($row) $w
             set wmax [expr {max($wmax, $w)}]
         }
@@ -495,7 +517,7 @@ proc vb::mac::rows {args} {
             set xx $x
             foreach it [lindex $segs $s] {
                 lassign $it inst cell flip
-                set xx [expr {$xx + [place $inst $cell $row $xx $flip]}]
+                set xx [expr {$xx + ($cell eq "blank" ? [itemw $it] : [place $inst $cell $row $xx $flip])}]
             }
             set f 0
             foreach c [fills [expr {int(round(($wmax - $wr($row)) / $site))}]] {
@@ -554,7 +576,9 @@ proc vb::mac::finish_macro {} {
     paint_all
     set hr [expr {$::vb::T(rail_m1_w)/2.0}]
     lappend M(pins) [list VGND metal1 0 [expr {$H-$hr}] $W [expr {$H+$hr}]]
-    lappend M(pins) [list VPWR metal1 0 [expr {2*$H-$hr}] $W [expr {2*$H+$hr}]]
+    # VPWR on the rail at 2H, or (M(vpwr_y)) on another that runs the whole width
+    set yp [expr {[info exists M(vpwr_y)] ? $M(vpwr_y) : 2*$H}]
+    lappend M(pins) [list VPWR metal1 0 [expr {$yp-$hr}] $W [expr {$yp+$hr}]]
     if {$M(biased)} {
         set dy 3.82
         set we [vb::bias_x we]; set xd [vb::bias_x xd]; set xo [vb::bias_x xo]; set xn [vb::bias_x xn]

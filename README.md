@@ -47,7 +47,7 @@ Other targets, each in its own fragment `mk/<area>.mk`:
 |---|---|---|
 | `make structures` | `vb::ring` / `vb::chain` / `vb::array` macros from `tcl/structures.tcl` (calls in `mk/structures.mk`) | `build/struct/<name>/` |
 | `make block` | the OpenROAD block `flow/vbblock.v`: Yosys, OpenROAD, merged GDS, DRC, LVS, OpenSTA at tt and ss, and the same Verilog through sky130_fd_sc_hd | `build/block/`, `reports/block.md` |
-| `make bd` | the bulk-driven cells (`cells/bd.list`, 3-row macros) | `build/gds/vb__bd_*.gds`, `reports/bulk_driven.md` |
+| `make bd` | the bulk-driven cells (`cells/bd.list`, 3-row macros) and each one's `vb::array` (calls in `mk/bd.mk`) | `build/gds/vb__bd_*.gds`, `build/struct/array_bd_*/`, `reports/bulk_driven.md` |
 | `make sim` | every simulation proof (cells, ternary VTCs, body effect, Schmitt, lvt ring, ring/chain/array macros) at tt and ss | `build/test/sim/` |
 | `make structures-report` | the macros' proofs at tt and ss, summarised | `reports/structures.md` |
 | `make sweep` | every corner x every body-bias step, in parallel | `reports/sweep.csv`, `reports/sweep.md`, `reports/lvt_ring.md` |
@@ -90,7 +90,7 @@ that caught it, and a case no check catches fails the run.
 | `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands |
 | `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net (lefpins) |
 | `tests/cases/libdamage/` | a Liberty delay halved (resim) |
-| `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model |
+| `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof) and its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) |
 | xor | a kit cell planted in the library must be found |
 
 ## Cells
@@ -133,7 +133,7 @@ LVS on each; `make sim` proves them on the extraction (`sim/structures.py`) and
 |---|---|
 | `vb::ring CELL -stages N [-en EN] [-vbn VNB -vbp VPB]` | NAND-enabled ring, buf_2 -> buf_8 to OUT (1 pF); biased: one deep-nwell island |
 | `vb::chain CELL -stages N [-tap K]` | delay chain, every K-th stage tapped through a buffer |
-| `vb::array {CELLS} -rows R -cols C` | addressable DC-test array: NAND/NOR decoder from library cells, per site nand2_1 -> inv_1 -> tgsw_1 -> the cell; pads VIN, VOUT, A0.. (column bits first); unselected cells have their input held at 0 V and their output cut from VOUT |
+| `vb::array {CELLS} -rows R -cols C` | addressable DC-test array: NAND/NOR decoder from library cells, per site nand2_1 -> inv_1 -> tgsw_1 -> the cell; pads VIN, VOUT, A0.. (column bits first); unselected cells have their input held at 0 V and their output cut from VOUT.  A bulk-driven cell has an array of its own: 3 rows per array row, one tgsw_1 per input (pads VINA, VINB), the cell on its own supply VDUT with VGN / VGP pads, the access logic on VPWR |
 
 Sizes beside the kit's hd cells: `reports/cells.md`. The template, with every
 dimension and the yield margin: `docs/template.md`. Body bias, islands and the

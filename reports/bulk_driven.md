@@ -64,6 +64,37 @@ bd cells are 3-row (12.24 um) macros, not row cells: each deep nwell keeps 3.17 
 | bd_nor2_1 | 22.08 x 12.24 | 270.3 | nor2_1 1.84 x 4.08 = 7.5 um2: 36x |
 | bd_xor2_1 | 72.68 x 12.24 | 889.6 | nand2_1 1.84 x 4.08 = 7.5 um2: 119x |
 
+## Arrays
+
+Each cell in its own `vb::array` (tcl/vb/array.tcl, built and checked by mk/bd.mk):
+one band of 3 rows per array row, the cell with a 1.84 um blank either side (a row
+cell's nwell keeps nwell.7, 4.5 um + margin, from the cell's deep nwell).  The access
+logic (address inverters and NAND/NOR decoder, nand2_1 + inv_1 select, one tgsw_1 per
+input) runs on VPWR = 1.8 V, so a selected switch passes 0 .. 0.4 V at full gate drive;
+the cell runs on its own VDUT = 0.4 V with VGN = 0.4 V, VGP = 0 V.  Pads: A0.. (address),
+VIN<pin> (one per input, to the selected cell's wells), VOUT (the selected Y), VGN, VGP,
+VDUT, VGND, VPWR.  An unselected cell's inputs are held at 0 V (wells at VGND).
+
+Proof (`make test`: sim/bd.py array, flat R+C extraction, 1 pF on VOUT): every address
+in turn; DC, each input swept 0 .. 0.4 V in 0.02 V steps with the other at 0 and at 0.4 V,
+VOUT within 10 mV of the cell's own extraction, and at the sweep's end the selected
+site's input islands at the input levels, every other site's at 0 V (within 2 mV:
+the probes that see a wrong address); transient, every input vector up and back down,
+10 us each: VOUT at 90 % is the Verilog model's level and within 30 mV of the DC level.
+VIN current: the largest input pad current at the transient's samples (the selected
+cell's well current; the other sites' switches are off).
+
+| array | rows x cols | size (um) | devices | corner | DC worst (mV) | VOUT low / high (V) | transient worst (mV) | VIN current (nA) |
+|---|---|---|---|---|---|---|---|---|
+| array_bd_inv_1 | 4 x 4 | 96.14 x 53.04 | 296 | tt | 2.22 | 0.017 / 0.372 | 0.29 | 1.04 |
+| array_bd_inv_1 | 4 x 4 | 96.14 x 53.04 | 296 | ss | 1.01 | 0.006 / 0.369 | 0.15 | 1.14 |
+| array_bd_nand2_1 | 2 x 2 | 103.50 x 28.56 | 172 | tt | 2.69 | 0.025 / 0.350 | 0.44 | 2.63 |
+| array_bd_nand2_1 | 2 x 2 | 103.50 x 28.56 | 172 | ss | 1.45 | 0.008 / 0.327 | 0.30 | 2.65 |
+| array_bd_nor2_1 | 2 x 2 | 77.74 x 28.56 | 92 | tt | 2.99 | 0.038 / 0.371 | 0.30 | 0.757 |
+| array_bd_nor2_1 | 2 x 2 | 77.74 x 28.56 | 92 | ss | 1.30 | 0.013 / 0.370 | 0.15 | 0.788 |
+| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | tt | 4.55 | 0.064 / 0.363 | 0.45 | 2.89 |
+| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | ss | 6.10 | 0.017 / 0.366 | 0.17 | 3.13 |
+
 Not run: sf / fs.  Both devices are always on, so the output levels are an n/p
 current ratio: schematic trials at sf and fs with VGN = VPWR, VGP = VGND give no
 logic swing; VGN / VGP are pins so a skewed die can be trimmed (schematic, sf:
