@@ -45,6 +45,7 @@ bd: $(BD_CELLS:%=$(B)/gds/vb__%.gds) $(BDW)/bd_abut.gds $(BD_ARRAYS:%=$(SB)/%/.o
 bd-sim: $(foreach c,$(BD_CORNERS),$(BD_CELLS:%=$(T)/bd-sim/$(c)/%.result))
 	@verify/summary.sh $^
 bd-report: reports/bulk_driven.md
+plots: $(BD_ARRAYS:%=$(B)/plots/%.png)
 all: bd bd-report
 
 $(BDW)/bd_abut.gds: $(BD_CELLS:%=$(B)/gds/vb__%.gds) verify/bd_abut.py

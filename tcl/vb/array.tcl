@@ -164,7 +164,9 @@ proc vb::arr::trunk {net row drops crossings} {
 
 # A bulk-driven cell (3 rows tall, deep nwell, tcl/vb/bd.tcl) is the only cell of its
 # array; its pads are A0.., VIN<pin> per input, VOUT, VGN, VGP, VDUT, VGND, VPWR.
-# Routed clean: 2x2 of each bd cell, 4x4 of bd_inv_1 (mk/bd.mk).  Its rows are a band of 3 rows per array row: the select nand2_1 and inv_1 in the
+# Routed clean: 2x2 of each bd cell, 4x4 of bd_inv_1 (mk/bd.mk); checked by hand also
+# 1x1 and 1x3 of bd_nor2_1, 3x2 and 2x4 of bd_nand2_1, 3x1 of bd_xor2_1, 8x4 and 4x8 of
+# bd_inv_1 (DRC, KLayout, margin, LVS).  Its rows are a band of 3 rows per array row: the select nand2_1 and inv_1 in the
 # band's lowest row, one tgsw_1 per input in the middle row (input k: VIN<pin> -> DA ->
 # the pin; every tgsw's DY on the cell's Y, its VOUT on VOUT), the cell in a segment of
 # its own with a blank on each side: a row cell's nwell keeps nwell.7 (4.5 + margin) from

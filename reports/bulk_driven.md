@@ -73,7 +73,8 @@ logic (address inverters and NAND/NOR decoder, nand2_1 + inv_1 select, one tgsw_
 input) runs on VPWR = 1.8 V, so a selected switch passes 0 .. 0.4 V at full gate drive;
 the cell runs on its own VDUT = 0.4 V with VGN = 0.4 V, VGP = 0 V.  Pads: A0.. (address),
 VIN<pin> (one per input, to the selected cell's wells), VOUT (the selected Y), VGN, VGP,
-VDUT, VGND, VPWR.  An unselected cell's inputs are held at 0 V (wells at VGND).
+VDUT, VGND, VPWR.  An unselected cell's inputs are held at 0 V (wells at VGND).  Every
+tgsw_1's output gate joins the cell's Y to VOUT (two in parallel for a two-input cell).
 
 Proof (`make test`: sim/bd.py array, flat R+C extraction, 1 pF on VOUT): every address
 in turn; DC, each input swept 0 .. 0.4 V in 0.02 V steps with the other at 0 and at 0.4 V,
