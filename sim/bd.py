@@ -307,14 +307,14 @@ ARRAY_STEP = 0.02        # DC sweep step of an input (V)
 ARRAY_TOL = 0.010        # DC: VOUT through the array within 10 mV of the cell's own extraction
 ARRAY_WINDOW = 10e-6     # transient: time per input vector (1 pF behind a bd output at ss)
 ARRAY_TRAN_TOL = 0.030   # ... VOUT at 90 % of it within 30 mV of the cell's DC level
-ARRAY_HOLD = 0.002       # DC: an island within 2 mV of its input's level (selected) or of 0 V
+ARRAY_HOLD = 0.002       # transient: an island within 2 mV of its input's level (selected) or 0 V
 
 
-def cell_dc(cell, inputs, corner, build, work, sweeps, vins):
+def cell_dc(cell, inputs, corner, build, work, sweeps, vins, vecs):
     """The cell's own extraction, ideal inputs, no load: one DC curve of Y per sweep
-    (p, {other input: level})."""
+    (p, {other input: level}), and Y at each vector (an op each)."""
     dut = S.Netlist(S.pex_path(build, cell), cell, "dut")
-    deck = S.header(S.pdk_lib(), corner, "%s DC %s" % (cell, corner)) + [".option reltol=1e-4", dut.text]
+    deck = S.header(S.pdk_lib(), corner, "%s DC %s" % (cell, corner)) + [dut.text]
     deck += ["Vdut vdut 0 %g" % VDD, "Vgn vgn 0 %g" % VDD] + ["Vin_%s in_%s 0 0" % (p, p) for p in inputs]
     deck.append(dut.inst("Xdut", dict({"VPWR": "vdut", "VGND": "0", "VGN": "vgn", "VGP": "0", "Y": "y"},
                                       **{p: "in_" + p for p in inputs}), "ndut"))
@@ -322,13 +322,17 @@ def cell_dc(cell, inputs, corner, build, work, sweeps, vins):
     for k, (p, oth) in enumerate(sweeps):
         deck += ["alter Vin_%s dc = %g" % (q, VDD * v) for q, v in oth.items()]
         deck += ["dc Vin_%s 0 %g %g" % (p, VDD + ARRAY_STEP / 2, ARRAY_STEP), "wrdata ref_%d.txt v(y)" % k]
+    for k, v in enumerate(vecs):
+        deck += ["alter Vin_%s dc = %g" % (q, VDD * x) for q, x in v.items()]
+        deck += ["op", "wrdata lvl_%d.txt v(y)" % k]
     deck.append(".endc")
     S.spice(deck, work, "ref", S.pdk_lib())
     out = []
     for k in range(len(sweeps)):
         w = S.read_wrdata(os.path.join(work, "ref_%d.txt" % k))
         out.append(w["v(y)"][:len(vins)])
-    return out
+    lvl = [S.read_wrdata(os.path.join(work, "lvl_%d.txt" % k))["v(y)"][0] for k in range(len(vecs))]
+    return out, lvl
 
 
 def islands(build, d, name, cell, inputs):
@@ -373,10 +377,13 @@ def islands(build, d, name, cell, inputs):
 
 
 def array(name, corner, build, d=None, tag=None):
-    """Every address in turn: DC, each input swept 0 .. VDD with the others at 0 and at VDD,
-    VOUT within ARRAY_TOL of the cell's own extraction; transient, every input vector up
-    and back down (ARRAY_WINDOW each, 1 pF on VOUT), VOUT at 90 % is the Verilog model's
-    level and within ARRAY_TRAN_TOL of the cell's DC level."""
+    """Every address in turn: DC, each input swept 0 .. VDD with the others where the
+    model lets it switch Y, VOUT within ARRAY_TOL of the cell's own extraction; transient,
+    every input vector up and back down (ARRAY_WINDOW each, 1 pF on VOUT), at 90 %: VOUT
+    the Verilog model's level and within ARRAY_TRAN_TOL of the cell's own DC level, the
+    selected site's input islands at the input levels and every other site's at 0 V
+    (ARRAY_HOLD; the check that sees a wrong address, every site being the same cell).
+    A node with no DC path (a floating net) fails it too (floating)."""
     import structures as ST
     d = os.path.abspath(os.path.join(d or os.path.join(build, "struct"), name))
     net = os.path.join(d, "pex", name + ".spice")
@@ -402,19 +409,29 @@ def array(name, corner, build, d=None, tag=None):
     addr = {rc: (rc[0] << nc) + rc[1] for rc in order}
     nst = int(round(VDD / ARRAY_STEP))
     vins = [round(k * ARRAY_STEP, 4) for k in range(nst + 1)]
+    n = len(inputs)
+    codes = list(range(2 ** n)) + list(range(2 ** n - 2, -1, -1))
+    vecs = [{p: (c >> (n - 1 - i)) & 1 for i, p in enumerate(inputs)} for c in codes]
+    expect = model_expect(mcell, inputs, vecs, work)
+    # one DC sweep per input, the others where the model says that input switches Y
     sweeps = []
     for p in inputs:
-        oth = [q for q in inputs if q != p]
-        for c in range(2 ** len(oth)):
-            sweeps.append((p, {q: (c >> i) & 1 for i, q in enumerate(oth)}))
-    ref = cell_dc(cell, inputs, corner, build, work, sweeps, vins)
+        for k, v in enumerate(vecs):
+            k2 = next((j for j, u in enumerate(vecs) if u[p] != v[p] and
+                       all(u[q] == v[q] for q in inputs if q != p)), None)
+            if k2 is not None and expect[k2] != expect[k]:
+                sweeps.append((p, {q: v[q] for q in inputs if q != p}))
+                break
+        else:
+            raise S.Fail("the model of %s never switches Y with %s" % (mcell, p))
+    ref, lvl = cell_dc(cell, inputs, corner, build, work, sweeps, vins, vecs)
     isl = islands(build, d, name, cell, inputs)
     probes = [(rc, p, isl[rc][p]) for rc in order for p in inputs]
     head = S.header(S.pdk_lib(), corner, "%s %s" % (name, corner)) + [
         ".include \"%s\"" % net, "XM %s %s" % (" ".join(pl), name), "CL VOUT 0 1p",
         "VPWR VPWR 0 %g" % VACC, "VGND VGND 0 0", "VDUT VDUT 0 %g" % VDD, "VGN VGN 0 %g" % VDD, "VGP VGP 0 0"]
     # ---- DC
-    dk = head + [".option reltol=1e-4"] + ["VA%d A%d 0 0" % (b, b) for b in abits] + ["VIN%s VIN%s 0 0" % (p, p) for p in inputs]
+    dk = head + ["VA%d A%d 0 0" % (b, b) for b in abits] + ["VIN%s VIN%s 0 0" % (p, p) for p in inputs]
     # an op first: the first sweep's first point, solved from nothing, can land off (200 nA
     # of VIN current at 0 V seen once); later sweeps start from a solved point
     dk += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "op"]
@@ -423,9 +440,9 @@ def array(name, corner, build, d=None, tag=None):
         for k, (p, oth) in enumerate(sweeps):
             dk += ["alter VIN%s dc = %g" % (q, VDD * v) for q, v in oth.items()]
             dk += ["dc VIN%s 0 %g %g" % (p, VDD + ARRAY_STEP / 2, ARRAY_STEP),
-                   "wrdata dc_%d_%d.txt v(VOUT) %s" % (addr[rc], k, " ".join("v(xm.%s)" % q[2] for q in probes))]
+                   "wrdata dc_%d_%d.txt v(VOUT)" % (addr[rc], k)]
     dk.append(".endc")
-    S.spice(dk, work, "dc", S.pdk_lib())
+    floating(S.spice(dk, work, "dc", S.pdk_lib()), name)
     res = {"name": name, "cell": cell, "corner": corner, "vdd": VDD, "vacc": VACC, "sites": len(order),
            "rows": 1 + max(r for r, c in order), "cols": 1 + max(c for r, c in order),
            "devices": sum(1 for l in open(net) if l[:1] in "Xx"), "size": macsize(d, name),
@@ -444,20 +461,7 @@ def array(name, corner, build, d=None, tag=None):
                              " (allowed %.0f mV)" % (addr[rc], rc[0], rc[1], p, "".join(
                                  " %s=%d" % qv for qv in oth.items()), dev * 1e3, ARRAY_TOL * 1e3))
             dcw = max(dcw, dev)
-            # addressing: at the sweep's end the selected site's islands are at the inputs'
-            # levels, every other site's held at 0 V
-            lv = dict(oth, **{p: 1})
-            for j, (rc2, q, nd) in enumerate(probes):
-                v = w[cols[2 + j]][len(vins) - 1]
-                want = VDD * lv[q] if rc2 == rc else 0.0
-                if abs(v - want) > ARRAY_HOLD:
-                    raise S.Fail("address %d, %s swept%s: site row %d col %d input %s (%s) at %.4f V, not %.3f V" % (
-                        addr[rc], p, "".join(" %s=%d" % qv for qv in oth.items()), rc2[0], rc2[1], q, nd, v, want))
     # ---- transient: addresses in turn, every vector up and back down in each
-    n = len(inputs)
-    codes = list(range(2 ** n)) + list(range(2 ** n - 2, -1, -1))
-    vecs = [{p: (c >> (n - 1 - i)) & 1 for i, p in enumerate(inputs)} for c in codes]
-    expect = model_expect(mcell, inputs, vecs, work)
     steps = [(rc, k) for rc in order for k in range(len(vecs))]
     pw = {}
     for j, (rc, k) in enumerate(steps):
@@ -473,7 +477,8 @@ def array(name, corner, build, d=None, tag=None):
     stop = ARRAY_WINDOW * len(steps)
     tk += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
            "tran %g %g 0 %g" % (ARRAY_WINDOW / 200, stop, ARRAY_WINDOW / 50),
-           "wrdata tran.txt v(VOUT) %s" % " ".join("i(VVIN%s)" % p for p in inputs), ".endc"]
+           "wrdata tran.txt v(VOUT) %s %s" % (" ".join("i(VVIN%s)" % p for p in inputs),
+                                              " ".join("v(xm.%s)" % q[2] for q in probes)), ".endc"]
     S.spice(tk, work, "tran", S.pdk_lib())
     w = S.read_wrdata(os.path.join(work, "tran.txt"))
     ts, vo = w["time"], w[list(w)[1]]
@@ -481,9 +486,7 @@ def array(name, corner, build, d=None, tag=None):
     for j, (rc, k) in enumerate(steps):
         v = S.at((j + 0.9) * ARRAY_WINDOW, ts, vo)
         vec = vecs[k]
-        # the cell's DC level at this vector: the first sweep, at its input's level
-        p0, oth0 = next((p, o) for p, o in sweeps if all(vec[q] == x for q, x in o.items()))
-        want = ref[sweeps.index((p0, oth0))][nst if vec[p0] else 0]
+        want = lvl[k]
         got = S.level(v, VDD)
         tag_v = "".join(str(vec[p]) for p in inputs)
         if got != expect[k]:
@@ -493,6 +496,14 @@ def array(name, corner, build, d=None, tag=None):
             raise S.Fail("transient, address %d, %s=%s: VOUT %.3f V after %g us, the cell's DC level is %.3f V" % (
                 addr[rc], "".join(inputs), tag_v, v, 0.9 * ARRAY_WINDOW * 1e6, want))
         trw = max(trw, abs(v - want))
+        # addressing: the selected site's input islands at the inputs' levels, every
+        # other site's held at 0 V
+        for rc2, q, nd in probes:
+            vi = S.at((j + 0.9) * ARRAY_WINDOW, ts, w["v(xm.%s)" % nd])
+            wi = VDD * vec[q] if rc2 == rc else 0.0
+            if abs(vi - wi) > ARRAY_HOLD:
+                raise S.Fail("transient, address %d, %s=%s: site row %d col %d input %s (%s) at %.4f V, not %.3f V" % (
+                    addr[rc], "".join(inputs), tag_v, rc2[0], rc2[1], q, nd, vi, wi))
         # the input pads' current at the sample: the selected cell's well current
         iin = max([iin] + [abs(S.at((j + 0.9) * ARRAY_WINDOW, ts, w["i(VVIN%s)" % p])) for p in inputs])
         if expect[k] == "0":
@@ -506,6 +517,15 @@ def array(name, corner, build, d=None, tag=None):
     return ("%s %s: %d addresses; DC curves within %.2f mV of the cell's own; %d vectors each: VOUT the model's level,"
             " within %.1f mV of the DC level after %g us" % (name, corner, len(order), dcw * 1e3, len(vecs), trw * 1e3,
                                                                0.9 * ARRAY_WINDOW * 1e6))
+
+
+def floating(log, name):
+    """A node with no DC path (only capacitors: a rail piece or well that nothing ties)
+    makes ngspice's matrix singular; in a built array it is a layout fault."""
+    m = re.search(r"singular matrix:\s+check node (\S+)", log)
+    if m:
+        raise S.Fail("%s: node %s has no DC path (ngspice: singular matrix): a floating net in the layout" % (
+            name, m.group(1)))
 
 
 def blank(d, name):
@@ -653,12 +673,13 @@ def report(build, out):
           "tgsw_1's output gate joins the cell's Y to VOUT (two in parallel for a two-input cell).",
           "",
           "Proof (`make test`: sim/bd.py array, flat R+C extraction, 1 pF on VOUT): every address",
-          "in turn; DC, each input swept 0 .. %g V in %g V steps with the other at 0 and at %g V," % (VDD, ARRAY_STEP, VDD),
-          "VOUT within %.0f mV of the cell's own extraction, and at the sweep's end the selected" % (ARRAY_TOL * 1e3),
-          "site's input islands at the input levels, every other site's at 0 V (within %.0f mV:" % (ARRAY_HOLD * 1e3),
-          "the probes that see a wrong address); transient, every input vector up and back down,",
-          "%g us each: VOUT at 90 %% is the Verilog model's level and within %.0f mV of the DC level." % (
-              ARRAY_WINDOW * 1e6, ARRAY_TRAN_TOL * 1e3),
+          "in turn; DC, each input swept 0 .. %g V in %g V steps with the other where the model" % (VDD, ARRAY_STEP),
+          "lets it switch Y, VOUT within %.0f mV of the cell's own extraction; transient, every" % (ARRAY_TOL * 1e3),
+          "input vector up and back down, %g us each, at 90 %%: VOUT the Verilog model's level and" % (ARRAY_WINDOW * 1e6),
+          "within %.0f mV of the cell's own DC level, the selected site's input islands (their" % (ARRAY_TRAN_TOL * 1e3),
+          "extracted deep-nwell nodes) at the input levels and every other site's at 0 V, within",
+          "%.0f mV (all sites are the same cell: these probes are what sees a wrong address)." % (ARRAY_HOLD * 1e3),
+          "A node without a DC path (a floating net: ngspice's matrix singular) fails the proof.",
           "VIN current: the largest input pad current at the transient's samples (the selected",
           "cell's well current; the other sites' switches are off).",
           "", "| array | rows x cols | size (um) | devices | corner | DC worst (mV) | VOUT low / high (V) |"

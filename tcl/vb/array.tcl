@@ -660,9 +660,12 @@ proc vb::arr::tallwire {R C rb ns riser skip} {
     set N $::vb::mac::M(nrows)
     set hr [expr {$::vb::T(rail_m1_w) / 2.0}]
     set taps $::vb::mac::M(taps)
-    # straps: column c's access segment lies between tap columns 1+2c and 2+2c
-    for {set c 0} {$c < $C} {incr c} {
+    # straps: column c's access segment lies between tap columns 1+2c and 2+2c; the tap
+    # column after the last cell (1+2C) takes a VPWR strap too, or the rails of the riser
+    # segment's band rows (cut off by the cell) would float
+    for {set c 0} {$c <= $C} {incr c} {
         foreach {net ti k0} [list VPWR [expr {1 + 2*$c}] 0 VGND [expr {2 + 2*$c}] 1] {
+            if {($c == $C && $net eq "VGND") || $net eq $skip} continue
             set xs [expr {[lindex $taps $ti] + 0.23}]
             set ys {}
             for {set k $k0} {$k <= $N} {incr k 2} { lappend ys [expr {$k * $H}] }

@@ -90,7 +90,7 @@ that caught it, and a case no check catches fails the run.
 | `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands |
 | `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net (lefpins) |
 | `tests/cases/libdamage/` | a Liberty delay halved (resim) |
-| `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof) and its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) |
+| `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof), its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) and its access VPWR straps left out (LVS, and the proof's floating-node check) |
 | xor | a kit cell planted in the library must be found |
 
 ## Cells

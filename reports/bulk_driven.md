@@ -77,11 +77,13 @@ VDUT, VGND, VPWR.  An unselected cell's inputs are held at 0 V (wells at VGND). 
 tgsw_1's output gate joins the cell's Y to VOUT (two in parallel for a two-input cell).
 
 Proof (`make test`: sim/bd.py array, flat R+C extraction, 1 pF on VOUT): every address
-in turn; DC, each input swept 0 .. 0.4 V in 0.02 V steps with the other at 0 and at 0.4 V,
-VOUT within 10 mV of the cell's own extraction, and at the sweep's end the selected
-site's input islands at the input levels, every other site's at 0 V (within 2 mV:
-the probes that see a wrong address); transient, every input vector up and back down,
-10 us each: VOUT at 90 % is the Verilog model's level and within 30 mV of the DC level.
+in turn; DC, each input swept 0 .. 0.4 V in 0.02 V steps with the other where the model
+lets it switch Y, VOUT within 10 mV of the cell's own extraction; transient, every
+input vector up and back down, 10 us each, at 90 %: VOUT the Verilog model's level and
+within 30 mV of the cell's own DC level, the selected site's input islands (their
+extracted deep-nwell nodes) at the input levels and every other site's at 0 V, within
+2 mV (all sites are the same cell: these probes are what sees a wrong address).
+A node without a DC path (a floating net: ngspice's matrix singular) fails the proof.
 VIN current: the largest input pad current at the transient's samples (the selected
 cell's well current; the other sites' switches are off).
 
@@ -93,8 +95,8 @@ cell's well current; the other sites' switches are off).
 | array_bd_nand2_1 | 2 x 2 | 103.50 x 28.56 | 172 | ss | 1.45 | 0.008 / 0.327 | 0.30 | 2.65 |
 | array_bd_nor2_1 | 2 x 2 | 77.74 x 28.56 | 92 | tt | 2.99 | 0.038 / 0.371 | 0.30 | 0.757 |
 | array_bd_nor2_1 | 2 x 2 | 77.74 x 28.56 | 92 | ss | 1.30 | 0.013 / 0.370 | 0.15 | 0.788 |
-| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | tt | 4.55 | 0.064 / 0.363 | 0.45 | 2.89 |
-| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | ss | 6.10 | 0.017 / 0.366 | 0.17 | 3.13 |
+| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | tt | 0.80 | 0.064 / 0.363 | 0.45 | 2.89 |
+| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | ss | 1.82 | 0.017 / 0.366 | 0.17 | 3.13 |
 
 Not run: sf / fs.  Both devices are always on, so the output levels are an n/p
 current ratio: schematic trials at sf and fs with VGN = VPWR, VGP = VGND give no
