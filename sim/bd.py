@@ -128,9 +128,7 @@ def bench(cell, corner, build, model=None):
     work = os.path.abspath(os.path.join(build, "bd", "sim", corner, cell) if model is None else
                            os.path.join(build, "bd", "damage", os.path.splitext(os.path.basename(model))[0]))
     os.makedirs(work, exist_ok=True)
-    n = len(inputs)
-    codes = list(range(2 ** n)) + list(range(2 ** n - 2, -1, -1))
-    vecs = [{p: (c >> (n - 1 - i)) & 1 for i, p in enumerate(inputs)} for c in codes]
+    vecs = S.vectors(cell, {"vectors": None}, inputs)   # every combination up, then back down
     if fam == "kit":
         dut, drv = Kit(mcell), Kit("inv_1")
         inc = [".include \"%s\"" % dut.path]
@@ -409,9 +407,7 @@ def array(name, corner, build, d=None, tag=None):
     addr = {rc: (rc[0] << nc) + rc[1] for rc in order}
     nst = int(round(VDD / ARRAY_STEP))
     vins = [round(k * ARRAY_STEP, 4) for k in range(nst + 1)]
-    n = len(inputs)
-    codes = list(range(2 ** n)) + list(range(2 ** n - 2, -1, -1))
-    vecs = [{p: (c >> (n - 1 - i)) & 1 for i, p in enumerate(inputs)} for c in codes]
+    vecs = S.vectors(cell, {"vectors": None}, inputs)   # every combination up, then back down
     expect = model_expect(mcell, inputs, vecs, work)
     # one DC sweep per input, the others where the model says that input switches Y
     sweeps = []
@@ -445,7 +441,7 @@ def array(name, corner, build, d=None, tag=None):
     floating(S.spice(dk, work, "dc", S.pdk_lib()), name)
     res = {"name": name, "cell": cell, "corner": corner, "vdd": VDD, "vacc": VACC, "sites": len(order),
            "rows": 1 + max(r for r, c in order), "cols": 1 + max(c for r, c in order),
-           "devices": sum(1 for l in open(net) if l[:1] in "Xx"), "size": macsize(d, name),
+           "devices": sum(1 for l in open(net) if l[:1] in "Xx"), "size": [round(v, 3) for v in magbox(os.path.join(d, name + ".mag"))],
            "blank": blank(d, name)}
     dcw, iin = 0.0, 0.0
     for rc in order:
@@ -534,14 +530,6 @@ def blank(d, name):
     x0, row = next((float(w[3]), w[2]) for w in pl if w[0] == "x0_0")
     ends = [float(w[3]) + float(w[4]) for w in pl if w[1] == "tap" and w[2] == row and float(w[3]) < x0]
     return round(x0 - max(ends), 3)
-
-
-def macsize(d, name):
-    t = open(os.path.join(d, name + ".mag")).read()
-    ma, mb = map(int, re.search(r"magscale (\d+) (\d+)", t).groups())
-    a, b, c, e = map(int, re.search(r"FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", t).groups())
-    u = 0.01 * ma / mb
-    return [round((c - a) * u, 3), round((e - b) * u, 3)]
 
 
 def run_array(name, corner, build):
@@ -704,7 +692,12 @@ def report(build, out):
 
 
 def magsize(build, cell):
-    t = open(os.path.join(build, "mag", "vb__%s.mag" % cell)).read()
+    return magbox(os.path.join(build, "mag", "vb__%s.mag" % cell))
+
+
+def magbox(path):
+    """Width and height (um) of a Magic cell's FIXED_BBOX."""
+    t = open(path).read()
     ma, mb = map(int, re.search(r"magscale (\d+) (\d+)", t).groups())
     a, b, c, d = map(int, re.search(r"FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", t).groups())
     u = 0.01 * ma / mb

@@ -561,7 +561,7 @@ proc vb::array {args} {
     set riser {}
     foreach net $risers { dict set riser $net [expr {$xr + 0.92 * [dict size $riser]}] }
     vb::mac::route_all {
-        if {$tall} { vb::arr::tallwire $R $C $rb $ns $riser $skip }
+        if {$tall} { vb::arr::tallwire $R $C $rb $ns $gap $riser $skip }
         # row-literal spines: from the address inverters' pins up through every row
         set spx {}
         for {set k $nc} {$k < $nb} {incr k} {
@@ -654,10 +654,9 @@ proc vb::array {args} {
 # A tall cell's supplies (see above): VGND stripes and VDUT stubs in the blanks, VPWR and
 # VGND straps on the tap columns of each access segment, VGN / VGP / VDUT met3 trunks to
 # their risers.
-proc vb::arr::tallwire {R C rb ns riser skip} {
+proc vb::arr::tallwire {R C rb ns gap riser skip} {
     variable W3
     set H $::vb::T(height)
-    set N $::vb::mac::M(nrows)
     set hr [expr {$::vb::T(rail_m1_w) / 2.0}]
     set taps $::vb::mac::M(taps)
     # straps: column c's access segment lies between tap columns 1+2c and 2+2c; the tap
@@ -666,25 +665,19 @@ proc vb::arr::tallwire {R C rb ns riser skip} {
     for {set c 0} {$c <= $C} {incr c} {
         foreach {net ti k0} [list VPWR [expr {1 + 2*$c}] 0 VGND [expr {2 + 2*$c}] 1] {
             if {($c == $C && $net eq "VGND") || $net eq $skip} continue
-            set xs [expr {[lindex $taps $ti] + 0.23}]
-            set ys {}
-            for {set k $k0} {$k <= $N} {incr k 2} { lappend ys [expr {$k * $H}] }
-            foreach y $ys { lappend ::vb::mac::M(paint) [list via1 [expr {$xs-0.13}] [expr {$y-0.13}] [expr {$xs+0.13}] [expr {$y+0.13}]] }
-            vb::mac::draw m2 [list [expr {$xs-0.13}] [expr {[lindex $ys 0]-0.16}] [expr {$xs+0.13}] [expr {[lindex $ys end]+0.16}]] $net
+            vb::mac::strap $net [expr {[lindex $taps $ti] + 0.23}] $k0
         }
     }
     set drops {}   ;# {net y} -> x list (via2 points of the trunk at y)
     for {set r 0} {$r < $R} {incr r} {
-        set b [lindex $rb $r]
         for {set c 0} {$c < $C} {incr c} {
             set x ${r}_$c
             lassign [dict get $::vb::mac::M(insts) x$x] cell - x0 w
             # the cell's rails: VGND at its local y 0, VDUT (its VPWR) at its top
-            set yg [expr {$b % 2 ? $b * $H : ($b + $ns) * $H}]
-            set yv [expr {$b % 2 ? ($b + $ns) * $H : $b * $H}]
-            set gw [expr {[gap_sites] * $::vb::T(site)}]
-            foreach x1 [list [expr {$x0 - $gw}] [expr {$x0 + $w}]] {
-                vb::mac::draw m1 [list $x1 [expr {$yg - $hr}] [expr {$x1 + $gw}] [expr {$yg + $hr}]] VGND
+            set yg [lindex [vb::mac::xf x$x 0 0] 1]
+            set yv [lindex [vb::mac::xf x$x 0 [expr {$ns * $H}]] 1]
+            foreach x1 [list [expr {$x0 - $gap}] [expr {$x0 + $w}]] {
+                vb::mac::draw m1 [list $x1 [expr {$yg - $hr}] [expr {$x1 + $gap}] [expr {$yg + $hr}]] VGND
             }
             # VDUT: a stub down the left blank to its via, clear of the VGP trunks 0.75
             # either side of the rail (inside the macro at its top edge)

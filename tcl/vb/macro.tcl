@@ -547,6 +547,20 @@ proc vb::mac::segment {items {maxw 25.0}} {
     return $segs
 }
 
+# A met2 strap at x over every rail y = kH, k = k0, k0+2, .. (VPWR: k0 0, VGND: 1), with
+# a via1 on each; none where there would be fewer than two rails.
+proc vb::mac::strap {net xs k0} {
+    variable M
+    set H $::vb::T(height)
+    set ys {}
+    for {set k $k0} {$k <= $M(nrows)} {incr k 2} { lappend ys [expr {$k * $H}] }
+    if {[llength $ys] < 2} return
+    foreach y $ys {
+        lappend M(paint) [list via1 [expr {$xs-0.13}] [expr {$y-0.13}] [expr {$xs+0.13}] [expr {$y+0.13}]]
+    }
+    draw m2 [list [expr {$xs-0.13}] [expr {[lindex $ys 0]-0.16}] [expr {$xs+0.13}] [expr {[lindex $ys end]+0.16}]] $net
+}
+
 # Supplies, wells and macro pins; then write hier GDS/mag, the pin list and the
 # reference netlist.  Output folder: $builddir/struct/NAME/.
 proc vb::mac::finish_macro {} {
@@ -564,15 +578,8 @@ proc vb::mac::finish_macro {} {
         set xv [expr {[lindex $M(taps) 0] + 0.23}]
     }
     set xg [expr {$M(biased) ? $W - [vb::bias_x we] + 3.0 : [lindex $M(taps) end] + 0.23}]
-    foreach {net xs k0} [list VPWR $xv 0 VGND $xg 1] {
-        set ys {}
-        for {set k $k0} {$k <= $N} {incr k 2} { lappend ys [expr {$k * $H}] }
-        if {[llength $ys] < 2} continue
-        foreach y $ys {
-            lappend M(paint) [list via1 [expr {$xs-0.13}] [expr {$y-0.13}] [expr {$xs+0.13}] [expr {$y+0.13}]]
-        }
-        draw m2 [list [expr {$xs-0.13}] [expr {[lindex $ys 0]-0.16}] [expr {$xs+0.13}] [expr {[lindex $ys end]+0.16}]] $net
-    }
+    strap VPWR $xv 0
+    strap VGND $xg 1
     paint_all
     set hr [expr {$::vb::T(rail_m1_w)/2.0}]
     lappend M(pins) [list VGND metal1 0 [expr {$H-$hr}] $W [expr {$H+$hr}]]
