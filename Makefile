@@ -77,7 +77,7 @@ reports/kit_xor.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/xor_kit.py verify/xor.s
 	@verify/xor.sh $(B)/gds $(B)/xor/kit_xor.md "$(CELLS)" >/dev/null; cp $(B)/xor/kit_xor.md $@
 
 KIT_HD_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
-reports/cells.md: $(CELLS:%=$(B)/gds/vb__%.gds) $(CELLS:%=$(B)/pex/%.ok) verify/area.py char/report.py char/char.py cells/cells.list
+reports/cells.md: $(CELLS:%=$(B)/gds/vb__%.gds) $(CELLS:%=$(B)/pex/%.ok) $(B)/pex/hd_inv_1.ok $(B)/pex/hd_nand2_1.ok verify/area.py char/report.py char/char.py cells/cells.list
 	@python3 char/report.py $(B) $(KIT_HD_LEF) $@
 
 reports/single_contacts.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts.py
@@ -119,10 +119,18 @@ endif
 sim: $(SIM_RESULTS)
 	@verify/summary.sh $(SIM_RESULTS)
 
-# Flat extraction, R+C for cells with devices, C for the rest (see sim/pex.tcl).
+# Flat extraction with the one set-up (tcl/pex.tcl, called by sim/pex.tcl): R+C for
+# cells with devices (and the C-only netlist beside it), C for the rest.
+PEX_SRC := sim/pex.tcl tcl/pex.tcl sim/sim.py
 .PRECIOUS: $(B)/pex/%.ok
-$(B)/pex/%.ok: $(B)/gds/vb__%.gds netlists/%.spice sim/pex.tcl sim/sim.py
+$(B)/pex/%.ok: $(B)/gds/vb__%.gds netlists/%.spice $(PEX_SRC)
 	@verify/timed.sh $(B)/time/pex/$*.time python3 sim/sim.py pex $* $(B)/mag $(B)/pex/$* && touch $@
+
+# The kit's cells beside ours in every side-by-side table (sim.py KIT_HD): the same
+# set-up on the kit's own GDS.
+KIT_PEX := $(B)/pex/hd_inv_1.ok $(B)/pex/hd_nand2_1.ok
+$(B)/pex/hd_%.ok: $(PEX_SRC) | $(B)/.tools
+	@verify/timed.sh $(B)/time/pex/hd_$*.time python3 sim/sim.py pex hd_$* - $(B)/pex/hd_$* && touch $@
 
 define SIM_CORNER_RULES
 $(S)/$(1)/%.result: $(B)/pex/%.ok $(SIM_DRV:%=$(B)/pex/%.ok) $(SIM_SRC)
@@ -134,7 +142,7 @@ endef
 $(foreach c,$(CORNERS),$(eval $(call SIM_CORNER_RULES,$(c))))
 
 # A damaged model, layout or netlist (tests/cases/simdamage/) must fail its check.
-$(S)/damage/%.result: tests/cases/simdamage/%.txt $(CELLS:%=$(B)/pex/%.ok) $(SIM_SRC) $(VB_SRC) sim/pex.tcl
+$(S)/damage/%.result: tests/cases/simdamage/%.txt $(CELLS:%=$(B)/pex/%.ok) $(SIM_SRC) $(VB_SRC) $(PEX_SRC)
 	@$(SIMREC) python3 sim/sim.py damage $* $(B)
 
 $(S)/badinput/%.result: Makefile sim/sim.py
@@ -276,7 +284,7 @@ $(T)/fresh/single_contacts.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts
 	@$(KLAYOUT) verify/contacts.py -rd gdsdir=$(B)/gds -rd cells="$(CELLS)" -rd out=$(B)/fresh/single_contacts.md
 	@$(REC) verify/fresh.sh reports/single_contacts.md $(B)/fresh/single_contacts.md reports/single_contacts.md "make reports"
 
-$(T)/fresh/cells.result: $(CELLS:%=$(B)/gds/vb__%.gds) $(CELLS:%=$(B)/pex/%.ok) verify/area.py char/report.py char/char.py verify/fresh.sh cells/cells.list ALWAYS
+$(T)/fresh/cells.result: $(CELLS:%=$(B)/gds/vb__%.gds) $(CELLS:%=$(B)/pex/%.ok) $(KIT_PEX) verify/area.py char/report.py char/char.py verify/fresh.sh cells/cells.list ALWAYS
 	@mkdir -p $(B)/fresh
 	@python3 char/report.py $(B) $(KIT_HD_LEF) $(B)/fresh/cells.md
 	@$(REC) verify/fresh.sh reports/cells.md $(B)/fresh/cells.md reports/cells.md "make reports"

@@ -65,7 +65,7 @@ $(eval $(call BD_DRC_RULES,bd_abut,$(BDW)/bd_abut.gds,bd_abut))
 
 # Extraction (sim.py's flat R+C) of bd cells; the lvt comparison cells use $(B)/pex/%.ok.
 .PRECIOUS: $(BDW)/pex/%.ok
-$(BDW)/pex/%.ok: $(B)/gds/vb__%.gds netlists/%.spice sim/pex.tcl sim/sim.py sim/bd.py
+$(BDW)/pex/%.ok: $(B)/gds/vb__%.gds netlists/%.spice $(PEX_SRC) sim/bd.py
 	@python3 sim/bd.py pex $* $(B)/mag $(B)/pex/$* && mkdir -p $(@D) && touch $@
 
 BD_SIM_SRC := sim/bd.py sim/sim.py $(wildcard verilog/bd_*.v)
@@ -74,7 +74,7 @@ $(T)/bd-sim/$(1)/%.result: $(BDW)/pex/%.ok $(BDW)/pex/bd_inv_1.ok $(BD_SIM_SRC)
 	@$$(REC) python3 sim/bd.py run $$* $(1) $(B)
 
 # comparison cells: measured on the same bench for the report, no verdict
-$(BD_CMP:%=$(BDW)/sim/$(1)/%/result.json): $(BDW)/sim/$(1)/%/result.json: $(BD_SIM_SRC) $(B)/pex/inv_lvt_1.ok $(B)/pex/nand2_lvt_1.ok
+$(BD_CMP:%=$(BDW)/sim/$(1)/%/result.json): $(BDW)/sim/$(1)/%/result.json: $(BD_SIM_SRC) $(B)/pex/inv_lvt_1.ok $(B)/pex/nand2_lvt_1.ok $(KIT_PEX)
 	@echo "bd bench $(1) $$*"; r=$$$$(python3 sim/bd.py run $$* $(1) $(B) | tail -1); \
 	  case $$$$r in PASS*) ;; *) echo "$$$$r" >&2; exit 1 ;; esac
 endef

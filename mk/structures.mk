@@ -25,7 +25,7 @@ ARRAY_CELLS   := $(shell awk '{sub(/\#.*/,"")} NF {print $$1}' cells/array.list)
 STRUCT_CALLS  := $(foreach s,$(STRUCTS),'$(s)=$(call_$(s))')
 STRUCT_CHAINS := $(filter chain_%,$(STRUCTS))
 SB := $(B)/struct
-STRUCT_SRC := $(VB_SRC) tcl/structures.tcl verify/struct.sh verify/struct_extract.tcl $(wildcard netlists/*.spice)
+STRUCT_SRC := $(VB_SRC) tcl/structures.tcl verify/struct.sh verify/struct_extract.tcl tcl/pex.tcl $(wildcard netlists/*.spice)
 STRUCT_GDS := $(CELLS:%=$(B)/gds/vb__%.gds) $(ARRAY_CELLS:%=$(B)/gds/vb__%.gds)
 STRUCT_DAMAGE := $(basename $(notdir $(wildcard tests/cases/structdamage/*.txt)))
 STRUCT_SIMDAMAGE := $(basename $(notdir $(shell grep -l '^\# expect: lvs' $(wildcard tests/cases/structdamage/*.txt) /dev/null)))
@@ -67,7 +67,7 @@ $(T)/struct-damage/%.result: tests/cases/structdamage/%.txt $(STRUCT_GDS) $(STRU
 
 # ---- make sim: proofs on the flat extraction -----------------------------------------
 structures-pex: $(STRUCTS:%=$(SB)/%/pex/.ok)
-$(SB)/%/pex/.ok: $(SB)/%/.ok sim/structures.py verify/struct_extract.tcl
+$(SB)/%/pex/.ok: $(SB)/%/.ok sim/structures.py verify/struct_extract.tcl tcl/pex.tcl
 	@python3 sim/structures.py pex $* $(B) >/dev/null && touch $@
 
 STRUCT_SIM := \

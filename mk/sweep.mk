@@ -2,8 +2,9 @@
 # Ternary VTCs under body bias, body-effect fit, Schmitt hysteresis report, rings.
 # sim/bench.py runs the benches; sim/benchreport.py writes reports and plots from their
 # data (apart, so a report change does not re-run the simulations).
-# Every number from the extracted R+C netlists ($(B)/pex/, sim.py pex), bar the device-level
-# body-effect bench and the kit's hd cells (their spice netlist, read in the PDK).
+# Every number from the extracted R+C netlists ($(B)/pex/, sim.py pex, tcl/pex.tcl), bar the
+# device-level body-effect bench; the kit's hd cells of the rings are extracted the same
+# way from the kit's GDS ($(KIT_PEX)).
 #
 #   make test / make sim   the CI subset: VTCs at tt ss ff (asserted bands), body fit at
 #                          tt ss, the inv_lvt_1 ring at 0.4 V at tt ss, damage cases, and
@@ -23,7 +24,7 @@ SW_CI      := tt ss
 SW_RINGS   := inv_lvt_1 nand2_lvt_1 hd_inv_1 hd_nand2_1
 SWD        := $(B)/sweep/data
 SW_DAMAGE  := $(basename $(notdir $(wildcard tests/cases/sweepdamage/*.txt)))
-SW_PEX     := $(foreach c,$(SW_CELLS) inv_1 inv_lvt_1 nand2_lvt_1,$(B)/pex/$(c).ok)
+SW_PEX     := $(foreach c,$(SW_CELLS) inv_1 inv_lvt_1 nand2_lvt_1,$(B)/pex/$(c).ok) $(KIT_PEX)
 
 SW_VTC_CI  := $(foreach c,$(SW_CI_VTC),$(SW_CELLS:%=$(T)/sweep-vtc/%-$(c).result))
 SW_TEST := $(SW_VTC_CI) \

@@ -14,8 +14,8 @@ cells they are compared with.
   sim/bd.py report BUILD OUT          reports/bulk_driven.md from BUILD/bd/sim/*/*.json
 
 The bench (the same for every cell): VDD 0.4 V, 27 C, gmin 1e-15.  Each input is driven
-by a cell of the same family (bd: extracted vb__bd_inv_1; lvt: extracted vb__inv_lvt_1;
-kit: sky130_fd_sc_hd__inv_1 schematic) from an ideal source, through a 0 V probe that
+by a cell of the same family (bd: vb__bd_inv_1; lvt: vb__inv_lvt_1; kit:
+sky130_fd_sc_hd__inv_1) from an ideal source, through a 0 V probe that
 measures the input (for bd cells: well) current; the output drives four inputs of that
 driver.  bd cells: VGN = VPWR, VGP = VGND (the stated gate bias).  Every input
 combination is walked up and back down, PERIOD per vector, sampled at 90 %.
@@ -25,6 +25,9 @@ less its static current over that window, times VDD), static VPWR current (mean 
 vector samples; "leakage"), largest |input current| at the samples.
 A bd cell passes when every output sample is the model's level (1 above 0.8 VDD, 0 below
 0.2 VDD), every input reached its level, and every input current is below IIN_MAX.
+Every netlist is a flat R+C extraction with the one set-up (tcl/pex.tcl, sim.py pex):
+ours from the build, the kit's inv_1 / nand2_1 from the kit's GDS (sim.KIT_HD hd_inv_1,
+hd_nand2_1).
 Standard library only; the helpers of sim/sim.py are reused.
 """
 import json
@@ -39,13 +42,12 @@ ROOT = S.ROOT
 VDD = 0.4
 PERIOD = 2e-6
 # The kit's hd cells (hvt pfet, standard nfet) take microseconds per stage at 0.4 V
-# (an 11-stage hd inv_1 ring runs at 8.6 kHz there): the same bench, longer vectors.
+# (reports/lvt_ring.md, the 11-stage hd inv_1 ring): the same bench, longer vectors.
 PERIOD_OF = {"bd": PERIOD, "lvt": PERIOD, "kit": 100e-6}
 EDGE = 20e-9
 IIN_MAX = 1e-6      # a well input may draw at most 1 uA (forward junctions at <= 0.4 V)
 CORNERS = ("tt", "ss")
-KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-# cell -> (family, Verilog model cell, inputs)
+# cell -> (family, Verilog model cell, inputs); a kit cell's extraction is hd_<model cell>
 CELLS = {
     "bd_inv_1": ("bd", "bd_inv_1", ["A"]),
     "bd_nand2_1": ("bd", "bd_nand2_1", ["A", "B"]),
@@ -63,28 +65,6 @@ FUNC = {"inv_1": lambda v: 1 - v["A"], "nand2_1": lambda v: 1 - (v["A"] & v["B"]
 def die(msg):
     print("bd.py: " + msg, file=sys.stderr)
     sys.exit(2)
-
-
-def kit_ports(name):
-    path = os.path.join(os.environ.get("PDK_ROOT", ""), KIT_SPICE)
-    if not os.path.exists(path):
-        raise S.Fail("no kit netlist %s" % path)
-    for line in open(path):
-        w = line.split()
-        if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == name:
-            return path, w[2:]
-    raise S.Fail("kit netlist has no %s" % name)
-
-
-class Kit:
-    """A kit cell from the hd spice netlist, with the same inst() as sim.Netlist."""
-
-    def __init__(self, cell):
-        self.name = "sky130_fd_sc_hd__" + cell
-        self.path, self.ports = kit_ports(self.name)
-
-    def inst(self, iname, nodes, pfx):
-        return "%s %s %s" % (iname, " ".join(nodes.get(p, pfx + "_" + p.lower()) for p in self.ports), self.name)
 
 
 def model_expect(cell, inputs, vecs, work, model=None):
@@ -129,27 +109,23 @@ def bench(cell, corner, build, model=None):
                            os.path.join(build, "bd", "damage", os.path.splitext(os.path.basename(model))[0]))
     os.makedirs(work, exist_ok=True)
     vecs = S.vectors(cell, {"vectors": None}, inputs)   # every combination up, then back down
-    if fam == "kit":
-        dut, drv = Kit(mcell), Kit("inv_1")
-        inc = [".include \"%s\"" % dut.path]
+    # the extractions of the cell under test and of its family's driver inverter
+    xcell, dcell = {"bd": (cell, "bd_inv_1"), "lvt": (cell, "inv_lvt_1"),
+                    "kit": ("hd_" + mcell, "hd_inv_1")}[fam]
+    dut = S.Netlist(S.pex_path(build, xcell), xcell, "dut")
+    drv = S.Netlist(S.pex_path(build, dcell), dcell, S.subckt_of(dcell))
+    inc = []
+    for net in (dut, drv):
+        p = os.path.join(work, net.name + ".spice")
+        with open(p, "w") as f:
+            f.write(net.text)
+        inc.append(".include \"%s\"" % p)
+    if fam == "bd":
+        power = {"VPWR": "vdut", "VGND": "0", "VGN": "vgn", "VGP": "0"}
+        dpower = {"VPWR": "vdd", "VGND": "0", "VGN": "vgn", "VGP": "0"}
+    else:
         power = {"VPWR": "vdut", "VGND": "0", "VPB": "vdut", "VNB": "0"}
         dpower = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
-    else:
-        dcell = "bd_inv_1" if fam == "bd" else "inv_lvt_1"
-        dut = S.Netlist(S.pex_path(build, cell), cell, "dut")
-        drv = S.Netlist(S.pex_path(build, dcell), dcell, "vb__" + dcell)
-        inc = []
-        for net in (dut, drv):
-            p = os.path.join(work, net.name + ".spice")
-            with open(p, "w") as f:
-                f.write(net.text)
-            inc.append(".include \"%s\"" % p)
-        if fam == "bd":
-            power = {"VPWR": "vdut", "VGND": "0", "VGN": "vgn", "VGP": "0"}
-            dpower = {"VPWR": "vdd", "VGND": "0", "VGN": "vgn", "VGP": "0"}
-        else:
-            power = {"VPWR": "vdut", "VGND": "0", "VPB": "vdut", "VNB": "0"}
-            dpower = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
     deck = S.header(lib, corner, "bd bench %s %s" % (cell, corner)) + inc
     deck += ["Vdut vdut 0 %g" % VDD, "Vdd vdd 0 %g" % VDD, "Vgn vgn 0 %g" % VDD]
     stop = per * len(vecs)
@@ -613,12 +589,14 @@ def report(build, out):
          "  current below is that forward current (and the well capacitance charge).", "",
          "## Bench",
          "Same bench for every row (sim/bd.py): VDD 0.4 V, 27 C, gmin 1e-15; each input driven",
-         "by its family's inverter (bd: extracted bd_inv_1; lvt: extracted inv_lvt_1; kit:",
-         "sky130_fd_sc_hd__inv_1 from the kit's schematic netlist) from an ideal source through",
+         "by its family's inverter (bd: bd_inv_1; lvt: inv_lvt_1; kit: sky130_fd_sc_hd__inv_1)",
+         "from an ideal source through",
          "a 0 V probe; output loaded with four inputs of that inverter; every input combination",
-         "up and back down, %g us per vector (kit rows %g us: see below), sampled at 90 %%.  bd and" % (PERIOD * 1e6, PERIOD_OF["kit"] * 1e6),
-         "lvt rows are Magic R+C",
-         "extractions of our layout; kit rows are the kit's schematic netlists (no parasitics).",
+         "up and back down, %g us per vector (kit rows %g us: see below), sampled at 90 %%.  bd," % (PERIOD * 1e6, PERIOD_OF["kit"] * 1e6),
+         "lvt and kit rows are extracted the same way: flat, Magic's default extraction",
+         "options with coupling, R+C, the one set-up tcl/pex.tcl, each from its own layout (ours",
+         "from the build, the kit's sky130_fd_sc_hd__inv_1 / __nand2_1 from its GDS,",
+         "libs.ref/sky130_fd_sc_hd/gds).",
          "tpd: DUT input at VDD/2 to output at VDD/2, mean over output transitions.  Energy: the",
          "DUT's VPWR charge in the 90 % window after an edge, less its static current, x VDD.",
          "Static: mean DUT VPWR current over the vector samples (bd cells draw it by design:",
@@ -636,7 +614,7 @@ def report(build, out):
             r["cell"], r["corner"], ok, lo, hi, f(r["tpd"], 1e9), f(r["energy"], 1e15),
             f(r["idd"], 1e9), f(r["iin"], 1e9)))
     L += ["", "Kit rows use %g us per vector: the hd cells (hvt pfet) need microseconds per" % (PERIOD_OF["kit"] * 1e6),
-          "stage at 0.4 V (DESIGN-FACTS.md: an 11-stage hd inv_1 ring at 8.6 kHz).  A row marked",
+          "stage at 0.4 V (reports/lvt_ring.md: the 11-stage hd inv_1 ring).  A row marked",
           "\"no swing\" did not reach its levels within that time.",
           "", "## Area", "",
           "bd cells are 3-row (12.24 um) macros, not row cells: each deep nwell keeps 3.17 um",

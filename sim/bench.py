@@ -352,43 +352,23 @@ SWING_MIN = 0.8        # ... and the swing over them is >= 80 % of VDD
 # lowest working supply: 0.35, 0.30, 0.25, 0.20 V, then 0.01 V steps; a failing coarse step
 # is refined in 0.01 V steps from the last working one
 VMIN_STEPS = [0.35, 0.30, 0.25] + [round(0.20 - 0.01 * k, 2) for k in range(0, 16)]
-KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-# ring name: (cell, kit?, switching input, tied-high input or None, output)
-RINGS = {"inv_lvt_1": ("inv_lvt_1", False, "A", None, "Y"),
-         "nand2_lvt_1": ("nand2_lvt_1", False, "B", "A", "Y"),
-         "hd_inv_1": ("sky130_fd_sc_hd__inv_1", True, "A", None, "Y"),
-         "hd_nand2_1": ("sky130_fd_sc_hd__nand2_1", True, "A", "B", "Y")}
-
-
-class KitCell:
-    """A kit cell's subcircuit, read where it lies in the PDK (not copied into the repo)."""
-
-    def __init__(self, name):
-        path = os.path.join(os.environ.get("PDK_ROOT", ""), KIT_SPICE)
-        if not os.path.exists(path):
-            raise Bad("no kit netlist %s (PDK_ROOT)" % path)
-        m = re.search(r"^\.subckt\s+%s\s+([^\n]*)\n(.*?)^\.ends" % re.escape(name),
-                      open(path).read(), re.M | re.S | re.I)
-        if not m:
-            raise Bad("%s has no subckt %s" % (path, name))
-        self.ports = m.group(1).split()
-        self.name = name
-        self.text = ".subckt %s %s\n%s.ends" % (name, m.group(1), m.group(2))
-
-    def inst(self, iname, nodes, pfx):
-        return "%s %s %s" % (iname, " ".join(nodes.get(p, pfx + "_" + p.lower()) for p in self.ports), self.name)
+# ring name: (cell, switching input, tied-high input or None, output).  Every ring cell is
+# its flat R+C extraction (sim.py pex, tcl/pex.tcl): ours from the build, the kit's hd
+# cells (sim.KIT_HD) from the kit's GDS.
+RINGS = {"inv_lvt_1": ("inv_lvt_1", "A", None, "Y"),
+         "nand2_lvt_1": ("nand2_lvt_1", "B", "A", "Y"),
+         "hd_inv_1": ("hd_inv_1", "A", None, "Y"),
+         "hd_nand2_1": ("hd_nand2_1", "A", "B", "Y")}
 
 
 def ring_cell(ring, build, work, patch=None):
     if ring not in RINGS:
         raise Bad("unknown ring '%s' (one of %s)" % (ring, " ".join(RINGS)))
-    cell, kit, a, tie, y = RINGS[ring]
-    if kit:
-        return KitCell(cell), a, tie, y
+    cell, a, tie, y = RINGS[ring]
     src = sim.pex_path(build, cell)
     if not os.path.exists(src):
         raise sim.Fail("no extracted netlist %s" % src)
-    return sim.Netlist(patched(src, patch, work), cell, "vb__" + cell), a, tie, y
+    return sim.Netlist(patched(src, patch, work), cell, sim.subckt_of(cell)), a, tie, y
 
 
 def ring_deck(lib, corner, ring, c, vdd, conds):

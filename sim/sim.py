@@ -2,7 +2,8 @@
 """make sim: every cell, simulated from Magic's parasitic extraction in ngspice, checked
 against its Verilog model run in Icarus on the same vectors.
 
-  sim/sim.py pex CELL MAGDIR OUTDIR           extract vb__CELL (flat; R+C if it has devices)
+  sim/sim.py pex CELL MAGDIR OUTDIR           extract vb__CELL (flat; R+C if it has devices),
+                                              or hd_inv_1 / hd_nand2_1 from the kit's GDS
   sim/sim.py run CELL CORNER BUILD            the cell's check (kind from sim/sim.cfg)
   sim/sim.py hyst CELL CORNER BUILD           the hysteresis bench
   sim/sim.py damage CASE BUILD                tests/cases/simdamage/CASE: the check must fail
@@ -292,26 +293,47 @@ def run_model(model, cell, inputs, outputs, vecs, work, widths=None):
 
 
 # ---- extracted netlists --------------------------------------------------------------
+# The kit's cells that stand beside ours in every side-by-side table: extracted from the
+# kit's own GDS with our set-up (sim/pex.tcl, tcl/pex.tcl), named hd_<cell> here.
+KIT_HD = {"hd_inv_1": "sky130_fd_sc_hd__inv_1", "hd_nand2_1": "sky130_fd_sc_hd__nand2_1"}
+KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+
+
+def subckt_of(cell):
+    """The layout's (and the extracted subcircuit's) name of CELL."""
+    return KIT_HD.get(cell, "vb__" + cell)
+
+
 def pex_cell(cell, magdir, outdir):
-    """Flat extraction of vb__CELL into OUTDIR/vb__CELL.spice.  R+C for cells with
-    devices, C only for cells without (extresist crashes on a cell with no devices, and
-    no device current flows through their wiring)."""
+    """Flat extraction of CELL into OUTDIR/<subckt>.spice with the one set-up
+    (tcl/pex.tcl).  R+C for cells with devices, C only for cells without (extresist
+    crashes on a cell with no devices, and no device current flows through their
+    wiring); an R+C extraction also writes the C-only netlist, <subckt>.c.spice.  A kit
+    cell (KIT_HD) is read from the kit's GDS, MAGDIR unused."""
     need("magic")
     pdk = os.environ.get("PDK_ROOT", "")
-    mode = "rc" if any(l[:1] in "Xx" for l in open(os.path.join(ROOT, "netlists", cell + ".spice"))) else "c"
     magdir, outdir = os.path.abspath(magdir), os.path.abspath(outdir)
     os.makedirs(outdir, exist_ok=True)
-    out = os.path.join(outdir, "vb__%s.spice" % cell)
-    if os.path.exists(out):
-        os.remove(out)
-    env = dict(os.environ, VB_MAGDIR=magdir, VB_TOP="vb__" + cell, VB_OUT=out, VB_PEX=mode)
+    out = os.path.join(outdir, subckt_of(cell) + ".spice")
+    for f in (out, out[:-len(".spice")] + ".c.spice"):
+        if os.path.exists(f):
+            os.remove(f)
+    if cell in KIT_HD:
+        mode = "rc"
+        gds = os.path.join(pdk, KIT_GDS)
+        if not os.path.exists(gds):
+            raise Bad("no kit layout %s (PDK_ROOT)" % gds)
+        env = dict(os.environ, VB_GDS=gds, VB_TOP=subckt_of(cell), VB_OUT=out, VB_PEX=mode)
+    else:
+        mode = "rc" if any(l[:1] in "Xx" for l in open(os.path.join(ROOT, "netlists", cell + ".spice"))) else "c"
+        env = dict(os.environ, VB_MAGDIR=magdir, VB_TOP=subckt_of(cell), VB_OUT=out, VB_PEX=mode)
     with open(os.path.join(outdir, "pex.log"), "w") as log:
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
                         os.path.join(pdk, "sky130A/libs.tech/magic/sky130A.magicrc"),
                         os.path.join(ROOT, "sim", "pex.tcl")], env=env, stdout=log,
                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=outdir)
     if not os.path.exists(out) or os.path.getsize(out) == 0:
-        die("extraction of vb__%s failed (see %s/pex.log)" % (cell, outdir))
+        die("extraction of %s failed (see %s/pex.log)" % (subckt_of(cell), outdir))
     return mode
 
 
@@ -323,12 +345,13 @@ class Netlist:
             raise Fail("no extracted netlist %s" % path)
         self.cell = cell
         self.name = rename
+        sub = subckt_of(cell)
         text = open(path).read()
-        m = re.search(r"^\.subckt\s+vb__%s\s+([^\n]*)$" % re.escape(cell), text, re.M | re.I)
+        m = re.search(r"^\.subckt\s+%s\s+([^\n]*)$" % re.escape(sub), text, re.M | re.I)
         if not m:
-            raise Fail("%s has no .subckt vb__%s" % (path, cell))
+            raise Fail("%s has no .subckt %s" % (path, sub))
         self.ports = m.group(1).split()
-        self.text = re.sub(r"^(\.subckt\s+)vb__%s\b" % re.escape(cell), r"\g<1>" + rename,
+        self.text = re.sub(r"^(\.subckt\s+)%s\b" % re.escape(sub), r"\g<1>" + rename,
                            text, flags=re.M | re.I)
         # Names Magic merged into one net: "equiv" lines of the .ext.
         self.alias = {p: p for p in self.ports}
@@ -346,8 +369,8 @@ class Netlist:
 
     def port(self, name):
         if name not in self.alias:
-            raise Fail("extracted vb__%s has no pin %s (ports: %s)"
-                       % (self.cell, name, " ".join(self.ports)))
+            raise Fail("extracted %s has no pin %s (ports: %s)"
+                       % (subckt_of(self.cell), name, " ".join(self.ports)))
         return self.alias[name]
 
     def inst(self, iname, nodes, pfx):
@@ -356,14 +379,14 @@ class Netlist:
         for name, node in nodes.items():
             p = self.port(name)
             if p in byport and byport[p] != node:
-                raise Fail("vb__%s: pins %s share one net (%s) but are driven apart"
-                           % (self.cell, "/".join(n for n in nodes if self.alias.get(n) == p), p))
+                raise Fail("%s: pins %s share one net (%s) but are driven apart"
+                           % (subckt_of(self.cell), "/".join(n for n in nodes if self.alias.get(n) == p), p))
             byport[p] = node
         return "%s %s %s" % (iname, " ".join(byport.get(p, pfx + "_" + p.lower()) for p in self.ports), self.name)
 
 
 def pex_path(build, cell):
-    return os.path.join(build, "pex", cell, "vb__%s.spice" % cell)
+    return os.path.join(build, "pex", cell, subckt_of(cell) + ".spice")
 
 
 # ---- ngspice -------------------------------------------------------------------------
@@ -525,7 +548,14 @@ def check_logic(cell, corner, build, work, lib, cfg, model, dut_path, log):
             if idd > IDLE_MAX:
                 bad.append("vector %d: supply current %.3g A at rest" % (k, idd))
         if bad:
-            raise Fail("%g V: %s%s" % (vdd, bad[0], " (+%d more)" % (len(bad) - 1) if len(bad) > 1 else ""))
+            # the first fault of each kind (wrong level, driver, supply current), so a
+            # wrong output is named even when a rest current came first
+            first = {}
+            for b in bad:
+                first.setdefault(("expected" in b, "driver" in b, "supply" in b), b)
+            shown = sorted(first.values(), key=lambda b: ("expected" not in b, bad.index(b)))
+            raise Fail("%g V: %s%s" % (vdd, "; ".join(shown), " (+%d more)" % (len(bad) - len(shown))
+                                       if len(bad) > len(shown) else ""))
         summary.append("%g V" % vdd)
     return "%d vectors at %s, FO%d %s" % (len(vecs), ", ".join(summary), LOAD_FANOUT, cfg["drv"])
 
@@ -1042,7 +1072,7 @@ def main(argv):
     cmd, args = argv[1], argv[2:]
     try:
         if cmd == "pex" and len(args) == 3:
-            if args[0] not in structure_cells():
+            if args[0] not in structure_cells() and args[0] not in KIT_HD:
                 check_cell(args[0])
             pex_cell(args[0], args[1], args[2])
             return

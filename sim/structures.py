@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Simulation proofs of the test-structure macros (tcl/vb/ring.tcl, chain.tcl, array.tcl), on the
-flat extraction of each macro (verify/struct_extract.tcl; mode c, grounded C, unless
-VB_STRUCT_PEX=rc) in ngspice.
+flat R+C extraction of each macro (verify/struct_extract.tcl, with the one parasitic
+set-up of tcl/pex.tcl; VB_STRUCT_PEX=c gives capacitance only) in ngspice.
 
   sim/structures.py pex NAME BUILD [DIR]      extract BUILD/struct/NAME (or DIR/NAME)
   sim/structures.py ring NAME CORNER BUILD    EN high: the ring oscillates (RO and OUT);
@@ -58,7 +58,7 @@ def lib():
     return p
 
 
-MODE = os.environ.get("VB_STRUCT_PEX", "c")
+MODE = os.environ.get("VB_STRUCT_PEX", "rc")
 
 
 def pex(name, build, d=None):

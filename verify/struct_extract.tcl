@@ -1,8 +1,8 @@
 # Flat extraction of a test-structure macro (tcl/vb/macro.tcl) for LVS or simulation.
 # env: VB_DIR (the macro's folder: NAME.mag, NAME.pins), VB_NAME, VB_MAGDIR (the cells'
-#      .mag), VB_MODE (lvs: connectivity for netgen; rc: R+C for ngspice, as sim/pex.tcl;
-#      c: grounded C only, what make sim uses for the macros),
-#      VB_OUT (spice file to write).
+#      .mag), VB_MODE (lvs: connectivity for netgen; rc: R+C, c: capacitance only, both
+#      with the one parasitic set-up, tcl/pex.tcl, as every cell), VB_OUT (spice file to
+#      write; rc also writes the C-only netlist beside it as *.c.spice).
 # The macro is flattened first (Magic gives an nfet in an isolated p-well the body VSUBS
 # otherwise, and a hierarchical parasitic extraction gave negative capacitance); every
 # label of the cells is erased, so no cell pin or body label can name or join a net, and
@@ -21,14 +21,8 @@ if {[catch {
     file mkdir [file dirname $out]
     addpath [file normalize $env(VB_MAGDIR)]
     addpath $dir
-    load $name
-    select top cell
-    set bb [box values]
-    flatten ${name}_flat
-    load ${name}_flat
-    cellname delete $name
-    cellname rename ${name}_flat $name
-    select top cell
+    source [file join [file dirname [file normalize [info script]]] .. tcl pex.tcl]
+    vb::pex::flat $name
     lassign [box values] x1 y1 x2 y2
     box values [expr {$x1-100}] [expr {$y1-100}] [expr {$x2+100}] [expr {$y2+100}]
     erase labels
@@ -44,29 +38,16 @@ if {[catch {
     }
     close $fh
     cd [file dirname $out]
-    select top cell
-    extract no all
-    extract do local
     if {$mode eq "lvs"} {
+        select top cell
+        extract no all
+        extract do local
         extract all
         ext2spice lvs
+        ext2spice -o $out $name
     } else {
-        extract do capacitance
-        if {$mode eq "rc"} {
-            extract do resistance
-            extract all
-            extresist tolerance 1
-            extresist all
-            ext2spice extresist on
-        } else {
-            extract all
-        }
-        ext2spice format ngspice
-        ext2spice cthresh 0
-        ext2spice rthresh 0
-        ext2spice subcircuit top on
+        vb::pex::run $name $mode $out
     }
-    ext2spice -o $out $name
 } err]} {
     puts stderr "struct_extract.tcl: $err"
     exit 1

@@ -39,6 +39,11 @@ Both commands stop with a one-line error when `PDK_ROOT` or a tool is missing
 | reports | `verify/contacts.py`, `char/report.py` (area table from `verify/area.py`, then FO4 delay, energy, leakage beside the kit's inv_1/nand2_1), `verify/xor_kit.py` | `reports/single_contacts.md`, `reports/cells.md`, `reports/kit_xor.md` |
 | lib | `char/char.py`: ngspice on the R+C extraction, one run per corner x group of cells | `lib/vibiasrings__<corner>.lib` |
 
+Every extracted netlist (cells, the kit's cells beside them, macros) comes from one
+parasitic set-up, `tcl/pex.tcl`: flat, Magic's default options with coupling, R+C where
+the cell has devices, coupling counted once, every node's capacitance kept (the file says
+why each command is there; `sim/README.md` has the summary).
+
 `make B=build-x ...` uses another build folder, so separate builds can run side by side.
 
 Other targets, each in its own fragment `mk/<area>.mk`:
@@ -71,6 +76,8 @@ seconds and span per check folder and build step) and the wall time of the run.
 | lefpins | every LEF pin rectangle lies on a layout shape of its own net; moved pins must be caught | `lef/vibiasrings.lef` |
 | xor | no cell equal to a kit cell (XOR of diff, tap, poly, li1, met1 against every same-width hd cell); a planted kit cell must be found | each cell |
 | island | biased cells inside a complete deep-nwell island: both DRCs, margin, LVS with every body proven on VNB/VPB | `tests/cases/bias/` |
+| pex-complete | each net's total capacitance in the R+C netlist equals the C-only extraction's within 3 % (`verify/capcheck.py`, no code shared with the set-up) | each cell with devices, the kit's hd inv_1 / nand2_1, each macro |
+| pex-estimate | each net's extracted total within -10..+25 % of an estimate from the layout's areas, fringe and facing edges with the tech file's coefficients (`verify/capest.py`) | each cell, the two kit cells, each macro |
 | sim | ngspice on the Magic R+C extraction against the Verilog model run in Icarus, at tt and ss (`make sim`) | each cell; `tests/cases/simdamage/` must fail |
 | fresh | committed `docs/`, `reports/`, `lef/` and `lib/` equal what the sources generate | |
 | sta, libparse | OpenSTA `read_liberty` (no error or warning); liberty-parser in `$(B)/venv` reads every file, pg/bias pins checked | `lib/*.lib` |
@@ -90,6 +97,7 @@ that caught it, and a case no check catches fails the run.
 | `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands |
 | `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net (lefpins) |
 | `tests/cases/libdamage/` | a Liberty delay halved (resim) |
+| `tests/cases/pexdamage/` | the old ground-only extraction (pex-estimate, on inv_1, nand2_1, tgsw_1, dfrtp_1); extresist's coupling counted twice and an internal node's capacitance dropped (pex-complete); one net just past 3 % above and below, and just past each edge of the estimate band |
 | `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof), its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) and its access VPWR straps left out (LVS, and the proof's floating-node check) |
 | xor | a kit cell planted in the library must be found |
 

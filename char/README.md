@@ -61,7 +61,8 @@ ternary cells (the biased cells of the row) with tapbias and biasend.
 
 ## reports/cells.md (char/report.py)
 `make reports` / fresh/cells: verify/area.py's area table, then an FO4 bench (one
-ngspice run at 1.8 V with the kit's inv_1 and nand2_1 beside our cells; the ternary cells
+ngspice run at 1.8 V with the kit's inv_1 and nand2_1 beside our cells, both sides
+extracted the same way, tcl/pex.tcl, the kit's from its own GDS; the ternary cells
 in a second run with a 100 ns period; the lvt cells at 0.4 V in a third, again beside
 the two kit cells).  Leakage there is from DC operating points (input low and high), not
 from the transient (its current is below the simulator's absolute tolerance).  A

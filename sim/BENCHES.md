@@ -5,10 +5,10 @@ writes the reports and PNG plots from that data (kept apart: editing a report do
 re-run a simulation).
 
 The numbers the shuttle is for (issue 6), all from Magic's flat R+C extraction of our
-cells (`$(B)/pex/`, the same netlists `make sim` uses), bar two stated exceptions: the
-body-effect bench simulates single devices (a model property), and the kit's
-`sky130_fd_sc_hd__inv_1` / `nand2_1` come from the kit's spice netlist, read where it lies
-in `$PDK_ROOT` (no parasitics).
+cells (`$(B)/pex/`, the same netlists `make sim` uses, from the one set-up `tcl/pex.tcl`),
+bar one stated exception: the body-effect bench simulates single devices (a model
+property).  The kit's `sky130_fd_sc_hd__inv_1` / `nand2_1` beside them are extracted the
+same way from the kit's own GDS (`$(B)/pex/hd_inv_1/`, `hd_nand2_1/`).
 
     make sim / make test      CI subset (below), asserted
     make reports              reports/ternary.md+csv, body_effect.md+csv, schmitt.md from the CI data

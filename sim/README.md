@@ -11,19 +11,28 @@ it); the decks, waveforms and a per-vector table are in `$(B)/sim/<corner>/<cell
 
 ## The flow
 
-1. **Extraction** (`sim/pex.tcl`, one Magic per cell, into `$(B)/pex/<cell>/`). The cell
-   is flattened first (a hierarchical cell gave negative capacitance).
-   - Cells with devices: **R + C** (`extract do resistance`, `extresist all`,
-     `ext2spice extresist on`, thresholds 0).
+1. **Extraction** (`sim/pex.tcl`, one Magic per cell, into `$(B)/pex/<cell>/`), with the
+   one parasitic set-up of the library, `tcl/pex.tcl` (the test-structure macros use the
+   same procs through `verify/struct_extract.tcl`; the file says why each command is there):
+   - The cell is flattened first (a hierarchical cell gave negative capacitance, and an
+     nfet in an isolated p-well gets the body VSUBS unless flat).
+   - Magic's default extraction options, **coupling capacitance included** (never
+     `extract no all`: it also clears a hidden fringe-halo bit, after which coupling
+     comes out 100-1000x too large; leaving coupling out drops the li1-li1 and poly-li1
+     sidewall capacitance, 25-60 % of a net).
+   - Cells with devices: **R + C** (`extract do resistance`, extresist inside
+     `extract all`, thresholds 0), written as `vb__<cell>.spice`, and the C-only netlist
+     of the same extraction beside it, `vb__<cell>.c.spice`. Magic 8.3.629's extresist
+     counts coupling twice on nets that keep their name and drops the capacitance of
+     nets it splits without keeping their name (issue #550); `vb::pex::fixcaps` rewrites
+     the `.ext`/`.res.ext` before ext2spice so that every net's total equals the C-only
+     netlist's (`make test` checks it, and checks each net against a geometric estimate:
+     `verify/capcheck.py`).
    - Cells without devices (tap, fill_*, tapbias, biasend): **C only**; no current
      flows in their wiring, and `extresist` segfaults on a cell with no devices.
-   - Capacitance is **to ground only** (`extract do coupling` off). Measured with Magic
-     8.3.629 and the sky130A tech file: the lateral fringe ("sideoverlap") coupling
-     term comes out 100-1000x too large and does not fall off with distance inside the
-     8 um halo (a 1.38 um met1 rail 1.8 um from an nwell: 20 fF to the nwell; a met1
-     line 1.8 um from a li1 plate: 70 fF; inv_1's input got 22 fF to VPB). The grounded
-     values match the tech file (a 10 x 10 um met1 plate: 4.20 fF = 100 x 25.78 aF/um2
-     + 40 um x 40.57 aF/um) and give inv_1 0.43 fF on A, 0.34 fF on Y.
+   - The kit's sky130_fd_sc_hd__inv_1 and __nand2_1 (`hd_inv_1`, `hd_nand2_1`), which stand
+     beside our cells in every side-by-side table, are extracted the same way from the
+     kit's own GDS (`make $(B)/pex/hd_inv_1.ok`).
    - Nets Magic merged (its `equiv` lines, e.g. the tap's VPWR into VPB) are followed,
      so a bench drives a pin by its label name.
 2. **Expected values** come from the cell's Verilog model (`verilog/<cell>.v`), run in
