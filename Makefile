@@ -77,7 +77,10 @@ reports/kit_xor.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/xor_kit.py verify/xor.s
 	@verify/xor.sh $(B)/gds $(B)/xor/kit_xor.md "$(CELLS)" >/dev/null; cp $(B)/xor/kit_xor.md $@
 
 KIT_HD_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
-reports/cells.md: $(CELLS:%=$(B)/gds/vb__%.gds) $(CELLS:%=$(B)/pex/%.ok) $(B)/pex/hd_inv_1.ok $(B)/pex/hd_nand2_1.ok verify/area.py char/report.py char/char.py cells/cells.list
+# The kit's cells beside ours in every side-by-side table (sim.py KIT_HD), extracted
+# with our set-up from the kit's own GDS (rule below).
+KIT_PEX := $(B)/pex/hd_inv_1.ok $(B)/pex/hd_nand2_1.ok
+reports/cells.md: $(CELLS:%=$(B)/gds/vb__%.gds) $(CELLS:%=$(B)/pex/%.ok) $(KIT_PEX) verify/area.py char/report.py char/char.py cells/cells.list
 	@python3 char/report.py $(B) $(KIT_HD_LEF) $@
 
 reports/single_contacts.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/contacts.py
@@ -126,9 +129,7 @@ PEX_SRC := sim/pex.tcl tcl/pex.tcl sim/sim.py
 $(B)/pex/%.ok: $(B)/gds/vb__%.gds netlists/%.spice $(PEX_SRC)
 	@verify/timed.sh $(B)/time/pex/$*.time python3 sim/sim.py pex $* $(B)/mag $(B)/pex/$* && touch $@
 
-# The kit's cells beside ours in every side-by-side table (sim.py KIT_HD): the same
-# set-up on the kit's own GDS.
-KIT_PEX := $(B)/pex/hd_inv_1.ok $(B)/pex/hd_nand2_1.ok
+# The kit's cells (KIT_PEX): the same set-up on the kit's own GDS.
 $(B)/pex/hd_%.ok: $(PEX_SRC) | $(B)/.tools
 	@verify/timed.sh $(B)/time/pex/hd_$*.time python3 sim/sim.py pex hd_$* - $(B)/pex/hd_$* && touch $@
 

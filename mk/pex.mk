@@ -5,7 +5,7 @@
 #   pex-complete  each net's total capacitance in the R+C netlist equals the C-only
 #                 netlist of the same extraction within 3 % (none dropped); cells
 #                 extracted C-only say so and skip it
-#   pex-estimate  each net's C-only total within -10..+25 % of the layout estimate
+#   pex-estimate  each net's C-only total within -10..+20 % of the layout estimate
 #                 (areas, fringe and sidewall from the tech file; verify/capest.py)
 #   pex-damage    tests/cases/pexdamage/: a damaged set-up (a one-line edit of a copy of
 #                 sim/pex.tcl / tcl/pex.tcl, run in the case's folder) or an edited copy

@@ -27,17 +27,15 @@ pex-estimate  every net's total in the C-only netlist lies within the band (BAND
               the layout, a layout net with capacitance that the netlist lacks, and two
               netlist nets that are one in the layout fail too.
 
-The band (see the report of issue 17): over the 1077 nets of every cell, the two kit
-cells and every macro, extracted/estimate runs from -2.9 % (ring_inv_1 VGND) to +7.5 %,
-median +1.0 %, but for two outputs where Magic 8.3.629 adds fringe capacitance to the
-nwell under a diffusion of the net itself (an li1 edge that is a contact's edge is not
-shielded by the diffusion below it): sti_1 Y +14.5 %, sti_lvt_1 Y +21.3 %.  The old
-ground-only set-up (no coupling) comes out 21-52 % low on at least one net of every cell
-but tap (inv_1: A -20 %, Y -28 %, VPB -36 %), so the lower edge -10 % catches it with
-room on both sides; the upper edge +25 % holds the two outputs above.  (The internal
-diffusion nodes of the lvt cells at +7 % are the substrate capacitance an R+C run of
-Magic adds: a C-only run of the same cell gives -0.4 %.)  No absolute floor: the smallest
-net (11 aF, hd_nand2_1's internal node) is within 2 %.
+The band: over the 1077 nets of every cell, the two kit cells and every macro,
+extracted/estimate runs from -3.7 % (ring_inv_1 VGND) to +7.1 % (buf_8 VPB), median
++0.3 %, 95th percentile +3.5 %, but for two outputs where Magic 8.3.629 adds fringe
+capacitance to the nwell under a diffusion of the net itself (an li1 edge that is a
+contact's edge is not shielded by the diffusion below it): sti_1 Y +11.3 %, sti_lvt_1 Y
++16.7 %.  The old ground-only set-up (no coupling) comes out 21-52 % low on at least one
+net of every cell but tap (inv_1: A -20 %, Y -28 %, VPB -36 %), so the lower edge -10 %
+catches it with room on both sides; the upper edge +20 % holds the two outputs above.
+No absolute floor: the smallest net (11 aF, hd_nand2_1's internal node) is within 2 %.
 """
 import json
 import os
@@ -48,7 +46,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMIT_COMPLETE = 0.03
-BAND_LOW, BAND_HIGH = -0.10, 0.25
+BAND_LOW, BAND_HIGH = -0.10, 0.20
 MISSING_FLOOR = 0.001     # fF: a layout net with at least this much must be in the netlist
 KIT = {"hd_inv_1": "sky130_fd_sc_hd__inv_1", "hd_nand2_1": "sky130_fd_sc_hd__nand2_1"}
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"

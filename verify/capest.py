@@ -463,19 +463,17 @@ def estimate(rects, sub, tech, dbu):
                         else:
                             D = H
                         lo, hi = (e, e + D / um) if d == 1 else (e - D / um, e)
-                        for a, b, lc, ln in envelope(row, starts, down, lo, hi):
-                            if lc is None:
-                                continue
-                            t1, t2 = ((a - e) * um, (b - e) * um) if d == 1 else ((e - b) * um, (e - a) * um)
-                            key = RULEKEY[lc]
-                            caps.add(net, ln, so.get((cls, key), 0.0) * h * (F(mult(cls, key), t2) - F(mult(cls, key), t1)), "fringe")
-                            caps.add(net, sub, -pm[cls] * h * (F(k0, t2) - F(k0, t1)), "fringe")
-                        for a, b, uc, un in envelope(row, starts, up, lo, hi):
-                            if uc is None:
-                                continue
-                            t1, t2 = ((a - e) * um, (b - e) * um) if d == 1 else ((e - b) * um, (e - a) * um)
-                            key = RULEKEY[uc]
-                            caps.add(net, un, so.get((cls, key), 0.0) * h * (F(mult(cls, key), t2) - F(mult(cls, key), t1)), "fringe")
+                        # fringe onto conductors below (taken off the substrate's share)
+                        # and above (the substrate's share stays)
+                        for side, below in ((down, True), (up, False)):
+                            for a, b, oc, on in envelope(row, starts, side, lo, hi):
+                                if oc is None:
+                                    continue
+                                t1, t2 = ((a - e) * um, (b - e) * um) if d == 1 else ((e - b) * um, (e - a) * um)
+                                key = RULEKEY[oc]
+                                caps.add(net, on, so.get((cls, key), 0.0) * h * (F(mult(cls, key), t2) - F(mult(cls, key), t1)), "fringe")
+                                if below:
+                                    caps.add(net, sub, -pm[cls] * h * (F(k0, t2) - F(k0, t1)), "fringe")
 
     one_pass(rects, True)
     one_pass([(r[1], r[0], r[3], r[2], r[4], r[5]) for r in rects], False)

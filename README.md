@@ -77,7 +77,7 @@ seconds and span per check folder and build step) and the wall time of the run.
 | xor | no cell equal to a kit cell (XOR of diff, tap, poly, li1, met1 against every same-width hd cell); a planted kit cell must be found | each cell |
 | island | biased cells inside a complete deep-nwell island: both DRCs, margin, LVS with every body proven on VNB/VPB | `tests/cases/bias/` |
 | pex-complete | each net's total capacitance in the R+C netlist equals the C-only extraction's within 3 % (`verify/capcheck.py`, no code shared with the set-up) | each cell with devices, the kit's hd inv_1 / nand2_1, each macro |
-| pex-estimate | each net's extracted total within -10..+25 % of an estimate from the layout's areas, fringe and facing edges with the tech file's coefficients (`verify/capest.py`) | each cell, the two kit cells, each macro |
+| pex-estimate | each net's extracted total within -10..+20 % of an estimate from the layout's areas, fringe and facing edges with the tech file's coefficients (`verify/capest.py`) | each cell, the two kit cells, each macro |
 | sim | ngspice on the Magic R+C extraction against the Verilog model run in Icarus, at tt and ss (`make sim`) | each cell; `tests/cases/simdamage/` must fail |
 | fresh | committed `docs/`, `reports/`, `lef/` and `lib/` equal what the sources generate | |
 | sta, libparse | OpenSTA `read_liberty` (no error or warning); liberty-parser in `$(B)/venv` reads every file, pg/bias pins checked | `lib/*.lib` |
