@@ -39,12 +39,11 @@
 #   and a killed net gets its name back on its largest subnode, so its coupling
 #   capacitors are written.  Each net's total then equals the C-only netlist's.
 # - extresist threshold 10 (ohm): a net whose largest path resistance is below 10 ohm
-#   stays one node, and resistors below 10 ohm are merged into their nodes.  That is
-#   under 1 % of the smallest on-resistance in the library (a buf_8 output finger, about
-#   1 kohm) and 0.05 ps with the largest cell net's few fF; what it removes are the met1
-#   rail segments between cells (0.1-5 ohm each): on array_bd_inv_1 3700 resistors
-#   become 1071 and its proof runs 2.6x faster, while every contact and device-terminal
-#   path (100 ohm and up) stays.
+#   stays one node, and resistors below 10 ohm are merged into their nodes.  What that
+#   removes are mostly met1 rail segments between cells (0.1-5 ohm each); every contact
+#   and device-terminal path (100 ohm and up) stays.  Measured against threshold 0: every
+#   FO4 delay of reports/cells.md within 1 ps (0.3 %); array_bd_inv_1 has 1071 resistors
+#   instead of 3700 and its proof runs 2.6x faster.
 # - ext2spice thresholds 0: no capacitor or resistor is dropped for being small.
 namespace eval vb::pex {}
 

@@ -17,12 +17,14 @@ VGP = VGND.  Devices nfet_01v8_lvt / pfet_01v8_lvt, L 0.35.
 
 ## Bench
 Same bench for every row (sim/bd.py): VDD 0.4 V, 27 C, gmin 1e-15; each input driven
-by its family's inverter (bd: extracted bd_inv_1; lvt: extracted inv_lvt_1; kit:
-sky130_fd_sc_hd__inv_1 from the kit's schematic netlist) from an ideal source through
+by its family's inverter (bd: bd_inv_1; lvt: inv_lvt_1; kit: sky130_fd_sc_hd__inv_1)
+from an ideal source through
 a 0 V probe; output loaded with four inputs of that inverter; every input combination
-up and back down, 2 us per vector (kit rows 100 us: see below), sampled at 90 %.  bd and
-lvt rows are Magic R+C
-extractions of our layout; kit rows are the kit's schematic netlists (no parasitics).
+up and back down, 2 us per vector (kit rows 100 us: see below), sampled at 90 %.  bd,
+lvt and kit rows are extracted the same way: flat, Magic's default extraction
+options with coupling, R+C, the one set-up tcl/pex.tcl, each from its own layout (ours
+from the build, the kit's sky130_fd_sc_hd__inv_1 / __nand2_1 from its GDS,
+libs.ref/sky130_fd_sc_hd/gds).
 tpd: DUT input at VDD/2 to output at VDD/2, mean over output transitions.  Energy: the
 DUT's VPWR charge in the 90 % window after an edge, less its static current, x VDD.
 Static: mean DUT VPWR current over the vector samples (bd cells draw it by design:
@@ -32,24 +34,24 @@ both devices are always on, the body only moves their thresholds).  Input: large
 | cell | corner | result | Y low / high (V) | tpd (ns) | energy (fJ) | static (nA) | input (nA) |
 |---|---|---|---|---|---|---|---|
 | bd_inv_1 | tt | pass | 0.022 / 0.368 | 21.2 | 5.1 | 375 | 0.428 |
-| bd_inv_1 | ss | pass | 0.008 / 0.366 | 53.8 | 6.59 | 116 | 0.433 |
-| bd_nand2_1 | tt | pass | 0.034 / 0.347 | 20.8 | 5.07 | 597 | 1.1 |
-| bd_nand2_1 | ss | pass | 0.011 / 0.327 | 56.1 | 6.81 | 220 | 1.01 |
-| bd_nor2_1 | tt | pass | 0.055 / 0.366 | 36.9 | 3.69 | 468 | 0.317 |
-| bd_nor2_1 | ss | pass | 0.017 / 0.367 | 79.3 | 5.74 | 129 | 0.304 |
-| bd_xor2_1 | tt | pass | 0.065 / 0.360 | 53.5 | 5.72 | 2.09e+03 | 1.2 |
-| bd_xor2_1 | ss | pass | 0.017 / 0.365 | 109 | 9.08 | 627 | 1.15 |
-| inv_lvt_1 | tt | pass | 0.000 / 0.400 | 53.8 | 3.99 | 0.35 | 0.001 |
-| inv_lvt_1 | ss | pass | 0.000 / 0.400 | 154 | 3.84 | 0.0107 | 0.000412 |
-| nand2_lvt_1 | tt | pass | 0.001 / 0.400 | 97.7 | 4.02 | 0.331 | 0.0369 |
-| nand2_lvt_1 | ss | pass | 0.000 / 0.400 | 243 | 3.9 | 0.0445 | 0.0386 |
-| kit_inv_1 | tt | pass | 0.000 / 0.400 | 7.57e+03 | 0.438 | 0.00148 | 0.0116 |
-| kit_inv_1 | ss | no swing | 0.003 / 0.222 | 5.43e+04 | 0.0683 | 0.00361 | 0.00227 |
-| kit_nand2_1 | tt | pass | 0.000 / 0.400 | 9.65e+03 | 0.462 | 0.00325 | 0.0109 |
-| kit_nand2_1 | ss | no swing | 0.008 / 0.215 | 6.02e+04 | 0.106 | 0.00171 | 0.00323 |
+| bd_inv_1 | ss | pass | 0.008 / 0.366 | 53.7 | 6.6 | 116 | 0.433 |
+| bd_nand2_1 | tt | pass | 0.034 / 0.347 | 21.3 | 5.21 | 597 | 1.1 |
+| bd_nand2_1 | ss | pass | 0.011 / 0.327 | 57.4 | 6.99 | 220 | 1.01 |
+| bd_nor2_1 | tt | pass | 0.055 / 0.367 | 37.4 | 3.69 | 469 | 0.317 |
+| bd_nor2_1 | ss | pass | 0.017 / 0.367 | 79.5 | 5.78 | 129 | 0.304 |
+| bd_xor2_1 | tt | pass | 0.066 / 0.360 | 68 | 7.27 | 2.09e+03 | 1.2 |
+| bd_xor2_1 | ss | pass | 0.017 / 0.365 | 146 | 11.5 | 627 | 1.15 |
+| inv_lvt_1 | tt | pass | 0.000 / 0.400 | 59.7 | 4.47 | 0.35 | 0.000902 |
+| inv_lvt_1 | ss | pass | 0.000 / 0.400 | 169 | 4.32 | 0.0107 | 0.000875 |
+| nand2_lvt_1 | tt | pass | 0.001 / 0.400 | 111 | 4.51 | 0.335 | 0.0395 |
+| nand2_lvt_1 | ss | pass | 0.000 / 0.400 | 264 | 4.39 | 0.0486 | 0.0423 |
+| kit_inv_1 | tt | pass | 0.000 / 0.400 | 1.14e+04 | 0.705 | 0.00013 | 0.000161 |
+| kit_inv_1 | ss | no swing | 0.296 / 0.306 | 3.66e+04 | -0.0577 | 0.00496 | 0.00555 |
+| kit_nand2_1 | tt | pass | 0.000 / 0.400 | 1.42e+04 | 0.765 | 0.0003 | 0.0017 |
+| kit_nand2_1 | ss | no swing | 0.360 / 0.371 | - | 0.00482 | 0.000489 | 0.00477 |
 
 Kit rows use 100 us per vector: the hd cells (hvt pfet) need microseconds per
-stage at 0.4 V (DESIGN-FACTS.md: an 11-stage hd inv_1 ring at 8.6 kHz).  A row marked
+stage at 0.4 V (reports/lvt_ring.md: the 11-stage hd inv_1 ring).  A row marked
 "no swing" did not reach its levels within that time.
 
 ## Area
@@ -89,14 +91,14 @@ cell's well current; the other sites' switches are off).
 
 | array | rows x cols | size (um) | devices | corner | DC worst (mV) | VOUT low / high (V) | transient worst (mV) | VIN current (nA) |
 |---|---|---|---|---|---|---|---|---|
-| array_bd_inv_1 | 4 x 4 | 96.14 x 53.04 | 296 | tt | 2.22 | 0.017 / 0.372 | 0.29 | 1.04 |
-| array_bd_inv_1 | 4 x 4 | 96.14 x 53.04 | 296 | ss | 1.01 | 0.006 / 0.369 | 0.15 | 1.14 |
-| array_bd_nand2_1 | 2 x 2 | 103.50 x 28.56 | 172 | tt | 2.69 | 0.025 / 0.350 | 0.44 | 2.63 |
-| array_bd_nand2_1 | 2 x 2 | 103.50 x 28.56 | 172 | ss | 1.45 | 0.008 / 0.327 | 0.30 | 2.65 |
-| array_bd_nor2_1 | 2 x 2 | 77.74 x 28.56 | 92 | tt | 2.99 | 0.038 / 0.371 | 0.30 | 0.757 |
-| array_bd_nor2_1 | 2 x 2 | 77.74 x 28.56 | 92 | ss | 1.30 | 0.013 / 0.370 | 0.15 | 0.788 |
-| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | tt | 0.80 | 0.064 / 0.363 | 0.45 | 2.89 |
-| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | ss | 1.82 | 0.017 / 0.366 | 0.17 | 3.13 |
+| array_bd_inv_1 | 4 x 4 | 96.14 x 53.04 | 296 | tt | 0.27 | 0.017 / 0.371 | 0.06 | 1.04 |
+| array_bd_inv_1 | 4 x 4 | 96.14 x 53.04 | 296 | ss | 0.22 | 0.006 / 0.369 | 0.02 | 1.14 |
+| array_bd_nand2_1 | 2 x 2 | 103.50 x 28.56 | 172 | tt | 0.30 | 0.025 / 0.350 | 0.16 | 2.63 |
+| array_bd_nand2_1 | 2 x 2 | 103.50 x 28.56 | 172 | ss | 0.12 | 0.008 / 0.327 | 0.08 | 2.65 |
+| array_bd_nor2_1 | 2 x 2 | 77.74 x 28.56 | 92 | tt | 0.16 | 0.038 / 0.371 | 0.06 | 0.756 |
+| array_bd_nor2_1 | 2 x 2 | 77.74 x 28.56 | 92 | ss | 0.07 | 0.013 / 0.370 | 0.03 | 0.788 |
+| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | tt | 1.87 | 0.066 / 0.363 | 2.14 | 2.87 |
+| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | ss | 3.06 | 0.017 / 0.366 | 0.14 | 3.12 |
 
 Not run: sf / fs.  Both devices are always on, so the output levels are an n/p
 current ratio: schematic trials at sf and fs with VGN = VPWR, VGP = VGND give no

@@ -6,10 +6,10 @@ Bench: input straight from an ideal source, triangle 0 -> 1.8 V -> 0 in 2 us eac
 
 | cell | corner | VT+ V | VT- V | hysteresis mV | least accepted mV |
 |---|---|---|---|---|---|
-| schmitt_inv_1 | tt | 1.177 | 0.555 | 622 | 400 |
-| schmitt_inv_1 | ss | 1.190 | 0.529 | 661 | 400 |
-| schmitt_buf_1 | tt | 1.164 | 0.571 | 593 | 400 |
-| schmitt_buf_1 | ss | 1.173 | 0.550 | 623 | 400 |
+| schmitt_inv_1 | tt | 1.188 | 0.549 | 639 | 400 |
+| schmitt_inv_1 | ss | 1.200 | 0.524 | 676 | 400 |
+| schmitt_buf_1 | tt | 1.178 | 0.562 | 616 | 400 |
+| schmitt_buf_1 | ss | 1.187 | 0.540 | 647 | 400 |
 
-Damaged copy (tests/cases/simdamage/schmitt_inv_1_fb_cut: the feedback nfet's strap to its feedback node cut in the layout, re-extracted), tt: VT+ 0.808 V, VT- 0.555 V, hysteresis 253 mV: below the least accepted, so the check fails, as it must.
+Damaged copy (tests/cases/simdamage/schmitt_inv_1_fb_cut: the feedback nfet's strap to its feedback node cut in the layout, re-extracted), tt: VT+ 0.809 V, VT- 0.549 V, hysteresis 259 mV: below the least accepted, so the check fails, as it must.
 
