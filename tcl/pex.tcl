@@ -57,8 +57,7 @@ proc vb::pex::flat {top} {
     select top cell
 }
 
-# Read a .ext or .res.ext into a list of lines, each split into Tcl words (the files quote
-# node names with "", which Tcl's list parser reads as one word).
+# A file as a list of its lines, and back.
 proc vb::pex::readlines {path} {
     set fh [open $path]
     set lines [split [read $fh] \n]
@@ -71,6 +70,11 @@ proc vb::pex::writelines {path lines} {
     puts -nonewline $fh [join $lines \n]
     close $fh
     file rename -force $path.tmp $path
+}
+
+# The blank-separated fields of a .ext / .res.ext line (node names keep their quotes).
+proc vb::pex::words {line} {
+    return [split [regsub -all {\s+} [string trim $line] " "] " "]
 }
 
 # The net a subnode of the .res.ext belongs to: extresist names them NET, NET.nK (inner
@@ -92,7 +96,7 @@ proc vb::pex::nodecaps {ext} {
     set cscale 1.0
     set nodes [dict create]
     foreach line [readlines $ext] {
-        set w [split [regsub -all {\s+} [string trim $line] " "] " "]
+        set w [words $line]
         switch -- [lindex $w 0] {
             scale { set cscale [lindex $w 2] }
             node - substrate { dict set nodes [string trim [lindex $w 1] \"] [expr {[lindex $w 3] * $cscale}] }
@@ -119,7 +123,7 @@ proc vb::pex::fixcaps {top} {
     set killed {}
     set sub [dict create]      ;# net -> list of {rnode weight}
     foreach line $resl {
-        set w [split [regsub -all {\s+} [string trim $line] " "] " "]
+        set w [words $line]
         switch -- [lindex $w 0] {
             scale    { set rscale [lindex $w 2] }
             killnode { lappend killed [string trim [lindex $w 1] \"] }
@@ -135,6 +139,9 @@ proc vb::pex::fixcaps {top} {
     set newcap [dict create]
     set rename [dict create]
     dict for {net list} $sub {
+        # in name order: the .res.ext's order changes from run to run, and a sum in
+        # another order can round the last printed digit the other way
+        set list [lsort -index 0 $list]
         set total 0.0
         set main ""
         set best -1.0
@@ -165,7 +172,7 @@ proc vb::pex::fixcaps {top} {
     set out {}
     set written {}
     foreach line $resl {
-        set w [split [regsub -all {\s+} [string trim $line] " "] " "]
+        set w [words $line]
         switch -- [lindex $w 0] {
             killnode {
                 if {[string trim [lindex $w 1] \"] in [dict values $rename]} continue
@@ -188,7 +195,7 @@ proc vb::pex::fixcaps {top} {
     set out {}
     set cscale 1.0
     foreach line $extl {
-        set w [split [regsub -all {\s+} [string trim $line] " "] " "]
+        set w [words $line]
         if {[lindex $w 0] eq "scale"} { set cscale [lindex $w 2] }
         if {[lindex $w 0] in {node substrate}} {
             set n [string trim [lindex $w 1] \"]
@@ -198,6 +205,42 @@ proc vb::pex::fixcaps {top} {
         lappend out $line
     }
     writelines $ext $out
+}
+
+# Magic writes the coupling capacitors in the order of a hash of memory addresses, so
+# the same layout gave the same capacitors in another order from run to run, and
+# ngspice's last digits (and a committed Liberty) followed.  Every capacitor line is
+# written sorted by its two nodes (the lower name first) and numbered again, before
+# .ends; the other lines keep Magic's order, which does not change.
+proc vb::pex::canon {path} {
+    set head {}
+    set caps {}
+    set tail {}
+    foreach line [readlines $path] {
+        if {[regexp -nocase {^\.ends} $line] || [llength $tail]} {
+            lappend tail $line
+        } elseif {[regexp {^C[0-9]+ (\S+) (\S+) (.*)$} $line -> a b rest]} {
+            if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
+            lappend caps [list $a $b $rest]
+        } else {
+            lappend head $line
+        }
+    }
+    set n 0
+    foreach c [lsort -command vb::pex::capcmp $caps] {
+        lassign $c a b rest
+        lappend head "C$n $a $b $rest"
+        incr n
+    }
+    writelines $path [concat $head $tail]
+}
+
+proc vb::pex::capcmp {x y} {
+    foreach i {0 1 2} {
+        set d [string compare [lindex $x $i] [lindex $y $i]]
+        if {$d} { return $d }
+    }
+    return 0
 }
 
 proc vb::pex::run {top mode out} {
@@ -217,9 +260,12 @@ proc vb::pex::run {top mode out} {
     magic::ext2spice extresist off
     if {$mode eq "c"} {
         magic::ext2spice -o $out $top
+        canon $out
         return
     }
-    magic::ext2spice -o [regsub {\.spice$} $out .c.spice] $top
+    set cout [regsub {\.spice$} $out .c.spice]
+    magic::ext2spice -o $cout $top
+    canon $cout
     file rename -force $top.ext $top.c.ext
     magic::extract do resistance
     magic::extresist tolerance 1
@@ -228,4 +274,5 @@ proc vb::pex::run {top mode out} {
     fixcaps $top
     magic::ext2spice extresist on
     magic::ext2spice -o $out $top
+    canon $out
 }

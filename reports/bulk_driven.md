@@ -97,8 +97,8 @@ cell's well current; the other sites' switches are off).
 | array_bd_nand2_1 | 2 x 2 | 103.50 x 28.56 | 172 | ss | 0.12 | 0.008 / 0.327 | 0.08 | 2.65 |
 | array_bd_nor2_1 | 2 x 2 | 77.74 x 28.56 | 92 | tt | 0.16 | 0.038 / 0.371 | 0.06 | 0.756 |
 | array_bd_nor2_1 | 2 x 2 | 77.74 x 28.56 | 92 | ss | 0.07 | 0.013 / 0.370 | 0.03 | 0.788 |
-| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | tt | 1.87 | 0.066 / 0.363 | 2.14 | 2.87 |
-| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | ss | 3.06 | 0.017 / 0.366 | 0.14 | 3.12 |
+| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | tt | 0.57 | 0.063 / 0.363 | 0.50 | 2.89 |
+| array_bd_xor2_1 | 2 x 2 | 178.94 x 28.56 | 240 | ss | 1.66 | 0.017 / 0.366 | 0.10 | 3.13 |
 
 Not run: sf / fs.  Both devices are always on, so the output levels are an n/p
 current ratio: schematic trials at sf and fs with VGN = VPWR, VGP = VGND give no

@@ -18,7 +18,7 @@ Bias at 0.4 V: zero (VNB 0, VPB VDD); fwd 0.4 (VNB +0.4 V, VPB = VDD - 0.4 V = 0
 | inv_lvt_1 | 0.4 | zero | yes | 1.52 MHz | 29.9 ns | 34.42 | 100.0 | 8 |
 | inv_lvt_1 | 0.4 | fwd 0.4 | yes | 5.9 MHz | 7.7 ns | 42.6 | 100.0 | 10 |
 | inv_lvt_1 | 0.4 | fwd 0.4 n | yes | 3.9 MHz | 11.6 ns | 38.84 | 100.0 | 7 |
-| inv_lvt_1 | 1.8 | zero | yes | 222 MHz | 205 ps | 909.8 | 100.0 | 7 |
+| inv_lvt_1 | 1.8 | zero | yes | 222 MHz | 205 ps | 910 | 100.0 | 7 |
 | nand2_lvt_1 | 0.4 | zero | yes | 851 kHz | 53.4 ns | 41.85 | 100.0 | 14 |
 | nand2_lvt_1 | 0.4 | fwd 0.4 | yes | 4.28 MHz | 10.6 ns | 53.44 | 100.0 | 8 |
 | nand2_lvt_1 | 0.4 | fwd 0.4 n | yes | 3.02 MHz | 15 ns | 44.03 | 100.0 | 8 |
@@ -60,8 +60,8 @@ Lowest working supply (zero bias) and leakage of one cell:
 
 | ring | VDD V | bias | works | frequency | stage delay | energy/cycle fJ | swing % | cycles |
 |---|---|---|---|---|---|---|---|---|
-| inv_lvt_1 | 0.4 | zero | yes | 3.96 MHz | 11.5 ns | 43.24 | 100.0 | 9 |
-| inv_lvt_1 | 0.4 | fwd 0.4 | yes | 11.9 MHz | 3.83 ns | 56.47 | 100.0 | 14 |
+| inv_lvt_1 | 0.4 | zero | yes | 3.96 MHz | 11.5 ns | 43.2 | 100.0 | 9 |
+| inv_lvt_1 | 0.4 | fwd 0.4 | yes | 11.9 MHz | 3.83 ns | 56.51 | 100.0 | 14 |
 | inv_lvt_1 | 0.4 | fwd 0.4 n | yes | 9.53 MHz | 4.77 ns | 43.6 | 100.0 | 17 |
 | inv_lvt_1 | 1.8 | zero | yes | 273 MHz | 167 ps | 951.1 | 100.0 | 8 |
 
@@ -76,7 +76,7 @@ Lowest working supply (zero bias) and leakage of one cell:
 | ring | VDD V | bias | works | frequency | stage delay | energy/cycle fJ | swing % | cycles |
 |---|---|---|---|---|---|---|---|---|
 | inv_lvt_1 | 0.4 | zero | yes | 448 kHz | 102 ns | 33.14 | 100.0 | 7 |
-| inv_lvt_1 | 0.4 | fwd 0.4 | yes | 2.15 MHz | 21.1 ns | 38.24 | 100.0 | 8 |
+| inv_lvt_1 | 0.4 | fwd 0.4 | yes | 2.15 MHz | 21.1 ns | 38.27 | 100.0 | 8 |
 | inv_lvt_1 | 0.4 | fwd 0.4 n | yes | 612 kHz | 74.3 ns | 37.34 | 100.0 | 10 |
 | inv_lvt_1 | 1.8 | zero | yes | 189 MHz | 240 ps | 898.1 | 100.0 | 16 |
 
@@ -92,7 +92,7 @@ Lowest working supply (zero bias) and leakage of one cell:
 |---|---|---|---|---|---|---|---|---|
 | inv_lvt_1 | 0.4 | zero | no | - | - | - | 29.0 | 0 |
 | inv_lvt_1 | 0.4 | fwd 0.4 | yes | 4.61 MHz | 9.86 ns | 128.4 | 96.0 | 7 |
-| inv_lvt_1 | 0.4 | fwd 0.4 n | yes | 4.21 MHz | 10.8 ns | 68.42 | 99.5 | 7 |
+| inv_lvt_1 | 0.4 | fwd 0.4 n | yes | 4.21 MHz | 10.8 ns | 68.48 | 99.5 | 7 |
 | inv_lvt_1 | 1.8 | zero | yes | 240 MHz | 189 ps | 942.7 | 100.0 | 8 |
 
 Lowest working supply (zero bias) and leakage of one cell:
