@@ -19,15 +19,15 @@ stated pad load).  Generator calls (mk/structures.mk):
 
 | macro | corner | f at 1.8 V (RO) | EN low | OUT swing at 1.8 V | f vs VDD |
 |---|---|---|---|---|---|
-| ring_schmitt_inv_1_bias | tt | 88.5 MHz | stops | 1.81 V | 1.8 V 88.5 MHz, 1.4 V 47.9 MHz, 1 V 8.17 MHz |
-| ring_schmitt_inv_1_bias | ss | 74.7 MHz | stops | 1.81 V | 1.8 V 74.7 MHz, 1.4 V 37.3 MHz, 1 V 4.03 MHz |
-| ring_inv_1 | tt | 398 MHz | stops | 1.16 V | 1.8 V 398 MHz, 1.4 V 218 MHz, 1 V 39.6 MHz |
-| ring_inv_1 | ss | 325 MHz | stops | 1.20 V | 1.8 V 325 MHz, 1.4 V 162 MHz, 1 V 17.8 MHz |
-| ring_inv_lvt_1 | tt | 87 MHz | stops | 1.81 V | 1.8 V 87 MHz, 1.4 V 56.7 MHz, 1 V 26.5 MHz, 0.6 V 5.48 MHz, 0.4 V 569 kHz |
-| ring_inv_lvt_1 | ss | 66.7 MHz | stops | 1.81 V | 1.8 V 66.7 MHz, 1.4 V 42.1 MHz, 1 V 17.8 MHz, 0.6 V 2.51 MHz, 0.4 V 173 kHz |
+| ring_schmitt_inv_1_bias | tt | 77.9 MHz | stops | 1.81 V | 1.8 V 77.9 MHz, 1.4 V 42.3 MHz, 1 V 7.35 MHz |
+| ring_schmitt_inv_1_bias | ss | 65.9 MHz | stops | 1.81 V | 1.8 V 65.9 MHz, 1.4 V 33 MHz, 1 V 3.64 MHz |
+| ring_inv_1 | tt | 339 MHz | stops | 1.15 V | 1.8 V 339 MHz, 1.4 V 186 MHz, 1 V 34.5 MHz |
+| ring_inv_1 | ss | 278 MHz | stops | 1.20 V | 1.8 V 278 MHz, 1.4 V 139 MHz, 1 V 15.7 MHz |
+| ring_inv_lvt_1 | tt | 75 MHz | stops | 1.81 V | 1.8 V 75 MHz, 1.4 V 49 MHz, 1 V 23.1 MHz, 0.6 V 4.8 MHz, 0.4 V 497 kHz |
+| ring_inv_lvt_1 | ss | 58 MHz | stops | 1.81 V | 1.8 V 58 MHz, 1.4 V 36.6 MHz, 1 V 15.6 MHz, 0.6 V 2.2 MHz, 0.4 V 151 kHz |
 
 OUT limit: buf_8 into 1 pF does not reach a full swing (90 % of 1.8 V) at these
-ring frequencies: ring_inv_1 tt: 1.16 V at 398 MHz; ring_inv_1 ss: 1.20 V at 325 MHz.  Measure the frequency at
+ring frequencies: ring_inv_1 tt: 1.15 V at 339 MHz; ring_inv_1 ss: 1.20 V at 278 MHz.  Measure the frequency at
 OUT as the toggle rate (it still crosses VDD/2 once per period), or load OUT with less;
 an on-chip divide-by (dfrtp_1 toggle) is not in the macro: the router cannot reach the
 dfrtp_1 D pin (its li1 pin sits between two of the cell's met1 lines 0.60 apart, with
@@ -39,15 +39,15 @@ Symmetric bias b: VNB = b, VPB = VDD - b (b > 0 forward).
 
 | corner | b = -0.4 V | b = -0.2 V | b = +0 V | b = +0.2 V | b = +0.4 V |
 |---|---|---|---|---|---|
-| tt | 84 MHz | 86.2 MHz | 88.6 MHz | 91.1 MHz | 93.9 MHz |
-| ss | 69.3 MHz | 72 MHz | 74.8 MHz | 77.8 MHz | 81.2 MHz |
+| tt | 73.7 MHz | 75.8 MHz | 77.9 MHz | 80.2 MHz | 82.7 MHz |
+| ss | 61 MHz | 63.4 MHz | 65.9 MHz | 68.7 MHz | 71.7 MHz |
 
 ## ring_inv_lvt_1: lowest working supply (RO, the nand2 output)
 
 | corner | lowest supply that oscillates | f there |
 |---|---|---|
-| tt | 0.3 V | 76.9 kHz |
-| ss | 0.2 V | 2.21 kHz |
+| tt | 0.3 V | 66.9 kHz |
+| ss | 0.2 V | 1.91 kHz |
 
 Steps tried below the supply sweep: 0.3, 0.2, 0.15, 0.12, 0.10, 0.08 V; the first that
 fails ends the search.  A step fails when RO makes fewer than 6 full-swing periods in a window
@@ -66,10 +66,10 @@ to a fixed point); a chain stage also drives its wiring, and each tapped one a t
 
 | corner | VDD | per stage (extracted chain) | Liberty |
 |---|---|---|---|
-| tt | 1.8 V | 192.7 ps | 252.5 ps (chain / Liberty 0.76) |
-| tt | 0.4 V | 29.42 ns | 26.06 ns (chain / Liberty 1.13) |
-| ss | 1.8 V | 250.9 ps | - |
-| ss | 0.4 V | 96.77 ns | - |
+| tt | 1.8 V | 223.8 ps | 274.6 ps (chain / Liberty 0.82) |
+| tt | 0.4 V | 33.69 ns | 29.19 ns (chain / Liberty 1.15) |
+| ss | 1.8 V | 288.9 ps | - |
+| ss | 0.4 V | 111.30 ns | - |
 
 ## array_sti_1_pti_1_nti_1: addressable DC-test array
 
@@ -82,8 +82,8 @@ Transient: the addresses in turn, 1000 ns each, VIN at 0.9 V, VOUT loaded with 1
 
 | corner | worst DC deviation from the cell's own VTC | nearest other cell's VTC | transient, end of window | VIN pad current (max) |
 |---|---|---|---|---|
-| tt | 5.1 mV (address 0, sti_1) | 1439 mV away (least) | within 4 mV of the DC level | 44.4 pA |
-| ss | 3.1 mV (address 0, sti_1) | 1408 mV away (least) | within 3 mV of the DC level | 45.5 pA |
+| tt | 4.6 mV (address 30, sti_1) | 1440 mV away (least) | within 4 mV of the DC level | 44.4 pA |
+| ss | 2.3 mV (address 30, sti_1) | 1411 mV away (least) | within 1 mV of the DC level | 45.5 pA |
 
 VOUT at VIN = 0.9 V through the array (all sites of the kind) against the cell alone:
 
@@ -91,10 +91,10 @@ VOUT at VIN = 0.9 V through the array (all sites of the kind) against the cell a
 |---|---|---|---|
 | tt | nti_1 | 0.000 .. 0.000 V | 0.000 V |
 | tt | pti_1 | 1.795 .. 1.795 V | 1.795 V |
-| tt | sti_1 | 0.702 .. 0.702 V | 0.706 V |
+| tt | sti_1 | 0.700 .. 0.701 V | 0.704 V |
 | ss | nti_1 | 0.000 .. 0.000 V | 0.000 V |
 | ss | pti_1 | 1.791 .. 1.791 V | 1.791 V |
-| ss | sti_1 | 0.380 .. 0.380 V | 0.383 V |
+| ss | sti_1 | 0.379 .. 0.380 V | 0.380 V |
 
 Access path (tgsw_1 alone, R+C extraction): on-resistance VIN -> A with 1 uA drawn, over
 VIN 0.1 .. 1.7 V; off-state leakage of one gate with VDD across it.
@@ -119,8 +119,8 @@ Transient: the addresses in turn, 1000 ns each, VIN at 0.9 V, VOUT loaded with 1
 
 | corner | worst DC deviation from the cell's own VTC | nearest other cell's VTC | transient, end of window | VIN pad current (max) |
 |---|---|---|---|---|
-| tt | 5.1 mV (address 0, sti_1) | 1439 mV away (least) | within 4 mV of the DC level | 15.8 pA |
-| ss | 3.1 mV (address 0, sti_1) | 1408 mV away (least) | within 3 mV of the DC level | 16.1 pA |
+| tt | 4.3 mV (address 6, sti_1) | 1440 mV away (least) | within 3 mV of the DC level | 15.8 pA |
+| ss | 2.2 mV (address 6, sti_1) | 1411 mV away (least) | within 1 mV of the DC level | 16.1 pA |
 
 VOUT at VIN = 0.9 V through the array (all sites of the kind) against the cell alone:
 
@@ -128,10 +128,10 @@ VOUT at VIN = 0.9 V through the array (all sites of the kind) against the cell a
 |---|---|---|---|
 | tt | nti_1 | 0.000 .. 0.000 V | 0.000 V |
 | tt | pti_1 | 1.795 .. 1.795 V | 1.795 V |
-| tt | sti_1 | 0.702 .. 0.702 V | 0.706 V |
+| tt | sti_1 | 0.701 .. 0.701 V | 0.704 V |
 | ss | nti_1 | 0.000 .. 0.000 V | 0.000 V |
 | ss | pti_1 | 1.791 .. 1.791 V | 1.791 V |
-| ss | sti_1 | 0.380 .. 0.380 V | 0.383 V |
+| ss | sti_1 | 0.380 .. 0.380 V | 0.380 V |
 
 Access path (tgsw_1 alone, R+C extraction): on-resistance VIN -> A with 1 uA drawn, over
 VIN 0.1 .. 1.7 V; off-state leakage of one gate with VDD across it.
@@ -151,23 +151,23 @@ where VOUT falls through 0.75 and 0.25 VDD (array / cell alone):
 
 | corner | cell (address) | b | VOUT at VIN 0.9 V | VIN at VOUT 1.35 V | VIN at VOUT 0.45 V | max deviation |
 |---|---|---|---|---|---|---|
-| tt | nti_1 (2) | -0.4 V | 0.000 / 0.000 V | 0.568 / 0.568 V | 0.597 / 0.597 V | 0.5 mV |
-| tt | nti_1 (2) | +0 V | 0.000 / 0.000 V | 0.524 / 0.524 V | 0.577 / 0.577 V | 0.2 mV |
-| tt | nti_1 (2) | +0.4 V | 0.000 / 0.000 V | 0.483 / 0.483 V | 0.516 / 0.516 V | 1.1 mV |
-| tt | pti_1 (1) | -0.4 V | 1.793 / 1.793 V | 1.008 / 1.008 V | 1.054 / 1.054 V | 0.4 mV |
+| tt | nti_1 (2) | -0.4 V | 0.000 / 0.000 V | 0.568 / 0.568 V | 0.597 / 0.597 V | 0.0 mV |
+| tt | nti_1 (2) | +0 V | 0.000 / 0.000 V | 0.524 / 0.524 V | 0.577 / 0.577 V | 0.1 mV |
+| tt | nti_1 (2) | +0.4 V | 0.000 / 0.000 V | 0.483 / 0.483 V | 0.516 / 0.516 V | 1.6 mV |
+| tt | pti_1 (1) | -0.4 V | 1.793 / 1.793 V | 1.008 / 1.008 V | 1.054 / 1.054 V | 0.6 mV |
 | tt | pti_1 (1) | +0 V | 1.795 / 1.795 V | 1.030 / 1.030 V | 1.094 / 1.094 V | 0.7 mV |
-| tt | pti_1 (1) | +0.4 V | 1.796 / 1.796 V | 1.113 / 1.112 V | 1.163 / 1.163 V | 2.6 mV |
-| tt | sti_1 (0) | -0.4 V | 0.380 / 0.383 V | 0.826 / 0.826 V | 0.885 / 0.886 V | 9.3 mV |
-| tt | sti_1 (0) | +0 V | 0.702 / 0.706 V | 0.782 / 0.780 V | 0.966 / 0.967 V | 5.1 mV |
-| tt | sti_1 (0) | +0.4 V | 0.917 / 0.917 V | 0.714 / 0.713 V | 1.038 / 1.039 V | 10.9 mV |
-| ss | nti_1 (2) | -0.4 V | 0.000 / 0.000 V | 0.588 / 0.588 V | 0.615 / 0.615 V | 0.3 mV |
-| ss | nti_1 (2) | +0 V | 0.000 / 0.000 V | 0.528 / 0.528 V | 0.586 / 0.586 V | 0.4 mV |
-| ss | nti_1 (2) | +0.4 V | 0.000 / 0.000 V | 0.504 / 0.504 V | 0.534 / 0.534 V | 1.0 mV |
-| ss | pti_1 (1) | -0.4 V | 1.782 / 1.782 V | 0.955 / 0.955 V | 0.991 / 0.991 V | 0.2 mV |
+| tt | pti_1 (1) | +0.4 V | 1.796 / 1.796 V | 1.112 / 1.112 V | 1.163 / 1.163 V | 1.3 mV |
+| tt | sti_1 (0) | -0.4 V | 0.380 / 0.380 V | 0.827 / 0.827 V | 0.885 / 0.886 V | 1.9 mV |
+| tt | sti_1 (0) | +0 V | 0.701 / 0.704 V | 0.783 / 0.783 V | 0.966 / 0.967 V | 2.8 mV |
+| tt | sti_1 (0) | +0.4 V | 0.917 / 0.921 V | 0.715 / 0.715 V | 1.038 / 1.038 V | 3.7 mV |
+| ss | nti_1 (2) | -0.4 V | 0.000 / 0.000 V | 0.588 / 0.588 V | 0.615 / 0.615 V | 0.0 mV |
+| ss | nti_1 (2) | +0 V | 0.000 / 0.000 V | 0.528 / 0.528 V | 0.586 / 0.586 V | 0.0 mV |
+| ss | nti_1 (2) | +0.4 V | 0.000 / 0.000 V | 0.504 / 0.504 V | 0.534 / 0.534 V | 1.7 mV |
+| ss | pti_1 (1) | -0.4 V | 1.782 / 1.782 V | 0.955 / 0.955 V | 0.991 / 0.991 V | 0.3 mV |
 | ss | pti_1 (1) | +0 V | 1.791 / 1.791 V | 0.986 / 0.986 V | 1.069 / 1.069 V | 0.5 mV |
-| ss | pti_1 (1) | +0.4 V | 1.796 / 1.795 V | 1.068 / 1.068 V | 1.110 / 1.110 V | 1.9 mV |
-| ss | sti_1 (0) | -0.4 V | 0.234 / 0.236 V | 0.823 / 0.823 V | 0.853 / 0.853 V | 4.0 mV |
-| ss | sti_1 (0) | +0 V | 0.380 / 0.383 V | 0.810 / 0.809 V | 0.894 / 0.894 V | 3.1 mV |
-| ss | sti_1 (0) | +0.4 V | 0.928 / 0.927 V | 0.741 / 0.740 V | 0.987 / 0.988 V | 12.5 mV |
+| ss | pti_1 (1) | +0.4 V | 1.795 / 1.795 V | 1.068 / 1.068 V | 1.110 / 1.110 V | 0.9 mV |
+| ss | sti_1 (0) | -0.4 V | 0.234 / 0.234 V | 0.824 / 0.824 V | 0.853 / 0.853 V | 0.7 mV |
+| ss | sti_1 (0) | +0 V | 0.380 / 0.380 V | 0.810 / 0.810 V | 0.893 / 0.894 V | 1.3 mV |
+| ss | sti_1 (0) | +0.4 V | 0.927 / 0.930 V | 0.742 / 0.741 V | 0.986 / 0.987 V | 3.3 mV |
 
 Zero-bias rows come from the full sweep (0.1 V steps), so their thresholds are coarser.
