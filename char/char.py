@@ -166,11 +166,7 @@ def sensitize(expr, pins, p):
 def run_spice(deck, work, name):
     lib = vbsim.pdk_lib()
     vbsim.need("ngspice")
-    os.makedirs(work, exist_ok=True)
-    shutil.copy(os.path.join(os.path.dirname(lib), "spinit"), os.path.join(work, ".spiceinit"))
-    # one thread: on these small decks more threads cost CPU (2.5 x on dfrtp_1) for little time
-    with open(os.path.join(work, ".spiceinit"), "a") as f:
-        f.write("set num_threads=1\n")
+    vbsim.spiceinit(work, lib)
     with open(os.path.join(work, name + ".sp"), "w") as f:
         f.write("\n".join(deck) + "\n.end\n")
     r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=work, capture_output=True,

@@ -31,8 +31,6 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import sim  # noqa: E402  (shared helpers: Netlist, spice, header, config, ...)
 
-# One thread per ngspice: make runs the benches in parallel (-j), CPU budget counted per run.
-os.environ["OMP_NUM_THREADS"] = "1"
 
 VDD = 1.8
 BIASES = [-0.8, -0.4, 0.0, 0.2, 0.4]   # symmetric: VNB = +b, VPB = VDD - b (b > 0 forward)

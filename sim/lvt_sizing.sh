@@ -25,7 +25,7 @@
 # balance it, at a price (run by hand, pfet 0.42 x L, nfet 0.65 x 4): L 1.0 69.1 / 66.7
 # ns (0.96), L 2.0 144 / 174 ns (1.20): both delays grow about 3x over L 0.35.
 cd "$(dirname "$0")"
-[ -f .spiceinit ] || cp "$PDK_ROOT/sky130A/libs.tech/combined/spinit" .spiceinit
+[ -f .spiceinit ] || { cp "$PDK_ROOT/sky130A/libs.tech/combined/spinit" .spiceinit; echo "set num_threads=1" >> .spiceinit; }
 run() {  # cell wf nf wp pin
   local cell=$1 wf=$2 nf=$3 wp=$4 pin=$5 k
   {

@@ -390,11 +390,22 @@ def pex_path(build, cell):
 
 
 # ---- ngspice -------------------------------------------------------------------------
+def spiceinit(work, lib):
+    """WORK/.spiceinit: the kit's spinit beside LIB, and one thread.  ngspice runs two
+    threads by default (OMP_NUM_THREADS does not change it): on array_bd_inv_1's R+C
+    transient the second thread saved 3 % of the time for 81 % more CPU, and make runs
+    one ngspice per core."""
+    os.makedirs(work, exist_ok=True)
+    path = os.path.join(work, ".spiceinit")
+    shutil.copy(os.path.join(os.path.dirname(lib), "spinit"), path)
+    with open(path, "a") as f:
+        f.write("set num_threads=1\n")
+
+
 def spice(deck, work, name, lib):
     """Run ngspice in batch mode on DECK (a list of lines); return the log text."""
     need("ngspice")
-    os.makedirs(work, exist_ok=True)
-    shutil.copy(os.path.join(os.path.dirname(lib), "spinit"), os.path.join(work, ".spiceinit"))
+    spiceinit(work, lib)
     sp = os.path.join(work, name + ".sp")
     with open(sp, "w") as f:
         f.write("\n".join(deck) + "\n.end\n")

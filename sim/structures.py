@@ -36,7 +36,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "sim"))
-from sim import Netlist, pex_path  # noqa: E402  (one extracted-netlist reader for all benches)
+from sim import Netlist, pex_path, spiceinit  # noqa: E402  (one extracted-netlist reader for all benches)
 TEMP = 27
 PAD_LOAD = 1e-12
 
@@ -91,7 +91,7 @@ def ports(path, name):
 
 def run(deck, work, tag):
     os.makedirs(work, exist_ok=True)
-    shutil.copy(os.path.join(os.path.dirname(lib()), "spinit"), os.path.join(work, ".spiceinit"))
+    spiceinit(work, lib())
     sp = os.path.join(work, tag + ".sp")
     with open(sp, "w") as f:
         f.write("\n".join(deck) + "\n.end\n")

@@ -130,8 +130,11 @@ proc vb::pex::fixcaps {top} {
             rnode    {
                 set r [string trim [lindex $w 1] \"]
                 # a share below zero (seen: -4 aF on nand2_1's B) is an artefact of the
-                # moved coupling; ext2spice would drop it, so it gets none
-                dict lappend sub [netof $r $nodes] [list $r [expr {max(0.0, [lindex $w 3] * $rscale)}]]
+                # moved coupling; ext2spice would drop it, so it gets none.  Rounded to 2
+                # digits: extresist's values change in the 6th digit from run to run, which
+                # moved a printed capacitance by one in its last digit now and then
+                set wt [format %.2g [expr {[lindex $w 3] * $rscale}]]
+                dict lappend sub [netof $r $nodes] [list $r [expr {max(0.0, $wt)}]]
             }
         }
     }

@@ -96,7 +96,7 @@ def main():
     lib = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     init = os.path.join(pdk, "sky130A", "libs.tech", "combined", "spinit")
     with open(init) as s, open(os.path.join(work, ".spiceinit"), "w") as d:
-        d.write(s.read())
+        d.write(s.read() + "set num_threads=1\n")   # one thread per ngspice
     jobs = [(cell, work, lib, c, b) for c in CORNERS for b in BIASES]
     with cf.ThreadPoolExecutor(os.cpu_count() or 2) as ex:
         res = list(ex.map(run, jobs))

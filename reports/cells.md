@@ -74,4 +74,4 @@ Same bench, same run for the four rows; the same extractions (ours and the kit's
 | sky130_fd_sc_hd__inv_1 (kit) | A->Y | 1.31e+07 | 1.65e+07 / 9.8e+06 | 0.713 | 0.00448 |
 | sky130_fd_sc_hd__nand2_1 (kit) | A->Y | 1.63e+07 | 1.93e+07 / 1.33e+07 | 0.767 | 0.00468 |
 | inv_lvt_1 | A->Y | 2.2e+05 | 5.56e+04 / 3.84e+05 | 83 | 186 |
-| nand2_lvt_1 | A->Y | 2.53e+05 | -39.1 / 5.05e+05 | 158 | 372 |
+| nand2_lvt_1 | A->Y | 2.53e+05 | -39 / 5.05e+05 | 158 | 372 |
