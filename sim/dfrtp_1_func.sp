@@ -1,7 +1,7 @@
 * dfrtp_1_func.sp -- functional transient of the hand-written schematic netlists/dfrtp_1.spice
 * (no layout parasitics).  Run from sim/:  ngspice -b dfrtp_1_func.sp
 * U1: D pattern + asynchronous reset pulses.  U2: divide-by-2 (D = !Q through vb__inv_1).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlists/dfrtp_1.spice
 .include ../netlists/inv_1.spice
 .option gmin=1e-15
