@@ -17,6 +17,7 @@ MARGIN   = $(shell sed -n 's/^ *margin *\([0-9.]*\)$$/\1/p' tcl/vb/tech.tcl)
 
 DAMAGE   := $(basename $(notdir $(wildcard tests/cases/damage/*.tcl)))
 LEFDAMAGE := $(basename $(notdir $(wildcard tests/cases/lefdamage/*.txt)))
+XORDAMAGE := $(basename $(notdir $(wildcard tests/cases/xordamage/*.txt)))
 BADINPUT := $(basename $(notdir $(wildcard tests/cases/badinput/*.tcl))) unknown_cell no_pdk nokit_pdk no_tool
 
 .PHONY: all cells lef tb docs reports test check-tools clean
@@ -173,7 +174,7 @@ RESULTS := \
   $(LEFDAMAGE:%=$(T)/lefdamage/%.result) $(T)/lefpins/library.result \
   $(T)/fresh/template.md.result $(T)/fresh/template.svg.result $(T)/fresh/single_contacts.result $(T)/fresh/cells.result \
   $(T)/fresh/vibiasrings.lef.result $(T)/fresh/vbsite.lef.result \
-  $(T)/xor/library.result $(T)/xor/plant.result $(T)/fresh/kit_xor.result
+  $(T)/xor/library.result $(XORDAMAGE:%=$(T)/xordamage/%.result) $(T)/fresh/kit_xor.result
 
 # ==== body bias (docs/bias.md) ======================================================
 # Test islands, tests/cases/bias/NAME.island: each biased cell inside a complete island
@@ -290,12 +291,13 @@ $(T)/lefdamage/%.result: tests/cases/lefdamage/%.txt $(B)/lef/vibiasrings.lef ve
 $(T)/fresh/%.lef.result: $(B)/lef/%.lef verify/fresh.sh ALWAYS
 	@$(REC) verify/fresh.sh lef/$*.lef $< lef/$*.lef "make lef"
 
-# XOR against every kit cell of the same width; a planted kit cell must be found.
+# No cell's device layers equal a kit cell's; a kit cell's traced into a copy of the
+# library must be found (tests/cases/xordamage/).
 $(T)/xor/library.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/xor_kit.py verify/xor.sh
 	@$(REC) verify/xor.sh $(B)/gds $(B)/xor/kit_xor.md "$(CELLS)"
 
-$(T)/xor/plant.result: $(B)/gds/vb__inv_1.gds verify/xor_kit.py verify/xor.sh
-	@$(REC) verify/xor.sh $(B)/gds $(B)/xor/plant.md inv_1 sky130_fd_sc_hd__inv_1:inv_1
+$(T)/xordamage/%.result: tests/cases/xordamage/%.txt $(CELLS:%=$(B)/gds/vb__%.gds) verify/xor_kit.py verify/xor_trace.py verify/xor.sh verify/xordamage.sh
+	@$(REC) verify/xordamage.sh $* $(B)/gds "$(CELLS)"
 
 $(T)/fresh/kit_xor.result: $(T)/xor/library.result verify/fresh.sh ALWAYS
 	@$(REC) verify/fresh.sh reports/kit_xor.md $(B)/xor/kit_xor.md reports/kit_xor.md "make reports"

@@ -1,11 +1,15 @@
-# No cell of ours equals a kit cell: XOR of diff, tap, poly, li1 and met1 of each of our
-# cells against every sky130_fd_sc_hd cell of the same width, placed on the same site
-# grid (left edges together; bottoms or tops together; as drawn or mirrored about the
-# cell's vertical axis).  Writes a markdown report: per cell, the kit cell with the
-# smallest XOR area and that area.  A cell whose smallest XOR is zero is equal: FAIL.
-# klayout -b -r verify/xor_kit.py -rd gdsdir=build/gds -rd cells="inv_1 ..." \
+# No cell of ours is a copy of a kit cell.  A copy is judged on the device layout: the XOR
+# of diff, tap and poly.  li1 and met1 are left out of the verdict: every cell of the 4.08 um
+# template has its rails at y 0 and 4.08 and every hd cell at 0 and 2.72, so those layers
+# differ for any cell the library can hold, copied devices or not.
+# Each layout's device layers are moved so that their common bounding box starts at the
+# origin: the comparison does not depend on the cell's width or height, nor on where in
+# the cell the devices sit.  Ours are also tried mirrored left-right, top-bottom and both.
+# Every sky130_fd_sc_hd cell with device layers is compared.
+# A cell whose device layers XOR to zero against a kit cell's is equal to it: listed on
+# the report's last line.  Cells with no diff, tap or poly (fillers) are not judged.
+# klayout -b -r verify/xor_kit.py -rd gdsdir=DIR -rd cells="inv_1 ..." \
 #   -rd kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds -rd out=F.md
-#   [-rd plant=KITCELL:ourcell]  replace our cell by the kit cell (the damage test)
 import os
 import pya
 import sys
@@ -21,107 +25,89 @@ gdsdir = globals().get("gdsdir")
 cells = globals().get("cells", "").split()
 kitgds = globals().get("kit")
 out = globals().get("out")
-plant = globals().get("plant", "")
 if not gdsdir or not cells or not kitgds or not out:
     die("xor_kit.py: need -rd gdsdir= -rd cells= -rd kit= -rd out=")
 if not os.path.exists(kitgds):
     die("xor_kit.py: no kit GDS %s" % kitgds)
-LAYERS = [(65, 20), (65, 44), (66, 20), (67, 20), (68, 20)]
-BOUNDARIES = [(235, 4), (236, 0)]  # ours (Magic), the kit's prBoundary
+DEVICE_LAYERS = [(65, 20), (65, 44), (66, 20)]  # diff, tap, poly
+ORIENTATIONS = [("as drawn", pya.Trans.R0), ("mirrored left-right", pya.Trans.M90),
+                ("mirrored top-bottom", pya.Trans.M0), ("rotated 180", pya.Trans.R180)]
 
 kit = pya.Layout()
 kit.read(kitgds)
 dbu = kit.dbu
 
 
-def width_of(ly, cell):
-    for b in BOUNDARIES:
-        li = ly.find_layer(*b)
-        if li is not None:
-            r = pya.Region(cell.begin_shapes_rec(li))
-            if not r.is_empty():
-                return r.bbox()
-    return None
-
-
-def regions(ly, cell, trans=pya.ICplxTrans()):
+def device_layers(ly, cell):
+    """The merged diff, tap and poly of CELL in kit database units, or None when all are empty."""
+    mag = pya.ICplxTrans(ly.dbu / dbu)
     res = []
-    for l, d in LAYERS:
+    for l, d in DEVICE_LAYERS:
         li = ly.find_layer(l, d)
         r = pya.Region(cell.begin_shapes_rec(li)) if li is not None else pya.Region()
-        res.append(r.merged().transformed(trans))
-    return res
+        res.append(r.merged().transformed(mag))
+    return res if any(not r.is_empty() for r in res) else None
 
 
-# Cells without a boundary shape (fill, tap, ...): their size from the kit's LEF.
-lefsize = {}
-kitlef = os.path.join(os.path.dirname(os.path.dirname(kitgds)), "lef", "sky130_fd_sc_hd.lef")
-if os.path.exists(kitlef):
-    macro = None
-    for line in open(kitlef):
-        w = line.split()
-        if len(w) >= 2 and w[0] == "MACRO":
-            macro = w[1]
-        elif len(w) >= 4 and w[0] == "SIZE" and macro:
-            lefsize[macro] = pya.Box(0, 0, int(round(float(w[1]) / dbu)), int(round(float(w[3]) / dbu)))
+def at_origin(regs, orient=pya.Trans.R0):
+    """REGS turned by ORIENT, then moved so that their common bounding box starts at 0,0."""
+    regs = [r.transformed(pya.Trans(orient)) for r in regs]
+    box = pya.Box()
+    for r in regs:
+        box += r.bbox()
+    t = pya.Trans(-box.left, -box.bottom)
+    return [r.transformed(t) for r in regs]
+
+
 kitcells = []
 for c in kit.each_cell():
-    kb = width_of(kit, c) if c.name.startswith("sky130_fd_sc_hd__") else None
-    if kb is None:
-        kb = lefsize.get(c.name)
-    if kb is not None:
-        kitcells.append((c, kb))
-
-plant_map = {}
-if plant:
-    k, o = plant.split(":")
-    plant_map[o] = k
+    if c.name.startswith("sky130_fd_sc_hd__"):
+        regs = device_layers(kit, c)
+        if regs is not None:
+            regs = at_origin(regs)
+            kitcells.append((c.name, regs, [r.area() for r in regs]))
+if not kitcells:
+    die("xor_kit.py: no sky130_fd_sc_hd cell with device layers in %s" % kitgds)
 
 rows, equal = [], []
 for name in cells:
-    if name in plant_map:
-        ly, cell = kit, kit.cell(plant_map[name])
-        if cell is None:
-            die("xor_kit.py: no kit cell %s" % plant_map[name])
-    else:
-        path = os.path.join(gdsdir, "vb__%s.gds" % name)
-        if not os.path.exists(path):
-            die("xor_kit.py: no GDS for cell '%s' (%s)" % (name, path))
-        ly = pya.Layout()
-        ly.read(path)
-        cell = ly.cell("vb__" + name)
-    bb = width_of(ly, cell)
-    if bb is None:
-        die("xor_kit.py: %s has no boundary layer" % cell.name)
-    scale = ly.dbu / dbu
-    ours = regions(ly, cell, pya.ICplxTrans(scale, 0, False, int(round(-bb.left * scale)), int(round(-bb.bottom * scale))))
-    w = int(round(bb.width() * scale))
-    h = int(round(bb.height() * scale))
-    best = None
-    for kc, kb in kitcells:
-        if abs(kb.width() - w) > 1:
-            continue
-        for dy in {0, h - kb.height()}:
-            for mirror in (False, True):
-                # mirror about the vertical axis: x -> width - x
-                t = pya.ICplxTrans(1, 180 if mirror else 0, mirror, (kb.width() if mirror else 0) - kb.left, dy - kb.bottom)
-                theirs = regions(kit, kc, t)
-                area = sum((a ^ b).area() for a, b in zip(ours, theirs)) * dbu * dbu
-                if best is None or area < best[0]:
-                    best = (area, kc.name, dy * dbu, mirror)
-    rows.append((name, w * dbu, best))
-    if best is not None and best[0] <= 1e-9:
-        equal.append(name)
+    path = os.path.join(gdsdir, "vb__%s.gds" % name)
+    if not os.path.exists(path):
+        die("xor_kit.py: no GDS for cell '%s' (%s)" % (name, path))
+    ly = pya.Layout()
+    ly.read(path)
+    cell = ly.cell("vb__" + name)
+    if cell is None:
+        die("xor_kit.py: %s holds no cell vb__%s" % (path, name))
+    regs = device_layers(ly, cell)
+    if regs is None:
+        rows.append((name, None))
+        continue
+    best = None  # (XOR area in dbu^2, kit cell, orientation)
+    for oname, orient in ORIENTATIONS:
+        ours = at_origin(regs, orient)
+        areas = [r.area() for r in ours]
+        for kname, theirs, kareas in kitcells:
+            # the XOR is at least the difference of the areas, layer by layer
+            if best is not None and sum(abs(a - b) for a, b in zip(areas, kareas)) >= best[0]:
+                continue
+            area = sum((a ^ b).area() for a, b in zip(ours, theirs))
+            if best is None or area < best[0]:
+                best = (area, kname, oname)
+    rows.append((name, best))
+    if best[0] == 0:
+        equal.append("%s (%s, %s)" % (name, best[1], best[2]))
 
 with open(out + ".tmp", "w") as f:
     f.write("# XOR against the kit\n\nGenerated by `make reports` (verify/xor_kit.py); do not edit.\n")
-    f.write("Layers diff, tap, poly, li1, met1; every sky130_fd_sc_hd cell of the same width,\n")
-    f.write("left edges together, bottoms or tops together, as drawn or mirrored.\n\n")
-    f.write("| cell | width (um) | closest kit cell | XOR area (um2) |\n|---|---|---|---|\n")
-    for name, w, best in rows:
+    f.write("Device layers diff, tap and poly of each cell against every sky130_fd_sc_hd cell,\n")
+    f.write("both moved to start at the origin, ours as drawn and mirrored; zero is a copy.\n")
+    f.write("li1 and met1 are not compared: the template's rails differ from the kit's in any cell.\n\n")
+    f.write("| cell | closest kit cell | ours | XOR area (um2) |\n|---|---|---|---|\n")
+    for name, best in rows:
         if best is None:
-            f.write("| %s | %.2f | (no kit cell of this width) | - |\n" % (name, w))
+            f.write("| %s | (no diff, tap or poly) | - | - |\n" % name)
         else:
-            f.write("| %s | %.2f | %s | %.3f |\n" % (name, w, best[1], best[0]))
+            f.write("| %s | %s | %s | %.3f |\n" % (name, best[1], best[2], best[0] * dbu * dbu))
     f.write("\nequal to a kit cell: %s\n" % (", ".join(equal) if equal else "none"))
 os.replace(out + ".tmp", out)

@@ -86,7 +86,7 @@ seconds and span per check folder and build step) and the wall time of the run.
 | badinput | bad input to the Tcl (`tests/cases/badinput/`, unknown cell; and `make -j` with no `PDK_ROOT`, a `PDK_ROOT` without sky130A (`nokit`), no tool) stops with a one-line error and writes nothing | |
 | struct-* | Magic DRC, KLayout deck, margin and LVS (against the generator's reference netlist) of every test-structure macro; `tests/cases/structdamage/` must fail | `mk/structures.mk` |
 | lefpins | every LEF pin rectangle lies on a layout shape of its own net; moved pins must be caught | `lef/vibiasrings.lef` |
-| xor | no cell equal to a kit cell (XOR of diff, tap, poly, li1, met1 against every same-width hd cell); a planted kit cell must be found | each cell |
+| xor | no cell is a copy of a kit cell: the XOR of its device layers (diff, tap, poly) against every hd cell's is not zero, both moved to start at the origin, ours as drawn and mirrored (`verify/xor_kit.py`; see below what it does not find) | each cell |
 | island | biased cells inside a complete deep-nwell island: both DRCs, margin, LVS with every body proven on VNB/VPB | `tests/cases/bias/` |
 | pex-complete | each net's total capacitance in the R+C netlist equals the C-only extraction's within 3 % (`verify/capcheck.py`, no code shared with the set-up) | each cell with devices, the kit's hd inv_1 / nand2_1, each macro |
 | pex-estimate | each net's extracted total within -10..+20 % of an estimate from the layout's areas, fringe and facing edges with the tech file's coefficients (`verify/capest.py`) | each cell, the two kit cells, each macro |
@@ -112,8 +112,16 @@ that caught it, and a case no check catches fails the run.
 | `tests/cases/libdamage/` | a Liberty delay halved (resim) |
 | `tests/cases/pexdamage/` | the old ground-only extraction (pex-estimate, on inv_1, nand2_1, tgsw_1, dfrtp_1); extresist's coupling counted twice and an internal node's capacitance dropped (pex-complete); one net just past 3 % above and below, and just past each edge of the estimate band |
 | `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof), its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) and its access VPWR straps left out (LVS, and the proof's floating-node check) |
-| xor | a kit cell planted in the library must be found |
+| `tests/cases/xordamage/` | a kit cell's diff and poly traced into a copy of the library (`verify/xor_trace.py`) must be found, naming only that cell and its kit cell: inv_1 into inv_1 as drawn among all the cells as built, nand2_1 into our wider nand2_1 moved and mirrored, buf_2 with tops together, the kit's tap into our tap; one diff, poly or tap shape of a trace one grid step (0.005 um) longer is not equal and passes |
 | `tests/cases/cleandamage/` | a tracked file touched 1 ms after the run's start (and one 1 ms before, which passes), changed, or left untracked (clean tree); a `.spiceinit` without the setting, with 2 threads, set to 1 then 4, a deck folder without one (and one thread, which passes); a committed deck naming the kit's folder, a file naming a scratch folder (and `$PDK_ROOT` by name, which passes) |
+
+The copy check (xor) finds a cell whose diff, tap and poly equal a kit cell's as a whole,
+wherever in the cell they sit. It does not find a near copy (one edge one grid step off
+is not equal, as the damage cases show) nor a kit cell's devices traced into part of a
+larger cell beside devices of our own. li1 and met1 are not compared, though the
+mission's XOR names first metal: every cell of the 4.08 um template has its rails at y 0
+and 4.08 and every hd cell at 0 and 2.72, so those layers differ for any cell the library
+can hold, copied or not.
 
 ## Cells
 
