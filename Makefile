@@ -79,8 +79,10 @@ docs/template.md docs/template.svg &: tcl/vb/tech.tcl tcl/template_doc.tcl
 
 reports: reports/single_contacts.md reports/cells.md reports/kit_xor.md
 
+# the kit's cells every cell is compared with (verify/xor_kit.py)
+KIT_HD_GDS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 reports/kit_xor.md: $(CELLS:%=$(B)/gds/vb__%.gds) verify/xor_kit.py verify/xor.sh
-	@verify/xor.sh $(B)/gds $(B)/xor/kit_xor.md "$(CELLS)" >/dev/null; cp $(B)/xor/kit_xor.md $@
+	@verify/xor.sh $(KIT_HD_GDS) $(B)/gds $(B)/xor/kit_xor.md "$(CELLS)" >/dev/null; cp $(B)/xor/kit_xor.md $@
 
 KIT_HD_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 # The kit's cells beside ours in every side-by-side table (sim.py KIT_HD), extracted
@@ -294,10 +296,10 @@ $(T)/fresh/%.lef.result: $(B)/lef/%.lef verify/fresh.sh ALWAYS
 # No cell's device layers equal a kit cell's; a kit cell's traced into a copy of the
 # library must be found (tests/cases/xordamage/).
 $(T)/xor/library.result: $(CELLS:%=$(B)/gds/vb__%.gds) verify/xor_kit.py verify/xor.sh
-	@$(REC) verify/xor.sh $(B)/gds $(B)/xor/kit_xor.md "$(CELLS)"
+	@$(REC) verify/xor.sh $(KIT_HD_GDS) $(B)/gds $(B)/xor/kit_xor.md "$(CELLS)"
 
 $(T)/xordamage/%.result: tests/cases/xordamage/%.txt $(CELLS:%=$(B)/gds/vb__%.gds) verify/xor_kit.py verify/xor_trace.py verify/xor.sh verify/xordamage.sh
-	@$(REC) verify/xordamage.sh $* $(B)/gds "$(CELLS)"
+	@$(REC) verify/xordamage.sh $(KIT_HD_GDS) $* $(B)/gds "$(CELLS)"
 
 $(T)/fresh/kit_xor.result: $(T)/xor/library.result verify/fresh.sh ALWAYS
 	@$(REC) verify/fresh.sh reports/kit_xor.md $(B)/xor/kit_xor.md reports/kit_xor.md "make reports"

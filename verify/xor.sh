@@ -1,10 +1,9 @@
 #!/usr/bin/env bash
 # No cell is a copy of a kit cell (verify/xor_kit.py: device layers against every hd cell).
-#   verify/xor.sh GDSDIR OUT.md "CELLS" [NAME]
+#   verify/xor.sh KIT.gds GDSDIR OUT.md "CELLS" [NAME]
 set -u
-gdsdir=$1; out=$2; cells=$3; name=${4:-library}
+kit=$1; gdsdir=$2; out=$3; cells=$4; name=${5:-library}
 root=$(cd "$(dirname "$0")/.." && pwd)
-kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 say() { echo "$1 xor $name${2:+: $2}"; exit 0; }
 mkdir -p "$(dirname "$out")"; rm -f "$out"
 klayout -b -r "$root/verify/xor_kit.py" -rd gdsdir="$gdsdir" -rd cells="$cells" -rd kit="$kit" \

@@ -73,8 +73,11 @@ for c in edits:
 
 os.makedirs(outdir, exist_ok=True)
 for name in names:
+    path = os.path.join(gdsdir, "vb__%s.gds" % name)
+    if not os.path.exists(path):
+        die("xor_trace.py: no GDS for cell '%s' (%s)" % (name, path))
     ly = pya.Layout()
-    ly.read(os.path.join(gdsdir, "vb__%s.gds" % name))
+    ly.read(path)
     cell = ly.cell("vb__" + name)
     cell.flatten(True)
     for w in edits.get(name, []):

@@ -2,9 +2,9 @@
 # A kit cell's device layout traced into a copy of the library must be found by the copy
 # check, naming the traced cells and their kit cells; a case that expects "none" sits just
 # inside the limit (not equal) and must pass.
-#   verify/xordamage.sh CASE GDSDIR "CELLS"    (tests/cases/xordamage/CASE.txt, verify/xor_trace.py)
+#   verify/xordamage.sh KIT.gds CASE GDSDIR "CELLS"    (tests/cases/xordamage/CASE.txt, verify/xor_trace.py)
 set -u
-case_=$1; gdsdir=$2; cells=$3
+kit=$1; case_=$2; gdsdir=$3; cells=$4
 root=$(cd "$(dirname "$0")/.." && pwd)
 say() { echo "$1 xordamage $case_${2:+: $2}"; exit 0; }
 f=$root/tests/cases/xordamage/$case_.txt
@@ -12,12 +12,11 @@ f=$root/tests/cases/xordamage/$case_.txt
 expect=$(sed -n 's/^expect: *//p' "$f" | head -1)
 [ -n "$expect" ] || say FAIL "case lacks 'expect:'"
 d=$root/${VB_BUILD:-build}/xordamage/$case_; rm -rf "$d"; mkdir -p "$d"
-kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 klayout -b -r "$root/verify/xor_trace.py" -rd gdsdir="$gdsdir" -rd cells="$cells" -rd kit="$kit" \
   -rd case="$f" -rd outdir="$d/gds" > "$d/trace.log" 2>&1 </dev/null \
   || say FAIL "the damaged copy was not made ($(tail -1 "$d/trace.log"))"
 folder=$(cd "$d/gds" && ls vb__*.gds | sed 's/^vb__//; s/\.gds$//' | tr '\n' ' ')
-r=$("$root/verify/xor.sh" "$d/gds" "$d/kit_xor.md" "$folder" "$case_")
+r=$("$root/verify/xor.sh" "$kit" "$d/gds" "$d/kit_xor.md" "$folder" "$case_")
 [ -s "$d/kit_xor.md" ] || say FAIL "no verdict ($r)"
 # "inv_1 (sky130_fd_sc_hd__inv_1, as drawn), ..." -> "inv_1=sky130_fd_sc_hd__inv_1 ..."
 found=$(sed -n 's/^equal to a kit cell: //p' "$d/kit_xor.md" | sed 's/ (\([^,]*\), [^)]*)/=\1/g; s/,//g' | tr ' ' '\n' | sort | xargs)
