@@ -45,13 +45,17 @@ $(B)/gds/vb__%.gds: cells/%.tcl $(VB_SRC)
 	  || { grep -h "build.tcl:" $(B)/log/$*/build.log >&2; exit 1; }
 
 # ---- layout -> views ---------------------------------------------------------------
-# LEF: Magic `lef write` per cell, joined in cells.list order; the site in its own file.
+# LEF: Magic `lef write` per cell, the cell's contact cuts added as OBS (verify/lefcuts.py:
+# Magic leaves them out, and a router that does not see them puts its vias beside them),
+# joined in cells.list order; the site in its own file.  The block is routed with this LEF.
 lef: lef/vibiasrings.lef lef/vbsite.lef
 
-$(B)/lef/vb__%.lef: $(B)/gds/vb__%.gds tcl/lef.tcl
+$(B)/lef/vb__%.lef: $(B)/gds/vb__%.gds tcl/lef.tcl verify/lefcuts.py
 	@mkdir -p $(B)/log/$*
 	@VB_BUILD=$(B) VB_CELLS=$* $(MAGIC) tcl/lef.tcl > $(B)/log/$*/lef.log 2>&1 </dev/null \
 	  || { cat $(B)/log/$*/lef.log >&2; exit 1; }
+	@$(KLAYOUT) verify/lefcuts.py -rd lef=$@ -rd gds=$< -rd out=$@ >> $(B)/log/$*/lef.log 2>&1 </dev/null \
+	  || { tail -1 $(B)/log/$*/lef.log >&2; exit 1; }
 
 $(B)/lef/vibiasrings.lef: $(CELLS:%=$(B)/lef/vb__%.lef) verify/lefjoin.sh cells/cells.list
 	@verify/lefjoin.sh $@ $(CELLS:%=$(B)/lef/vb__%.lef)

@@ -5,7 +5,7 @@
 #   VB_NET     synthesised netlist (flow/synth.sh)
 #   VB_LIB     Liberty (tt) read for the placer's and router's timing view
 #   VB_SITE_LEF, VB_CELL_LEF (vb) the site LEF and the cell LEF: the build's copies
-#              (make test reads no committed view), the cells' cuts as OBS (flow/cutobs.py)
+#              (make test reads no committed view; they equal lef/, cuts included)
 #   VB_OUT     output folder: vbblock.def/.odb, vbblock.v (with power pins), vbblock.spef,
 #              island.txt (the island's geometry, for the GDS merge), stats.txt
 # Stops with one line "pnr.tcl: ..." on bad input.

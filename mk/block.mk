@@ -1,7 +1,6 @@
 # ==== block (issue 8): OpenROAD block with our library, STA, merged-GDS DRC and LVS =====
-# flow/: synth.sh (Yosys, abc on our Liberty), cutobs.py (router LEF: cells' cuts as OBS),
-# pnr.tcl (OpenROAD: rows, body-bias island, taps, PDN, bias straps, place, fill, route,
-# rcx SPEF), def2gds.py (KLayout merge), lvs.sh + extract.tcl + v2spice.py (Magic flat
+# flow/: synth.sh (Yosys, abc on our Liberty), pnr.tcl (OpenROAD: rows, body-bias island,
+# taps, PDN, bias straps, place, fill, route with the library LEF, rcx SPEF), def2gds.py (KLayout merge), lvs.sh + extract.tcl + v2spice.py (Magic flat
 # extraction vs the routed netlist in netgen), sta.tcl (OpenSTA + SPEF, tt and ss).
 # The same script P&Rs the design with sky130_fd_sc_hd for comparison (hd).
 #   make B=build-x block [BLOCK_LIB_TT=... BLOCK_LIB_SS=... BLOCK_PERIOD=ns]
@@ -49,10 +48,6 @@ $(T)/block/synth-vb.result: $(BLOCK_SRC) $(BLOCK_LIBS)
 $(T)/block/synth-hd.result: $(BLOCK_SRC)
 	@$(REC) flow/synth.sh hd $(HD_TT) $(BK)/hd/syn.v
 
-$(BK)/vibiasrings_cuts.lef: $(BLOCK_LEF) $(BLOCK_GDS) flow/cutobs.py
-	@mkdir -p $(@D)
-	@$(KLAYOUT) flow/cutobs.py -rd lef=$(BLOCK_LEF) -rd gds="$(BLOCK_GDS)" -rd out=$@ >/dev/null
-
 # PASS only with zero routed DRC violations
 BLOCK_ROUTE = $(REC) bash -c "VB_LIBSET=$(1) VB_NET=$(BK)/$(1)/syn.v VB_LIB=$(2) VB_OUT=$(BK)/$(1) $(3) \
 	  openroad -threads 1 -no_splash -no_init -exit flow/pnr.tcl > $(BK)/$(1)/pnr.log 2>&1; \
@@ -60,8 +55,9 @@ BLOCK_ROUTE = $(REC) bash -c "VB_LIBSET=$(1) VB_NET=$(BK)/$(1)/syn.v VB_LIB=$(2)
 	  if [ \"\$$d\" = 0 ]; then echo PASS route $(1): 0 routed DRC violations; \
 	  elif [ -n \"\$$d\" ]; then echo FAIL route $(1): \$$d routed DRC violations, see $(BK)/$(1)/route_drc.rpt; \
 	  else echo FAIL route $(1): \$$(tail -1 $(BK)/$(1)/pnr.log); fi"
-$(T)/block/route-vb.result: $(T)/block/synth-vb.result $(BK)/vibiasrings_cuts.lef
-	@$(call BLOCK_ROUTE,vb,$(BLOCK_LIB_TT),VB_SITE_LEF=$(BLOCK_SITE) VB_CELL_LEF=$(BK)/vibiasrings_cuts.lef)
+# routed with the library LEF as shipped (the build's copy, fresh-checked against lef/)
+$(T)/block/route-vb.result: $(T)/block/synth-vb.result $(BLOCK_LEF) $(BLOCK_SITE)
+	@$(call BLOCK_ROUTE,vb,$(BLOCK_LIB_TT),VB_SITE_LEF=$(BLOCK_SITE) VB_CELL_LEF=$(BLOCK_LEF))
 $(T)/block/route-hd.result: $(T)/block/synth-hd.result
 	@$(call BLOCK_ROUTE,hd,$(HD_TT),)
 

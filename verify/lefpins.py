@@ -1,6 +1,8 @@
 # Every LEF pin rectangle lies on a layout shape of its layer whose net (through li1,
-# mcon, met1, via1, met2, taps and wells) carries the pin's own label, and every labelled net of
-# the layout has a LEF pin.
+# mcon, met1, via1, met2, taps and wells) carries the pin's own label, every labelled net of
+# the layout has a LEF pin, and the LEF's cut shapes (mcon, via, via2, pin or OBS) are
+# exactly the layout's cuts: a cut the router does not see gets a via of the router's
+# beside it (mcon.1/mcon.2 in the routed block).
 # klayout -b -r verify/lefpins.py -rd lef=F.lef -rd gdsdir=build/gds -rd out=F.txt
 # Writes "errors N" and one line per problem.
 import os
@@ -28,10 +30,14 @@ LAYERS = {
     "nwell": ((64, 20), (64, 5)),
     "pwell": ((122, 16), (64, 59)),
 }
+# LEF cut layer: GDS (layer, datatype), as verify/lefcuts.py writes them
+CUTS = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44)}
 
 
 def parse(path):
-    macros = {}
+    """macro -> [(pin, layer, rect)] of pin rectangles, and macro -> {cut layer: [rect]}
+    of every cut-layer rectangle, pin or OBS."""
+    macros, cuts = {}, {}
     macro = pin = layer = None
     for raw in open(path):
         w = raw.replace(";", " ").split()
@@ -40,17 +46,20 @@ def parse(path):
         if w[0] == "MACRO":
             macro = w[1]
             macros[macro] = []
+            cuts[macro] = {}
         elif w[0] == "PIN" and macro:
             pin = w[1]
         elif w[0] == "OBS":
             pin = None
         elif w[0] == "LAYER":
             layer = w[1]
+        elif w[0] == "RECT" and macro and layer in CUTS:
+            cuts[macro].setdefault(layer, []).append(tuple(float(v) for v in w[1:5]))
         elif w[0] == "RECT" and pin:
             macros[macro].append((pin, layer, tuple(float(v) for v in w[1:5])))
         elif w[0] == "END" and len(w) > 1 and w[1] == pin:
             pin = None
-    return macros
+    return macros, cuts
 
 
 def nets_of(ly, cell):
@@ -75,7 +84,7 @@ def nets_of(ly, cell):
 
 
 errors = []
-macros = parse(lef)
+macros, lefcuts = parse(lef)
 if not macros:
     errors.append("no MACRO in %s" % lef)
 for macro, rects in macros.items():
@@ -111,6 +120,18 @@ for macro, rects in macros.items():
                 macro, pin, layer, x1, y1, x2, y2, sorted(names) or "unnamed"))
     for p in sorted(labels - covered):
         errors.append("%s: layout port %s has no LEF pin on its net" % (macro, p))
+    for layer, gdsl in CUTS.items():
+        li = ly.find_layer(*gdsl)
+        drawn = pya.Region(cell.begin_shapes_rec(li)).merged() if li is not None else pya.Region()
+        abstract = pya.Region()
+        for x1, y1, x2, y2 in lefcuts[macro].get(layer, []):
+            abstract.insert(pya.Box(int(round(x1 / dbu)), int(round(y1 / dbu)), int(round(x2 / dbu)), int(round(y2 / dbu))))
+        abstract.merge()
+        for what, reg in (("layout %s cut not in the LEF" % layer, drawn - abstract),
+                          ("LEF %s shape on no layout cut" % layer, abstract - drawn)):
+            for p in reg.each():
+                b = p.bbox()
+                errors.append("%s: %s (%.3f %.3f %.3f %.3f)" % (macro, what, b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu))
 with open(out, "w") as f:
     f.write("errors %d\n" % len(errors))
     for e in errors:

@@ -1,17 +1,19 @@
-# KLayout (klayout -b -r flow/cutobs.py -rd lef=IN.lef -rd gds="a.gds ..." -rd out=OUT.lef):
-# the router's copy of the library LEF with every cell's contact cuts (mcon, via, via2,
-# read from the cell's GDS) added as OBS shapes.  Magic's `lef write` leaves cuts out;
-# without them the router drops an L1M1 via onto a pin's li1 next to the cell's own mcon
-# (mcon.1/mcon.2 in the merged GDS: e.g. vb__mux2_1 A0/A1, whose li1 contact column
-# lies under the pin's met1).  The cuts only add obstructions: nothing is removed.
+# KLayout (klayout -b -r verify/lefcuts.py -rd lef=IN.lef -rd gds="a.gds ..." -rd out=OUT.lef):
+# the cell LEF with every contact cut of the cell's layout (mcon, via, via2, read from its
+# GDS) added as OBS on its cut layer.  Magic's `lef write` leaves cuts out; a router that
+# does not see them drops an L1M1 via onto a pin's li1 beside the cell's own mcon
+# (mcon.1/mcon.2 in the merged GDS: e.g. vb__mux2_1 A0/A1, whose li1 contact column lies
+# under the pin's met1).  The cuts only add obstructions: nothing is removed.
+# IN and OUT may be the same file (written through OUT.tmp).
 import pya, re, sys, os
 def fail(m):
-    print("cutobs.py: " + m); sys.exit(1)
+    print("lefcuts.py: " + m); sys.exit(1)
 g = globals()
 for v in ("lef", "gds", "out"):
     if v not in g: fail(f"-rd {v}= is missing")
 for f in [lef] + gds.split():
     if not os.path.isfile(f): fail(f"no file {f}")
+# LEF cut layer: GDS (layer, datatype); verify/lefpins.py checks the LEF against the same
 cuts = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44)}
 ly = pya.Layout()
 for f in gds.split():
@@ -21,12 +23,14 @@ def add(m):
     name, body = m.group(1), m.group(2)
     ci = ly.cell(name)
     if ci is None: fail(f"no GDS cell {name} for LEF macro {name}")
+    if re.search(r"^\s+LAYER (mcon|via|via2) ;", body, re.M):
+        fail(f"{name} already has cut shapes in {lef}")
     lines = []
     for lname, L in cuts.items():
         li = ly.find_layer(*L)
         if li is None: continue
         reg = pya.Region(ci.begin_shapes_rec(li)).merged()
-        rects = [b for b in (p.bbox() for p in reg.each()) if True]
+        rects = [p.bbox() for p in reg.each()]
         if rects:
             lines.append(f"      LAYER {lname} ;")
             for b in rects:
@@ -44,4 +48,4 @@ new, n = re.subn(r"^MACRO (\S+)\n(.*?)^END \1", add, txt, flags=re.S | re.M)
 if n == 0: fail(f"no MACRO in {lef}")
 open(out + ".tmp", "w").write(new)
 os.replace(out + ".tmp", out)
-print(f"PASS cutobs {out}: {n} macros")
+print(f"lefcuts {out}: {n} macros")

@@ -46,7 +46,7 @@ run when make reads the Makefile; `make check-tools` runs it alone).
 | step | command | output |
 |---|---|---|
 | cells | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tcl/build.tcl`, one run per cell (`VB_CELLS=<cell>`) | `build/mag/vb__<cell>.mag`, `build/gds/vb__<cell>.gds` |
-| lef | Magic `lef write` per cell, joined; the site from `tcl/vb/tech.tcl` | `lef/vibiasrings.lef`, `lef/vbsite.lef` |
+| lef | Magic `lef write` per cell, each cell's contact cuts (mcon, via, via2) added as OBS from its GDS (`verify/lefcuts.py`: Magic leaves them out, and a router that does not see them puts its own vias beside them), joined; the site from `tcl/vb/tech.tcl` | `lef/vibiasrings.lef`, `lef/vbsite.lef` |
 | docs | `tcl/template_doc.tcl`, `tcl/bias_doc.tcl` | `docs/template.md`, `docs/bias.md` and their figures |
 | reports | `verify/contacts.py`, `char/report.py` (area table from `verify/area.py`, then FO4 delay, energy, leakage beside the kit's inv_1/nand2_1), `verify/xor_kit.py` | `reports/single_contacts.md`, `reports/cells.md`, `reports/kit_xor.md` |
 | lib | `char/char.py`: ngspice on the R+C extraction, one run per corner x group of cells | `lib/vibiasrings__<corner>.lib` |
@@ -63,7 +63,7 @@ Other targets, each in its own fragment `mk/<area>.mk`:
 | target | what | output |
 |---|---|---|
 | `make structures` | `vb::ring` / `vb::chain` / `vb::array` macros from `tcl/structures.tcl` (calls in `mk/structures.mk`) | `build/struct/<name>/` |
-| `make block` | the OpenROAD block `flow/vbblock.v`: Yosys, OpenROAD, merged GDS, DRC, LVS, OpenSTA at tt and ss, and the same Verilog through sky130_fd_sc_hd | `build/block/`, `reports/block.md` |
+| `make block` | the OpenROAD block `flow/vbblock.v`: Yosys, OpenROAD routing with the shipped `lef/vibiasrings.lef`, merged GDS, DRC, LVS, OpenSTA at tt and ss, and the same Verilog through sky130_fd_sc_hd | `build/block/`, `reports/block.md` |
 | `make bd` | the bulk-driven cells (`cells/bd.list`, 3-row macros) and each one's `vb::array` (calls in `mk/bd.mk`) | `build/gds/vb__bd_*.gds`, `build/struct/array_bd_*/`, `reports/bulk_driven.md` |
 | `make sim` | every simulation proof (cells, ternary VTCs, body effect, Schmitt, lvt ring, ring/chain/array macros) at tt and ss | `build/test/sim/` |
 | `make structures-report` | the macros' proofs at tt and ss, summarised | `reports/structures.md` |
@@ -85,7 +85,7 @@ seconds and span per check folder and build step) and the wall time of the run.
 | damage | a damaged copy of a cell (`tests/cases/damage/`) must fail the named check | see below |
 | badinput | bad input to the Tcl (`tests/cases/badinput/`, unknown cell; and `make -j` with no `PDK_ROOT`, a `PDK_ROOT` without sky130A (`nokit`), no tool) stops with a one-line error and writes nothing | |
 | struct-* | Magic DRC, KLayout deck, margin and LVS (against the generator's reference netlist) of every test-structure macro; `tests/cases/structdamage/` must fail | `mk/structures.mk` |
-| lefpins | every LEF pin rectangle lies on a layout shape of its own net; moved pins must be caught | `lef/vibiasrings.lef` |
+| lefpins | every LEF pin rectangle lies on a layout shape of its own net; the LEF's cut shapes are exactly the layout's cuts; moved pins and moved or missing cuts must be caught | `lef/vibiasrings.lef` |
 | xor | no cell is a copy of a kit cell: the XOR of its device layers (diff, tap, poly) against every hd cell's is not zero, both moved to start at the origin, ours as drawn and mirrored (`verify/xor_kit.py`; see below what it does not find) | each cell |
 | island | biased cells inside a complete deep-nwell island: both DRCs, margin, LVS with every body proven on VNB/VPB | `tests/cases/bias/` |
 | pex-complete | each net's total capacitance in the R+C netlist equals the C-only extraction's within 3 % (`verify/capcheck.py`, no code shared with the set-up) | each cell with devices, the kit's hd inv_1 / nand2_1, each macro |
@@ -108,7 +108,7 @@ that caught it, and a case no check catches fails the run.
 |---|---|
 | `tests/cases/damage/` | li1, poly and met1 spacing cut below the rule (Magic DRC and KLayout); an li1 shape legal but inside the margin (margin); the only contact of inv_1's input, and dfrtp_1's single RESET_B mcon from `reports/single_contacts.md`, removed; nand2_1's input B and buf_8's stage link cut; mux2_1 A0/A1, dfrtp_1 D/CLK and nand2_lvt_1 A/B swapped; schmitt_inv_1's feedback cut; the tap's n-tap contacts removed; a tapbias p-tap moved onto VGND (LVS, and island LVS); bd_inv_1's input cut from its p-well (LVS) |
 | `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands |
-| `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net (lefpins) |
+| `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net; one mcon moved one grid step, one cell's mcons or every cell's left out (lefpins, each naming the cell and cause) |
 | `tests/cases/libdamage/` | a Liberty delay halved (resim) |
 | `tests/cases/pexdamage/` | the old ground-only extraction (pex-estimate, on inv_1, nand2_1, tgsw_1, dfrtp_1); extresist's coupling counted twice and an internal node's capacitance dropped (pex-complete); one net just past 3 % above and below, and just past each edge of the estimate band |
 | `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof), its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) and its access VPWR straps left out (LVS, and the proof's floating-node check) |

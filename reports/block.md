@@ -23,9 +23,9 @@ buf_2/buf_8, inv_2/inv_4, the four ternary inverters).
   fixed before placement; the island's deep nwell and joining nwell are drawn in the
   merge (flow/def2gds.py, the geometry of verify/island.tcl). VNB/VPB: met2 straps over
   the tapbias columns, met3 stripes to the block pins VNB and VPB.
-- Router LEF: lef/vibiasrings.lef with each cell's mcon/via cuts added as OBS
-  (flow/cutobs.py): without them the router put L1M1 vias beside the cells' own mcons
-  (mcon.1/mcon.2 in the merged GDS).
+- Router LEF: lef/vibiasrings.lef as shipped; it carries each cell's mcon/via cuts as
+  OBS (without them the router put L1M1 vias beside the cells' own mcons: mcon.1/mcon.2
+  in the merged GDS).
 
 ## vibiasrings against sky130_fd_sc_hd, same Verilog, same script
 
