@@ -10,6 +10,9 @@ import re
 import pya
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lefcuts import CUTS  # noqa: E402  (the cut layers the LEF must carry)
+
 
 def die(msg):
     """KLayout ends a script that raises SystemExit silently with status 0: say it and exit 1."""
@@ -30,8 +33,6 @@ LAYERS = {
     "nwell": ((64, 20), (64, 5)),
     "pwell": ((122, 16), (64, 59)),
 }
-# LEF cut layer: GDS (layer, datatype), as verify/lefcuts.py writes them
-CUTS = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44)}
 
 
 def parse(path):
