@@ -76,7 +76,7 @@ SW_BODY_DATA = $(foreach c,$(SW_CI),$(SWD)/body-$(c).csv $(SWD)/body-$(c)-points
 SW_HYST = $(foreach c,$(SW_CI),$(S)/hyst-$(c)/schmitt_inv_1.result $(S)/hyst-$(c)/schmitt_buf_1.result) \
   $(S)/damage/schmitt_inv_1_fb_cut.result
 
-SW_REP := sim/benchreport.py sim/bench.py
+SW_REP := sim/benchreport.py sim/bench.py sim/sim.py
 reports/ternary.md reports/ternary.csv &: $(SW_VTC_CI) $(SW_REP)
 	@python3 sim/benchreport.py report ternary reports/ternary.md $(SW_TERN_DATA)
 reports/body_effect.md reports/body_effect.csv &: $(SW_CI:%=$(T)/sweep-body/%.result) $(SW_REP)

@@ -167,8 +167,8 @@ def bench_vtc(cell, corner, build, outdir, patch=None):
     for k, b in enumerate(BIASES):
         vo = cols[1 + 2 * k]
         ii = [abs(x) for x in cols[2 + 2 * k]]
-        vth_hi = cross(vin, vo, 0.75 * VDD)     # VOUT falls through 3/4 VDD (leaves level 2)
-        vth_lo = cross(vin, vo, 0.25 * VDD)     # VOUT falls through 1/4 VDD (reaches level 0)
+        vth_hi = cross(vin, vo, sim.READ_2 * VDD)     # VOUT falls through 3/4 VDD (leaves level 2)
+        vth_lo = cross(vin, vo, sim.READ_0 * VDD)     # VOUT falls through 1/4 VDD (reaches level 0)
         r = {"cell": cell, "corner": corner, "bias": "%+.1f" % b,
              "vout_0": "%.3f" % vo[0], "vout_mid": "%.3f" % vo[k09], "vout_vdd": "%.3f" % vo[-1],
              "vin_at_1v35": "%.3f" % vth_hi if vth_hi is not None else "none",

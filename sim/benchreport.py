@@ -17,6 +17,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from bench import (Bad, CORNERS, ICRIT, NCYC, PHI_RANGE, RMS_MAX, STAGES, SWING_MIN,  # noqa: E402
                    TERNARY, VDD, VDS_LIN, VSB, VSTEP, csv_text, die, read_csv, write_atomic)
+from sim import READ_0, READ_2  # noqa: E402
 
 
 # ---- reports ---------------------------------------------------------------------------
@@ -49,12 +50,14 @@ def report_ternary(out, paths):
           "each output loaded with one extracted inv_1 input; one DUT per bias step in one deck. "
           "Bias b: VNB = +b, VPB = 1.8 V - b (b > 0 forward, never above 0.4 V). "
           "VOUT at VIN 0 / 0.9 / 1.8 V; thresholds are the VIN where VOUT falls through "
-          "1.35 V (leaves level 2) and 0.45 V (reaches level 0); IDD is the VPWR current at "
-          "VIN 0.9 V (bias sources not counted)." % VSTEP, "",
+          "%.2f V (leaves level 2) and %.2f V (reaches level 0); IDD is the VPWR current at "
+          "VIN 0.9 V (bias sources not counted)." % (VSTEP, READ_2 * VDD, READ_0 * VDD), "",
           "Asserted (verdict ok/OUT): VOUT(0.9 V) inside the band sim/sim.cfg states for that "
           "bias (docs/bias.md's band rows: schematic tt/ss/ff spread + 0.05 V), at tt, ss and ff "
           "only; a blank band is reported, not asserted (sf/fs and biases without a stated "
-          "band).", ""]
+          "band). Every band lies inside the reading of its level (level 1 above %.2f V and "
+          "below %.2f V; sim/sim.py refuses any other), so an output read as level 0 or 2 "
+          "never passes a mid band." % (READ_0 * VDD, READ_2 * VDD), ""]
     for cell in TERNARY:
         cr = [r for r in rows if r["cell"] == cell]
         if not cr:
@@ -66,6 +69,13 @@ def report_ternary(out, paths):
         md.append("")
         mids = [float(r["vout_mid"]) for r in cr]
         md.append("VOUT(0.9 V) over these corners and biases: %.3f-%.3f V." % (min(mids), max(mids)))
+        read = {}
+        for r in cr:
+            v = float(r["vout_mid"])
+            lv = 0 if v < READ_0 * VDD else 2 if v > READ_2 * VDD else 1
+            read.setdefault(lv, []).append("%s %s" % (r["corner"], r["bias"]))
+        md.append("Read as " + "; ".join("level %d at %s" % (lv, ", ".join(read[lv]))
+                                         for lv in sorted(read)) + ".")
         md.append("")
     nout = sum(1 for r in rows if r["verdict"] == "OUT")
     nok = sum(1 for r in rows if r["verdict"] == "ok")

@@ -33,6 +33,11 @@ HI, LO = 0.8, 0.2  # logic levels: 1 above 0.8 VDD, 0 below 0.2 VDD, else X
 TERNARY_CODE = {0: 0b00, 1: 0b01, 2: 0b11}
 TERNARY_PERIOD = 40e-9  # time per input level (ideal source, edge period/40)
 RAIL_BAND = 0.1         # levels 0 and 2: within 0.1 VDD of the rail unless sim.cfg says lo=/hi=
+# How the library reads a ternary output: below VDD/4 level 0, above 3 VDD/4 level 2, in
+# between level 1 (the VTC thresholds of sim/bench.py).  Every band sim/sim.cfg states
+# lies inside the reading of its own level: a band that admits another level claims
+# nothing.
+READ_0, READ_2 = 0.25, 0.75
 SETTLE_MAX = 0.01       # ternary: the output may move at most 10 mV from 70 % to 90 % of a period
 IDLE_MAX = 1e-6    # static supply current allowed at a sample point (A)
 LEAK_MAX = 1e-9    # tap/fill/decap: current allowed between rails at 1.8 V (A)
@@ -166,6 +171,20 @@ def config(cell, override=None):
             if cfg[k] is not None and len(cfg[k]) != nb:
                 raise Bad("sim/sim.cfg: %s has %d bias values but %d %s bands"
                           % (cell, nb, len(cfg[k]), k))
+        r0, r2 = READ_0 * vdd, READ_2 * vdd
+        for k, b in enumerate(cfg["bias"]):
+            at = "%s at bias %+g V" % (cell, b)
+            if not cfg["lo"][k] < r0:
+                raise Bad("sim/sim.cfg: %s: level-0 band <= %g V reaches %g V, where an output "
+                          "no longer reads as level 0" % (at, cfg["lo"][k], r0))
+            if not cfg["hi"][k] > r2:
+                raise Bad("sim/sim.cfg: %s: level-2 band >= %g V reaches %g V, where an output "
+                          "no longer reads as level 2" % (at, cfg["hi"][k], r2))
+            if cfg["mid"]:
+                lo, hi = cfg["mid"][k]
+                if not r0 < lo <= hi < r2:
+                    raise Bad("sim/sim.cfg: %s: mid band %g-%g V is not inside %g-%g V, where "
+                              "an output reads as level 1" % (at, lo, hi, r0, r2))
     if len(cfg["period"]) != len(cfg["vdd"]):
         raise Bad("sim/sim.cfg: %s has %d supplies but %d periods"
                   % (cell, len(cfg["vdd"]), len(cfg["period"])))
@@ -952,7 +971,8 @@ def damage(case, build):
     text OLD, which must occur once, replaced by NEW), '# layout: CASE' (a
     tests/cases/damage layout damage, built and extracted here), '# patch: LINE' (a line
     added to the extracted subcircuit), '# cfg: KIND OPTIONS' (the cell checked under
-    another sim.cfg line).  PASS when the check fails."""
+    another sim.cfg line, which sim.cfg's own rules may refuse).  PASS when the check
+    fails; a case with '# expect: PASS' is one just inside a limit: PASS when it passes."""
     f = os.path.join(ROOT, "tests", "cases", "simdamage", case + ".txt")
     say = lambda v, why: "%s simdamage %s: %s" % (v, case, why)
     if not os.path.exists(f):
@@ -998,9 +1018,15 @@ def damage(case, build):
         dut = os.path.join(work, "pex", "vb__%s.spice" % cell)
     if not (model or dut or "patch" in h or "cfg" in h):
         return say("FAIL", "case names no damage (model-edit, layout, patch or cfg)")
-    v = run_check("hyst" if check == "hyst" else "sim", cell, corner, build, model=model,
-                  dut_path=dut, patch=h.get("patch"), work=os.path.join(work, "run"),
-                  override=h.get("cfg"))
+    try:
+        v = run_check("hyst" if check == "hyst" else "sim", cell, corner, build, model=model,
+                      dut_path=dut, patch=h.get("patch"), work=os.path.join(work, "run"),
+                      override=h.get("cfg"))
+    except Bad as e:
+        v = "FAIL refused: %s" % e
+    if h["expect"] == "PASS":
+        return say("PASS" if v.startswith("PASS") else "FAIL",
+                   ("passes as it must: " if v.startswith("PASS") else "must pass: ") + v)
     if v.startswith("FAIL"):
         if "expect" in h and h["expect"] not in v:
             return say("FAIL", "failed, but not with '%s' (%s)" % (h["expect"], v))

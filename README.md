@@ -107,7 +107,7 @@ that caught it, and a case no check catches fails the run.
 | folder | cases (check that must fail) |
 |---|---|
 | `tests/cases/damage/` | li1, poly and met1 spacing cut below the rule (Magic DRC and KLayout); an li1 shape legal but inside the margin (margin); the only contact of inv_1's input, and dfrtp_1's single RESET_B mcon from `reports/single_contacts.md`, removed; nand2_1's input B and buf_8's stage link cut; mux2_1 A0/A1, dfrtp_1 D/CLK and nand2_lvt_1 A/B swapped; schmitt_inv_1's feedback cut; the tap's n-tap contacts removed; a tapbias p-tap moved onto VGND (LVS, and island LVS); bd_inv_1's input cut from its p-well (LVS) |
-| `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands |
+| `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands: a cell held to a band it misses, and bands reaching into another level's reading (refused; 5 mV inside passes) |
 | `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net; one mcon moved one grid step, one cell's mcons or every cell's left out (lefpins, each naming the cell and cause) |
 | `tests/cases/libdamage/` | a Liberty delay halved (resim) |
 | `tests/cases/pexdamage/` | the old ground-only extraction (pex-estimate, on inv_1, nand2_1, tgsw_1, dfrtp_1); extresist's coupling counted twice and an internal node's capacitance dropped (pex-complete); one net just past 3 % above and below, and just past each edge of the estimate band |
@@ -143,7 +143,16 @@ on its extracted netlist at tt and ss (`make test` runs all of it).
 | conb | HI, LO ties (no gate on a rail) |
 | tap, fill_1, fill_2, fill_4, decap_4 | ties, fillers, gate-oxide decap |
 | tapbias, biasend | body-bias taps to met2 VNB/VPB straps; the island end-cap |
-| sti_1, pti_1, nti_1, sti_lvt_1 | ternary inverters (levels 0 / 0.9 / 1.8 V), bodies on VNB/VPB |
+| sti_1, pti_1, nti_1, sti_lvt_1 | ternary inverters (levels 0 / 0.9 / 1.8 V), bodies on VNB/VPB; sti_1 gives the 0.9 V level only with +0.4 V forward bias (see below) |
+
+**What does not hold: sti_1 without forward bias.** sti_1 (hvt pfets, as the mission
+asks) holds its middle level at VIN = 0.9 V, where the library reads level 1 (above
+0.45 V and below 1.35 V), only at +0.4 V forward bias (tt, ss, ff). At zero bias its ss
+output and at reverse bias its tt and ss outputs read as level 0; no band is claimed
+there, and reports/ternary.md lists each corner and bias with the level it reads as.
+sti_lvt_1 holds the middle level from -0.4 to +0.4 V; pti_1 and nti_1 hold their levels
+at every bias they claim (docs/bias.md). Every band `sim/sim.cfg` states lies inside the
+reading of its own level, or `sim/sim.py` refuses it.
 
 `cells/array.list` holds cells made for the test structures only, with DRC between taps
 and LVS in `make test` but no Liberty, LEF or block use: tgsw_1, the access switch of a

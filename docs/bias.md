@@ -91,7 +91,7 @@ are listed apart: the STI's mid level is an n/p ratio, so they are its worst cas
 | cell | b = -0.8 V | -0.4 V | 0 V | +0.2 V | +0.4 V |
 |---|---|---|---|---|---|
 | sti_1 tt/ss/ff | 0.12-0.46 | 0.23-0.63 | 0.38-0.76 | 0.66-0.82 | 0.89-0.93 |
-| sti_1 band | (no mid level) | (no mid level) | 0.33-0.81 | 0.61-0.87 | **0.84-0.98** |
+| sti_1 band | (no mid level) | (no mid level) | (none at ss) | 0.61-0.87 | **0.84-0.98** |
 | sti_1 sf / fs | 0.10 / 1.56 | 0.20 / 1.46 | 0.34 / 1.27 | 0.43 / 1.24 | 0.68 / 1.23 |
 | sti_lvt_1 tt/ss/ff | 1.04-1.26 | 0.97-0.99 | 0.91-0.92 | 0.89 | 0.87 |
 | sti_lvt_1 band | 0.99-1.31 | **0.92-1.04** | **0.86-0.97** | **0.84-0.94** | **0.82-0.92** |
@@ -102,8 +102,11 @@ are listed apart: the STI's mid level is an n/p ratio, so they are its worst cas
 | nti_1 band | **<= 0.05** | **<= 0.05** | **<= 0.05** | **<= 0.05** | **<= 0.05** |
 
 - sti_1 (nfet_01v8 + hvt pfets) reaches 0.9 V only with +0.4 V forward bias (0.89-0.93 V
-  at tt/ss/ff), which is the effect the shuttle measures; at zero bias it sits at
-  0.38-0.76 V.  Its transition is narrow: at tt, zero bias, VOUT falls from 1.35 V to
+  at tt/ss/ff), which is the effect the shuttle measures, and +0.4 V is the one bias at
+  which it claims a mid level.  At zero bias it sits at 0.38-0.76 V: at ss below 0.45 V,
+  where the library reads an output as level 0, so no zero-bias band is stated; at
+  reverse bias it reads as level 0 at tt and ss (reports/ternary.md).  A stated band lies between the reading
+  thresholds (above 0.45 V and below 1.35 V for level 1), or sim/sim.py refuses it.  Its transition is narrow: at tt, zero bias, VOUT falls from 1.35 V to
   0.45 V between VIN 0.80 and 0.95 V, so the mid level is a steep function of both
   input and bias (0.05-0.08 V of mid level per 0.1 V of bias at tt).
 - sti_lvt_1 holds 0.87-0.99 V at tt/ss/ff from -0.4 to +0.4 V with a wide plateau (at tt,

@@ -50,4 +50,4 @@ Thresholds (VIN at VOUT 1.35 V / 0.45 V):
 | sti_lvt_1 | sf | 0.753 / 1.103 | 0.710 / 1.165 | 0.650 / 1.235 | 0.610 / 1.274 | 0.559 / 1.318 |
 | sti_lvt_1 | fs | 0.931 / 1.469 | 0.883 / 1.524 | 0.818 / 1.586 | 0.775 / 1.622 | 0.722 / 1.661 |
 
-Asserted points outside their band: 0 of 45.
+Asserted points outside their band: 0 of 42.

@@ -72,18 +72,25 @@ The bench gives the model the encoded inputs and decodes its outputs; any output
 00/01/11 fails.
 
 Bands (sim/sim.cfg; from docs/bias.md's band rows at VIN 0.9 V, schematic tt/ss/ff
-spread + 0.05 V; levels 0 and 2 elsewhere within 0.1 VDD of the rail):
+spread + 0.05 V; levels 0 and 2 elsewhere within 0.1 VDD of the rail).  Each band lies
+inside the reading of its level, level 0 below VDD/4 (0.45 V), level 1 between, level 2
+above 3 VDD/4 (1.35 V) (`READ_0`/`READ_2` in sim/sim.py, the thresholds of the VTC
+bench too); sim/sim.py refuses a band that reaches into another level's reading:
 
 | cell | bias b (VNB = +b, VPB = 1.8 - b) | level 1 (0.9 V) | level 0 | level 2 |
 |---|---|---|---|---|
-| sti_1 | 0 / +0.4 V | 0.33-0.81 / 0.84-0.98 V | <= 0.18 V | >= 1.62 V |
+| sti_1 | +0.4 V | 0.84-0.98 V | <= 0.18 V | >= 1.62 V |
 | sti_lvt_1 | -0.4 / 0 / +0.2 / +0.4 V | 0.92-1.04 / 0.86-0.97 / 0.84-0.94 / 0.82-0.92 V | <= 0.18 V | >= 1.62 V |
 | pti_1 | -0.4 / 0 / +0.2 / +0.4 V | - | <= 0.18 V | >= 1.66 / 1.73 / 1.73 / 1.74 V |
 | nti_1 | -0.8 / -0.4 / 0 / +0.2 / +0.4 V | - | <= 0.05 V | >= 1.62 V |
 
-sti_1 reaches 0.9 V only with forward bias: its zero-bias band is the wide one
-docs/bias.md states (no 0.9 V claim there); `tests/cases/simdamage/sti_1_zero_bias_claim`
-holds it to the +0.4 V band at zero bias and must fail.
+sti_1 reaches 0.9 V only with forward bias: at zero bias its ss output (0.38 V) reads as
+level 0, so no zero-bias band is stated; `tests/cases/simdamage/sti_1_zero_bias_claim`
+holds it to the +0.4 V band at zero bias and must fail, and `sti_1_band_reads_0` (the
+0.33-0.81 V zero-bias band it once had) must be refused.  The refusal has cases just
+past and just inside each threshold (`sti_1_band_low_*`, `sti_1_band_high_*`,
+`pti_1_level2_*`, `nti_1_level0_*`; an `# expect: PASS` case must pass) and one with a
+single band of four past it (`sti_lvt_1_one_band_reads_2`).
 
 ## Adding a cell
 
@@ -98,8 +105,10 @@ contain, so a crash is not taken as a catch), `# corner:`, and the damage: `# mo
 (the cell's own `verilog/<cell>.v` with OLD, which must occur once, replaced by NEW, so
 the damaged model follows the real one), `# layout:` (a `tests/cases/damage` case, drawn with
 `VB_DAMAGE` into `$(B)/sim/damage/<case>/` and extracted there), `# patch:` (a line added
-to the extracted subcircuit) or `# cfg:` (the cell checked under another sim.cfg line).
-The result passes only when the check fails.
+to the extracted subcircuit) or `# cfg:` (the cell checked under another sim.cfg line,
+which sim.cfg's own rules may refuse).  The result passes only when the check fails, or
+is refused, with the expected text; a case with `# expect: PASS` stands just inside a
+limit and passes only when the check passes.
 
 ## Bad input
 
