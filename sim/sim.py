@@ -173,18 +173,18 @@ def config(cell, override=None):
                           % (cell, nb, len(cfg[k]), k))
         r0, r2 = READ_0 * vdd, READ_2 * vdd
         for k, b in enumerate(cfg["bias"]):
-            at = "%s at bias %+g V" % (cell, b)
+            where = "%s at bias %+g V" % (cell, b)
             if not cfg["lo"][k] < r0:
                 raise Bad("sim/sim.cfg: %s: level-0 band <= %g V reaches %g V, where an output "
-                          "no longer reads as level 0" % (at, cfg["lo"][k], r0))
+                          "no longer reads as level 0" % (where, cfg["lo"][k], r0))
             if not cfg["hi"][k] > r2:
                 raise Bad("sim/sim.cfg: %s: level-2 band >= %g V reaches %g V, where an output "
-                          "no longer reads as level 2" % (at, cfg["hi"][k], r2))
+                          "no longer reads as level 2" % (where, cfg["hi"][k], r2))
             if cfg["mid"]:
                 lo, hi = cfg["mid"][k]
                 if not r0 < lo <= hi < r2:
                     raise Bad("sim/sim.cfg: %s: mid band %g-%g V is not inside %g-%g V, where "
-                              "an output reads as level 1" % (at, lo, hi, r0, r2))
+                              "an output reads as level 1" % (where, lo, hi, r0, r2))
     if len(cfg["period"]) != len(cfg["vdd"]):
         raise Bad("sim/sim.cfg: %s has %d supplies but %d periods"
                   % (cell, len(cfg["vdd"]), len(cfg["period"])))
