@@ -544,7 +544,8 @@ def char_ff(cell, c, corner, build, work, lef):
 
 
 CONS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
-BISECT = 7
+BISECT = 12     # halvings of 2 W: 0.7 ps at tt_025C_1v80 (7 left 22 ps, coarser than the
+                # entries themselves)
 
 
 def constraints(cell, c, corner, net, work, pincap):
@@ -552,7 +553,10 @@ def constraints(cell, c, corner, net, work, pincap):
     third table slew (both pins) and the first load.  One copy of the flop per
     constraint, all bisected together in one ngspice run (the offsets are altered from
     the control language): first the offset +W (must pass), then -W (must fail), then
-    BISECT halvings.  Pass = Q ends at the value the check wants."""
+    BISECT halvings.  Pass = Q ends at the value the check wants.  The entry's edge is the
+    D edge it bounds, as Liberty reads it (rise_constraint: D rising): setup_rise times a
+    D rise before CLK (Q must take the 1), hold_rise a D rise after CLK (Q must keep the
+    0 it had at the clock edge)."""
     vdd = corner["vdd"]
     slews, loads = axes(corner, c)
     sl = slews[2]
@@ -571,7 +575,9 @@ def constraints(cell, c, corner, net, work, pincap):
     for k, name in enumerate(CONS):
         rb = [("0", 0), ("%g" % (0.3 * W), 0), ("%g" % (0.3 * W + fast), vdd)]
         if name.startswith(("setup", "hold")):
-            v = 1 if name.endswith("rise") else 0
+            edge = 1 if name.endswith("rise") else 0     # D's value after the timed edge
+            # v: the value D has at the clock edge, which Q must end with
+            v = edge if name.startswith("setup") else 1 - edge
             if name.startswith("setup"):
                 d = [("0", 1 - v), ("%g-x%d-%g" % (tc, k, tr / 2), 1 - v), ("%g-x%d+%g" % (tc, k, tr / 2), v)]
             else:
@@ -799,8 +805,10 @@ def lib_header(corner):
    switched by a rising input follows the upper threshold VT+, the other the lower VT-.
    Ternary cells (vb__sti_1, vb__pti_1, vb__nti_1, vb__sti_lvt_1): binary-compatible arcs
    only (input at 0 V or VPWR); their 0.9 V middle level is not described here.
-   dfrtp_1: setup/hold/recovery/removal are scalars at slew %(cs)s ns, bisected (7 halvings
-   from +/- one settling window; pass = Q takes the value the check wants).
+   dfrtp_1: setup/hold/recovery/removal are scalars at slew %(cs)s ns, bisected (%(bisect)d
+   halvings from +/- one settling window; pass = Q takes the value the check wants).
+   rise_constraint bounds a rising D, fall_constraint a falling D: setup, the D edge
+   before CLK that Q must take; hold, the D edge after CLK that Q must not take.
    Bias pins: VPB (pg_type nwell) and VNB (pg_type pwell) are related_bias_pin of every
    signal pin; they are driven apart from VPWR/VGND only through tapbias cells. */
 library (vibiasrings__%(name)s) {
@@ -854,7 +862,7 @@ library (vibiasrings__%(name)s) {
     index_2 ("%(i2)s");
   }
 """ % dict(name=name, model=corner["model"], temp=corner["temp"], vdd=vdd, vpb=corner["vpb"],
-           vnb=corner["vnb"], cs=num(slews[2] * 1e9), maxtr=num(slews[-1] * 1e9),
+           vnb=corner["vnb"], cs=num(slews[2] * 1e9), bisect=BISECT, maxtr=num(slews[-1] * 1e9),
            i1=", ".join(num(s * 1e9) for s in slews), i2=", ".join(num(l * 1e12) for l in loads))
     return H
 

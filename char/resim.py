@@ -3,11 +3,14 @@
 bench of its own (a plain transient of one copy per cell, waveforms written out and the
 50 % crossings found here, not by char/char.py's measurement loop), and compare with the
 table at its middle point (index_1[2], index_2[2]): cell_rise and cell_fall of the
-first unate arc of each cell (dfrtp_1: CLK -> Q), within 10 %.
+first unate arc of each cell (dfrtp_1: CLK -> Q), within 10 %.  And, with --constraints,
+the setup and hold entries of each flop's data pin against boundaries bisected on a bench
+of its own (see "setup and hold" below), plus known-answer rows (ROWS).
 
   char/resim.py LIB CORNER BUILD WORK
+  char/resim.py --constraints LIB CORNER BUILD WORK [ROWS]
   char/resim.py --damage CASE LIB CORNER BUILD WORK   CASE: tests/cases/libdamage/*.txt;
-          the named table of the named cell scaled by the factor; resim must FAIL on it.
+          a table or a constraint of a copy of LIB changed; the check must FAIL on it.
 Standard library only.  Last line PASS or FAIL.
 """
 import os
@@ -126,13 +129,19 @@ def pick_arc(cell, body):
     return None
 
 
-def bench(cells, info, build, work):
-    """One transient, one copy per cell; returns {cell: (rise delay, fall delay)} (s)."""
+def load_sim():
+    """sim/sim.py (the netlist reader and the ngspice runner) as module vbsim."""
     sys.path.insert(0, os.path.join(ROOT, "sim"))
     import importlib.util
     spec = importlib.util.spec_from_file_location("vbsim", os.path.join(ROOT, "sim", "sim.py"))
     vbsim = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(vbsim)
+    return vbsim
+
+
+def bench(cells, info, build, work):
+    """One transient, one copy per cell; returns {cell: (rise delay, fall delay)} (s)."""
+    vbsim = load_sim()
     lib = vbsim.pdk_lib()
     vdd = info["VPWR"]
     deck = ["* resim", ".lib \"%s\" %s" % (lib, info["model"]), ".temp %g" % info["temp"],
@@ -198,6 +207,244 @@ def bench(cells, info, build, work):
             res["rise" if out_rise else "fall"] = to - ti
         out[cell] = res
     return out
+
+
+# ---- setup and hold of a flop's data pin --------------------------------------------
+# A bench of its own (not char/char.py's): one flop copy per D edge and state; the offset
+# x of D's 50 % point after CLK's test edge is bisected in Python, one ngspice run per
+# step, to the boundary b: the edge is captured (Q ends at D's new value) for x < b, not
+# from x > b.  Two states before the test edge: Q at D's old value (capturing the edge
+# switches Q: the setup case) and Q at D's new value (D went back to the old value before
+# the clock, so keeping the edge out switches Q: the hold case a characterizer times).
+# Liberty must then say setup >= -b(old state) and hold >= the larger b of the two, for
+# each edge (or STA passes an edge the flop gets wrong), not more than CONS_TIGHT past
+# them (a factor of 2 or a swapped edge must fail), and setup + hold >= 0.
+CONS_STEPS = 10       # halvings of the bracket +/- R (R = the slowest CLK -> Q at the least
+                      # load): R / 512, 1 ps at tt_025C_1v80
+CONS_SOUND = 2e-12    # an entry may lie this much inside the boundary (the two benches'
+                      # own difference)
+CONS_TIGHT = (8e-12, 0.2)   # ... and at most max(8 ps, 20 % of |b|) outside it
+CONS_PTS = 450        # transient step: the time unit / CONS_PTS (about 1 ps at tt_025C_1v80)
+
+
+def scalar(body, name):
+    for _, b, _, _ in groups(body, name):
+        m = re.search(r"values\s*\(\s*\"\s*([-0-9.eE+]+)\s*\"", b)
+        if m:
+            return float(m.group(1)) * 1e-9
+    return None
+
+
+def flops(text):
+    """{cell: flop} for every cell with an ff group whose next_state is one pin and whose
+    clock is a rising pin: pins, the clear pin and its active level, Q, the Liberty's
+    setup/hold entries of the data pin ({(setup|hold, rise|fall): s}) and the CLK -> Q
+    delays at the least load (for the bench's time unit)."""
+    out = {}
+    for cn, body, _, _ in groups(text, "cell"):
+        ffs = groups(body, "ff")
+        if not ffs:
+            continue
+        cell = cn[4:] if cn.startswith("vb__") else cn
+        fvar, fb = ffs[0][0].split(",")[0].strip(), ffs[0][1]
+        clk, data, clear = attr(fb, "clocked_on"), attr(fb, "next_state"), attr(fb, "clear")
+        pins = {p: pb for p, pb, _, _ in groups(body, "pin")}
+        if clk not in pins or data not in pins:
+            raise Fail("%s: ff clocked_on '%s', next_state '%s': not pins of the cell" % (cn, clk, data))
+        f = {"clk": clk, "data": data, "clear": None, "entries": {}, "q": None, "dq": []}
+        if clear:
+            m = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)", clear)
+            if not m or m.group(2) not in pins:
+                raise Fail("%s: ff clear '%s' is not one pin" % (cn, clear))
+            f["clear"] = (m.group(2), 0 if m.group(1) else 1)
+        for p, pb in pins.items():
+            if attr(pb, "direction") == "output" and attr(pb, "function") == fvar:
+                f["q"] = p
+                for _, tb, _, _ in groups(pb, "timing"):
+                    if attr(tb, "related_pin") == clk and attr(tb, "timing_type") == "rising_edge":
+                        for t in ("cell_rise", "cell_fall"):
+                            tab = table(tb, t)
+                            if tab:             # at the least load, every slew
+                                f["dq"] += [row[0] * 1e-9 for row in tab[2]]
+        for _, tb, _, _ in groups(pins[data], "timing"):
+            kind = {"setup_rising": "setup", "hold_rising": "hold"}.get(attr(tb, "timing_type"))
+            if kind and attr(tb, "related_pin") == clk:
+                for e in ("rise", "fall"):
+                    v = scalar(tb, e + "_constraint")
+                    if v is not None:
+                        f["entries"][(kind, e)] = v
+        if f["q"] is None or not f["dq"]:
+            raise Fail("%s: no output with function %s and a CLK rising_edge arc" % (cn, fvar))
+        out[cell] = f
+    return out
+
+
+def cons_slew(text):
+    m = re.search(r"scalars at slew ([0-9.eE+-]+) ns", text)
+    if not m:
+        raise Fail("the header states no slew for the constraint scalars")
+    return float(m.group(1)) * 1e-9
+
+
+def capture_runs(cell, f, info, slew, build, work, offsets, strict=False):
+    """One transient: copy k has D make edge offsets[k] = (edge, x, state) with its 50 %
+    point x after the CLK test edge's; state "old" or "new" is Q's value before the test
+    edge.  Returns per copy True (Q ends nearer D's new value) or False (nearer the old
+    one); STRICT: Q must end within 0.1 VDD of one (near the boundary Q may still be
+    resolving when it is read, and either answer is right there)."""
+    vbsim = load_sim()
+    lib = vbsim.pdk_lib()
+    vdd = info["VPWR"]
+    ramp = slew / 0.6                      # 20-80 % in slew: 0-100 % in slew / 0.6
+    # time unit: three of the slowest CLK -> Q.  Clear released at U / 2; prepare edge at
+    # U, CLK low from 1.5 U; test edge at 2.5 U; Q read at 5.5 U (near the boundary Q
+    # resolves slowly: at tt_025C_0v90 read 1 U after the edge, the boundaries move by
+    # up to 0.13 ns).
+    U = 3 * max(max(f["dq"]), slew)
+    tp, t0 = U, 2.5 * U                    # 50 % points of the prepare and test edges
+    tend = t0 + 3 * U
+    net = vbsim.Netlist(vbsim.pex_path(build, cell), cell, "vb__" + cell)
+    deck = ["* setup/hold boundary of %s" % cell, ".lib \"%s\" %s" % (lib, info["model"]),
+            ".temp %g" % info["temp"], ".option gmin=1e-15", net.text,
+            "VDD vdd 0 %g" % vdd, "VPBS vpb 0 %g" % info["VPB"], "VNBS vnb 0 %g" % info["VNB"],
+            "VCLK clk 0 PWL(0 0 %g 0 %g %g %g %g %g 0 %g 0 %g %g)" % (
+                tp - ramp / 2, tp + ramp / 2, vdd, tp + U / 2 - ramp / 2, vdd, tp + U / 2 + ramp / 2,
+                t0 - ramp / 2, t0 + ramp / 2, vdd)]
+    if f["clear"]:
+        p, act = f["clear"]
+        a, b = (vdd, 0) if act else (0, vdd)
+        deck.append("VCLR clr 0 PWL(0 %g %g %g %g %g)" % (a, U / 2, a, U / 2 + ramp, b))
+    probes = []
+    for k, (edge, x, state) in enumerate(offsets):
+        new = vdd if edge == "rise" else 0
+        old = vdd - new
+        td = t0 + x - ramp / 2
+        if state == "old":
+            pts = [(0, old), (td, old), (td + ramp, new)]
+        else:                              # new at the prepare edge, old before the test edge
+            tb = tp + 0.75 * U              # CLK is low: the master takes the old value
+            pts = [(0, new), (tb, new), (tb + ramp, old), (td, old), (td + ramp, new)]
+        deck.append("VD%d d%d 0 PWL(%s)" % (k, k, " ".join("%g %g" % p for p in pts)))
+        nodes = {"VPWR": "vdd", "VGND": "0", "VPB": "vpb", "VNB": "vnb", f["clk"]: "clk",
+                 f["data"]: "d%d" % k, f["q"]: "q%d" % k}
+        if f["clear"]:
+            nodes[f["clear"][0]] = "clr"
+        deck += ["CQ%d q%d 0 2f" % (k, k), net.inst("X%d" % k, nodes, "x%d" % k)]
+        probes.append("v(q%d)" % k)
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "tran %g %g" % (U / CONS_PTS, tend), "wrdata cons.txt " + " ".join(probes),
+             "quit", ".endc"]
+    vbsim.spice(deck, work, "cons", lib)
+    w = vbsim.read_wrdata(os.path.join(work, "cons.txt"))
+    out = []
+    for k, (edge, x, state) in enumerate(offsets):
+        q = w["v(q%d)" % k][-1]
+        new = vdd if edge == "rise" else 0
+        if strict and min(abs(q - new), abs(q - (vdd - new))) > 0.1 * vdd:
+            raise Fail("%s: D %s at %+.4g ns: Q ends at %.3f V, neither level" % (cell, edge, x * 1e9, q))
+        out.append(abs(q - new) < vdd / 2)
+    return out
+
+
+def boundaries(cell, f, info, slew, build, work):
+    """{(edge, state): b}: the D edge at x is captured for x < b (CONS_STEPS halvings)."""
+    R = max(f["dq"])
+    keys = [(e, st) for e in ("rise", "fall") for st in ("old", "new")]
+    lo, hi = {k: -R for k in keys}, {k: R for k in keys}
+    ends = capture_runs(cell, f, info, slew, build, os.path.join(work, "ends"),
+                        [(e, x, st) for x in (-R, R) for e, st in keys], strict=True)
+    if ends != [True] * len(keys) + [False] * len(keys):
+        raise Fail("%s: D edges %.4g ns before / after CLK: captured %s, want captured "
+                   "before, not after" % (cell, R * 1e9, ends))
+    for n in range(CONS_STEPS):
+        mid = {k: (lo[k] + hi[k]) / 2 for k in keys}
+        got = capture_runs(cell, f, info, slew, build, os.path.join(work, "step%d" % n),
+                           [(e, mid[(e, st)], st) for e, st in keys])
+        for k, cap in zip(keys, got):
+            (lo if cap else hi)[k] = mid[k]
+    return {k: (lo[k] + hi[k]) / 2 for k in keys}
+
+
+def read_rows(path, corner):
+    """Rows of a known-answer file for CORNER: [(edge, x s, state, captured)]."""
+    rows = []
+    for n, line in enumerate(open(path), 1):
+        w = line.split("#", 1)[0].split()
+        if not w:
+            continue
+        if len(w) != 5 or w[1] not in ("rise", "fall") or w[3] not in ("old", "new") \
+                or w[4] not in ("captured", "kept"):
+            raise Fail("%s line %d: want 'corner rise|fall x_ns old|new captured|kept'" % (path, n))
+        if w[0] == corner:
+            rows.append((w[1], float(w[2]) * 1e-9, w[3], w[4] == "captured"))
+    return rows
+
+
+def check_constraints(libpath, corner, build, work, rowfile=None):
+    text = open(libpath).read()
+    info = lib_info(text)
+    ffs = flops(text)
+    if not ffs:
+        raise Fail("no flop in %s" % libpath)
+    slew = cons_slew(text)
+    rows = read_rows(rowfile, corner) if rowfile else []
+    bad, lines, summary = [], [], []
+    for cell, f in sorted(ffs.items()):
+        ent = f["entries"]
+        for k in [(c, e) for c in ("setup", "hold") for e in ("rise", "fall")]:
+            if k not in ent:
+                bad.append("%s %s: no %s_rising %s_constraint" % (cell, f["data"], k[0], k[1]))
+        if bad:
+            continue
+        b = boundaries(cell, f, info, slew, build, os.path.join(work, cell))
+        for e in ("rise", "fall"):
+            su, ho = ent[("setup", e)], ent[("hold", e)]
+            need = {"setup": -b[(e, "old")], "hold": max(b[(e, "old")], b[(e, "new")])}
+            lines.append("%s %s %s %s: captured before %+.1f ps (Q at the old value) / %+.1f ps "
+                         "(Q at the new value); setup %+.1f ps (bench %+.1f), hold %+.1f ps "
+                         "(bench %+.1f), setup + hold %+.1f ps" % (
+                             cell, corner, f["data"], e, b[(e, "old")] * 1e12, b[(e, "new")] * 1e12,
+                             su * 1e12, need["setup"] * 1e12, ho * 1e12, need["hold"] * 1e12,
+                             (su + ho) * 1e12))
+            summary.append("%s D %s setup %+.1f / hold %+.1f ps (bench %+.1f / %+.1f)" % (
+                cell, e, su * 1e12, ho * 1e12, need["setup"] * 1e12, need["hold"] * 1e12))
+            for kind, v in (("setup", su), ("hold", ho)):
+                want = need[kind]
+                tight = max(CONS_TIGHT[0], CONS_TIGHT[1] * abs(want))
+                if v < want - CONS_SOUND:
+                    bad.append("%s %s %s_constraint %+.1f ps is below the bench's %+.1f ps: a D %s "
+                               "at %+.1f ps after CLK is %s" % (
+                                   cell, kind, e, v * 1e12, want * 1e12, e,
+                                   (v if kind == "hold" else -v) * 1e12,
+                                   "captured" if kind == "hold" else "not captured"))
+                elif v > want + tight:
+                    bad.append("%s %s %s_constraint %+.1f ps is more than %.1f ps past the bench's "
+                               "%+.1f ps" % (cell, kind, e, v * 1e12, tight * 1e12, want * 1e12))
+            if su + ho < 0:
+                bad.append("%s D %s: setup + hold = %+.1f ps, a capture window of negative width"
+                           % (cell, e, (su + ho) * 1e12))
+        if rows:
+            got = capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "rows"),
+                               [r[:3] for r in rows], strict=True)
+            for (e, x, st, want), cap in zip(rows, got):
+                lines.append("%s %s row: D %s at %+.1f ps, Q before at the %s value: %s (known: %s)"
+                             % (cell, corner, e, x * 1e12, st, "captured" if cap else "kept",
+                                "captured" if want else "kept"))
+                if cap != want:
+                    bad.append("%s row D %s at %+.1f ps: the bench gives %s, the known answer %s" % (
+                        cell, e, x * 1e12, "captured" if cap else "kept", "captured" if want else "kept"))
+                kind, v = ("hold", ent[("hold", e)]) if want else ("setup", ent[("setup", e)])
+                if (want and not v > x) or (not want and not v > -x):
+                    bad.append("%s %s %s_constraint %+.1f ps: a D %s at %+.1f ps after CLK is %s "
+                               "(known answer)" % (cell, kind, e, v * 1e12, e, x * 1e12,
+                                                   "captured" if want else "kept"))
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "report.txt"), "w") as fh:
+        fh.write("\n".join(lines + ["problem: " + b for b in bad]) + "\n")
+    if bad:
+        return "FAIL constraints %s: %s%s" % (corner, bad[0], " (+%d more)" % (len(bad) - 1) if len(bad) > 1 else "")
+    return "PASS constraints %s: %s%s" % (corner, "; ".join(summary),
+                                           ", %d known-answer rows" % len(rows) if rows else "")
 
 
 def check(libpath, corner, build, work):
@@ -270,34 +517,33 @@ def check(libpath, corner, build, work):
 
 
 def damage(case, libpath, corner, build, work):
+    """tests/cases/libdamage/CASE.txt on a copy of LIB; '# cell:' and either
+    '# table: NAME' + '# factor: F' (that table of the cell's resim arc scaled: resim must
+    fail naming it) or '# constraint: TIMING_TYPE ENTRY = VALUE' / '# constraint:
+    TIMING_TYPE swap' (a scalar set in ns, or the rise and fall entries exchanged) and
+    '# expect: TEXT' (a problem the constraint check must name; PASS: it must pass)."""
     hdr = {}
     for line in open(case):
         m = re.match(r"#\s*(\w+):\s*(.*\S)", line)
         if m:
             hdr[m.group(1)] = m.group(2)
-    for k in ("cell", "table", "factor"):
-        if k not in hdr:
-            raise Fail("%s has no '# %s:' line" % (case, k))
+    if "cell" not in hdr:
+        raise Fail("%s has no '# cell:' line" % case)
     text = open(libpath).read()
     for cn, body, s, e in groups(text, "cell"):
         if cn == "vb__" + hdr["cell"]:
             break
     else:
         raise Fail("%s has no cell vb__%s" % (libpath, hdr["cell"]))
-    arc = pick_arc(hdr["cell"], body)
-    if arc is None:
-        raise Fail("vb__%s has no arc" % hdr["cell"])
-    tb = arc[4]
-    tabs = groups(tb, hdr["table"])
-    if not tabs:
-        raise Fail("vb__%s's arc has no %s" % (hdr["cell"], hdr["table"]))
-    _, b, ts, te = tabs[0]
-    vi = b.index("values")
-    fac = float(hdr["factor"])
-    nb = b[:vi] + re.sub(r"-?[0-9.]+(?:[eE][-+]?\d+)?",
-                         lambda m: "%.4g" % (float(m.group(0)) * fac), b[vi + 6:]).join(["values", ""])
-    ntb = tb[:ts] + tb[ts:te].replace(b, nb, 1) + tb[te:]
-    nbody = body.replace(tb, ntb, 1)
+    if "constraint" in hdr:
+        if "expect" not in hdr:
+            raise Fail("%s has no '# expect:' line" % case)
+        nbody = edit_constraint(body, hdr["constraint"])
+    else:
+        for k in ("table", "factor"):
+            if k not in hdr:
+                raise Fail("%s has no '# %s:' line" % (case, k))
+        nbody = scale_table(hdr["cell"], body, hdr["table"], float(hdr["factor"]))
     ntext = text[:s] + text[s:e].replace(body, nbody, 1) + text[e:]
     if ntext == text:
         raise Fail("the damage changed nothing")
@@ -305,23 +551,85 @@ def damage(case, libpath, corner, build, work):
     dlib = os.path.join(work, "damaged.lib")
     with open(dlib, "w") as f:
         f.write(ntext)
-    verdict = check(dlib, corner, build, work)
     name = os.path.splitext(os.path.basename(case))[0]
+    if "constraint" in hdr:
+        verdict = check_constraints(dlib, corner, build, work)
+        probs = [l[9:] for l in open(os.path.join(work, "report.txt")).read().splitlines()
+                 if l.startswith("problem: ")]
+        if hdr["expect"] == "PASS":
+            ok = verdict.startswith("PASS")
+            return "%s libdamage %s: %s (%s)" % ("PASS" if ok else "FAIL", name,
+                                                 "passes as it must" if ok else "must pass", verdict)
+        if verdict.startswith("FAIL") and any(hdr["expect"] in p for p in probs):
+            return "PASS libdamage %s: the constraint check caught it (%s)" % (
+                name, [p for p in probs if hdr["expect"] in p][0])
+        return "FAIL libdamage %s: not caught as '%s' (%s)" % (name, hdr["expect"], verdict)
+    verdict = check(dlib, corner, build, work)
     if verdict.startswith("FAIL") and ("%s cell_" % hdr["cell"]) in verdict:
         return "PASS libdamage %s: resim caught it (%s)" % (name, verdict[5:])
     return "FAIL libdamage %s: resim did not catch it (%s)" % (name, verdict)
+
+
+def scale_table(cell, body, name, fac):
+    """BODY with table NAME of the cell's resim arc scaled by FAC."""
+    arc = pick_arc(cell, body)
+    if arc is None:
+        raise Fail("vb__%s has no arc" % cell)
+    tb = arc[4]
+    tabs = groups(tb, name)
+    if not tabs:
+        raise Fail("vb__%s's arc has no %s" % (cell, name))
+    _, b, ts, te = tabs[0]
+    vi = b.index("values")
+    nb = b[:vi] + re.sub(r"-?[0-9.]+(?:[eE][-+]?\d+)?",
+                         lambda m: "%.4g" % (float(m.group(0)) * fac), b[vi + 6:]).join(["values", ""])
+    ntb = tb[:ts] + tb[ts:te].replace(b, nb, 1) + tb[te:]
+    return body.replace(tb, ntb, 1)
+
+
+def edit_constraint(body, spec):
+    """BODY with 'TIMING_TYPE ENTRY = VALUE' (ns) set or 'TIMING_TYPE swap' applied."""
+    w = spec.split()
+    for _, tb, _, _ in groups(body, "timing"):
+        if attr(tb, "timing_type") != w[0]:
+            continue
+        vals = {}
+        for ent in ("rise_constraint", "fall_constraint"):
+            g = groups(tb, ent)
+            if g:
+                vals[ent] = re.search(r"values\s*\(\s*\"([^\"]*)\"", g[0][1]).group(1)
+        if w[1:] == ["swap"] and len(vals) == 2:
+            new = {"rise_constraint": vals["fall_constraint"], "fall_constraint": vals["rise_constraint"]}
+        elif len(w) == 4 and w[2] == "=" and w[1] in vals:
+            new = {w[1]: "%g" % float(w[3])}
+        else:
+            raise Fail("constraint edit '%s': want 'TYPE ENTRY = VALUE' or 'TYPE swap' on "
+                       "entries %s" % (spec, sorted(vals)))
+        ntb = tb
+        for ent, v in new.items():
+            g = groups(ntb, ent)[0]
+            nb = re.sub(r'(values\s*\(\s*")[^"]*(")', lambda m: m.group(1) + v + m.group(2), g[1], count=1)
+            ntb = ntb[:g[2]] + ntb[g[2]:g[3]].replace(g[1], nb, 1) + ntb[g[3]:]
+        return body.replace(tb, ntb, 1)
+    raise Fail("no timing group of type %s" % w[0])
 
 
 def main(argv):
     try:
         if len(argv) == 6 and argv[0] == "--damage":
             print(damage(*argv[1:]))
+        elif len(argv) in (5, 6) and argv[0] == "--constraints":
+            for f in argv[1:2] + argv[5:]:
+                if not os.path.exists(f):
+                    raise Fail("no file %s" % f)
+            print(check_constraints(*argv[1:]))
         elif len(argv) == 4:
             if not os.path.exists(argv[0]):
                 raise Fail("no Liberty file %s" % argv[0])
             print(check(*argv))
         else:
-            print("FAIL resim: usage: resim.py [--damage CASE] LIB CORNER BUILD WORK")
+            print("FAIL resim: usage: resim.py [--damage CASE | --constraints] LIB CORNER BUILD "
+                  "WORK [ROWS]")
     except Exception as e:       # the verdict line must be the last line, whatever happened
         print("FAIL resim %s: %s" % (argv[-3] if len(argv) >= 3 else "", e))
 

@@ -6,13 +6,19 @@
 #   make lib LIB_CORNERS="tt_025C_1v80"
 # Checks (RESULTS): fresh (committed = regenerated), sta (OpenSTA read_liberty),
 # libparse (liberty-parser, pinned, in $(B)/venv), resim (an independent transient per
-# cell lands within 10 % of the table), libdamage (a halved delay must fail resim).
+# cell lands within 10 % of the table), constraints (every file with a flop: its setup and
+# hold entries against boundaries an independent bench bisects, and the known-answer rows
+# of tests/fixtures/hold/c-hold.rows), libdamage (a halved delay, swapped or shifted
+# constraints must fail).
 LIB_ALL      := $(shell awk '{sub(/\#.*/,"")} NF {print $$1}' char/corners.cfg)
 LIB_CORNERS  ?= $(LIB_ALL)
 # the build's LEF (pins, sizes), never the committed copy: make test writes no tracked file
 LIB_SRC      := char/char.py char/cells.cfg char/corners.cfg sim/sim.py $(B)/lef/vibiasrings.lef
 LIB_DAMAGE   := $(basename $(notdir $(wildcard tests/cases/libdamage/*.txt)))
 LIB_RESIM    := tt_025C_1v80 tt_025C_0v40
+# the corners with a group that holds dfrtp_1 (char/char.py groups, below)
+LIB_FF        = $(sort $(foreach g,$(LIB_GROUPS),$(if $(filter dfrtp_1,$(call lib_cells,$(g))),$(call lib_w,$(g),1))))
+HOLD_ROWS    := tests/fixtures/hold/c-hold.rows
 LIBREQ       := char/requirements.txt
 # One ngspice run per corner x group (char/char.py groups): words corner:group:cell,cell,...
 LIB_GROUPS   := $(shell python3 char/char.py groups | awk '{c = $$3; for (i = 4; i <= NF; i++) c = c "," $$i; print $$1 ":" $$2 ":" c}')
@@ -48,7 +54,8 @@ $(B)/venv/.ok: $(LIBREQ)
 LIB_RESULTS := \
   $(LIB_ALL:%=$(T)/fresh/vibiasrings__%.lib.result) \
   $(LIB_ALL:%=$(T)/sta/%.result) $(LIB_ALL:%=$(T)/libparse/%.result) \
-  $(LIB_RESIM:%=$(T)/resim/%.result) $(LIB_DAMAGE:%=$(T)/libdamage/%.result)
+  $(LIB_RESIM:%=$(T)/resim/%.result) $(LIB_FF:%=$(T)/constraints/%.result) \
+  $(LIB_DAMAGE:%=$(T)/libdamage/%.result)
 RESULTS += $(LIB_RESULTS)
 
 $(T)/fresh/vibiasrings__%.lib.result: $(B)/lib/vibiasrings__%.lib char/libfresh.sh ALWAYS
@@ -62,6 +69,9 @@ $(T)/libparse/%.result: $(B)/lib/vibiasrings__%.lib $(B)/venv/.ok char/libparse.
 
 $(T)/resim/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
 	@$(REC) python3 char/resim.py $< $* $(B) $(B)/resim/$*
+
+$(T)/constraints/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(HOLD_ROWS) $(B)/pex/dfrtp_1.ok
+	@$(REC) python3 char/resim.py --constraints $< $* $(B) $(B)/constraints/$* $(HOLD_ROWS)
 
 $(T)/libdamage/%.result: tests/cases/libdamage/%.txt $(B)/lib/vibiasrings__tt_025C_1v80.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
 	@$(REC) python3 char/resim.py --damage $< $(B)/lib/vibiasrings__tt_025C_1v80.lib tt_025C_1v80 $(B) $(B)/libdamage/$*
