@@ -13,6 +13,7 @@ of its own (see "setup and hold" below), plus known-answer rows (ROWS).
           a table or a constraint of a copy of LIB changed; the check must FAIL on it.
 Standard library only.  Last line PASS or FAIL.
 """
+import hashlib
 import os
 import re
 import shutil
@@ -334,11 +335,23 @@ def capture_runs(cell, f, info, slew, build, work, offsets, strict=False):
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "tran %g %g" % (U / CONS_PTS, tend), "wrdata cons.txt " + " ".join(probes),
              "quit", ".endc"]
-    vbsim.spice(deck, work, "cons", lib)
-    w = vbsim.read_wrdata(os.path.join(work, "cons.txt"))
+    # The same deck gives the same Q: a deck already run (a damage case on a copy of a
+    # file whose flop timing is unchanged) is read back from BUILD/resim-cache.
+    key = hashlib.sha1("\n".join(deck).encode()).hexdigest()
+    cache = os.path.join(build, "resim-cache", key + ".q")
+    if os.path.exists(cache):
+        qs = [float(v) for v in open(cache).read().split()]
+    else:
+        vbsim.spice(deck, work, "cons", lib)
+        w = vbsim.read_wrdata(os.path.join(work, "cons.txt"))
+        qs = [w["v(q%d)" % k][-1] for k in range(len(offsets))]
+        os.makedirs(os.path.dirname(cache), exist_ok=True)
+        with open(cache + ".tmp%d" % os.getpid(), "w") as fh:
+            fh.write(" ".join("%.9g" % q for q in qs) + "\n")
+        os.replace(cache + ".tmp%d" % os.getpid(), cache)
     out = []
     for k, (edge, x, state) in enumerate(offsets):
-        q = w["v(q%d)" % k][-1]
+        q = qs[k]
         new = vdd if edge == "rise" else 0
         if strict and min(abs(q - new), abs(q - (vdd - new))) > 0.1 * vdd:
             raise Fail("%s: D %s at %+.4g ns: Q ends at %.3f V, neither level" % (cell, edge, x * 1e9, q))
