@@ -463,7 +463,7 @@ def char_ff(cell, c, corner, build, work, lef):
     states = [{"CLK": (s >> 2) & 1, "D": (s >> 1) & 1, "RESET_B": s & 1} for s in range(8)]
     deck += leak_copy(net, ["CLK", "D", "RESET_B"], 0)
     ctl = [".control"] + leak_ops([cell], {cell: states}, vdd)
-    ctl.append("save v(c0) v(q0) v(r1) v(q1) i(VM0) i(VM1) i(VC0) i(VR1)")
+    ctl.append("save v(c0) v(q0) v(r1) v(q1) i(VM0) i(VM1) i(VC0) i(VR1) i(VD0) i(VD1)")
     for i, sl in enumerate(slews):
         for j, ld in enumerate(loads):
             tr = sl / (HI_TH - LO_TH)
@@ -476,8 +476,9 @@ def char_ff(cell, c, corner, build, work, lef):
             ctl.append("alter @VD0[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T1 + tr + W, vdd, T1 + tr + W + fast))
             ctl.append("alter @VC0[pwl] = [ 0 0 %g 0 %g %g %g %g %g 0 %g 0 %g %g ]" % (
                 T1, T1 + tr, vdd, T1 + tr + 0.5 * W, vdd, T1 + tr + 0.5 * W + fast, T2, T2 + tr, vdd))
-            # k1: D 1, one fast CLK edge captures it, RESET_B falls at T2 with the slew
-            ctl.append("alter @VD1[pwl] = [ 0 %g 1 %g ]" % (vdd, vdd))
+            # k1: D rises (CLK low) at W / 4, one fast CLK edge captures it, RESET_B falls
+            # at T2 with the slew
+            ctl.append("alter @VD1[pwl] = [ 0 0 %g 0 %g %g ]" % (0.25 * W, 0.25 * W + fast, vdd))
             ctl.append("alter @VC1[pwl] = [ 0 0 %g 0 %g %g ]" % (T1, T1 + fast, vdd))
             ctl.append("alter @VR1[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T2, vdd, T2 + tr))
             ctl += ["alter CL0 = %g" % ld, "alter CL1 = %g" % ld]
@@ -499,7 +500,11 @@ def char_ff(cell, c, corner, build, work, lef):
                  ("ic", "FIND i(VM1) AT=%g" % (tend - 0.01 * W)),
                  ("s3", "FIND v(q1) AT=%g" % (T2 - 0.01 * W)),
                  ("s4", "FIND v(q1) AT=%g" % (tend - 0.01 * W)),
-                 ("qr", "INTEG i(VR1) FROM=%g TO=%g" % (T2, T2 + tr + 0.5 * W))]
+                 ("qr", "INTEG i(VR1) FROM=%g TO=%g" % (T2, T2 + tr + 0.5 * W)),
+                 # D's charge with CLK low (the master latch open to D: the larger load;
+                 # with CLK high D sees about a fifth of it)
+                 ("qdr", "INTEG i(VD1) FROM=%g TO=%g" % (0.25 * W, 0.75 * W + fast)),
+                 ("qdf", "INTEG i(VD0) FROM=%g TO=%g" % (T1 + tr + W, T1 + tr + 1.5 * W + fast))]
             fields = []
             for nm, spec in m:
                 ctl.append("meas tran %s %s" % (nm, spec))
@@ -538,6 +543,7 @@ def char_ff(cell, c, corner, build, work, lef):
         if i == 2 and j == 0:
             pincap["CLK"] = {"rise": abs(pt["qc"]) / vdd, "fall": abs(pt["qc"]) / vdd}
             pincap["RESET_B"] = {"rise": abs(pt["qr"]) / vdd, "fall": abs(pt["qr"]) / vdd}
+            pincap["D"] = {"rise": abs(pt["qdr"]) / vdd, "fall": abs(pt["qdf"]) / vdd}
     cons = constraints(cell, c, corner, net, work, pincap)
     return {"cell": cell, "kind": "ff", "corner": corner["name"], "slews": slews, "loads": loads,
             "leakage": leakage, "pincap": pincap, "clkq": Tq, "clear": Tc, "constraints": cons}
@@ -720,8 +726,10 @@ def cell_lib(res, c, corner, lef):
                 L += related(pins) + ["    }"]
     if c["kind"] == "comb":
         outs = [o for o, _ in c["funcs"]]
-        for p in [q for q in pins if q in res["pincap"]]:
-            cp = res["pincap"][p]
+        for p in [q for q, use, d in lpins if use == "SIGNAL" and d == "INPUT"]:
+            cp = res["pincap"].get(p)
+            if cp is None:                 # STA would read the default, 0 pF
+                raise Bad("%s %s: no capacitance measured for input %s" % (cell, corner["name"], p))
             L += ["    pin (%s) {" % p, "      direction : input;"] + related(pins)
             L += ["      capacitance : %s;" % num((cp["rise"] + cp["fall"]) / 2 * 1e12),
                   "      rise_capacitance : %s;" % num(cp["rise"] * 1e12),
@@ -751,10 +759,9 @@ def cell_lib(res, c, corner, lef):
             if p == "CLK":
                 L.append("      clock : true;")
             cp = res["pincap"].get(p)
-            if cp is None:
-                cp = res["pincap"]["CLK"] if False else None
-            if cp is not None:
-                L += ["      capacitance : %s;" % num((cp["rise"] + cp["fall"]) / 2 * 1e12)]
+            if cp is None:                 # STA would read the default, 0 pF
+                raise Bad("%s %s: no capacitance measured for input %s" % (cell, corner["name"], p))
+            L += ["      capacitance : %s;" % num((cp["rise"] + cp["fall"]) / 2 * 1e12)]
             if p == "D":
                 for typ, a, b in (("setup_rising", "setup_rise", "setup_fall"), ("hold_rising", "hold_rise", "hold_fall")):
                     L += ["      timing () {", "        related_pin : \"CLK\";", "        timing_type : %s;" % typ,

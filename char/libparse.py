@@ -1,6 +1,6 @@
 """Read a Liberty file back with liberty-parser (PyPI, pinned in char/requirements.txt):
 every cell has area and leakage, every signal pin its related power, ground and bias
-pins, every timing group its tables.  Runs in the venv `make` builds in $(B)/venv.
+pins, every input pin its capacitance, every timing group its tables.  Runs in the venv `make` builds in $(B)/venv.
   $(B)/venv/bin/python char/libparse.py LIB
 """
 import os
@@ -43,6 +43,9 @@ def main():
             for b in bias:
                 if pg.get(b) not in ("nwell", "pwell"):
                     bad.append("%s: bias pin %s has pg_type %s" % (pn, b, pg.get(b)))
+            if str(p.get("direction")) == "input" and p.get("capacitance") is None:
+                bad.append("%s: input pin without capacitance (STA would load its net with "
+                           "default_input_pin_cap)" % pn)
             for t in p.get_groups("timing"):
                 for tab in t.groups:
                     vals = tab.get_array("values")

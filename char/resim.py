@@ -378,6 +378,183 @@ def boundaries(cell, f, info, slew, build, work):
     return {k: (lo[k] + hi[k]) / 2 for k in keys}
 
 
+# ---- input pin capacitance ------------------------------------------------------------
+# Each input pin of each cell: one copy per state, the pin driven by an ideal ramp (the
+# file's middle table slew) up and back down, the other inputs at each state in which the
+# pin switches an output (a flop: D with CLK low, CLK with D high, the clear pin with Q
+# high); the charge the ramp source delivers over each edge (trapezoid sum over the
+# written waveform) divided by VPWR.  The file's capacitance (the mean of the two edges)
+# and its rise_/fall_capacitance must lie within CAP_TOL of the range over the states.
+CAP_TOL = 0.10
+
+
+def cap_items(text):
+    """[(cell, pin, side state {pin: 0/1}, {capacitance attrs}, settle time)]."""
+    items = []
+    for cn, body, _, _ in groups(text, "cell"):
+        cell = cn[4:] if cn.startswith("vb__") else cn
+        pins = [(p, pb) for p, pb, _, _ in groups(body, "pin")]
+        ins = [p for p, pb in pins if attr(pb, "direction") == "input"]
+        if not ins:
+            continue
+        delays = []
+        for p, pb in pins:
+            for _, tb, _, _ in groups(pb, "timing"):
+                for t in ("cell_rise", "cell_fall"):
+                    tab = table(tb, t)
+                    if tab:
+                        delays.append(tab[2][PT][PT] * 1e-9)
+        settle = 10 * max(delays) if delays else None
+        ffs = groups(body, "ff")
+        fclk = attr(ffs[0][1], "clocked_on") if ffs else None
+        fdata = attr(ffs[0][1], "next_state") if ffs else None
+        fclr = re.fullmatch(r"(!?)\s*(\w+)", attr(ffs[0][1], "clear") or "") if ffs else None
+        funcs = [attr(pb, "function") for p, pb in pins if attr(pb, "direction") == "output"]
+        for p, pb in pins:
+            if attr(pb, "direction") != "input":
+                continue
+            caps = {k: float(v) * 1e-12 for k in ("capacitance", "rise_capacitance", "fall_capacitance")
+                    for v in [attr(pb, k)] if v is not None}
+            side = {q: 0 for q in ins if q != p}
+            if ffs:
+                inactive = (1 if fclr.group(1) else 0) if fclr else None
+                if fclr:
+                    side[fclr.group(2)] = inactive
+                if p == fclk:
+                    side[fdata] = 1
+                elif fclr and p == fclr.group(2):
+                    side = {fclk: 0, fdata: 1, "__q": 1}
+                else:
+                    side[fclk] = 0
+            else:
+                # every state of the other inputs in which the pin switches an output: a
+                # gate's charge depends on it (mux2_1 S: 4.2 or 5.6 fF)
+                others = [q for q in ins if q != p]
+                states = []
+                for code in range(2 ** len(others)):
+                    env = {q: (code >> i) & 1 for i, q in enumerate(others)}
+                    if any(f and f != "IQ" and feval(f, dict(env, **{p: 0})) != feval(f, dict(env, **{p: 1}))
+                           for f in funcs):
+                        states.append(env)
+                for env in states or [side]:
+                    items.append((cell, p, env, caps, settle))
+                continue
+            items.append((cell, p, side, caps, settle))
+    return items
+
+
+def cap_bench(items, info, slew, build, work):
+    """{(cell, pin): (rise charge / VPWR, fall charge / VPWR)} (F), one transient."""
+    vbsim = load_sim()
+    lib = vbsim.pdk_lib()
+    vdd = info["VPWR"]
+    ramp = slew / 0.6
+    settle = max(max(it[4] or 0 for it in items), 4 * ramp)
+    t0, t1 = settle / 2, settle / 2 + ramp + settle
+    tend = t1 + ramp + settle
+    deck = ["* input capacitance", ".lib \"%s\" %s" % (lib, info["model"]), ".temp %g" % info["temp"],
+            ".option gmin=1e-15", "VDD vdd 0 %g" % vdd, "VPBS vpb 0 %g" % info["VPB"],
+            "VNBS vnb 0 %g" % info["VNB"]]
+    done, probes = set(), []
+    for k, (cell, pin, side, caps, _) in enumerate(items):
+        net = vbsim.Netlist(vbsim.pex_path(build, cell), cell, "vb__" + cell)
+        if cell not in done:
+            deck.append(net.text)
+            done.add(cell)
+        nodes = {"VPWR": "vdd", "VGND": "0", "VPB": "vpb", "VNB": "vnb", pin: "p%d" % k}
+        for q, v in side.items():
+            if q == "__q":
+                continue
+            nodes[q] = "vdd" if v else "0"
+        if side.get("__q"):                # a flop's clear pin: Q loaded with 1 before
+            c = [q for q in side if q not in ("__q",) and side[q] == 0][0]
+            deck.append("VC%d c%d 0 PWL(0 0 %g 0 %g %g %g %g %g 0)" % (
+                k, k, t0 / 4, t0 / 4 + ramp, vdd, t0 / 2, vdd, t0 / 2 + ramp))
+            nodes[c] = "c%d" % k
+        # the pin low until t0, up over the ramp, down at t1 (a clear pin: the other way)
+        lo, hi = (vdd, 0) if side.get("__q") else (0, vdd)
+        deck.append("VP%d p%d 0 PWL(0 %g %g %g %g %g %g %g %g %g)" % (
+            k, k, lo, t0, lo, t0 + ramp, hi, t1, hi, t1 + ramp, lo))
+        deck.append(net.inst("X%d" % k, nodes, "x%d" % k))
+        probes.append("i(VP%d)" % k)
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "tran %g %g" % (tend / RPTS, tend), "wrdata cap.txt " + " ".join(probes), "quit", ".endc"]
+    os.makedirs(work, exist_ok=True)
+    vbsim.spice(deck, work, "cap", lib)
+    w = vbsim.read_wrdata(os.path.join(work, "cap.txt"))
+    ts = w["time"]
+
+    def charge(i, a, b):
+        q = 0.0
+        for n in range(1, len(ts)):
+            if ts[n - 1] >= a and ts[n] <= b:
+                q += (i[n] + i[n - 1]) / 2 * (ts[n] - ts[n - 1])
+        return abs(q)
+    out = []
+    for k, (cell, pin, side, caps, _) in enumerate(items):
+        i = w["i(vp%d)" % k] if "i(vp%d)" % k in w else w["i(VP%d)" % k]
+        first, second = charge(i, t0, t1) / vdd, charge(i, t1, tend) / vdd
+        out.append((second, first) if side.get("__q") else (first, second))
+    return out
+
+
+def span(xs):
+    """'a' or 'lo-hi' in fF."""
+    lo, hi = min(xs) * 1e15, max(xs) * 1e15
+    return "%.4g" % lo if "%.4g" % lo == "%.4g" % hi else "%.4g-%.4g" % (lo, hi)
+
+
+def check_pincaps(libpath, corner, build, work):
+    text = open(libpath).read()
+    info = lib_info(text)
+    m = re.search(r"index_1\s*\(\s*\"([^\"]*)\"", text)
+    if not m:
+        raise Fail("no table index in %s" % libpath)
+    slew = float(m.group(1).split(",")[PT]) * 1e-9
+    items = cap_items(text)
+    if not items:
+        raise Fail("no input pin in %s" % libpath)
+    # one transient per bucket of cells whose settling times lie within 8 x of each other
+    order = sorted(items, key=lambda it: it[4] or 0)
+    got, bucket, nrun = [], [], 0
+    for n, it in enumerate(order):
+        bucket.append(it)
+        if n + 1 == len(order) or (order[n + 1][4] or 0) > 8 * max(min(b[4] or 0 for b in bucket), 1e-15):
+            got += cap_bench(bucket, info, slew, build, os.path.join(work, "run%d" % nrun))
+            bucket, nrun = [], nrun + 1
+    items = order
+    bad, lines, worst = [], [], (0, "")
+    meas = {}                       # (cell, pin) -> [(rise, fall)] over its states
+    for k, (cell, pin, side, caps, _) in enumerate(items):
+        meas.setdefault((cell, pin), (caps, []))[1].append(got[k])
+    for (cell, pin), (caps, rf) in meas.items():
+        if "capacitance" not in caps:
+            bad.append("%s %s: no capacitance (the bench draws %s fF)" % (
+                cell, pin, span([(r + f) / 2 for r, f in rf])))
+            continue
+        for k, sims in (("capacitance", [(r + f) / 2 for r, f in rf]), ("rise_capacitance", [r for r, f in rf]),
+                        ("fall_capacitance", [f for r, f in rf])):
+            if k not in caps:
+                continue
+            lo, hi = min(sims), max(sims)
+            v = caps[k]
+            err = (lo - v) / lo if v < lo else (v - hi) / hi if v > hi else 0.0
+            lines.append("%s %s %s %s: file %.4g fF, bench %s fF%s" % (
+                cell, corner, pin, k, v * 1e15, span(sims), " (%.1f %% outside)" % (100 * err) if err else ""))
+            if err > worst[0]:
+                worst = (err, "%s %s %s" % (cell, pin, k))
+            if err > CAP_TOL:
+                bad.append("%s %s %s %.4g fF vs %s fF on the bench (%.0f %% outside)" % (
+                    cell, pin, k, v * 1e15, span(sims), 100 * err))
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "report.txt"), "w") as fh:
+        fh.write("\n".join(lines + ["problem: " + b for b in bad]) + "\n")
+    if bad:
+        return "FAIL pincap %s: %s%s" % (corner, bad[0], " (+%d more)" % (len(bad) - 1) if len(bad) > 1 else "")
+    return "PASS pincap %s: %d input pins within %d %% of the bench's range over their states " \
+           "(worst %.1f %% outside, %s)" % (corner, len(meas), CAP_TOL * 100, worst[0] * 100, worst[1])
+
+
 def read_rows(path, corner):
     """Rows of a known-answer file for CORNER: [(edge, x s, state, captured)]."""
     rows = []
@@ -533,8 +710,10 @@ def damage(case, libpath, corner, build, work):
     """tests/cases/libdamage/CASE.txt on a copy of LIB; '# cell:' and either
     '# table: NAME' + '# factor: F' (that table of the cell's resim arc scaled: resim must
     fail naming it) or '# constraint: TIMING_TYPE ENTRY = VALUE' / '# constraint:
-    TIMING_TYPE swap' (a scalar set in ns, or the rise and fall entries exchanged) and
-    '# expect: TEXT' (a problem the constraint check must name; PASS: it must pass)."""
+    TIMING_TYPE swap' (a scalar set in ns, or the rise and fall entries exchanged) or
+    '# pincap: PIN FACTOR' / '# pincap: PIN drop' (the pin's capacitance attributes scaled
+    or removed), and '# expect: TEXT' (a problem the constraint or pin capacitance check
+    must name; PASS: it must pass; with '# check: libparse', text of libparse's verdict)."""
     hdr = {}
     for line in open(case):
         m = re.match(r"#\s*(\w+):\s*(.*\S)", line)
@@ -548,10 +727,11 @@ def damage(case, libpath, corner, build, work):
             break
     else:
         raise Fail("%s has no cell vb__%s" % (libpath, hdr["cell"]))
-    if "constraint" in hdr:
+    if "constraint" in hdr or "pincap" in hdr:
         if "expect" not in hdr:
             raise Fail("%s has no '# expect:' line" % case)
-        nbody = edit_constraint(body, hdr["constraint"])
+        nbody = edit_constraint(body, hdr["constraint"]) if "constraint" in hdr else \
+            edit_pincap(body, hdr["pincap"])
     else:
         for k in ("table", "factor"):
             if k not in hdr:
@@ -565,8 +745,16 @@ def damage(case, libpath, corner, build, work):
     with open(dlib, "w") as f:
         f.write(ntext)
     name = os.path.splitext(os.path.basename(case))[0]
-    if "constraint" in hdr:
-        verdict = check_constraints(dlib, corner, build, work)
+    if hdr.get("check") == "libparse":
+        r = subprocess.run([os.path.join(build, "venv", "bin", "python"),
+                            os.path.join(ROOT, "char", "libparse.py"), dlib],
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        verdict = (r.stdout.strip().splitlines() or ["FAIL libparse: no output (%s)" % r.stderr.strip()])[-1]
+        if verdict.startswith("FAIL") and hdr["expect"] in verdict:
+            return "PASS libdamage %s: libparse caught it (%s)" % (name, verdict[5:])
+        return "FAIL libdamage %s: libparse did not name '%s' (%s)" % (name, hdr["expect"], verdict)
+    if "constraint" in hdr or "pincap" in hdr:
+        verdict = (check_constraints if "constraint" in hdr else check_pincaps)(dlib, corner, build, work)
         probs = [l[9:] for l in open(os.path.join(work, "report.txt")).read().splitlines()
                  if l.startswith("problem: ")]
         if hdr["expect"] == "PASS":
@@ -574,8 +762,9 @@ def damage(case, libpath, corner, build, work):
             return "%s libdamage %s: %s (%s)" % ("PASS" if ok else "FAIL", name,
                                                  "passes as it must" if ok else "must pass", verdict)
         if verdict.startswith("FAIL") and any(hdr["expect"] in p for p in probs):
-            return "PASS libdamage %s: the constraint check caught it (%s)" % (
-                name, [p for p in probs if hdr["expect"] in p][0])
+            return "PASS libdamage %s: the %s check caught it (%s)" % (
+                name, "constraint" if "constraint" in hdr else "pin capacitance",
+                [p for p in probs if hdr["expect"] in p][0])
         return "FAIL libdamage %s: not caught as '%s' (%s)" % (name, hdr["expect"], verdict)
     verdict = check(dlib, corner, build, work)
     if verdict.startswith("FAIL") and ("%s cell_" % hdr["cell"]) in verdict:
@@ -598,6 +787,23 @@ def scale_table(cell, body, name, fac):
                          lambda m: "%.4g" % (float(m.group(0)) * fac), b[vi + 6:]).join(["values", ""])
     ntb = tb[:ts] + tb[ts:te].replace(b, nb, 1) + tb[te:]
     return body.replace(tb, ntb, 1)
+
+
+def edit_pincap(body, spec):
+    """BODY with pin PIN's capacitance attributes scaled ('PIN FACTOR') or removed ('PIN drop')."""
+    w = spec.split()
+    for pn, pb, ps, pe in groups(body, "pin"):
+        if pn != w[0]:
+            continue
+        if w[1:] == ["drop"]:
+            nb = re.sub(r"\n\s*(rise_|fall_)?capacitance\s*:[^;]*;", "", pb)
+        elif len(w) == 2:
+            nb = re.sub(r"(\b(?:rise_|fall_)?capacitance\s*:\s*)([-0-9.eE+]+)",
+                        lambda m: m.group(1) + "%.4g" % (float(m.group(2)) * float(w[1])), pb)
+        else:
+            raise Fail("pincap edit '%s': want 'PIN FACTOR' or 'PIN drop'" % spec)
+        return body[:ps] + body[ps:pe].replace(pb, nb, 1) + body[pe:]
+    raise Fail("no pin %s" % w[0])
 
 
 def edit_constraint(body, spec):
@@ -631,6 +837,10 @@ def main(argv):
     try:
         if len(argv) == 6 and argv[0] == "--damage":
             print(damage(*argv[1:]))
+        elif len(argv) == 5 and argv[0] == "--pincap":
+            if not os.path.exists(argv[1]):
+                raise Fail("no file %s" % argv[1])
+            print(check_pincaps(*argv[1:]))
         elif len(argv) in (5, 6) and argv[0] == "--constraints":
             for f in argv[1:2] + argv[5:]:
                 if not os.path.exists(f):

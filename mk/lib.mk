@@ -6,10 +6,12 @@
 #   make lib LIB_CORNERS="tt_025C_1v80"
 # Checks (RESULTS): fresh (committed = regenerated), sta (OpenSTA read_liberty),
 # libparse (liberty-parser, pinned, in $(B)/venv), resim (an independent transient per
-# cell lands within 10 % of the table), constraints (every file with a flop: its setup and
-# hold entries against boundaries an independent bench bisects, and the known-answer rows
-# of tests/fixtures/hold/c-hold.rows), libdamage (a halved delay, swapped or shifted
-# constraints must fail).
+# cell lands within 10 % of the table), pincap (every file: each input pin's capacitance
+# within 10 % of an independent bench's range over the pin's switching states),
+# constraints (every file with a flop: its setup and hold entries against boundaries an
+# independent bench bisects, and the known-answer rows of tests/fixtures/hold/c-hold.rows),
+# libdamage (a halved delay, swapped or shifted constraints, a dropped or scaled pin
+# capacitance must fail).
 LIB_ALL      := $(shell awk '{sub(/\#.*/,"")} NF {print $$1}' char/corners.cfg)
 LIB_CORNERS  ?= $(LIB_ALL)
 # the build's LEF (pins, sizes), never the committed copy: make test writes no tracked file
@@ -55,6 +57,7 @@ LIB_RESULTS := \
   $(LIB_ALL:%=$(T)/fresh/vibiasrings__%.lib.result) \
   $(LIB_ALL:%=$(T)/sta/%.result) $(LIB_ALL:%=$(T)/libparse/%.result) \
   $(LIB_RESIM:%=$(T)/resim/%.result) $(LIB_FF:%=$(T)/constraints/%.result) \
+  $(LIB_ALL:%=$(T)/pincap/%.result) \
   $(LIB_DAMAGE:%=$(T)/libdamage/%.result)
 RESULTS += $(LIB_RESULTS)
 
@@ -70,10 +73,13 @@ $(T)/libparse/%.result: $(B)/lib/vibiasrings__%.lib $(B)/venv/.ok char/libparse.
 $(T)/resim/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
 	@$(REC) python3 char/resim.py $< $* $(B) $(B)/resim/$*
 
+$(T)/pincap/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
+	@$(REC) python3 char/resim.py --pincap $< $* $(B) $(B)/pincap/$*
+
 $(T)/constraints/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(HOLD_ROWS) $(B)/pex/dfrtp_1.ok
 	@$(REC) python3 char/resim.py --constraints $< $* $(B) $(B)/constraints/$* $(HOLD_ROWS)
 
 # after the tt constraints check: a constraint case reads that bench's runs back (resim-cache)
-$(T)/libdamage/%.result: tests/cases/libdamage/%.txt $(B)/lib/vibiasrings__tt_025C_1v80.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok) | $(T)/constraints/tt_025C_1v80.result
+$(T)/libdamage/%.result: tests/cases/libdamage/%.txt $(B)/lib/vibiasrings__tt_025C_1v80.lib char/resim.py char/libparse.py $(B)/venv/.ok $(CELLS:%=$(B)/pex/%.ok) | $(T)/constraints/tt_025C_1v80.result
 	@$(REC) python3 char/resim.py --damage $< $(B)/lib/vibiasrings__tt_025C_1v80.lib tt_025C_1v80 $(B) $(B)/libdamage/$*
 # ==== end of Liberty views ===========================================================

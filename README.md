@@ -92,7 +92,8 @@ seconds and span per check folder and build step) and the wall time of the run.
 | pex-estimate | each net's extracted total within -10..+20 % of an estimate from the layout's areas, fringe and facing edges with the tech file's coefficients (`verify/capest.py`) | each cell, the two kit cells, each macro |
 | sim | ngspice on the Magic R+C extraction against the Verilog model run in Icarus, at tt and ss (`make sim`) | each cell; `tests/cases/simdamage/` must fail |
 | fresh | committed `docs/`, `reports/`, `lef/` and `lib/` equal what the sources generate | |
-| sta, libparse | OpenSTA `read_liberty` (no error or warning); liberty-parser in `$(B)/venv` reads every file, pg/bias pins checked | `lib/*.lib` |
+| sta, libparse | OpenSTA `read_liberty` (no error or warning); liberty-parser in `$(B)/venv` reads every file, pg/bias pins checked, every input pin has a capacitance | `lib/*.lib` |
+| pincap | every Liberty file: each input pin's capacitance (and rise/fall) within 10 % of what an independent bench draws (charge over an edge / VPWR) over the states in which the pin switches an output | `lib/*.lib` |
 | resim | an independent transient per cell at a table point lands within 10 % of the table; a halved delay (`tests/cases/libdamage/`) must fail it | `lib/` at tt 1.8 V and 0.4 V |
 | constraints | every Liberty file with dfrtp_1: each D edge's setup and hold entries against the capture boundary an independent bench bisects (entry at most 2 ps inside it, at most max(8 ps, 20 %) outside), setup + hold >= 0 per edge, and the known-answer rows of `tests/fixtures/hold/c-hold.rows` | `lib/` at tt, ss, ff 1.8 V and tt 0.9 V |
 | clean | run last (`verify/clean.py`): `git status --porcelain` empty and no tracked file written after the run's start; every `.spiceinit` under the build folder ends with `set num_threads=1` and every folder with an ngspice deck has one; no tracked file names `PDK_ROOT`, the checkout, `HOME` or the temp folder. `tests/cases/cleandamage/` must fail each for its cause, one just past each limit and one just inside | the checkout, `$(B)` |
@@ -110,7 +111,7 @@ that caught it, and a case no check catches fails the run.
 | `tests/cases/damage/` | li1, poly and met1 spacing cut below the rule (Magic DRC and KLayout); an li1 shape legal but inside the margin (margin); the only contact of inv_1's input, and dfrtp_1's single RESET_B mcon from `reports/single_contacts.md`, removed; nand2_1's input B and buf_8's stage link cut; mux2_1 A0/A1, dfrtp_1 D/CLK and nand2_lvt_1 A/B swapped; schmitt_inv_1's feedback cut; the tap's n-tap contacts removed; a tapbias p-tap moved onto VGND (LVS, and island LVS); bd_inv_1's input cut from its p-well (LVS) |
 | `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands: a cell held to a band it misses, and bands reaching into another level's reading (refused; 5 mV inside passes) |
 | `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net; one mcon moved one grid step, one cell's mcons or every cell's left out (lefpins, each naming the cell and cause) |
-| `tests/cases/libdamage/` | a Liberty delay halved (resim); dfrtp_1's hold entries on the swapped D edges, one entry just past and just inside each limit, a negative setup + hold (constraints) |
+| `tests/cases/libdamage/` | a Liberty delay halved (resim); dfrtp_1's hold entries on the swapped D edges, one entry just past and just inside each limit, a negative setup + hold (constraints); dfrtp_1's D capacitance left out (libparse), halved, and just past and inside 10 % on each side (pincap) |
 | `tests/cases/pexdamage/` | the old ground-only extraction (pex-estimate, on inv_1, nand2_1, tgsw_1, dfrtp_1); extresist's coupling counted twice and an internal node's capacitance dropped (pex-complete); one net just past 3 % above and below, and just past each edge of the estimate band |
 | `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof), its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) and its access VPWR straps left out (LVS, and the proof's floating-node check) |
 | `tests/cases/xordamage/` | a kit cell's diff and poly traced into a copy of the library (`verify/xor_trace.py`) must be found, naming only that cell and its kit cell: inv_1 into inv_1 as drawn among all the cells as built, nand2_1 into our wider nand2_1 moved and mirrored, buf_2 with tops together, the kit's tap into our tap; one diff, poly or tap shape of a trace one grid step (0.005 um) longer is not equal and passes |
