@@ -244,10 +244,19 @@ def pin_order(cell, lef):
     return [p for p, use, _ in lef[cell][2] if use == "SIGNAL"]
 
 
+def leak_meters(n):
+    """The supplies of leakage copy n, each through its own 0 V meter: VPWR (VL<n>), VPB
+    (VLB<n>) and VNB (VLN<n>).  A cell's leakage is the power all of them deliver: the
+    off drains' junction current to the wells flows through VPB/VNB, in a plain row from
+    VPWR/VGND through the tap cells, and is most of it (inv_1 with A high: 2.7 pW from
+    VPB, 0.008 pW from VPWR)."""
+    return ["VL%d vdd lvp%d 0" % (n, n), "VLB%d vpb lvb%d 0" % (n, n), "VLN%d vnb lvn%d 0" % (n, n)]
+
+
 def leak_copy(net, ins, n):
-    """Leakage copy n: every input from its own DC source (VLS<n>_<pin>), VPWR metered by VL<n>."""
-    nodes = {"VGND": "0", "VPB": "vpb", "VNB": "vnb", "VPWR": "lvp%d" % n}
-    out = ["VL%d vdd lvp%d 0" % (n, n)]
+    """Leakage copy n: every input from its own DC source (VLS<n>_<pin>), supplies metered."""
+    nodes = {"VGND": "0", "VPB": "lvb%d" % n, "VNB": "lvn%d" % n, "VPWR": "lvp%d" % n}
+    out = leak_meters(n)
     for p in ins:
         nodes[p] = "ls%d_%s" % (n, p.lower())
         out.append("VLS%d_%s ls%d_%s 0 0" % (n, p, n, p.lower()))
@@ -261,13 +270,13 @@ def static_copy(net, n):
     for p in ("VPWR", "VGND", "VPB", "VNB"):
         if p in net.alias and net.alias[p] not in taken:
             taken.add(net.alias[p])
-            nodes[p] = {"VPWR": "lvp%d" % n, "VGND": "0", "VPB": "vpb", "VNB": "vnb"}[p]
-    return ["VL%d vdd lvp%d 0" % (n, n), net.inst("XLEAK%d" % n, nodes, "lk%d" % n)]
+            nodes[p] = {"VPWR": "lvp%d" % n, "VGND": "0", "VPB": "lvb%d" % n, "VNB": "lvn%d" % n}[p]
+    return leak_meters(n) + [net.inst("XLEAK%d" % n, nodes, "lk%d" % n)]
 
 
 def leak_ops(cells, states, vdd):
     """An operating point per input-state index; every cell's leakage copy takes its
-    state of that index (or its last), and every VL current is echoed."""
+    state of that index (or its last), and its three supply currents are echoed."""
     out = []
     for s in range(max(len(states[c]) for c in cells)):
         for n, cell in enumerate(cells):
@@ -276,17 +285,25 @@ def leak_ops(cells, states, vdd):
         out.append("op")
         for n, cell in enumerate(cells):
             if s < len(states[cell]):
-                out += ["let lk = i(VL%d)" % n, "echo LEAK n=%d s=%d i=$&lk" % (n, s)]
+                out += ["let lk = i(VL%d)" % n, "let lkb = i(VLB%d)" % n, "let lkn = i(VLN%d)" % n,
+                        "echo LEAK n=%d s=%d i=$&lk ib=$&lkb in=$&lkn" % (n, s)]
         out.append("destroy all")
     return out
 
 
 def leak_values(log, cell, n, corner, states, vdd):
-    got = {int(d["s"]): d["i"] for d in values(log, "LEAK")
-           if d.get("s") is not None and d.get("n") == n}
-    if len(got) != len(states) or any(v is None for v in got.values()):
+    """[(state, power)]: VPWR, VPB and VNB, each its voltage times the current it delivers."""
+    got = {int(d["s"]): d for d in values(log, "LEAK") if d.get("s") is not None and d.get("n") == n}
+    if len(got) != len(states) or any(got[s].get(k) is None for s in got for k in ("i", "ib", "in")):
         raise Bad("%s %s: no operating point for every input state" % (cell, corner["name"]))
-    return [(states[s], vdd * abs(got[s])) for s in range(len(states))]
+    out = []
+    for s in range(len(states)):
+        d = got[s]
+        p = vdd * d["i"] + corner["vpb"] * d["ib"] + corner["vnb"] * d["in"]
+        if p < -1e-18:
+            raise Bad("%s %s: state %s: the supplies take %.3g W back" % (cell, corner["name"], states[s], -p))
+        out.append((states[s], max(p, 0.0)))
+    return out
 
 
 # ---- combinational cells ---------------------------------------------------------------
@@ -807,7 +824,9 @@ def lib_header(corner):
    each cell's drive (char/cells.cfg).
    internal_power: energy (pJ) drawn from VPWR per output transition, less C_load * VDD^2
    for an output rise (OpenSTA adds 1/2 C VDD^2 per transition as switching energy).
-   Leakage per input state (nW) from a DC operating point; cell_leakage_power is their mean.
+   Leakage per input state (nW) from a DC operating point: the power VPWR, VPB and VNB
+   deliver (each its voltage times its current: the body pins' junction current
+   included); cell_leakage_power is their mean.
    Schmitt cells (vb__schmitt_inv_1, vb__schmitt_buf_1): one table per edge; the edge
    switched by a rising input follows the upper threshold VT+, the other the lower VT-.
    Ternary cells (vb__sti_1, vb__pti_1, vb__nti_1, vb__sti_lvt_1): binary-compatible arcs

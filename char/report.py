@@ -12,8 +12,8 @@ Bench, one copy per cell: an ideal ramp drives a copy of the cell (shaping stage
 drives the cell under test; its output carries four copies of the same input pin (FO4).
 dfrtp_1: CLK -> Q, CLK shaped by vb__inv_1, four vb__inv_1 loads.  Delay 50 % -> 50 %,
 mean of the output rise and fall; energy = VPWR energy of the cell under test over one
-rise and one fall, halved; leakage = VPWR current x VDD at the end of each settled
-half, averaged.  Cells without a logic arc get leakage only.
+rise and one fall, halved; leakage = (VPWR + VPB current) x VDD in a DC operating
+point with the input low and one with it high, averaged.  Cells without a logic arc get leakage only.
 """
 import os
 import re
@@ -75,30 +75,31 @@ def run(build, tag):
             base = dict(pw)
             base.update({q: "vdd" if v else "0" for q, v in side.items()})
             deck.append(net.inst("XS%d" % n, dict(base, VPWR="vdd", **{p: "in", o: "a%d" % n}), "s%d" % n))
-            deck.append("VM%d vdd m%d 0" % (n, n))
-            deck.append(net.inst("XU%d" % n, dict(base, VPWR="m%d" % n, **{p: "a%d" % n, o: "y%d" % n}), "u%d" % n))
+            deck += ["VM%d vdd m%d 0" % (n, n), "VB%d vdd b%d 0" % (n, n)]
+            deck.append(net.inst("XU%d" % n, dict(base, VPWR="m%d" % n, VPB="b%d" % n,
+                                                  **{p: "a%d" % n, o: "y%d" % n}), "u%d" % n))
             for j in range(4):
                 deck.append(net.inst("XF%d_%d" % (n, j), dict(base, VPWR="vdd", **{p: "y%d" % n}), "f%d_%d" % (n, j)))
             rows.append((cell, "A->%s" % o if p == "A" else "%s->%s" % (p, o), n))
         elif c["kind"] == "ff":
             inv = nets["inv_1"]
             deck.append(inv.inst("XS%d" % n, dict(pw, VPWR="vdd", A="in", Y="a%d" % n), "s%d" % n))
-            deck.append("VM%d vdd m%d 0" % (n, n))
+            deck += ["VM%d vdd m%d 0" % (n, n), "VB%d vdd b%d 0" % (n, n)]
             deck.append("VR%d r%d 0 PWL(0 0 %g 0 %g %g)" % (n, n, tr / 2, tr, vdd))
             deck.append("VD%d d%d 0 PWL(0 %g %g %g %g 0)" % (n, n, vdd, W + W / 2, vdd, W + W / 2 + tr))
             # CLK = !in: rises at the input's fall (t ~ W) and again at 4 W; use the first
-            deck.append(net.inst("XU%d" % n, dict(pw, VPWR="m%d" % n, CLK="a%d" % n, D="d%d" % n,
+            deck.append(net.inst("XU%d" % n, dict(pw, VPWR="m%d" % n, VPB="b%d" % n, CLK="a%d" % n, D="d%d" % n,
                                                   RESET_B="r%d" % n, Q="y%d" % n), "u%d" % n))
             for j in range(4):
                 deck.append(inv.inst("XF%d_%d" % (n, j), dict(pw, VPWR="vdd", A="y%d" % n), "f%d_%d" % (n, j)))
             rows.append((cell, "CLK->Q", n))
         else:
-            deck.append("VM%d vdd m%d 0" % (n, n))
+            deck += ["VM%d vdd m%d 0" % (n, n), "VB%d vdd b%d 0" % (n, n)]
             nodes, taken = {}, set()
             for p in ("VPWR", "VGND", "VPB", "VNB"):
                 if p in net.alias and net.alias[p] not in taken:
                     taken.add(net.alias[p])
-                    nodes[p] = {"VPWR": "m%d" % n, "VGND": "0", "VPB": "vdd", "VNB": "0"}[p]
+                    nodes[p] = {"VPWR": "m%d" % n, "VGND": "0", "VPB": "b%d" % n, "VNB": "0"}[p]
             deck.append(net.inst("XU%d" % n, nodes, "u%d" % n))
             rows.append((cell, None, n))
     meas = []
@@ -113,13 +114,14 @@ def run(build, tag):
                      ("df_%d" % n, "TRIG v(a%d) VAL=%g %s=1 TARG v(y%d) VAL=%g FALL=1" % (n, vdd / 2, ef, n, vdd / 2))]
         meas += [("e_%d" % n, "INTEG i(VM%d) FROM=0 TO=%g" % (n, t2))]
     ctl = [".control"]
-    # leakage: DC operating points with the input low, then high (VPWR current of each
-    # cell under test); then the transient
+    # leakage: DC operating points with the input low, then high (the VPWR and VPB
+    # currents of each cell under test: the off drains' junction current to the nwell
+    # flows through VPB; VNB is at 0 V); then the transient
     for lv, val in ((1, 0), (2, vdd)):
         ctl.append("alter @VIN[pulse] = [ %g %g %g %g %g %g %g ]" % (val, val, tr, tr, tr, W - tr, 4 * W))
         ctl.append("op")
         for _, _, n in rows:
-            ctl += ["let lk = i(VM%d)" % n, "echo RV l%d_%d=$&lk" % (lv, n)]
+            ctl += ["let lk = i(VM%d) + i(VB%d)" % (n, n), "echo RV l%d_%d=$&lk" % (lv, n)]
         ctl.append("destroy all")
     ctl.append("alter @VIN[pulse] = [ 0 %g %g %g %g %g %g ]" % (vdd, tr, tr, tr, W - tr, 4 * W))
     ctl += ["save " + " ".join(sorted(set(
@@ -193,7 +195,9 @@ def main(argv):
              "driven by a copy of itself from an ideal ramp, loaded by four copies of the same input "
              "(dfrtp_1: CLK -> Q, CLK through vb__inv_1, four vb__inv_1 loads); delay 50 % -> 50 %. "
              "Energy: VPWR energy of the cell under test over one rise and one fall, halved. Leakage: "
-             "VPWR current x VDD at a DC operating point, mean of the bench input low and high (ternary cells: "
+             "(VPWR + VPB current) x VDD at a DC operating point (VPB carries the off drains' junction current "
+             "to the nwell; in a plain row the tap cells tie it to VPWR), mean of the bench input low and "
+             "high (ternary cells: "
              "binary levels only). Cells without a logic arc: leakage only.\n\n")
     text += table(hi, 1.8)
     text += ("\n## Near-threshold cells at tt, 25 C, 0.4 V\n\nSame bench, same run for the four rows; "

@@ -555,6 +555,125 @@ def check_pincaps(libpath, corner, build, work):
            "(worst %.1f %% outside, %s)" % (corner, len(meas), CAP_TOL * 100, worst[0] * 100, worst[1])
 
 
+# ---- leakage ---------------------------------------------------------------------------
+# Each cell and each of its leakage_power states: one copy, every input from its own DC
+# source, VPWR, VPB and VNB each from its own source at the file's voltage_map; one DC
+# operating point.  Leakage = the power the three deliver (voltage x current each; VGND
+# is 0 V); against each leakage_power value and cell_leakage_power (the mean).  A flop's
+# states with its clear released are left out (see leak_items), and with them its mean.
+LEAK_TOL = 0.10
+
+
+def leak_items(text):
+    """[(cell, {pin: 0/1}, value W)] of the states the bench compares, {cell:
+    cell_leakage_power W} of the cells whose every state it compares, and [(cell, when)]
+    of the states it leaves out: a flop's with its clear released, in which its inputs do
+    not fix what it holds (a DC operating point lands on either value, and which one is
+    the solver's choice: at ff_n40C_1v95 two benches differ by 40 %)."""
+    items, means, left = [], {}, []
+    for cn, body, _, _ in groups(text, "cell"):
+        cell = cn[4:] if cn.startswith("vb__") else cn
+        ffs = groups(body, "ff")
+        clr = re.fullmatch(r"(!?)\s*(\w+)", attr(ffs[0][1], "clear") or "") if ffs else None
+        v = attr(body, "cell_leakage_power")
+        if v is not None and not ffs:
+            means[cell] = float(v) * 1e-9
+        for _, lb, _, _ in groups(body, "leakage_power"):
+            when, val = attr(lb, "when"), attr(lb, "value")
+            st = {}
+            for term in (when or "").split("&"):
+                term = term.strip()
+                if term:
+                    st[term.lstrip("!")] = 0 if term.startswith("!") else 1
+            if ffs and not (clr and st.get(clr.group(2)) == (0 if clr.group(1) else 1)):
+                left.append((cell, when))
+                continue
+            items.append((cell, st, float(val) * 1e-9))
+    return items, means, left
+
+
+def leak_bench(items, info, build, work):
+    """[power W] per item, one operating point."""
+    vbsim = load_sim()
+    lib = vbsim.pdk_lib()
+    deck = ["* leakage", ".lib \"%s\" %s" % (lib, info["model"]), ".temp %g" % info["temp"],
+            ".option gmin=1e-15"]
+    done = set()
+    for k, (cell, st, _) in enumerate(items):
+        net = vbsim.Netlist(vbsim.pex_path(build, cell), cell, "vb__" + cell)
+        if cell not in done:
+            deck.append(net.text)
+            done.add(cell)
+        nodes, taken = {}, set()
+        for p in ("VPWR", "VGND", "VPB", "VNB"):
+            # pins Magic merged (the tap: VPWR = VPB, VNB = VGND) are one net: driven once
+            if p in net.alias and net.alias[p] not in taken:
+                taken.add(net.alias[p])
+                if p == "VGND":
+                    nodes[p] = "0"
+                else:
+                    nodes[p] = "s%d_%s" % (k, p)
+                    deck.append("V%d_%s s%d_%s 0 %g" % (k, p, k, p, info[p]))
+        for p, v in st.items():
+            nodes[p] = "vin%d_%s" % (k, p)
+            deck.append("VI%d_%s vin%d_%s 0 %g" % (k, p, k, p, v * info["VPWR"]))
+        deck.append(net.inst("X%d" % k, nodes, "x%d" % k))
+    deck += [".control", "set num_threads=1", "op"]
+    for k in range(len(items)):
+        for p in ("VPWR", "VPB", "VNB"):
+            deck.append("echo LK %d %s $&i(V%d_%s)" % (k, p, k, p))
+    deck += ["quit", ".endc"]
+    os.makedirs(work, exist_ok=True)
+    log = vbsim.spice(deck, work, "leak", lib)
+    got = {}
+    for line in log.splitlines():
+        w = line.split()
+        if len(w) == 4 and w[0] == "LK":
+            got[(int(w[1]), w[2])] = float(w[3])
+    out = []
+    for k in range(len(items)):
+        # an ngspice source's current is positive into its + node: the cell draws -i
+        out.append(sum(-info[p] * got[(k, p)] for p in ("VPWR", "VPB", "VNB") if (k, p) in got))
+    return out
+
+
+def check_leakage(libpath, corner, build, work):
+    text = open(libpath).read()
+    info = lib_info(text)
+    items, means, left = leak_items(text)
+    if not items:
+        raise Fail("no leakage_power in %s" % libpath)
+    got = leak_bench(items, info, build, work)
+    bad, lines, worst = [], [], (0, "")
+    per = {}
+    for (cell, st, v), sim in zip(items, got):
+        per.setdefault(cell, []).append(sim)
+        when = "&".join(("" if b else "!") + p for p, b in st.items()) or "-"
+        lines.append("%s %s %s: file %.4g pW, bench %.4g pW" % (cell, corner, when, v * 1e12, sim * 1e12))
+        err = abs(v - sim) / sim if sim > 0 else (0 if v == 0 else 1)
+        if err > worst[0]:
+            worst = (err, "%s %s" % (cell, when))
+        if err > LEAK_TOL:
+            bad.append("%s leakage_power when %s %.4g pW vs %.4g pW on the bench (%.0f %%)" % (
+                cell, when, v * 1e12, sim * 1e12, 100 * err))
+    for cell, vals in per.items():
+        if cell not in means:
+            continue
+        m = sum(vals) / len(vals)
+        if abs(means[cell] - m) > LEAK_TOL * m:
+            bad.append("%s cell_leakage_power %.4g pW vs %.4g pW on the bench" % (cell, means[cell] * 1e12, m * 1e12))
+    lines += ["%s %s %s: not compared (the flop's inputs do not fix what it holds)" % (c, corner, w)
+              for c, w in left]
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "report.txt"), "w") as fh:
+        fh.write("\n".join(lines + ["problem: " + b for b in bad]) + "\n")
+    if bad:
+        return "FAIL leakage %s: %s%s" % (corner, bad[0], " (+%d more)" % (len(bad) - 1) if len(bad) > 1 else "")
+    return "PASS leakage %s: %d states of %d cells within %d %% of the bench (VPWR, VPB and VNB " \
+           "counted; worst %.1f %%, %s)%s" % (corner, len(items), len(per), LEAK_TOL * 100, worst[0] * 100,
+                                              worst[1], "; %d flop states not compared" % len(left) if left else "")
+
+
 def read_rows(path, corner):
     """Rows of a known-answer file for CORNER: [(edge, x s, state, captured)]."""
     rows = []
@@ -712,8 +831,9 @@ def damage(case, libpath, corner, build, work):
     fail naming it) or '# constraint: TIMING_TYPE ENTRY = VALUE' / '# constraint:
     TIMING_TYPE swap' (a scalar set in ns, or the rise and fall entries exchanged) or
     '# pincap: PIN FACTOR' / '# pincap: PIN drop' (the pin's capacitance attributes scaled
-    or removed), and '# expect: TEXT' (a problem the constraint or pin capacitance check
-    must name; PASS: it must pass; with '# check: libparse', text of libparse's verdict)."""
+    or removed) or '# leakage: WHEN FACTOR' / '# leakage: cell FACTOR' (one state's
+    leakage_power or cell_leakage_power scaled), and '# expect: TEXT' (a problem the
+    constraint, pin capacitance or leakage check must name; PASS: it must pass; with '# check: libparse', text of libparse's verdict)."""
     hdr = {}
     for line in open(case):
         m = re.match(r"#\s*(\w+):\s*(.*\S)", line)
@@ -727,11 +847,12 @@ def damage(case, libpath, corner, build, work):
             break
     else:
         raise Fail("%s has no cell vb__%s" % (libpath, hdr["cell"]))
-    if "constraint" in hdr or "pincap" in hdr:
+    kind = [k for k in ("constraint", "pincap", "leakage") if k in hdr]
+    if kind:
         if "expect" not in hdr:
             raise Fail("%s has no '# expect:' line" % case)
-        nbody = edit_constraint(body, hdr["constraint"]) if "constraint" in hdr else \
-            edit_pincap(body, hdr["pincap"])
+        nbody = {"constraint": edit_constraint, "pincap": edit_pincap,
+                 "leakage": edit_leakage}[kind[0]](body, hdr[kind[0]])
     else:
         for k in ("table", "factor"):
             if k not in hdr:
@@ -753,8 +874,9 @@ def damage(case, libpath, corner, build, work):
         if verdict.startswith("FAIL") and hdr["expect"] in verdict:
             return "PASS libdamage %s: libparse caught it (%s)" % (name, verdict[5:])
         return "FAIL libdamage %s: libparse did not name '%s' (%s)" % (name, hdr["expect"], verdict)
-    if "constraint" in hdr or "pincap" in hdr:
-        verdict = (check_constraints if "constraint" in hdr else check_pincaps)(dlib, corner, build, work)
+    if kind:
+        verdict = {"constraint": check_constraints, "pincap": check_pincaps,
+                   "leakage": check_leakage}[kind[0]](dlib, corner, build, work)
         probs = [l[9:] for l in open(os.path.join(work, "report.txt")).read().splitlines()
                  if l.startswith("problem: ")]
         if hdr["expect"] == "PASS":
@@ -763,7 +885,7 @@ def damage(case, libpath, corner, build, work):
                                                  "passes as it must" if ok else "must pass", verdict)
         if verdict.startswith("FAIL") and any(hdr["expect"] in p for p in probs):
             return "PASS libdamage %s: the %s check caught it (%s)" % (
-                name, "constraint" if "constraint" in hdr else "pin capacitance",
+                name, {"constraint": "constraint", "pincap": "pin capacitance", "leakage": "leakage"}[kind[0]],
                 [p for p in probs if hdr["expect"] in p][0])
         return "FAIL libdamage %s: not caught as '%s' (%s)" % (name, hdr["expect"], verdict)
     verdict = check(dlib, corner, build, work)
@@ -787,6 +909,22 @@ def scale_table(cell, body, name, fac):
                          lambda m: "%.4g" % (float(m.group(0)) * fac), b[vi + 6:]).join(["values", ""])
     ntb = tb[:ts] + tb[ts:te].replace(b, nb, 1) + tb[te:]
     return body.replace(tb, ntb, 1)
+
+
+def edit_leakage(body, spec):
+    """BODY with the leakage_power value of state WHEN ('WHEN FACTOR'), or
+    cell_leakage_power ('cell FACTOR'), scaled."""
+    w = spec.split()
+    if len(w) != 2:
+        raise Fail("leakage edit '%s': want 'WHEN FACTOR' or 'cell FACTOR'" % spec)
+    scale = lambda m: m.group(1) + "%.4g" % (float(m.group(2)) * float(w[1]))
+    if w[0] == "cell":
+        return re.sub(r"(\bcell_leakage_power\s*:\s*)([-0-9.eE+]+)", scale, body, count=1)
+    for _, lb, ls, le in groups(body, "leakage_power"):
+        if attr(lb, "when") == w[0]:
+            nb = re.sub(r"(\bvalue\s*:\s*)([-0-9.eE+]+)", scale, lb, count=1)
+            return body[:ls] + body[ls:le].replace(lb, nb, 1) + body[le:]
+    raise Fail("no leakage_power when %s" % w[0])
 
 
 def edit_pincap(body, spec):
@@ -837,6 +975,10 @@ def main(argv):
     try:
         if len(argv) == 6 and argv[0] == "--damage":
             print(damage(*argv[1:]))
+        elif len(argv) == 5 and argv[0] == "--leakage":
+            if not os.path.exists(argv[1]):
+                raise Fail("no file %s" % argv[1])
+            print(check_leakage(*argv[1:]))
         elif len(argv) == 5 and argv[0] == "--pincap":
             if not os.path.exists(argv[1]):
                 raise Fail("no file %s" % argv[1])

@@ -7,11 +7,12 @@
 # Checks (RESULTS): fresh (committed = regenerated), sta (OpenSTA read_liberty),
 # libparse (liberty-parser, pinned, in $(B)/venv), resim (an independent transient per
 # cell lands within 10 % of the table), pincap (every file: each input pin's capacitance
-# within 10 % of an independent bench's range over the pin's switching states),
+# within 10 % of an independent bench's range over the pin's switching states), leakage
+# (every file: each state within 10 % of a DC operating point counting VPWR, VPB, VNB),
 # constraints (every file with a flop: its setup and hold entries against boundaries an
 # independent bench bisects, and the known-answer rows of tests/fixtures/hold/c-hold.rows),
 # libdamage (a halved delay, swapped or shifted constraints, a dropped or scaled pin
-# capacitance must fail).
+# capacitance, a scaled leakage must fail).
 LIB_ALL      := $(shell awk '{sub(/\#.*/,"")} NF {print $$1}' char/corners.cfg)
 LIB_CORNERS  ?= $(LIB_ALL)
 # the build's LEF (pins, sizes), never the committed copy: make test writes no tracked file
@@ -57,7 +58,7 @@ LIB_RESULTS := \
   $(LIB_ALL:%=$(T)/fresh/vibiasrings__%.lib.result) \
   $(LIB_ALL:%=$(T)/sta/%.result) $(LIB_ALL:%=$(T)/libparse/%.result) \
   $(LIB_RESIM:%=$(T)/resim/%.result) $(LIB_FF:%=$(T)/constraints/%.result) \
-  $(LIB_ALL:%=$(T)/pincap/%.result) \
+  $(LIB_ALL:%=$(T)/pincap/%.result) $(LIB_ALL:%=$(T)/leakage/%.result) \
   $(LIB_DAMAGE:%=$(T)/libdamage/%.result)
 RESULTS += $(LIB_RESULTS)
 
@@ -75,6 +76,9 @@ $(T)/resim/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pe
 
 $(T)/pincap/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
 	@$(REC) python3 char/resim.py --pincap $< $* $(B) $(B)/pincap/$*
+
+$(T)/leakage/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
+	@$(REC) python3 char/resim.py --leakage $< $* $(B) $(B)/leakage/$*
 
 $(T)/constraints/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(HOLD_ROWS) $(B)/pex/dfrtp_1.ok
 	@$(REC) python3 char/resim.py --constraints $< $* $(B) $(B)/constraints/$* $(HOLD_ROWS)

@@ -92,6 +92,7 @@ seconds and span per check folder and build step) and the wall time of the run.
 | pex-estimate | each net's extracted total within -10..+20 % of an estimate from the layout's areas, fringe and facing edges with the tech file's coefficients (`verify/capest.py`) | each cell, the two kit cells, each macro |
 | sim | ngspice on the Magic R+C extraction against the Verilog model run in Icarus, at tt and ss (`make sim`) | each cell; `tests/cases/simdamage/` must fail |
 | fresh | committed `docs/`, `reports/`, `lef/` and `lib/` equal what the sources generate | |
+| leakage | every Liberty file: each leakage_power state and cell_leakage_power within 10 % of an independent DC operating point that counts VPWR, VPB and VNB; not compared: dfrtp_1's four states with RESET_B high (its inputs do not fix what it holds, and a DC operating point lands on either value) and so its mean | `lib/*.lib` |
 | sta, libparse | OpenSTA `read_liberty` (no error or warning); liberty-parser in `$(B)/venv` reads every file, pg/bias pins checked, every input pin has a capacitance | `lib/*.lib` |
 | pincap | every Liberty file: each input pin's capacitance (and rise/fall) within 10 % of what an independent bench draws (charge over an edge / VPWR) over the states in which the pin switches an output | `lib/*.lib` |
 | resim | an independent transient per cell at a table point lands within 10 % of the table; a halved delay (`tests/cases/libdamage/`) must fail it | `lib/` at tt 1.8 V and 0.4 V |
@@ -111,7 +112,7 @@ that caught it, and a case no check catches fails the run.
 | `tests/cases/damage/` | li1, poly and met1 spacing cut below the rule (Magic DRC and KLayout); an li1 shape legal but inside the margin (margin); the only contact of inv_1's input, and dfrtp_1's single RESET_B mcon from `reports/single_contacts.md`, removed; nand2_1's input B and buf_8's stage link cut; mux2_1 A0/A1, dfrtp_1 D/CLK and nand2_lvt_1 A/B swapped; schmitt_inv_1's feedback cut; the tap's n-tap contacts removed; a tapbias p-tap moved onto VGND (LVS, and island LVS); bd_inv_1's input cut from its p-well (LVS) |
 | `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands: a cell held to a band it misses, and bands reaching into another level's reading (refused; 5 mV inside passes) |
 | `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net; one mcon moved one grid step, one cell's mcons or every cell's left out (lefpins, each naming the cell and cause) |
-| `tests/cases/libdamage/` | a Liberty delay halved (resim); dfrtp_1's hold entries on the swapped D edges, one entry just past and just inside each limit, a negative setup + hold (constraints); dfrtp_1's D capacitance left out (libparse), halved, and just past and inside 10 % on each side (pincap) |
+| `tests/cases/libdamage/` | a Liberty delay halved (resim); dfrtp_1's hold entries on the swapped D edges, one entry just past and just inside each limit, a negative setup + hold (constraints); dfrtp_1's D capacitance left out (libparse), halved, and just past and inside 10 % on each side (pincap); one leakage state of inv_1 halved, just past and inside 10 % on each side, and a cell_leakage_power of VPWR alone (leakage) |
 | `tests/cases/pexdamage/` | the old ground-only extraction (pex-estimate, on inv_1, nand2_1, tgsw_1, dfrtp_1); extresist's coupling counted twice and an internal node's capacitance dropped (pex-complete); one net just past 3 % above and below, and just past each edge of the estimate band |
 | `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof), its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) and its access VPWR straps left out (LVS, and the proof's floating-node check) |
 | `tests/cases/xordamage/` | a kit cell's diff and poly traced into a copy of the library (`verify/xor_trace.py`) must be found, naming only that cell and its kit cell: inv_1 into inv_1 as drawn among all the cells as built, nand2_1 into our wider nand2_1 moved and mirrored, buf_2 with tops together, the kit's tap into our tap; one diff, poly or tap shape of a trace one grid step (0.005 um) longer is not equal and passes |
@@ -195,7 +196,9 @@ tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (every row cell), tt_025C_0v90 (all but
 and nti_1, which reach no rail at 0.9 V), tt_025C_0v40 and ss_100C_0v40 (lvt cells and
 the physical cells), and tt_025C_1v80_rbb0v40 / _fbb0v40 (VNB -/+0.4 V, VPB VDD +/-0.4 V;
 ternary cells, tapbias, biasend). `char/char.py` is our own characterizer (stdlib):
-5 x 5 slew x load NLDM tables, internal power, leakage per input state, pin capacitance,
+5 x 5 slew x load NLDM tables, internal power, leakage per input state (the power VPWR,
+VPB and VNB deliver: most of it is the off drains' junction current into the wells, which
+in a plain row the tap cells return to VPWR and VGND), pin capacitance,
 dfrtp_1 clock-to-Q, clear, setup/hold and recovery/removal (rise_constraint bounds a
 rising D, fall_constraint a falling one, as Liberty reads them). Schmitt cells: the edge a
 rising input switches follows VT+, the other VT-. Ternary cells: binary-compatible arcs

@@ -24,7 +24,10 @@ on these small decks more threads cost 2.5 x the CPU for little time.
   slow > 1 also get breakpoints every half step over each input edge and 20 steps after
   it (their fast edge, e.g. pti_1's rise, next to a slow one).
 - internal_power: energy from VPWR per output edge (leakage taken out), less C VDD^2 for
-  an output rise.  Leakage per input state from DC operating points of one extra copy.
+  an output rise.  Leakage per input state from DC operating points of one extra copy:
+  VPWR, VPB and VNB each through its own meter, leakage = the sum of each voltage times
+  the current it delivers (inv_1 with A high: 0.008 pW from VPWR, 2.70 pW from VPB, the
+  off pfet's drain junction to its nwell).
   Pin capacitance from the charge the input source delivers over an edge; every input pin
   has one or the file is not written (dfrtp_1's D: measured with CLK low, the master
   latch open to D, 8.0 fF at tt; with CLK high D sees 1.6 fF).
