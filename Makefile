@@ -17,6 +17,7 @@ MARGIN   = $(shell sed -n 's/^ *margin *\([0-9.]*\)$$/\1/p' tcl/vb/tech.tcl)
 
 DAMAGE   := $(basename $(notdir $(wildcard tests/cases/damage/*.tcl)))
 LEFDAMAGE := $(basename $(notdir $(wildcard tests/cases/lefdamage/*.txt)))
+LVSDAMAGE := $(basename $(notdir $(wildcard tests/cases/lvsdamage/*.txt)))
 XORDAMAGE := $(basename $(notdir $(wildcard tests/cases/xordamage/*.txt)))
 BADINPUT := $(basename $(notdir $(wildcard tests/cases/badinput/*.tcl))) unknown_cell no_pdk nokit_pdk no_tool
 
@@ -173,7 +174,7 @@ RESULTS := \
   $(DRC_NAMES:%=$(T)/drc-magic/%.result) \
   $(DRC_NAMES:%=$(T)/drc-klayout/%.result) \
   $(DRC_NAMES:%=$(T)/margin/%.result) \
-  $(CELLS:%=$(T)/lvs/%.result) \
+  $(CELLS:%=$(T)/lvs/%.result) $(LVSDAMAGE:%=$(T)/lvsdamage/%.result) \
   $(DAMAGE:%=$(T)/damage/%.result) \
   $(BADINPUT:%=$(T)/badinput/%.result) \
   $(SIM_RESULTS) \
@@ -278,8 +279,13 @@ $(T)/drc-klayout/%.result: $(B)/tb/%.gds verify/drc.sh
 $(T)/margin/%.result: $(B)/tb/%.gds verify/margin.py verify/margin.sh tcl/vb/tech.tcl
 	@$(REC) verify/margin.sh $< tb_$* "$(MARGIN)" $(B)/drc $*
 
-$(T)/lvs/%.result: $(B)/gds/vb__%.gds netlists/%.spice verify/lvs.sh verify/extract.tcl
+$(T)/lvs/%.result: $(B)/gds/vb__%.gds netlists/%.spice verilog/%.v verify/lvs.sh verify/portorder.py verify/extract.tcl
 	@$(REC) verify/lvs.sh $* $(B)/mag $(B)/lvs/$*
+
+# A schematic changed in one place (W or L past or inside netgen's 1 %, ports exchanged on
+# the .subckt line) must give the verdict its case names.
+$(T)/lvsdamage/%.result: tests/cases/lvsdamage/%.txt $(CELLS:%=$(B)/gds/vb__%.gds) $(wildcard netlists/*.spice) verify/lvs.sh verify/lvsdamage.sh verify/portorder.py verify/extract.tcl
+	@$(REC) verify/lvsdamage.sh $* $(B)/mag $(B)/lvsdamage/$*
 
 $(T)/damage/%.result: tests/cases/damage/%.tcl $(CELLS:%=$(B)/gds/vb__%.gds) verify/damage.sh
 	@$(REC) verify/damage.sh $*

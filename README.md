@@ -81,7 +81,8 @@ seconds and span per check folder and build step) and the wall time of the run.
 | drc-magic | Magic, style `drc(full)`, counted on a flattened copy | each cell between two taps; the abutment array |
 | drc-klayout | the kit's `sky130A_mr.drc` with feol, beol, offgrid on | the same layouts |
 | margin | `verify/margin.py`: poly, diff/tap, li1, met1 spacing >= kit rule + 0.02 um | the same layouts |
-| lvs | Magic extraction vs the hand-written `netlists/<cell>.spice` in netgen; "Final result", property errors and port names are all read | each cell |
+| lvs | Magic extraction vs the hand-written `netlists/<cell>.spice` in netgen; "Final result", property errors and port names are all read, and the schematic's `.subckt` line must be in the stated order, which a SPICE user instantiates by position: every pin that is not an output in alphabetical order, then the outputs (directions from `verilog/<cell>.v`, `verify/portorder.py`; the kit's order, e.g. `A B VGND VNB VPB VPWR Y`) | each cell |
+| lvsdamage | `tests/cases/lvsdamage/`: inv_1's nfet W +1.08 % and pfet L +/-1.07 % (past netgen's 1 %: property errors), W +0.46 % (passes); nand2_1's A and B, or Y and A, exchanged on the `.subckt` line, and dfrtp_1's VPB and VPWR (port order) | inv_1, nand2_1, dfrtp_1 |
 | damage | a damaged copy of a cell (`tests/cases/damage/`) must fail the named check | see below |
 | badinput | bad input to the Tcl (`tests/cases/badinput/`, unknown cell; and `make -j` with no `PDK_ROOT`, a `PDK_ROOT` without sky130A (`nokit`), no tool) stops with a one-line error and writes nothing | |
 | struct-* | Magic DRC, KLayout deck, margin and LVS (against the generator's reference netlist) of every test-structure macro; `tests/cases/structdamage/` must fail | `mk/structures.mk` |
