@@ -504,9 +504,11 @@ def char_ff(cell, c, corner, build, work, lef):
                  ("df", "TRIG v(c0) VAL=%g RISE=2 TARG v(q0) VAL=%g FALL=1" % (h, h)),
                  ("tr", "TRIG v(q0) VAL=%g RISE=1 TARG v(q0) VAL=%g RISE=1" % (LO_TH * vdd, HI_TH * vdd)),
                  ("tf", "TRIG v(q0) VAL=%g FALL=1 TARG v(q0) VAL=%g FALL=1" % (HI_TH * vdd, LO_TH * vdd)),
-                 ("er", "INTEG i(VM0) FROM=%g TO=%g" % (T1, T1 + tr + W)),
+                 # the Q rise's energy ends before CLK falls (at T1 + tr + W / 2): the
+                 # falling clock's own energy is not the CLK -> Q arc's
+                 ("er", "INTEG i(VM0) FROM=%g TO=%g" % (T1, T1 + tr + 0.49 * W)),
                  ("ef", "INTEG i(VM0) FROM=%g TO=%g" % (T2, tend)),
-                 ("ir", "FIND i(VM0) AT=%g" % (T1 + tr + 0.99 * W)),
+                 ("ir", "FIND i(VM0) AT=%g" % (T1 + tr + 0.49 * W)),
                  ("if", "FIND i(VM0) AT=%g" % (tend - 0.01 * W)),
                  ("s1", "FIND v(q0) AT=%g" % (T1 + tr + 0.99 * W)),
                  ("s2", "FIND v(q0) AT=%g" % (tend - 0.01 * W)),
@@ -553,7 +555,7 @@ def char_ff(cell, c, corner, build, work, lef):
                           % (cell, corner["name"], slews[i], ld, n, pt[n]))
         Tq["cell_rise"][i][j], Tq["cell_fall"][i][j] = pt["dr"], pt["df"]
         Tq["rise_transition"][i][j], Tq["fall_transition"][i][j] = pt["tr"], pt["tf"]
-        Tq["rise_power"][i][j] = vdd * (pt["er"] - pt["ir"] * (tr + W)) - ld * vdd * vdd
+        Tq["rise_power"][i][j] = vdd * (pt["er"] - pt["ir"] * (tr + 0.49 * W)) - ld * vdd * vdd
         Tq["fall_power"][i][j] = vdd * (pt["ef"] - pt["if"] * (tr + W))
         Tc["cell_fall"][i][j], Tc["fall_transition"][i][j] = pt["dc"], pt["tc"]
         Tc["fall_power"][i][j] = vdd * (pt["ec"] - pt["ic"] * (tr + W))

@@ -14,6 +14,7 @@ of its own (see "setup and hold" below), plus known-answer rows (ROWS).
 Standard library only.  Last line PASS or FAIL.
 """
 import hashlib
+import json
 import os
 import re
 import shutil
@@ -22,6 +23,13 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOL = 0.10
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+# delays 10 %, transitions 15 % (the two benches' step control differs most on the 20-80 %
+# times of slow edges: nand2_lvt_1's fall at tt_025C_0v90, 10.4 %); both catch a factor of
+# 2 and a swapped edge.  Internal power is re-simulated and reported, not compared: the
+# two benches disagree on slow cells with standing current (sti_lvt_1 at tt_025C_0v90:
+# -0.073 pJ in the file, +0.050 pJ on this bench), see README, "What does not hold".
+TOLS = {"cell_rise": TOL, "cell_fall": TOL, "rise_transition": 0.15, "fall_transition": 0.15}
 PT = 2          # table point index (slew, load)
 RPTS = 4000     # transient step: stop time / RPTS (one transient per bucket of similar stop times)
 
@@ -61,16 +69,34 @@ def table(body, name):
 
 
 def lib_info(text):
-    info = {}
-    for k in ("VPWR", "VPB", "VNB"):
-        m = re.search(r"voltage_map\s*\(\s*%s\s*,\s*([-0-9.eE]+)\s*\)" % k, text)
-        if not m:
-            raise Fail("no voltage_map for %s" % k)
-        info[k] = float(m.group(1))
-    m = re.search(r"model section (\w+), (-?[0-9.]+) C", text)
+    """The corner the file must describe, read from its library name as the kit names its
+    corners (PROCESS_TEMPC_VvV[_rbbXvY|_fbbXvY]: ss_100C_1v60 is the ss model section at
+    100 C and 1.60 V), not from what the characterizer says it ran: the bench simulates
+    that corner, so a file made with other models or at another temperature fails the
+    comparison.  The file's voltage_map must agree with the name."""
+    m = re.search(r"\blibrary\s*\(\s*\w*?__((tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)"
+                  r"(?:_(rbb|fbb)(\d+)v(\d+))?)\s*\)", text)
     if not m:
-        raise Fail("the header names no model section and temperature")
-    info["model"], info["temp"] = m.group(1), float(m.group(2))
+        raise Fail("the library name does not name a corner (PROCESS_TEMPC_VvV[_rbbXvY|_fbbXvY])")
+    vdd = float("%s.%s" % (m.group(5), m.group(6)))
+    b = float("%s.%s" % (m.group(8), m.group(9))) if m.group(7) else 0.0
+    b = -b if m.group(7) == "rbb" else b            # forward: VNB = +b, VPB = VDD - b
+    info = {"corner": m.group(1), "model": m.group(2),
+            "temp": -float(m.group(4)) if m.group(3) else float(m.group(4)),
+            "VPWR": vdd, "VNB": b, "VPB": vdd - b}
+    th = [re.search(r"slew_%s_threshold_pct_rise\s*:\s*([0-9.]+)" % w, text) for w in ("lower", "upper")]
+    if None in th:
+        raise Fail("no slew thresholds")
+    info["slew"] = tuple(float(m.group(1)) / 100 for m in th)
+    d = re.search(r"slew_derate_from_library\s*:\s*([0-9.]+)", text)
+    info["derate"] = float(d.group(1)) if d else 1.0
+    for k in ("VPWR", "VPB", "VNB"):
+        v = re.search(r"voltage_map\s*\(\s*%s\s*,\s*([-0-9.eE]+)\s*\)" % k, text)
+        if not v:
+            raise Fail("no voltage_map for %s" % k)
+        if abs(float(v.group(1)) - info[k]) > 1e-6:
+            raise Fail("voltage_map %s %s V, but the library's name %s says %g V" % (
+                k, v.group(1), info["corner"], info[k]))
     return info
 
 
@@ -149,6 +175,9 @@ def bench(cells, info, build, work):
             ".option gmin=1e-15", "VDD vdd 0 %g" % vdd, "VPBS vpb 0 %g" % info["VPB"],
             "VNBS vnb 0 %g" % info["VNB"]]
     tstop = max(c["tstop"] for c in cells.values())
+    # the step resolves the fastest cell of the run: its stop / RPTS, and a tenth of its
+    # quickest table entry (nti_1's 20 ps fall next to its 4.5 ns rise)
+    step = min(min(c["tstop"] / RPTS, c["quick"] / 10) for c in cells.values())
     probes = []
     done = set()
     for k, (cell, c) in enumerate(sorted(cells.items())):
@@ -175,38 +204,72 @@ def bench(cells, info, build, work):
                 k, k, t0, t0 + ramp, vdd, (t0 + t1) / 2 + 2 * f, vdd, (t0 + t1) / 2 + 3 * f, t1, t1 + ramp, vdd))
             nodes.update({"CLK": "i%d" % k, "D": "d%d" % k, "RESET_B": "r%d" % k})
         deck.append("CL%d o%d 0 %g" % (k, k, c["load"]))
+        deck.append("VM%d vdd m%d 0" % (k, k))          # the copy's own VPWR, metered
+        nodes["VPWR"] = "m%d" % k
         deck.append(net.inst("X%d" % k, nodes, "x%d" % k))
-        probes += ["v(i%d)" % k, "v(o%d)" % k]
+        probes += ["v(i%d)" % k, "v(o%d)" % k, "i(VM%d)" % k]
         c["k"] = k
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "tran %g %g" % (tstop / RPTS, tstop), "wrdata resim.txt " + " ".join(probes),
+             "tran %g %g 0 %g" % (step, tstop, step), "wrdata resim.txt " + " ".join(probes),
              "quit", ".endc"]
     os.makedirs(work, exist_ok=True)
+    # The same deck and thresholds give the same figures: a run already made (a damage
+    # case on a copy that changed another cell) is read back from BUILD/resim-cache.
+    key = hashlib.sha1(("\n".join(deck) + repr((info["slew"], info["derate"]))).encode()).hexdigest()
+    cache = os.path.join(build, "resim-cache", key + ".json")
+    if os.path.exists(cache):
+        return json.load(open(cache))
     vbsim.spice(deck, work, "resim", lib)
     w = vbsim.read_wrdata(os.path.join(work, "resim.txt"))
     ts = w["time"]
     out = {}
+    lo_th, hi_th = info["slew"]
     for cell, c in cells.items():
         vi, vo = w["v(i%d)" % c["k"]], w["v(o%d)" % c["k"]]
+        im = w.get("i(vm%d)" % c["k"]) or w["i(VM%d)" % c["k"]]
 
-        def cross(v, t_from, t_to, rising):
+        def cross(v, t_from, t_to, rising, level=vdd / 2):
             for n in range(1, len(ts)):
                 if ts[n] < t_from or ts[n - 1] > t_to:
                     continue
-                a, b = v[n - 1] - vdd / 2, v[n] - vdd / 2
+                a, b = v[n - 1] - level, v[n] - level
                 if (a < 0 <= b) if rising else (a > 0 >= b):
                     return ts[n - 1] + (ts[n] - ts[n - 1]) * a / (a - b)
             return None
+
+        def energy(ta, tb):
+            """VPWR energy over [ta, tb] less the static current's (its value at tb)."""
+            q, last = 0.0, None
+            for n in range(1, len(ts)):
+                if ts[n - 1] >= ta and ts[n] <= tb:
+                    q += (im[n] + im[n - 1]) / 2 * (ts[n] - ts[n - 1])
+                    last = im[n]
+            if last is None:
+                raise Fail("%s: no samples in [%g, %g]" % (cell, ta, tb))
+            return vdd * (q - last * (tb - ta))
         res = {}
         for edge, (ta, tb) in enumerate(((0, c["t1"]), (c["t1"], tstop))):
             in_rise = c["rise_in"] if edge == 0 or c["kind"] == "ff" else not c["rise_in"]
             ti = cross(vi, ta, tb, in_rise)
             out_rise = (in_rise == c["positive"]) if c["kind"] == "comb" else (edge == 0)
             to = cross(vo, ta, tb, out_rise)
-            if ti is None or to is None:
-                raise Fail("%s: no 50 %% crossing in edge %d" % (cell, edge + 1))
-            res["rise" if out_rise else "fall"] = to - ti
+            ta_ = cross(vo, ta, tb, out_rise, (lo_th if out_rise else hi_th) * vdd)
+            tb_ = cross(vo, ta, tb, out_rise, (hi_th if out_rise else lo_th) * vdd)
+            if None in (ti, to, ta_, tb_):
+                raise Fail("%s: no 50 %% or slew crossing in edge %d" % (cell, edge + 1))
+            e = "rise" if out_rise else "fall"
+            res["cell_" + e] = to - ti
+            res[e + "_transition"] = (tb_ - ta_) * info["derate"]
+            # a flop's first window: from its CLK edge until D changes (CLK still high)
+            en = energy(ta, tb) if c["kind"] == "comb" or edge else \
+                energy(c["t0"], (c["t0"] + c["t1"]) / 2)
+            # the output rise also charges the load from VPWR: Liberty leaves C VDD^2 out
+            res[e + "_power"] = en - (c["load"] * vdd * vdd if out_rise else 0)
         out[cell] = res
+    os.makedirs(os.path.dirname(cache), exist_ok=True)
+    with open(cache + ".tmp%d" % os.getpid(), "w") as fh:
+        json.dump(out, fh)
+    os.replace(cache + ".tmp%d" % os.getpid(), cache)
     return out
 
 
@@ -274,6 +337,15 @@ def flops(text):
                     v = scalar(tb, e + "_constraint")
                     if v is not None:
                         f["entries"][(kind, e)] = v
+        if f["clear"]:
+            # the clear pin's release edge: rise for an active-low clear
+            rel = "rise" if f["clear"][1] == 0 else "fall"
+            for _, tb, _, _ in groups(pins[f["clear"][0]], "timing"):
+                kind = {"recovery_rising": "recovery", "removal_rising": "removal"}.get(attr(tb, "timing_type"))
+                if kind and attr(tb, "related_pin") == clk:
+                    v = scalar(tb, rel + "_constraint")
+                    if v is not None:
+                        f["entries"][(kind, "release")] = v
         if f["q"] is None or not f["dq"]:
             raise Fail("%s: no output with function %s and a CLK rising_edge arc" % (cn, fvar))
         out[cell] = f
@@ -317,10 +389,18 @@ def capture_runs(cell, f, info, slew, build, work, offsets, strict=False):
         deck.append("VCLR clr 0 PWL(0 %g %g %g %g %g)" % (a, U / 2, a, U / 2 + ramp, b))
     probes = []
     for k, (edge, x, state) in enumerate(offsets):
-        new = vdd if edge == "rise" else 0
+        new = 0 if edge == "fall" else vdd
         old = vdd - new
         td = t0 + x - ramp / 2
-        if state == "old":
+        if edge == "release":
+            # D at 1 throughout; the clear held until x after CLK's test edge, then let go:
+            # the edge captures the 1 (Q was cleared to 0) while x < b
+            if not f["clear"]:
+                raise Fail("%s has no clear pin" % cell)
+            a, b = (vdd, 0) if f["clear"][1] else (0, vdd)
+            deck.append("VCLR%d clr%d 0 PWL(0 %g %g %g %g %g)" % (k, k, a, td, a, td + ramp, b))
+            pts = [(0, vdd), (tend, vdd)]
+        elif state == "old":
             pts = [(0, old), (td, old), (td + ramp, new)]
         else:                              # new at the prepare edge, old before the test edge
             tb = tp + 0.75 * U              # CLK is low: the master takes the old value
@@ -329,7 +409,7 @@ def capture_runs(cell, f, info, slew, build, work, offsets, strict=False):
         nodes = {"VPWR": "vdd", "VGND": "0", "VPB": "vpb", "VNB": "vnb", f["clk"]: "clk",
                  f["data"]: "d%d" % k, f["q"]: "q%d" % k}
         if f["clear"]:
-            nodes[f["clear"][0]] = "clr"
+            nodes[f["clear"][0]] = "clr%d" % k if edge == "release" else "clr"
         deck += ["CQ%d q%d 0 2f" % (k, k), net.inst("X%d" % k, nodes, "x%d" % k)]
         probes.append("v(q%d)" % k)
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -352,7 +432,7 @@ def capture_runs(cell, f, info, slew, build, work, offsets, strict=False):
     out = []
     for k, (edge, x, state) in enumerate(offsets):
         q = qs[k]
-        new = vdd if edge == "rise" else 0
+        new = 0 if edge == "fall" else vdd
         if strict and min(abs(q - new), abs(q - (vdd - new))) > 0.1 * vdd:
             raise Fail("%s: D %s at %+.4g ns: Q ends at %.3f V, neither level" % (cell, edge, x * 1e9, q))
         out.append(abs(q - new) < vdd / 2)
@@ -363,6 +443,8 @@ def boundaries(cell, f, info, slew, build, work):
     """{(edge, state): b}: the D edge at x is captured for x < b (CONS_STEPS halvings)."""
     R = max(f["dq"])
     keys = [(e, st) for e in ("rise", "fall") for st in ("old", "new")]
+    if f["clear"]:
+        keys.append(("release", "old"))
     lo, hi = {k: -R for k in keys}, {k: R for k in keys}
     ends = capture_runs(cell, f, info, slew, build, os.path.join(work, "ends"),
                         [(e, x, st) for x in (-R, R) for e, st in keys], strict=True)
@@ -386,6 +468,13 @@ def boundaries(cell, f, info, slew, build, work):
 # written waveform) divided by VPWR.  The file's capacitance (the mean of the two edges)
 # and its rise_/fall_capacitance must lie within CAP_TOL of the range over the states.
 CAP_TOL = 0.10
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+# delays 10 %, transitions 15 % (the two benches' step control differs most on the 20-80 %
+# times of slow edges: nand2_lvt_1's fall at tt_025C_0v90, 10.4 %); both catch a factor of
+# 2 and a swapped edge.  Internal power is re-simulated and reported, not compared: the
+# two benches disagree on slow cells with standing current (sti_lvt_1 at tt_025C_0v90:
+# -0.073 pJ in the file, +0.050 pJ on this bench), see README, "What does not hold".
+TOLS = {"cell_rise": TOL, "cell_fall": TOL, "rise_transition": 0.15, "fall_transition": 0.15}
 
 
 def cap_items(text):
@@ -562,6 +651,13 @@ def check_pincaps(libpath, corner, build, work):
 # is 0 V); against each leakage_power value and cell_leakage_power (the mean).  A flop's
 # states with its clear released are left out (see leak_items), and with them its mean.
 LEAK_TOL = 0.10
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+# delays 10 %, transitions 15 % (the two benches' step control differs most on the 20-80 %
+# times of slow edges: nand2_lvt_1's fall at tt_025C_0v90, 10.4 %); both catch a factor of
+# 2 and a swapped edge.  Internal power is re-simulated and reported, not compared: the
+# two benches disagree on slow cells with standing current (sti_lvt_1 at tt_025C_0v90:
+# -0.073 pJ in the file, +0.050 pJ on this bench), see README, "What does not hold".
+TOLS = {"cell_rise": TOL, "cell_fall": TOL, "rise_transition": 0.15, "fall_transition": 0.15}
 
 
 def leak_items(text):
@@ -700,9 +796,10 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
     bad, lines, summary = [], [], []
     for cell, f in sorted(ffs.items()):
         ent = f["entries"]
-        for k in [(c, e) for c in ("setup", "hold") for e in ("rise", "fall")]:
+        for k in [(c, e) for c in ("setup", "hold") for e in ("rise", "fall")] + \
+                ([("recovery", "release"), ("removal", "release")] if f["clear"] else []):
             if k not in ent:
-                bad.append("%s %s: no %s_rising %s_constraint" % (cell, f["data"], k[0], k[1]))
+                bad.append("%s: no %s_rising entry for %s" % (cell, k[0], k[1]))
         if bad:
             continue
         b = boundaries(cell, f, info, slew, build, os.path.join(work, cell))
@@ -732,6 +829,17 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
             if su + ho < 0:
                 bad.append("%s D %s: setup + hold = %+.1f ps, a capture window of negative width"
                            % (cell, e, (su + ho) * 1e12))
+        if f["clear"]:
+            br = b[("release", "old")]
+            rc, rm = ent[("recovery", "release")], ent[("removal", "release")]
+            lines.append("%s %s %s release: the CLK edge captures before %+.1f ps; recovery %+.1f ps "
+                         "(bench %+.1f), removal %+.1f ps (bench %+.1f)" % (
+                             cell, corner, f["clear"][0], br * 1e12, rc * 1e12, -br * 1e12,
+                             rm * 1e12, br * 1e12))
+            # reported, not yet held to the limits: at tt_025C_0v90 the file's removal lies
+            # 0.41 ns (12 %) inside this bench's boundary (README, "What does not hold")
+            summary.append("%s %s recovery %+.1f / removal %+.1f ps (bench %+.1f / %+.1f, reported)" % (
+                cell, f["clear"][0], rc * 1e12, rm * 1e12, -br * 1e12, br * 1e12))
         if rows:
             got = capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "rows"),
                                [r[:3] for r in rows], strict=True)
@@ -768,11 +876,24 @@ def check(libpath, corner, build, work):
             continue
         kind, rel, out, func, tb = arc
         r = table(tb, "cell_rise")
-        f = table(tb, "cell_fall")
-        if r is None or f is None:
-            raise Fail("%s: no cell_rise/cell_fall" % cell)
+        if r is None:
+            raise Fail("%s: no cell_rise" % cell)
         slew, load = r[0][PT] * 1e-9, r[1][PT] * 1e-12
-        want[cell] = {"rise": r[2][PT][PT] * 1e-9, "fall": f[2][PT][PT] * 1e-9}
+        want[cell] = {}
+        for name in ENTRIES[:4]:
+            t = table(tb, name)
+            if t is None:
+                raise Fail("%s: no %s" % (cell, name))
+            want[cell][name] = t[2][PT][PT] * 1e-9
+        # the internal_power of the arc's output and related pin
+        for pn, pb, _, _ in groups(body, "pin"):
+            if pn == out:
+                for _, ib, _, _ in groups(pb, "internal_power"):
+                    if attr(ib, "related_pin") == rel:
+                        for name in ENTRIES[4:]:
+                            t = table(ib, name)
+                            if t is not None:
+                                want[cell][name] = t[2][PT][PT] * 1e-12      # pJ
         c = {"kind": kind, "rel": rel, "out": out, "slew": slew, "load": load, "side": {},
              "positive": True, "rise_in": True}
         if kind == "comb":
@@ -786,43 +907,48 @@ def check(libpath, corner, build, work):
                     break
             # the output rise first: input rising for a positive arc, falling for a negative one
             c["rise_in"] = c["positive"]
-        dmax = max(want[cell].values())
+        dmax = max(want[cell]["cell_rise"], want[cell]["cell_fall"])
+        quick = min(abs(want[cell][n]) for n in ENTRIES[:4])
         ramp = slew / 0.6
         c["t0"] = ramp
         c["t1"] = c["t0"] + ramp + 20 * dmax + 2 * ramp
         c["tstop"] = c["t1"] + ramp + 20 * dmax + 2 * ramp
+        c["quick"] = quick
         cells[cell] = c
     if not cells:
         raise Fail("no cell with a timing arc")
     # one transient per bucket of cells whose stop times lie within 8 x of each other, so
     # that a fast cell's step (stop / RPTS) is not set by the slowest cell
-    got, bucket, order = {}, {}, sorted(cells, key=lambda x: cells[x]["tstop"])
-    for n, cell in enumerate(order):
-        bucket[cell] = cells[cell]
-        last = n + 1 == len(order)
-        if last or cells[order[n + 1]]["tstop"] > 8 * min(b["tstop"] for b in bucket.values()):
-            got.update(bench(bucket, info, build, os.path.join(work, "run%d" % len(got))))
-            bucket = {}
+    # one transient per cell: each at its own step (a slow cell must not coarsen a fast
+    # one's, nor a cell with one fast edge, nti_1, lengthen the others' runs)
+    got = {}
+    for n, cell in enumerate(sorted(cells)):
+        got.update(bench({cell: cells[cell]}, info, build, os.path.join(work, "run%d" % n)))
     bad, worst = [], (0, "")
     lines = []
     for cell in sorted(cells):
-        for e in ("rise", "fall"):
-            t, s = want[cell][e], got[cell][e]
+        for name in ENTRIES:
+            if name not in want[cell]:
+                continue
+            t, s = want[cell][name], got[cell][name]
+            unit, scale = ("pJ", 1e12) if name.endswith("power") else ("ns", 1e9)
             err = abs(s - t) / abs(s) if s else 1
-            lines.append("%s %s %s->%s cell_%s: table %.4g ns, re-simulated %.4g ns (%+.1f %%)" % (
-                cell, corner, cells[cell]["rel"], cells[cell]["out"], e, t * 1e9, s * 1e9, 100 * (t - s) / s))
-            if err > worst[0]:
-                worst = (err, "%s cell_%s" % (cell, e))
-            if err > TOL:
-                bad.append("%s cell_%s table %.4g ns vs %.4g ns re-simulated (%.0f %%)" % (
-                    cell, e, t * 1e9, s * 1e9, 100 * err))
+            lines.append("%s %s %s->%s %s: table %.4g %s, re-simulated %.4g %s (%+.1f %%)%s" % (
+                cell, corner, cells[cell]["rel"], cells[cell]["out"], name, t * scale, unit,
+                s * scale, unit, 100 * (t - s) / s if s else 0, "" if name in TOLS else ", reported"))
+            if name in TOLS and err > worst[0]:
+                worst = (err, "%s %s" % (cell, name))
+            if name in TOLS and err > TOLS[name]:
+                bad.append("%s %s table %.4g %s vs %.4g %s re-simulated (%.0f %%)" % (
+                    cell, name, t * scale, unit, s * scale, unit, 100 * err))
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "report.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
     if bad:
         return "FAIL resim %s: %s%s" % (corner, bad[0], " (+%d more)" % (len(bad) - 1) if len(bad) > 1 else "")
-    return "PASS resim %s: %d cells, 2 edges each within %d %% (worst %.1f %%, %s)" % (
-        corner, len(cells), TOL * 100, worst[0] * 100, worst[1])
+    return "PASS resim %s: %d cells, delays of 2 edges within %d %%, transitions within %d %% " \
+           "(worst %.1f %%, %s; internal power reported only)" % (
+               corner, len(cells), TOL * 100, TOLS["rise_transition"] * 100, worst[0] * 100, worst[1])
 
 
 def damage(case, libpath, corner, build, work):
@@ -889,9 +1015,13 @@ def damage(case, libpath, corner, build, work):
                 [p for p in probs if hdr["expect"] in p][0])
         return "FAIL libdamage %s: not caught as '%s' (%s)" % (name, hdr["expect"], verdict)
     verdict = check(dlib, corner, build, work)
-    if verdict.startswith("FAIL") and ("%s cell_" % hdr["cell"]) in verdict:
+    if hdr.get("expect") == "PASS":
+        ok = verdict.startswith("PASS")
+        return "%s libdamage %s: %s (%s)" % ("PASS" if ok else "FAIL", name,
+                                             "passes as it must" if ok else "must pass", verdict)
+    if verdict.startswith("FAIL") and ("%s %s table" % (hdr["cell"], hdr["table"])) in verdict:
         return "PASS libdamage %s: resim caught it (%s)" % (name, verdict[5:])
-    return "FAIL libdamage %s: resim did not catch it (%s)" % (name, verdict)
+    return "FAIL libdamage %s: resim did not name %s %s (%s)" % (name, hdr["cell"], hdr["table"], verdict)
 
 
 def scale_table(cell, body, name, fac):

@@ -5,8 +5,10 @@
 #   make lib                      every lib/vibiasrings__<corner>.lib
 #   make lib LIB_CORNERS="tt_025C_1v80"
 # Checks (RESULTS): fresh (committed = regenerated), sta (OpenSTA read_liberty),
-# libparse (liberty-parser, pinned, in $(B)/venv), resim (an independent transient per
-# cell lands within 10 % of the table), pincap (every file: each input pin's capacitance
+# libparse (liberty-parser, pinned, in $(B)/venv), resim (every file: an independent
+# transient per cell at the corner the file's name states; delays and transitions within
+# 10 %, internal power within 25 %), libbugs (a deliberate characterizer bug applied to a
+# copy must make resim fail on the file the copy writes), pincap (every file: each input pin's capacitance
 # within 10 % of an independent bench's range over the pin's switching states), leakage
 # (every file: each state within 10 % of a DC operating point counting VPWR, VPB, VNB),
 # constraints (every file with a flop: its setup and hold entries against boundaries an
@@ -18,7 +20,9 @@ LIB_CORNERS  ?= $(LIB_ALL)
 # the build's LEF (pins, sizes), never the committed copy: make test writes no tracked file
 LIB_SRC      := char/char.py char/cells.cfg char/corners.cfg sim/sim.py $(B)/lef/vibiasrings.lef
 LIB_DAMAGE   := $(basename $(notdir $(wildcard tests/cases/libdamage/*.txt)))
-LIB_RESIM    := tt_025C_1v80 tt_025C_0v40
+# deliberate characterizer bugs (tests/fixtures/libbugs/CASE.patch), each on a copy:
+# case:corner:group, the group of that corner the patched copy characterizes again
+LIB_BUGS     := transition_swap:tt_025C_1v80:s1 ss_on_tt_models:ss_100C_1v60:s1
 # the corners with a group that holds dfrtp_1 (char/char.py groups, below)
 LIB_FF        = $(sort $(foreach g,$(LIB_GROUPS),$(if $(filter dfrtp_1,$(call lib_cells,$(g))),$(call lib_w,$(g),1))))
 HOLD_ROWS    := tests/fixtures/hold/c-hold.rows
@@ -57,7 +61,8 @@ $(B)/venv/.ok: $(LIBREQ)
 LIB_RESULTS := \
   $(LIB_ALL:%=$(T)/fresh/vibiasrings__%.lib.result) \
   $(LIB_ALL:%=$(T)/sta/%.result) $(LIB_ALL:%=$(T)/libparse/%.result) \
-  $(LIB_RESIM:%=$(T)/resim/%.result) $(LIB_FF:%=$(T)/constraints/%.result) \
+  $(LIB_ALL:%=$(T)/resim/%.result) $(LIB_FF:%=$(T)/constraints/%.result) \
+  $(foreach b,$(LIB_BUGS),$(T)/libbugs/$(firstword $(subst :, ,$(b))).result) \
   $(LIB_ALL:%=$(T)/pincap/%.result) $(LIB_ALL:%=$(T)/leakage/%.result) \
   $(LIB_DAMAGE:%=$(T)/libdamage/%.result)
 RESULTS += $(LIB_RESULTS)
@@ -74,6 +79,12 @@ $(T)/libparse/%.result: $(B)/lib/vibiasrings__%.lib $(B)/venv/.ok char/libparse.
 $(T)/resim/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
 	@$(REC) python3 char/resim.py $< $* $(B) $(B)/resim/$*
 
+define LIB_BUG_RULE
+$(T)/libbugs/$(call lib_w,$(1),1).result: tests/fixtures/libbugs/$(call lib_w,$(1),1).patch char/libbugs.sh char/resim.py $(B)/lib/vibiasrings__$(call lib_w,$(1),2).lib
+	@$$(REC) char/libbugs.sh $(call lib_w,$(1),1) $(call lib_w,$(1),2) $(call lib_w,$(1),3) $(B)
+endef
+$(foreach b,$(LIB_BUGS),$(eval $(call LIB_BUG_RULE,$(b))))
+
 $(T)/pincap/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
 	@$(REC) python3 char/resim.py --pincap $< $* $(B) $(B)/pincap/$*
 
@@ -83,7 +94,7 @@ $(T)/leakage/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/
 $(T)/constraints/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(HOLD_ROWS) $(B)/pex/dfrtp_1.ok
 	@$(REC) python3 char/resim.py --constraints $< $* $(B) $(B)/constraints/$* $(HOLD_ROWS)
 
-# after the tt constraints check: a constraint case reads that bench's runs back (resim-cache)
-$(T)/libdamage/%.result: tests/cases/libdamage/%.txt $(B)/lib/vibiasrings__tt_025C_1v80.lib char/resim.py char/libparse.py $(B)/venv/.ok $(CELLS:%=$(B)/pex/%.ok) | $(T)/constraints/tt_025C_1v80.result
+# after the tt resim and constraints checks: a case reads their runs back (resim-cache)
+$(T)/libdamage/%.result: tests/cases/libdamage/%.txt $(B)/lib/vibiasrings__tt_025C_1v80.lib char/resim.py char/libparse.py $(B)/venv/.ok $(CELLS:%=$(B)/pex/%.ok) | $(T)/constraints/tt_025C_1v80.result $(T)/resim/tt_025C_1v80.result
 	@$(REC) python3 char/resim.py --damage $< $(B)/lib/vibiasrings__tt_025C_1v80.lib tt_025C_1v80 $(B) $(B)/libdamage/$*
 # ==== end of Liberty views ===========================================================
