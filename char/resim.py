@@ -28,10 +28,10 @@ ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise
 # times of slow edges: nand2_lvt_1's fall at tt_025C_0v90, 10.4 %); both catch a factor of
 # 2 and a swapped edge.  Internal power is re-simulated and reported, not compared: the
 # two benches disagree on slow cells with standing current (sti_lvt_1 at tt_025C_0v90:
-# -0.073 pJ in the file, +0.050 pJ on this bench), see README, "What does not hold".
+# -0.073 pJ in the file, +0.050 pJ on this bench), see README, "What the Liberty checks do not yet hold".
 TOLS = {"cell_rise": TOL, "cell_fall": TOL, "rise_transition": 0.15, "fall_transition": 0.15}
 PT = 2          # table point index (slew, load)
-RPTS = 4000     # transient step: stop time / RPTS (one transient per bucket of similar stop times)
+RPTS = 4000     # transient step: at most stop time / RPTS
 
 
 class Fail(Exception):
@@ -468,13 +468,6 @@ def boundaries(cell, f, info, slew, build, work):
 # written waveform) divided by VPWR.  The file's capacitance (the mean of the two edges)
 # and its rise_/fall_capacitance must lie within CAP_TOL of the range over the states.
 CAP_TOL = 0.10
-ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-# delays 10 %, transitions 15 % (the two benches' step control differs most on the 20-80 %
-# times of slow edges: nand2_lvt_1's fall at tt_025C_0v90, 10.4 %); both catch a factor of
-# 2 and a swapped edge.  Internal power is re-simulated and reported, not compared: the
-# two benches disagree on slow cells with standing current (sti_lvt_1 at tt_025C_0v90:
-# -0.073 pJ in the file, +0.050 pJ on this bench), see README, "What does not hold".
-TOLS = {"cell_rise": TOL, "cell_fall": TOL, "rise_transition": 0.15, "fall_transition": 0.15}
 
 
 def cap_items(text):
@@ -651,13 +644,6 @@ def check_pincaps(libpath, corner, build, work):
 # is 0 V); against each leakage_power value and cell_leakage_power (the mean).  A flop's
 # states with its clear released are left out (see leak_items), and with them its mean.
 LEAK_TOL = 0.10
-ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-# delays 10 %, transitions 15 % (the two benches' step control differs most on the 20-80 %
-# times of slow edges: nand2_lvt_1's fall at tt_025C_0v90, 10.4 %); both catch a factor of
-# 2 and a swapped edge.  Internal power is re-simulated and reported, not compared: the
-# two benches disagree on slow cells with standing current (sti_lvt_1 at tt_025C_0v90:
-# -0.073 pJ in the file, +0.050 pJ on this bench), see README, "What does not hold".
-TOLS = {"cell_rise": TOL, "cell_fall": TOL, "rise_transition": 0.15, "fall_transition": 0.15}
 
 
 def leak_items(text):
@@ -917,8 +903,6 @@ def check(libpath, corner, build, work):
         cells[cell] = c
     if not cells:
         raise Fail("no cell with a timing arc")
-    # one transient per bucket of cells whose stop times lie within 8 x of each other, so
-    # that a fast cell's step (stop / RPTS) is not set by the slowest cell
     # one transient per cell: each at its own step (a slow cell must not coarsen a fast
     # one's, nor a cell with one fast edge, nti_1, lengthen the others' runs)
     got = {}
