@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # A deliberate characterizer bug (tests/fixtures/libbugs/CASE.patch, applied to a copy of
-# char/, sim/ and cells/ in the build folder, never to the product) must make the
+# what char/char.py reads, in the build folder, never to the product) must make the
 # independent Liberty checks fail on the file the patched copy writes.
 #   char/libbugs.sh CASE CORNER GROUP BUILD
 # The copy characterizes GROUP of CORNER (char/char.py groups) into a scratch build whose
@@ -14,8 +14,12 @@ p=$root/tests/fixtures/libbugs/$case_.patch
 [ -f "$p" ] || say FAIL "no patch $p"
 b=$(cd "$build" && pwd)
 d=$b/libbugs/$case_
-rm -rf "$d"; mkdir -p "$d/src" "$d/build/char"
-cp -r "$root/char" "$root/sim" "$root/cells" "$d/src/"
+rm -rf "$d"; mkdir -p "$d/src/sim" "$d/src/cells" "$d/build/char"
+# what the characterizer reads: char/, sim/sim.py (its runner) with sim.cfg, the cell lists
+# (not sim/'s committed decks: every deck folder of the build has its .spiceinit)
+cp -r "$root/char" "$d/src/"
+cp "$root/sim/sim.py" "$root/sim/sim.cfg" "$d/src/sim/"
+cp "$root/cells/"*.list "$d/src/cells/"
 (cd "$d/src" && patch -s -p1 < "$p") > "$d/patch.log" 2>&1 || say FAIL "the patch does not apply (see $d/patch.log)"
 ln -s "$b/pex" "$d/build/pex"; ln -s "$b/lef" "$d/build/lef"
 mkdir -p "$d/build/char/$corner"

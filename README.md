@@ -97,7 +97,7 @@ seconds and span per check folder and build step) and the wall time of the run.
 | sta, libparse | OpenSTA `read_liberty` (no error or warning); liberty-parser in `$(B)/venv` reads every file, pg/bias pins checked, every input pin has a capacitance | `lib/*.lib` |
 | pincap | every Liberty file: each input pin's capacitance (and rise/fall) within 10 % of what an independent bench draws (charge over an edge / VPWR) over the states in which the pin switches an output | `lib/*.lib` |
 | resim | every Liberty file, simulated at the corner its name states (process, temperature, VPWR and bias: a file made with other models fails): an independent transient per cell at the middle table point of one arc, cell_rise and cell_fall within 10 %, rise_ and fall_transition within 15 %; internal power re-simulated and reported, not yet held to a limit (see "What the Liberty checks do not yet hold"); a halved delay (`tests/cases/libdamage/`) must fail it | `lib/*.lib` |
-| libbugs | two deliberate characterizer bugs (`tests/fixtures/libbugs/`: every combinational arc's rise and fall transitions swapped; ss_100C_1v60 simulated on the tt models), each applied with `patch` to a copy of `char/`, `sim/`, `cells/` in the build folder, which characterizes one group again and writes the corner's Liberty: resim must fail on it | tt_025C_1v80, ss_100C_1v60 |
+| libbugs | two deliberate characterizer bugs (`tests/fixtures/libbugs/`: every combinational arc's rise and fall transitions swapped; ss_100C_1v60 simulated on the tt models), each applied with `patch` to a copy of what `char/char.py` reads (`char/`, `sim/sim.py` and `sim.cfg`, the cell lists) in the build folder, which characterizes one group again and writes the corner's Liberty: resim must fail on it | tt_025C_1v80, ss_100C_1v60 |
 | constraints | every Liberty file with dfrtp_1: each D edge's setup and hold entries against the capture boundary an independent bench bisects (entry at most 2 ps inside it, at most max(8 ps, 20 %) outside), setup + hold >= 0 per edge, and the known-answer rows of `tests/fixtures/hold/c-hold.rows` | `lib/` at tt, ss, ff 1.8 V and tt 0.9 V |
 | clean | run last (`verify/clean.py`): `git status --porcelain` empty and no tracked file written after the run's start; every `.spiceinit` under the build folder ends with `set num_threads=1` and every folder with an ngspice deck has one; no tracked file names `PDK_ROOT`, the checkout, `HOME` or the temp folder. `tests/cases/cleandamage/` must fail each for its cause, one just past each limit and one just inside | the checkout, `$(B)` |
 
