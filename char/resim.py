@@ -156,6 +156,16 @@ def pick_arc(cell, body):
     return None
 
 
+def report(work, check, corner, lines, bad):
+    """WORK/report.txt: the lines, then each problem; the FAIL verdict, or None."""
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "report.txt"), "w") as fh:
+        fh.write("\n".join(lines + ["problem: " + b for b in bad]) + "\n")
+    if bad:
+        return "FAIL %s %s: %s%s" % (check, corner, bad[0], " (+%d more)" % (len(bad) - 1) if len(bad) > 1 else "")
+    return None
+
+
 def load_sim():
     """sim/sim.py (the netlist reader and the ngspice runner) as module vbsim."""
     sys.path.insert(0, os.path.join(ROOT, "sim"))
@@ -628,11 +638,9 @@ def check_pincaps(libpath, corner, build, work):
             if err > CAP_TOL:
                 bad.append("%s %s %s %.4g fF vs %s fF on the bench (%.0f %% outside)" % (
                     cell, pin, k, v * 1e15, span(sims), 100 * err))
-    os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, "report.txt"), "w") as fh:
-        fh.write("\n".join(lines + ["problem: " + b for b in bad]) + "\n")
-    if bad:
-        return "FAIL pincap %s: %s%s" % (corner, bad[0], " (+%d more)" % (len(bad) - 1) if len(bad) > 1 else "")
+    v = report(work, "pincap", corner, lines, bad)
+    if v:
+        return v
     return "PASS pincap %s: %d input pins within %d %% of the bench's range over their states " \
            "(worst %.1f %% outside, %s)" % (corner, len(meas), CAP_TOL * 100, worst[0] * 100, worst[1])
 
@@ -746,11 +754,9 @@ def check_leakage(libpath, corner, build, work):
             bad.append("%s cell_leakage_power %.4g pW vs %.4g pW on the bench" % (cell, means[cell] * 1e12, m * 1e12))
     lines += ["%s %s %s: not compared (the flop's inputs do not fix what it holds)" % (c, corner, w)
               for c, w in left]
-    os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, "report.txt"), "w") as fh:
-        fh.write("\n".join(lines + ["problem: " + b for b in bad]) + "\n")
-    if bad:
-        return "FAIL leakage %s: %s%s" % (corner, bad[0], " (+%d more)" % (len(bad) - 1) if len(bad) > 1 else "")
+    v = report(work, "leakage", corner, lines, bad)
+    if v:
+        return v
     return "PASS leakage %s: %d states of %d cells within %d %% of the bench (VPWR, VPB and VNB " \
            "counted; worst %.1f %%, %s)%s" % (corner, len(items), len(per), LEAK_TOL * 100, worst[0] * 100,
                                               worst[1], "; %d flop states not compared" % len(left) if left else "")
@@ -841,11 +847,9 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
                     bad.append("%s %s %s_constraint %+.1f ps: a D %s at %+.1f ps after CLK is %s "
                                "(known answer)" % (cell, kind, e, v * 1e12, e, x * 1e12,
                                                    "captured" if want else "kept"))
-    os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, "report.txt"), "w") as fh:
-        fh.write("\n".join(lines + ["problem: " + b for b in bad]) + "\n")
-    if bad:
-        return "FAIL constraints %s: %s%s" % (corner, bad[0], " (+%d more)" % (len(bad) - 1) if len(bad) > 1 else "")
+    v = report(work, "constraints", corner, lines, bad)
+    if v:
+        return v
     return "PASS constraints %s: %s%s" % (corner, "; ".join(summary),
                                            ", %d known-answer rows" % len(rows) if rows else "")
 
@@ -925,11 +929,9 @@ def check(libpath, corner, build, work):
             if name in TOLS and err > TOLS[name]:
                 bad.append("%s %s table %.4g %s vs %.4g %s re-simulated (%.0f %%)" % (
                     cell, name, t * scale, unit, s * scale, unit, 100 * err))
-    os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, "report.txt"), "w") as f:
-        f.write("\n".join(lines) + "\n")
-    if bad:
-        return "FAIL resim %s: %s%s" % (corner, bad[0], " (+%d more)" % (len(bad) - 1) if len(bad) > 1 else "")
+    v = report(work, "resim", corner, lines, bad)
+    if v:
+        return v
     return "PASS resim %s: %d cells, delays of 2 edges within %d %%, transitions within %d %% " \
            "(worst %.1f %%, %s; internal power reported only)" % (
                corner, len(cells), TOL * 100, TOLS["rise_transition"] * 100, worst[0] * 100, worst[1])
