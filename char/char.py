@@ -240,6 +240,19 @@ def bp_alter(corner, edges, tstop):
     return "alter @VBP[pwl] = [ %s %.6g 0 ]" % (pts, tstop * 2)
 
 
+def edge_energy(vdd, q, i_old, i_new, before, after):
+    """Internal energy of one edge: VDD x (the charge Q that VPWR delivers over a window
+    from the settled old state to the settled new one, less each state's standing
+    current over its part of the window: I_OLD for BEFORE, from the window's start to
+    the input's 50 % point, I_NEW for AFTER, from there to the window's end).  A longer
+    window adds nothing once both states have settled.  Each standing current is the
+    mean over a settled stretch (ngspice AVG), never one sample: with the long steps of
+    a slow cell's tail the metered current rings from step to step (sti_lvt_1 at
+    tt_025C_0v90: +-200 nA about a mean of 9 nA), and one sample of it times a 1 us
+    window is an error of 0.1 pJ."""
+    return vdd * (q - i_old * before - i_new * after)
+
+
 def pin_order(cell, lef):
     return [p for p, use, _ in lef[cell][2] if use == "SIGNAL"]
 
@@ -386,8 +399,9 @@ def char_group(cells, cfg, corner, build, work, lef):
                                   % (k, a_ * vdd, e, k, b_ * vdd, e)))
                     m += [("e1", "INTEG i(VM%d) FROM=%g TO=%g" % (k, td, t1)),
                           ("e2", "INTEG i(VM%d) FROM=%g TO=%g" % (k, t1, t2)),
-                          ("i1", "FIND i(VM%d) AT=%g" % (k, t1 - 0.01 * W)),
-                          ("i2", "FIND i(VM%d) AT=%g" % (k, t2 - 0.01 * W)),
+                          ("i0", "AVG i(VM%d) FROM=0 TO=%g" % (k, td)),
+                          ("i1", "AVG i(VM%d) FROM=%g TO=%g" % (k, t1 - 0.1 * W, t1)),
+                          ("i2", "AVG i(VM%d) FROM=%g TO=%g" % (k, t2 - 0.1 * W, t2)),
                           ("s1", "FIND v(out%d) AT=%g" % (k, t1 - 0.01 * W)),
                           ("s2", "FIND v(out%d) AT=%g" % (k, t2 - 0.01 * W)),
                           ("q1", "INTEG i(VIN%d) FROM=%g TO=%g" % (k, td, td + tr + 0.5 * W)),
@@ -424,7 +438,7 @@ def char_group(cells, cfg, corner, build, work, lef):
         for pt in pts:
             i, j = int(pt["i"]), int(pt["j"])
             g = lambda n: pt.get("%s_%d" % (n, k))
-            for n in ("d1", "d2", "t1", "t2", "e1", "e2", "i1", "i2", "s1", "s2", "q1", "q2"):
+            for n in ("d1", "d2", "t1", "t2", "e1", "e2", "i0", "i1", "i2", "s1", "s2", "q1", "q2"):
                 if g(n) is None:
                     raise Bad("%s %s: arc %s->%s, slew %g, load %g: measurement %s failed"
                               % (cell, corner["name"], a["in"], a["out"], slews[i], loads[j], n))
@@ -436,9 +450,9 @@ def char_group(cells, cfg, corner, build, work, lef):
                     raise Bad("%s %s: arc %s->%s, slew %g, load %g: output not settled (%.3f V)"
                               % (cell, corner["name"], a["in"], a["out"], slews[i], ld, g(n)))
             tr = slews[i] / (HI_TH - LO_TH)
-            # energy from VPWR in each window, static current taken out
-            E1 = vdd * (g("e1") - g("i1") * (tr + W))
-            E2 = vdd * (g("e2") - g("i2") * (tr + W))
+            # each window starts with the input edge and lasts tr + W
+            E1 = edge_energy(vdd, g("e1"), g("i0"), g("i1"), tr / 2, tr / 2 + W)
+            E2 = edge_energy(vdd, g("e2"), g("i1"), g("i2"), tr / 2, tr / 2 + W)
             r_, f_ = ("d1", "d2") if pos else ("d2", "d1")
             T["cell_rise"][i][j] = g(r_)
             T["cell_fall"][i][j] = g(f_)
@@ -486,13 +500,15 @@ def char_ff(cell, c, corner, build, work, lef):
             tr = sl / (HI_TH - LO_TH)
             W = window(corner, c, sl, ld)
             T1 = W                         # first CLK edge starts (capture 1)
-            T2 = T1 + tr + 2 * W           # second CLK edge starts (capture 0)
+            T2 = T1 + tr + 2.5 * W         # second CLK edge starts (capture 0)
             tend = T2 + tr + W
-            # k0: RESET_B pulse at the start, D 1 until the middle of CLK high, then 0
+            # k0: RESET_B pulse at the start; CLK high for one window W after its first
+            # edge (the flop settles: the Q rise's energy ends there); D 1 until CLK has
+            # fallen, then 0
             ctl.append("alter @VR0[pwl] = [ 0 0 %g 0 %g %g ]" % (0.3 * W, 0.3 * W + fast, vdd))
-            ctl.append("alter @VD0[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T1 + tr + W, vdd, T1 + tr + W + fast))
+            ctl.append("alter @VD0[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T1 + tr + 1.5 * W, vdd, T1 + tr + 1.5 * W + fast))
             ctl.append("alter @VC0[pwl] = [ 0 0 %g 0 %g %g %g %g %g 0 %g 0 %g %g ]" % (
-                T1, T1 + tr, vdd, T1 + tr + 0.5 * W, vdd, T1 + tr + 0.5 * W + fast, T2, T2 + tr, vdd))
+                T1, T1 + tr, vdd, T1 + tr + W, vdd, T1 + tr + W + fast, T2, T2 + tr, vdd))
             # k1: D rises (CLK low) at W / 4, one fast CLK edge captures it, RESET_B falls
             # at T2 with the slew
             ctl.append("alter @VD1[pwl] = [ 0 0 %g 0 %g %g ]" % (0.25 * W, 0.25 * W + fast, vdd))
@@ -504,26 +520,29 @@ def char_ff(cell, c, corner, build, work, lef):
                  ("df", "TRIG v(c0) VAL=%g RISE=2 TARG v(q0) VAL=%g FALL=1" % (h, h)),
                  ("tr", "TRIG v(q0) VAL=%g RISE=1 TARG v(q0) VAL=%g RISE=1" % (LO_TH * vdd, HI_TH * vdd)),
                  ("tf", "TRIG v(q0) VAL=%g FALL=1 TARG v(q0) VAL=%g FALL=1" % (HI_TH * vdd, LO_TH * vdd)),
-                 # the Q rise's energy ends before CLK falls (at T1 + tr + W / 2): the
+                 # the Q rise's energy ends before CLK falls (at T1 + tr + W): the
                  # falling clock's own energy is not the CLK -> Q arc's
-                 ("er", "INTEG i(VM0) FROM=%g TO=%g" % (T1, T1 + tr + 0.49 * W)),
+                 ("er", "INTEG i(VM0) FROM=%g TO=%g" % (T1, T1 + tr + 0.99 * W)),
                  ("ef", "INTEG i(VM0) FROM=%g TO=%g" % (T2, tend)),
-                 ("ir", "FIND i(VM0) AT=%g" % (T1 + tr + 0.49 * W)),
-                 ("if", "FIND i(VM0) AT=%g" % (tend - 0.01 * W)),
+                 ("i0r", "AVG i(VM0) FROM=%g TO=%g" % (T1 - 0.1 * W, T1)),
+                 ("ir", "AVG i(VM0) FROM=%g TO=%g" % (T1 + tr + 0.89 * W, T1 + tr + 0.99 * W)),
+                 ("i0f", "AVG i(VM0) FROM=%g TO=%g" % (T2 - 0.1 * W, T2)),
+                 ("if", "AVG i(VM0) FROM=%g TO=%g" % (tend - 0.1 * W, tend)),
                  ("s1", "FIND v(q0) AT=%g" % (T1 + tr + 0.99 * W)),
                  ("s2", "FIND v(q0) AT=%g" % (tend - 0.01 * W)),
                  ("qc", "INTEG i(VC0) FROM=%g TO=%g" % (T1, T1 + tr + 0.5 * W)),
                  ("dc", "TRIG v(r1) VAL=%g FALL=1 TARG v(q1) VAL=%g FALL=1" % (h, h)),
                  ("tc", "TRIG v(q1) VAL=%g FALL=1 TARG v(q1) VAL=%g FALL=1" % (HI_TH * vdd, LO_TH * vdd)),
                  ("ec", "INTEG i(VM1) FROM=%g TO=%g" % (T2, tend)),
-                 ("ic", "FIND i(VM1) AT=%g" % (tend - 0.01 * W)),
+                 ("i0c", "AVG i(VM1) FROM=%g TO=%g" % (T2 - 0.1 * W, T2)),
+                 ("ic", "AVG i(VM1) FROM=%g TO=%g" % (tend - 0.1 * W, tend)),
                  ("s3", "FIND v(q1) AT=%g" % (T2 - 0.01 * W)),
                  ("s4", "FIND v(q1) AT=%g" % (tend - 0.01 * W)),
                  ("qr", "INTEG i(VR1) FROM=%g TO=%g" % (T2, T2 + tr + 0.5 * W)),
                  # D's charge with CLK low (the master latch open to D: the larger load;
                  # with CLK high D sees about a fifth of it)
                  ("qdr", "INTEG i(VD1) FROM=%g TO=%g" % (0.25 * W, 0.75 * W + fast)),
-                 ("qdf", "INTEG i(VD0) FROM=%g TO=%g" % (T1 + tr + W, T1 + tr + 1.5 * W + fast))]
+                 ("qdf", "INTEG i(VD0) FROM=%g TO=%g" % (T1 + tr + 1.5 * W, T1 + tr + 2 * W + fast))]
             fields = []
             for nm, spec in m:
                 ctl.append("meas tran %s %s" % (nm, spec))
@@ -555,15 +574,18 @@ def char_ff(cell, c, corner, build, work, lef):
                           % (cell, corner["name"], slews[i], ld, n, pt[n]))
         Tq["cell_rise"][i][j], Tq["cell_fall"][i][j] = pt["dr"], pt["df"]
         Tq["rise_transition"][i][j], Tq["fall_transition"][i][j] = pt["tr"], pt["tf"]
-        Tq["rise_power"][i][j] = vdd * (pt["er"] - pt["ir"] * (tr + 0.49 * W)) - ld * vdd * vdd
-        Tq["fall_power"][i][j] = vdd * (pt["ef"] - pt["if"] * (tr + W))
+        Tq["rise_power"][i][j] = edge_energy(vdd, pt["er"], pt["i0r"], pt["ir"], tr / 2, tr / 2 + 0.99 * W) \
+            - ld * vdd * vdd
+        Tq["fall_power"][i][j] = edge_energy(vdd, pt["ef"], pt["i0f"], pt["if"], tr / 2, tr / 2 + W)
         Tc["cell_fall"][i][j], Tc["fall_transition"][i][j] = pt["dc"], pt["tc"]
-        Tc["fall_power"][i][j] = vdd * (pt["ec"] - pt["ic"] * (tr + W))
+        Tc["fall_power"][i][j] = edge_energy(vdd, pt["ec"], pt["i0c"], pt["ic"], tr / 2, tr / 2 + W)
         if i == 2 and j == 0:
             pincap["CLK"] = {"rise": abs(pt["qc"]) / vdd, "fall": abs(pt["qc"]) / vdd}
             pincap["RESET_B"] = {"rise": abs(pt["qr"]) / vdd, "fall": abs(pt["qr"]) / vdd}
             pincap["D"] = {"rise": abs(pt["qdr"]) / vdd, "fall": abs(pt["qdf"]) / vdd}
-    cons = constraints(cell, c, corner, net, work, pincap)
+    # CLK -> Q at the least load, every slew: the constraint runs' time unit
+    dq = [Tq[n][i][0] for n in ("cell_rise", "cell_fall") for i in range(len(slews))]
+    cons = constraints(cell, c, corner, net, work, pincap, dq)
     return {"cell": cell, "kind": "ff", "corner": corner["name"], "slews": slews, "loads": loads,
             "leakage": leakage, "pincap": pincap, "clkq": Tq, "clear": Tc, "constraints": cons}
 
@@ -571,14 +593,21 @@ def char_ff(cell, c, corner, build, work, lef):
 CONS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
 BISECT = 12     # halvings of 2 W: 0.7 ps at tt_025C_1v80 (7 left 22 ps, coarser than the
                 # entries themselves)
+READ_U = 3      # Q read 3 time units after the test edge (char/resim.py reads it there too)
+CONS_NPTS = 450 # transient steps per time unit
 
 
-def constraints(cell, c, corner, net, work, pincap):
+def constraints(cell, c, corner, net, work, pincap, dq):
     """Setup/hold on D, recovery/removal on RESET_B, against the CLK rising edge, at the
     third table slew (both pins) and the first load.  One copy of the flop per
     constraint, all bisected together in one ngspice run (the offsets are altered from
     the control language): first the offset +W (must pass), then -W (must fail), then
-    BISECT halvings.  Pass = Q ends at the value the check wants.  The entry's edge is the
+    BISECT halvings.  Pass = Q is within 10 % of VDD of the value the check wants when it
+    is read, READ_U time units U after the test edge's 50 % point (U = 3 x the slowest
+    CLK -> Q at the least load DQ, or the slew if longer).  Near the boundary the flop
+    resolves slowly (at tt_025C_0v90 a clear released 70 ps before it is captured more
+    than 3 U after the edge), so an entry depends on when Q is read: that time is stated
+    by the cell's own delay, not by the run's window.  The entry's edge is the
     D edge it bounds, as Liberty reads it (rise_constraint: D rising): setup_rise times a
     D rise before CLK (Q must take the 1), hold_rise a D rise after CLK (Q must keep the
     0 it had at the clock edge)."""
@@ -590,7 +619,12 @@ def constraints(cell, c, corner, net, work, pincap):
     fast = corner["step"]
     T0, T1 = W, 3 * W                 # CLK rising edges: prepare, test (ramps start there)
     tc = T1 + tr / 2                  # the test edge's 50 % point
-    tend = T1 + 2 * W
+    U = 3 * max(max(dq), sl)
+    tread = tc + READ_U * U
+    tend = tread + 0.01 * W
+    # the step: U / CONS_NPTS (at tt_025C_0v90 a step of a settling window's 2 W / 300,
+    # 0.47 ns, moved the hold boundary by 7 ps)
+    dt = U / CONS_NPTS
     deck = header(corner, "%s %s: constraints" % (cell, corner["name"])) + [net.text]
     deck.append("VCLK clk 0 " + pwl([(0, 0), (T0, 0), (T0 + tr, vdd), (T0 + tr + W * 0.8, vdd),
                                      (T0 + 2 * tr + W * 0.8, 0), (T1, 0), (T1 + tr, vdd)]))
@@ -635,9 +669,9 @@ def constraints(cell, c, corner, net, work, pincap):
                     out.append("let t%d_%d = %s" % (k, n, t))
                     vals.append("$&t%d_%d %g" % (k, n, v))
                 out.append("alter @%s%d[pwl] = [ %s ]" % (nm, k, " ".join(vals)))
-        out.append("tran %g %g" % (tstep(corner, c, tend), tend))
+        out.append("tran %g %g" % (dt, tend))
         for k, (name, d, rb, want) in enumerate(spec):
-            out.append("meas tran q%d FIND v(q%d) AT=%g" % (k, k, tend - 0.01 * W))
+            out.append("meas tran q%d FIND v(q%d) AT=%g" % (k, k, tread))
             out.append("let p%d = abs(q%d - %g) lt %g" % (k, k, want * vdd, 0.1 * vdd))
         out.append("echo %s %s" % (tag, " ".join("p%d=$&p%d" % (k, k) for k in range(len(spec)))))
         return out
@@ -824,8 +858,12 @@ def lib_header(corner):
    cell); do not edit.  Slews 20-80 %% of VPWR, delays 50 %% to 50 %%, ideal-ramp inputs.
    Tables: index_1 input slew (ns), index_2 output load (pF); the load axis is scaled by
    each cell's drive (char/cells.cfg).
-   internal_power: energy (pJ) drawn from VPWR per output transition, less C_load * VDD^2
-   for an output rise (OpenSTA adds 1/2 C VDD^2 per transition as switching energy).
+   internal_power: energy (pJ) drawn from VPWR per output transition, less each state's
+   standing current (the old state's until the input's 50 %% point, the new state's
+   after it, each the mean over a settled stretch) and less C_load * VDD^2 for an output
+   rise (OpenSTA adds 1/2 C VDD^2 per transition as switching energy).  Each arc's input
+   rises from the DC operating point and falls one settled window later (an edge's
+   energy depends on the edge before it: inner nodes keep their charge).
    Leakage per input state (nW) from a DC operating point: the power VPWR, VPB and VNB
    deliver (each its voltage times its current: the body pins' junction current
    included); cell_leakage_power is their mean.
@@ -834,7 +872,9 @@ def lib_header(corner):
    Ternary cells (vb__sti_1, vb__pti_1, vb__nti_1, vb__sti_lvt_1): binary-compatible arcs
    only (input at 0 V or VPWR); their 0.9 V middle level is not described here.
    dfrtp_1: setup/hold/recovery/removal are scalars at slew %(cs)s ns, bisected (%(bisect)d
-   halvings from +/- one settling window; pass = Q takes the value the check wants).
+   halvings from +/- one settling window; pass = Q within 10 %% of VDD of the value the
+   check wants %(nread)d x the slowest CLK -> Q at the least load, or the slew if longer,
+   after the CLK edge).
    rise_constraint bounds a rising D, fall_constraint a falling D: setup, the D edge
    before CLK that Q must take; hold, the D edge after CLK that Q must not take.
    Bias pins: VPB (pg_type nwell) and VNB (pg_type pwell) are related_bias_pin of every
@@ -890,7 +930,7 @@ library (vibiasrings__%(name)s) {
     index_2 ("%(i2)s");
   }
 """ % dict(name=name, model=corner["model"], temp=corner["temp"], vdd=vdd, vpb=corner["vpb"],
-           vnb=corner["vnb"], cs=num(slews[2] * 1e9), bisect=BISECT, maxtr=num(slews[-1] * 1e9),
+           vnb=corner["vnb"], cs=num(slews[2] * 1e9), bisect=BISECT, nread=3 * READ_U, maxtr=num(slews[-1] * 1e9),
            i1=", ".join(num(s * 1e9) for s in slews), i2=", ".join(num(l * 1e12) for l in loads))
     return H
 

@@ -25,11 +25,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOL = 0.10
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 # delays 10 %, transitions 15 % (the two benches' step control differs most on the 20-80 %
-# times of slow edges: nand2_lvt_1's fall at tt_025C_0v90, 10.4 %); both catch a factor of
-# 2 and a swapped edge.  Internal power is re-simulated and reported, not compared: the
-# two benches disagree on slow cells with standing current (sti_lvt_1 at tt_025C_0v90:
-# -0.073 pJ in the file, +0.050 pJ on this bench), see README, "What the Liberty checks do not yet hold".
-TOLS = {"cell_rise": TOL, "cell_fall": TOL, "rise_transition": 0.15, "fall_transition": 0.15}
+# times of slow edges: nand2_lvt_1's fall at tt_025C_0v90, 10.4 %), internal power 15 %
+# (the characterizer's settling window is shortest against nti_1's slow rise: 12.9 % at
+# tt_025C_1v80_rbb0v40), or POWER_FLOOR x the load's C VDD^2 where that is more (an
+# internal energy near zero, the fall of an inverter, has no relative error to speak
+# of); each catches a factor of 2 and a swapped edge.
+TOLS = {"cell_rise": TOL, "cell_fall": TOL, "rise_transition": 0.15, "fall_transition": 0.15,
+        "rise_power": 0.15, "fall_power": 0.15}
+POWER_FLOOR = 0.02
 PT = 2          # table point index (slew, load)
 RPTS = 4000     # transient step: at most stop time / RPTS
 
@@ -224,8 +227,10 @@ def bench(cells, info, build, work):
              "quit", ".endc"]
     os.makedirs(work, exist_ok=True)
     # The same deck and thresholds give the same figures: a run already made (a damage
-    # case on a copy that changed another cell) is read back from BUILD/resim-cache.
-    key = hashlib.sha1(("\n".join(deck) + repr((info["slew"], info["derate"]))).encode()).hexdigest()
+    # case on a copy that changed another cell) is read back from BUILD/resim-cache.  The
+    # figures are measured from the waveforms by this file's code: its text is in the key.
+    key = hashlib.sha1(("\n".join(deck) + repr((info["slew"], info["derate"])) +
+                        open(os.path.abspath(__file__)).read()).encode()).hexdigest()
     cache = os.path.join(build, "resim-cache", key + ".json")
     if os.path.exists(cache):
         return json.load(open(cache))
@@ -247,16 +252,29 @@ def bench(cells, info, build, work):
                     return ts[n - 1] + (ts[n] - ts[n - 1]) * a / (a - b)
             return None
 
-        def energy(ta, tb):
-            """VPWR energy over [ta, tb] less the static current's (its value at tb)."""
-            q, last = 0.0, None
+        def mean(ta, tb):
+            """The mean of VPWR's current over the samples in [ta, tb] (trapezoid sum:
+            a current that rings from step to step averages out)."""
+            q, t_first, t_last = 0.0, None, None
             for n in range(1, len(ts)):
                 if ts[n - 1] >= ta and ts[n] <= tb:
                     q += (im[n] + im[n - 1]) / 2 * (ts[n] - ts[n - 1])
-                    last = im[n]
-            if last is None:
+                    t_first = ts[n - 1] if t_first is None else t_first
+                    t_last = ts[n]
+            if t_last is None:
                 raise Fail("%s: no samples in [%g, %g]" % (cell, ta, tb))
-            return vdd * (q - last * (tb - ta))
+            return q, t_first, t_last
+
+        def energy(ta, tb, tin, old):
+            """VPWR energy over [ta, tb] (the window from the input edge's start to the
+            settled new state), less the standing current of the state before the edge
+            (the mean over OLD, a settled stretch before it) until the input's 50 % point
+            TIN and of the state after it (the mean over the window's last tenth) from
+            there on."""
+            q, t_a, t_b = mean(ta, tb)
+            qo, o1, o2 = mean(*old)
+            qn, n1, n2 = mean(tb - 0.1 * (tb - ta), tb)
+            return vdd * (q - qo / (o2 - o1) * (tin - t_a) - qn / (n2 - n1) * (t_b - tin))
         res = {}
         for edge, (ta, tb) in enumerate(((0, c["t1"]), (c["t1"], tstop))):
             in_rise = c["rise_in"] if edge == 0 or c["kind"] == "ff" else not c["rise_in"]
@@ -270,9 +288,15 @@ def bench(cells, info, build, work):
             e = "rise" if out_rise else "fall"
             res["cell_" + e] = to - ti
             res[e + "_transition"] = (tb_ - ta_) * info["derate"]
-            # a flop's first window: from its CLK edge until D changes (CLK still high)
-            en = energy(ta, tb) if c["kind"] == "comb" or edge else \
-                energy(c["t0"], (c["t0"] + c["t1"]) / 2)
+            # the window starts with the input edge (a flop's first: from its CLK edge
+            # until D changes, CLK still high); the old state settled before it
+            if edge:
+                ea, eb, old = c["t1"], tstop, (c["t1"] - 0.1 * (c["t1"] - c["t0"]), c["t1"])
+            elif c["kind"] == "comb":
+                ea, eb, old = c["t0"], c["t1"], (0, c["t0"])
+            else:
+                ea, eb, old = c["t0"], (c["t0"] + c["t1"]) / 2, (c["t0"] / 2, c["t0"])
+            en = energy(ea, eb, ti, old)
             # the output rise also charges the load from VPWR: Liberty leaves C VDD^2 out
             res[e + "_power"] = en - (c["load"] * vdd * vdd if out_rise else 0)
         out[cell] = res
@@ -777,6 +801,26 @@ def read_rows(path, corner):
     return rows
 
 
+def limit_points(limits, name, kind, edge, v, want):
+    """Append to LIMITS the two points that decide entry V of KIND (setup, hold, recovery,
+    removal) for EDGE against the bench's boundary WANT: an entry at most CONS_SOUND
+    inside it and at most max(CONS_TIGHT) outside.  Setup and recovery bound an edge
+    before CLK that must be captured: at x = -V - CONS_SOUND it must be, at -V + tight it
+    must not.  Hold and removal bound an edge after CLK that must not be: at x = V +
+    CONS_SOUND it must not be (in either state before it, for hold), at V - tight it must
+    (in one state at least)."""
+    tight = max(CONS_TIGHT[0], CONS_TIGHT[1] * abs(want))
+    states = ("old", "new") if kind == "hold" else ("old",)
+    before = kind in ("setup", "recovery")
+    for side, x in (("sound", -v - CONS_SOUND if before else v + CONS_SOUND),
+                    ("tight", -v + tight if before else v - tight)):
+        captured = before == (side == "sound")      # the outcome the entry promises there
+        ok = (lambda c: any(c)) if captured else (lambda c: not any(c))
+        limits.append({"name": name, "kind": kind, "edge": edge, "value": v, "bench": want,
+                       "side": side, "tight": tight, "ok": ok,
+                       "offsets": [(edge, x, st) for st in states]})
+
+
 def check_constraints(libpath, corner, build, work, rowfile=None):
     text = open(libpath).read()
     info = lib_info(text)
@@ -795,6 +839,7 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
         if bad:
             continue
         b = boundaries(cell, f, info, slew, build, os.path.join(work, cell))
+        limits = []
         for e in ("rise", "fall"):
             su, ho = ent[("setup", e)], ent[("hold", e)]
             need = {"setup": -b[(e, "old")], "hold": max(b[(e, "old")], b[(e, "new")])}
@@ -807,17 +852,7 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
             summary.append("%s D %s setup %+.1f / hold %+.1f ps (bench %+.1f / %+.1f)" % (
                 cell, e, su * 1e12, ho * 1e12, need["setup"] * 1e12, need["hold"] * 1e12))
             for kind, v in (("setup", su), ("hold", ho)):
-                want = need[kind]
-                tight = max(CONS_TIGHT[0], CONS_TIGHT[1] * abs(want))
-                if v < want - CONS_SOUND:
-                    bad.append("%s %s %s_constraint %+.1f ps is below the bench's %+.1f ps: a D %s "
-                               "at %+.1f ps after CLK is %s" % (
-                                   cell, kind, e, v * 1e12, want * 1e12, e,
-                                   (v if kind == "hold" else -v) * 1e12,
-                                   "captured" if kind == "hold" else "not captured"))
-                elif v > want + tight:
-                    bad.append("%s %s %s_constraint %+.1f ps is more than %.1f ps past the bench's "
-                               "%+.1f ps" % (cell, kind, e, v * 1e12, tight * 1e12, want * 1e12))
+                limit_points(limits, "%s %s %s_constraint" % (cell, kind, e), kind, e, v, need[kind])
             if su + ho < 0:
                 bad.append("%s D %s: setup + hold = %+.1f ps, a capture window of negative width"
                            % (cell, e, (su + ho) * 1e12))
@@ -828,10 +863,36 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
                          "(bench %+.1f), removal %+.1f ps (bench %+.1f)" % (
                              cell, corner, f["clear"][0], br * 1e12, rc * 1e12, -br * 1e12,
                              rm * 1e12, br * 1e12))
-            # reported, not yet held to the limits: at tt_025C_0v90 the file's removal lies
-            # 0.41 ns (12 %) inside this bench's boundary (README, "What does not hold")
-            summary.append("%s %s recovery %+.1f / removal %+.1f ps (bench %+.1f / %+.1f, reported)" % (
+            summary.append("%s %s recovery %+.1f / removal %+.1f ps (bench %+.1f / %+.1f)" % (
                 cell, f["clear"][0], rc * 1e12, rm * 1e12, -br * 1e12, br * 1e12))
+            # the same limits as setup (recovery: a release before CLK the edge must see)
+            # and hold (removal: a release after CLK the edge must not see)
+            for kind, v, want in (("recovery", rc, -br), ("removal", rm, br)):
+                limit_points(limits, "%s %s" % (cell, kind), kind, "release", v, want)
+            if rc + rm < 0:
+                bad.append("%s %s: recovery + removal = %+.1f ps, a window of negative width"
+                           % (cell, f["clear"][0], (rc + rm) * 1e12))
+        # the verdict: each entry's two limit points simulated (one run), not the
+        # bisected boundary, which is only as fine as its last halving (36 ps at
+        # tt_025C_0v90)
+        got = capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "limits"),
+                           [o for lm in limits for o in lm["offsets"]])
+        for lm in limits:
+            cap, got = got[:len(lm["offsets"])], got[len(lm["offsets"]):]
+            if lm["ok"](cap):
+                continue
+            v, want, edge = lm["value"], lm["bench"], lm["edge"]
+            what = "a D %s" % edge if edge != "release" else "%s released" % f["clear"][0]
+            x = lm["offsets"][0][1]
+            if lm["side"] == "sound":
+                bad.append("%s %+.1f ps is below the bench's %+.1f ps: %s at %+.1f ps after CLK "
+                           "is %s" % (lm["name"], v * 1e12, want * 1e12, what, x * 1e12,
+                                      "captured" if lm["kind"] in ("hold", "removal") else "not captured"))
+            else:
+                bad.append("%s %+.1f ps is more than %.1f ps past the bench's %+.1f ps: %s at "
+                           "%+.1f ps after CLK is %s" % (
+                               lm["name"], v * 1e12, lm["tight"] * 1e12, want * 1e12, what, x * 1e12,
+                               "not captured" if lm["kind"] in ("hold", "removal") else "captured"))
         if rows:
             got = capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "rows"),
                                [r[:3] for r in rows], strict=True)
@@ -886,6 +947,11 @@ def check(libpath, corner, build, work):
                                 want[cell][name] = t[2][PT][PT] * 1e-12      # pJ
         c = {"kind": kind, "rel": rel, "out": out, "slew": slew, "load": load, "side": {},
              "positive": True, "rise_in": True}
+        # the input rises first, from the DC operating point, and falls one settled window
+        # later, as the Liberty header states: inner nodes keep charge from the last edge
+        # for longer than a window, so an edge's energy depends on which edge came before
+        # it (schmitt_inv_1 at tt_025C_0v90: its output fall 0.0025 pJ from DC, 0.0030 pJ
+        # after a rise)
         if kind == "comb":
             pins = [p for p, pb, _, _ in groups(body, "pin") if attr(pb, "direction") == "input"]
             others = [p for p in pins if p != rel]
@@ -895,12 +961,12 @@ def check(libpath, corner, build, work):
                 if a != b:
                     c["side"], c["positive"] = env, b > a
                     break
-            # the output rise first: input rising for a positive arc, falling for a negative one
-            c["rise_in"] = c["positive"]
         dmax = max(want[cell]["cell_rise"], want[cell]["cell_fall"])
         quick = min(abs(want[cell][n]) for n in ENTRIES[:4])
         ramp = slew / 0.6
-        c["t0"] = ramp
+        # a flop's clear is let go at t0 / 4: it must settle before the CLK edge at t0
+        # (the current before the edge is the old state's)
+        c["t0"] = ramp + (10 * dmax if kind == "ff" else 0)
         c["t1"] = c["t0"] + ramp + 20 * dmax + 2 * ramp
         c["tstop"] = c["t1"] + ramp + 20 * dmax + 2 * ramp
         c["quick"] = quick
@@ -917,31 +983,38 @@ def check(libpath, corner, build, work):
     for cell in sorted(cells):
         for name in ENTRIES:
             if name not in want[cell]:
+                bad.append("%s %s->%s has no %s" % (cell, cells[cell]["rel"], cells[cell]["out"], name))
                 continue
             t, s = want[cell][name], got[cell][name]
             unit, scale = ("pJ", 1e12) if name.endswith("power") else ("ns", 1e9)
+            # the limit as a fraction of the bench's figure (power: never below the floor)
+            lim = TOLS[name]
+            if name.endswith("power"):
+                lim = max(lim, POWER_FLOOR * cells[cell]["load"] * info["VPWR"] ** 2 / abs(s) if s else 1)
             err = abs(s - t) / abs(s) if s else 1
-            lines.append("%s %s %s->%s %s: table %.4g %s, re-simulated %.4g %s (%+.1f %%)%s" % (
+            lines.append("%s %s %s->%s %s: table %.4g %s, re-simulated %.4g %s (%+.1f %%, limit %.0f %%)" % (
                 cell, corner, cells[cell]["rel"], cells[cell]["out"], name, t * scale, unit,
-                s * scale, unit, 100 * (t - s) / s if s else 0, "" if name in TOLS else ", reported"))
-            if name in TOLS and err > worst[0]:
-                worst = (err, "%s %s" % (cell, name))
-            if name in TOLS and err > TOLS[name]:
-                bad.append("%s %s table %.4g %s vs %.4g %s re-simulated (%.0f %%)" % (
-                    cell, name, t * scale, unit, s * scale, unit, 100 * err))
+                s * scale, unit, 100 * (t - s) / s if s else 0, 100 * lim))
+            if err / lim > worst[0]:
+                worst = (err / lim, "%s %s %.1f %% of %.0f %%" % (cell, name, 100 * err, 100 * lim))
+            if err > lim:
+                bad.append("%s %s table %.4g %s vs %.4g %s re-simulated (%.1f %%, limit %.1f %%)" % (
+                    cell, name, t * scale, unit, s * scale, unit, 100 * err, 100 * lim))
     v = report(work, "resim", corner, lines, bad)
     if v:
         return v
-    return "PASS resim %s: %d cells, delays of 2 edges within %d %%, transitions within %d %% " \
-           "(worst %.1f %%, %s; internal power reported only)" % (
-               corner, len(cells), TOL * 100, TOLS["rise_transition"] * 100, worst[0] * 100, worst[1])
+    return "PASS resim %s: %d cells, delays of 2 edges within %d %%, transitions within %d %%, " \
+           "internal power within %d %% (or %d %% of C VDD^2); nearest its limit: %s" % (
+               corner, len(cells), TOL * 100, TOLS["rise_transition"] * 100, TOLS["rise_power"] * 100,
+               POWER_FLOOR * 100, worst[1])
 
 
 def damage(case, libpath, corner, build, work):
     """tests/cases/libdamage/CASE.txt on a copy of LIB; '# cell:' and either
     '# table: NAME' + '# factor: F' (that table of the cell's resim arc scaled: resim must
     fail naming it) or '# constraint: TIMING_TYPE ENTRY = VALUE' / '# constraint:
-    TIMING_TYPE swap' (a scalar set in ns, or the rise and fall entries exchanged) or
+    TIMING_TYPE swap' (a scalar set in ns, or the rise and fall entries exchanged; one
+    line per edit) or
     '# pincap: PIN FACTOR' / '# pincap: PIN drop' (the pin's capacitance attributes scaled
     or removed) or '# leakage: WHEN FACTOR' / '# leakage: cell FACTOR' (one state's
     leakage_power or cell_leakage_power scaled), and '# expect: TEXT' (a problem the
@@ -951,6 +1024,8 @@ def damage(case, libpath, corner, build, work):
         m = re.match(r"#\s*(\w+):\s*(.*\S)", line)
         if m:
             hdr[m.group(1)] = m.group(2)
+            if m.group(1) == "constraint":          # the one edit that may repeat
+                hdr.setdefault("constraints", []).append(m.group(2))
     if "cell" not in hdr:
         raise Fail("%s has no '# cell:' line" % case)
     text = open(libpath).read()
@@ -963,8 +1038,12 @@ def damage(case, libpath, corner, build, work):
     if kind:
         if "expect" not in hdr:
             raise Fail("%s has no '# expect:' line" % case)
-        nbody = {"constraint": edit_constraint, "pincap": edit_pincap,
-                 "leakage": edit_leakage}[kind[0]](body, hdr[kind[0]])
+        if kind[0] == "constraint":
+            nbody = body
+            for spec in hdr["constraints"]:
+                nbody = edit_constraint(nbody, spec)
+        else:
+            nbody = {"pincap": edit_pincap, "leakage": edit_leakage}[kind[0]](body, hdr[kind[0]])
     else:
         for k in ("table", "factor"):
             if k not in hdr:
@@ -1011,11 +1090,18 @@ def damage(case, libpath, corner, build, work):
 
 
 def scale_table(cell, body, name, fac):
-    """BODY with table NAME of the cell's resim arc scaled by FAC."""
+    """BODY with table NAME of the cell's resim arc (its timing group, or for rise_power
+    and fall_power the internal_power group of its output and related pin) scaled by FAC."""
     arc = pick_arc(cell, body)
     if arc is None:
         raise Fail("vb__%s has no arc" % cell)
     tb = arc[4]
+    if name.endswith("_power"):
+        tb = [ib for pn, pb, _, _ in groups(body, "pin") if pn == arc[2]
+              for _, ib, _, _ in groups(pb, "internal_power") if attr(ib, "related_pin") == arc[1]]
+        if not tb:
+            raise Fail("vb__%s's %s has no internal_power related to %s" % (cell, arc[2], arc[1]))
+        tb = tb[0]
     tabs = groups(tb, name)
     if not tabs:
         raise Fail("vb__%s's arc has no %s" % (cell, name))

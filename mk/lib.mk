@@ -6,13 +6,14 @@
 #   make lib LIB_CORNERS="tt_025C_1v80"
 # Checks (RESULTS): fresh (committed = regenerated), sta (OpenSTA read_liberty),
 # libparse (liberty-parser, pinned, in $(B)/venv), resim (every file: an independent
-# transient per cell at the corner the file's name states; delays and transitions within
-# 10 %, internal power within 25 %), libbugs (a deliberate characterizer bug applied to a
+# transient per cell at the corner the file's name states; delays within 10 %,
+# transitions and internal power within 15 %), libbugs (a deliberate characterizer bug applied to a
 # copy must make resim fail on the file the copy writes), pincap (every file: each input pin's capacitance
 # within 10 % of an independent bench's range over the pin's switching states), leakage
 # (every file: each state within 10 % of a DC operating point counting VPWR, VPB, VNB),
-# constraints (every file with a flop: its setup and hold entries against boundaries an
-# independent bench bisects, and the known-answer rows of tests/fixtures/hold/c-hold.rows),
+# constraints (every file with a flop: its setup, hold, recovery and removal entries
+# against boundaries an independent bench finds, and the known-answer rows of
+# tests/fixtures/hold/c-hold.rows),
 # libdamage (a halved delay, swapped or shifted constraints, a dropped or scaled pin
 # capacitance, a scaled leakage must fail).
 LIB_ALL      := $(shell awk '{sub(/\#.*/,"")} NF {print $$1}' char/corners.cfg)

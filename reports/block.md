@@ -47,8 +47,8 @@ tied low) and has no island.
 | worst setup slack at flip-flop D inputs, tt (ns) | 19.512 | 20.212 | |
 | worst hold slack, tt (ns) | 0.843 | 0.590 | |
 | worst setup slack, ss (ns) | 4.988 | 14.009 | |
-| worst setup slack at flip-flop D inputs, ss (ns) | 19.323 | 20.492 | |
-| worst hold slack, ss (ns) | 1.320 | 1.212 | |
+| worst setup slack at flip-flop D inputs, ss (ns) | 19.324 | 20.492 | |
+| worst hold slack, ss (ns) | 1.319 | 1.212 | |
 
 ## Checks on the routed vibiasrings block
 
@@ -58,7 +58,7 @@ tied low) and has no island.
 - `PASS lvs-block vb: circuits match uniquely, 614 devices after parallel merge`
 - `PASS cells-used: all 25 Liberty cells are in the routed block`
 - `PASS sta vb-tt: period 25 ns, worst setup slack 10.663 ns, worst hold slack 0.843 ns, worst setup slack at flip-flop D 19.512 ns`
-- `PASS sta vb-ss: period 25 ns, worst setup slack 4.988 ns, worst hold slack 1.320 ns, worst setup slack at flip-flop D 19.323 ns`
+- `PASS sta vb-ss: period 25 ns, worst setup slack 4.988 ns, worst hold slack 1.319 ns, worst setup slack at flip-flop D 19.324 ns`
 
 ## Cells used (vibiasrings run)
 
