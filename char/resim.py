@@ -202,7 +202,7 @@ def bench(cells, info, build, work):
         t0, t1 = c["t0"], c["t1"]
         nodes = {"VPWR": "vdd", "VGND": "0", "VPB": "vpb", "VNB": "vnb", c["out"]: "o%d" % k}
         if c["kind"] == "comb":
-            first, second = (0, vdd) if c["rise_in"] else (vdd, 0)
+            first, second = 0, vdd           # the input rises first (see check())
             deck.append("VI%d i%d 0 PWL(0 %g %g %g %g %g %g %g %g %g)" % (
                 k, k, first, t0, first, t0 + ramp, second, t1, second, t1 + ramp, first))
             nodes[c["rel"]] = "i%d" % k
@@ -252,9 +252,9 @@ def bench(cells, info, build, work):
                     return ts[n - 1] + (ts[n] - ts[n - 1]) * a / (a - b)
             return None
 
-        def mean(ta, tb):
-            """The mean of VPWR's current over the samples in [ta, tb] (trapezoid sum:
-            a current that rings from step to step averages out)."""
+        def charge(ta, tb):
+            """VPWR's charge over the samples in [ta, tb] (trapezoid sum: a current that
+            rings from step to step averages out), and the first and last sample's time."""
             q, t_first, t_last = 0.0, None, None
             for n in range(1, len(ts)):
                 if ts[n - 1] >= ta and ts[n] <= tb:
@@ -271,13 +271,13 @@ def bench(cells, info, build, work):
             (the mean over OLD, a settled stretch before it) until the input's 50 % point
             TIN and of the state after it (the mean over the window's last tenth) from
             there on."""
-            q, t_a, t_b = mean(ta, tb)
-            qo, o1, o2 = mean(*old)
-            qn, n1, n2 = mean(tb - 0.1 * (tb - ta), tb)
+            q, t_a, t_b = charge(ta, tb)
+            qo, o1, o2 = charge(*old)
+            qn, n1, n2 = charge(tb - 0.1 * (tb - ta), tb)
             return vdd * (q - qo / (o2 - o1) * (tin - t_a) - qn / (n2 - n1) * (t_b - tin))
         res = {}
         for edge, (ta, tb) in enumerate(((0, c["t1"]), (c["t1"], tstop))):
-            in_rise = c["rise_in"] if edge == 0 or c["kind"] == "ff" else not c["rise_in"]
+            in_rise = edge == 0 or c["kind"] == "ff"
             ti = cross(vi, ta, tb, in_rise)
             out_rise = (in_rise == c["positive"]) if c["kind"] == "comb" else (edge == 0)
             to = cross(vo, ta, tb, out_rise)
@@ -814,10 +814,8 @@ def limit_points(limits, name, kind, edge, v, want):
     before = kind in ("setup", "recovery")
     for side, x in (("sound", -v - CONS_SOUND if before else v + CONS_SOUND),
                     ("tight", -v + tight if before else v - tight)):
-        captured = before == (side == "sound")      # the outcome the entry promises there
-        ok = (lambda c: any(c)) if captured else (lambda c: not any(c))
-        limits.append({"name": name, "kind": kind, "edge": edge, "value": v, "bench": want,
-                       "side": side, "tight": tight, "ok": ok,
+        limits.append({"name": name, "edge": edge, "value": v, "bench": want, "side": side,
+                       "tight": tight, "captured": before == (side == "sound"),   # promised
                        "offsets": [(edge, x, st) for st in states]})
 
 
@@ -879,20 +877,18 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
                            [o for lm in limits for o in lm["offsets"]])
         for lm in limits:
             cap, got = got[:len(lm["offsets"])], got[len(lm["offsets"]):]
-            if lm["ok"](cap):
+            if any(cap) == lm["captured"]:
                 continue
             v, want, edge = lm["value"], lm["bench"], lm["edge"]
             what = "a D %s" % edge if edge != "release" else "%s released" % f["clear"][0]
-            x = lm["offsets"][0][1]
+            how = "%s at %+.1f ps after CLK is %s" % (what, lm["offsets"][0][1] * 1e12,
+                                                      "not captured" if lm["captured"] else "captured")
             if lm["side"] == "sound":
-                bad.append("%s %+.1f ps is below the bench's %+.1f ps: %s at %+.1f ps after CLK "
-                           "is %s" % (lm["name"], v * 1e12, want * 1e12, what, x * 1e12,
-                                      "captured" if lm["kind"] in ("hold", "removal") else "not captured"))
+                bad.append("%s %+.1f ps is below the bench's %+.1f ps: %s" % (
+                    lm["name"], v * 1e12, want * 1e12, how))
             else:
-                bad.append("%s %+.1f ps is more than %.1f ps past the bench's %+.1f ps: %s at "
-                           "%+.1f ps after CLK is %s" % (
-                               lm["name"], v * 1e12, lm["tight"] * 1e12, want * 1e12, what, x * 1e12,
-                               "not captured" if lm["kind"] in ("hold", "removal") else "captured"))
+                bad.append("%s %+.1f ps is more than %.1f ps past the bench's %+.1f ps: %s" % (
+                    lm["name"], v * 1e12, lm["tight"] * 1e12, want * 1e12, how))
         if rows:
             got = capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "rows"),
                                [r[:3] for r in rows], strict=True)
@@ -946,7 +942,7 @@ def check(libpath, corner, build, work):
                             if t is not None:
                                 want[cell][name] = t[2][PT][PT] * 1e-12      # pJ
         c = {"kind": kind, "rel": rel, "out": out, "slew": slew, "load": load, "side": {},
-             "positive": True, "rise_in": True}
+             "positive": True}
         # the input rises first, from the DC operating point, and falls one settled window
         # later, as the Liberty header states: inner nodes keep charge from the last edge
         # for longer than a window, so an edge's energy depends on which edge came before
