@@ -169,6 +169,24 @@ def report(work, check, corner, lines, bad):
     return None
 
 
+def cached(build, deck, extra, run):
+    """RUN()'s result (JSON) for DECK: the same deck, measured by the same code (this
+    file's text and EXTRA, what else the measurement reads, are in the key), gives the
+    same result, so a run already made (a damage case on a copy that changed another
+    cell or entry) is read back from BUILD/resim-cache."""
+    key = hashlib.sha1(("\n".join(deck) + extra + open(os.path.abspath(__file__)).read())
+                       .encode()).hexdigest()
+    path = os.path.join(build, "resim-cache", key + ".json")
+    if os.path.exists(path):
+        return json.load(open(path))
+    out = run()
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path + ".tmp%d" % os.getpid(), "w") as fh:
+        json.dump(out, fh)
+    os.replace(path + ".tmp%d" % os.getpid(), path)
+    return out
+
+
 def load_sim():
     """sim/sim.py (the netlist reader and the ngspice runner) as module vbsim."""
     sys.path.insert(0, os.path.join(ROOT, "sim"))
@@ -226,16 +244,15 @@ def bench(cells, info, build, work):
              "tran %g %g 0 %g" % (step, tstop, step), "wrdata resim.txt " + " ".join(probes),
              "quit", ".endc"]
     os.makedirs(work, exist_ok=True)
-    # The same deck and thresholds give the same figures: a run already made (a damage
-    # case on a copy that changed another cell) is read back from BUILD/resim-cache.  The
-    # figures are measured from the waveforms by this file's code: its text is in the key.
-    key = hashlib.sha1(("\n".join(deck) + repr((info["slew"], info["derate"])) +
-                        open(os.path.abspath(__file__)).read()).encode()).hexdigest()
-    cache = os.path.join(build, "resim-cache", key + ".json")
-    if os.path.exists(cache):
-        return json.load(open(cache))
-    vbsim.spice(deck, work, "resim", lib)
-    w = vbsim.read_wrdata(os.path.join(work, "resim.txt"))
+    def measure():
+        vbsim.spice(deck, work, "resim", lib)
+        return figures(vbsim.read_wrdata(os.path.join(work, "resim.txt")), cells, info, tstop)
+    return cached(build, deck, repr((info["slew"], info["derate"])), measure)
+
+
+def figures(w, cells, info, tstop):
+    """{cell: {entry: value}} measured from the waveforms W of bench()'s run."""
+    vdd = info["VPWR"]
     ts = w["time"]
     out = {}
     lo_th, hi_th = info["slew"]
@@ -300,10 +317,6 @@ def bench(cells, info, build, work):
             # the output rise also charges the load from VPWR: Liberty leaves C VDD^2 out
             res[e + "_power"] = en - (c["load"] * vdd * vdd if out_rise else 0)
         out[cell] = res
-    os.makedirs(os.path.dirname(cache), exist_ok=True)
-    with open(cache + ".tmp%d" % os.getpid(), "w") as fh:
-        json.dump(out, fh)
-    os.replace(cache + ".tmp%d" % os.getpid(), cache)
     return out
 
 
@@ -449,20 +462,11 @@ def capture_runs(cell, f, info, slew, build, work, offsets, strict=False):
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "tran %g %g" % (U / CONS_PTS, tend), "wrdata cons.txt " + " ".join(probes),
              "quit", ".endc"]
-    # The same deck gives the same Q: a deck already run (a damage case on a copy of a
-    # file whose flop timing is unchanged) is read back from BUILD/resim-cache.
-    key = hashlib.sha1("\n".join(deck).encode()).hexdigest()
-    cache = os.path.join(build, "resim-cache", key + ".q")
-    if os.path.exists(cache):
-        qs = [float(v) for v in open(cache).read().split()]
-    else:
+    def run():
         vbsim.spice(deck, work, "cons", lib)
         w = vbsim.read_wrdata(os.path.join(work, "cons.txt"))
-        qs = [w["v(q%d)" % k][-1] for k in range(len(offsets))]
-        os.makedirs(os.path.dirname(cache), exist_ok=True)
-        with open(cache + ".tmp%d" % os.getpid(), "w") as fh:
-            fh.write(" ".join("%.9g" % q for q in qs) + "\n")
-        os.replace(cache + ".tmp%d" % os.getpid(), cache)
+        return [w["v(q%d)" % k][-1] for k in range(len(offsets))]
+    qs = cached(build, deck, "", run)
     out = []
     for k, (edge, x, state) in enumerate(offsets):
         q = qs[k]
@@ -596,22 +600,26 @@ def cap_bench(items, info, slew, build, work):
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "tran %g %g" % (tend / RPTS, tend), "wrdata cap.txt " + " ".join(probes), "quit", ".endc"]
     os.makedirs(work, exist_ok=True)
-    vbsim.spice(deck, work, "cap", lib)
-    w = vbsim.read_wrdata(os.path.join(work, "cap.txt"))
-    ts = w["time"]
 
-    def charge(i, a, b):
-        q = 0.0
-        for n in range(1, len(ts)):
-            if ts[n - 1] >= a and ts[n] <= b:
-                q += (i[n] + i[n - 1]) / 2 * (ts[n] - ts[n - 1])
-        return abs(q)
-    out = []
-    for k, (cell, pin, side, caps, _) in enumerate(items):
-        i = w["i(vp%d)" % k] if "i(vp%d)" % k in w else w["i(VP%d)" % k]
-        first, second = charge(i, t0, t1) / vdd, charge(i, t1, tend) / vdd
-        out.append((second, first) if side.get("__q") else (first, second))
-    return out
+    def measure():
+        vbsim.spice(deck, work, "cap", lib)
+        w = vbsim.read_wrdata(os.path.join(work, "cap.txt"))
+        ts = w["time"]
+
+        def charge(i, a, b):
+            q = 0.0
+            for n in range(1, len(ts)):
+                if ts[n - 1] >= a and ts[n] <= b:
+                    q += (i[n] + i[n - 1]) / 2 * (ts[n] - ts[n - 1])
+            return abs(q)
+        out = []
+        for k, (cell, pin, side, caps, _) in enumerate(items):
+            i = w["i(vp%d)" % k] if "i(vp%d)" % k in w else w["i(VP%d)" % k]
+            first, second = charge(i, t0, t1) / vdd, charge(i, t1, tend) / vdd
+            out.append((second, first) if side.get("__q") else (first, second))
+        return out
+    # a pin capacitance damage case changes no deck: its run is read back
+    return [tuple(x) for x in cached(build, deck, "", measure)]
 
 
 def span(xs):
@@ -738,17 +746,18 @@ def leak_bench(items, info, build, work):
             deck.append("echo LK %d %s $&i(V%d_%s)" % (k, p, k, p))
     deck += ["quit", ".endc"]
     os.makedirs(work, exist_ok=True)
-    log = vbsim.spice(deck, work, "leak", lib)
-    got = {}
-    for line in log.splitlines():
-        w = line.split()
-        if len(w) == 4 and w[0] == "LK":
-            got[(int(w[1]), w[2])] = float(w[3])
-    out = []
-    for k in range(len(items)):
+
+    def measure():
+        got = {}
+        for line in vbsim.spice(deck, work, "leak", lib).splitlines():
+            w = line.split()
+            if len(w) == 4 and w[0] == "LK":
+                got[(int(w[1]), w[2])] = float(w[3])
         # an ngspice source's current is positive into its + node: the cell draws -i
-        out.append(sum(-info[p] * got[(k, p)] for p in ("VPWR", "VPB", "VNB") if (k, p) in got))
-    return out
+        return [sum(-info[p] * got[(k, p)] for p in ("VPWR", "VPB", "VNB") if (k, p) in got)
+                for k in range(len(items))]
+    # a leakage damage case changes no deck: its run is read back
+    return cached(build, deck, "", measure)
 
 
 def check_leakage(libpath, corner, build, work):
@@ -870,11 +879,13 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
             if rc + rm < 0:
                 bad.append("%s %s: recovery + removal = %+.1f ps, a window of negative width"
                            % (cell, f["clear"][0], (rc + rm) * 1e12))
-        # the verdict: each entry's two limit points simulated (one run), not the
-        # bisected boundary, which is only as fine as its last halving (36 ps at
-        # tt_025C_0v90)
-        got = capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "limits"),
-                           [o for lm in limits for o in lm["offsets"]])
+        # the verdict: each entry's two limit points simulated, not the bisected boundary,
+        # which is only as fine as its last halving (36 ps at tt_025C_0v90); one run per
+        # entry (limit_points appends two), so a copy that changes one entry runs only its
+        got = []
+        for n in range(0, len(limits), 2):
+            got += capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "limits%d" % (n // 2)),
+                                [o for lm in limits[n:n + 2] for o in lm["offsets"]])
         for lm in limits:
             cap, got = got[:len(lm["offsets"])], got[len(lm["offsets"]):]
             if any(cap) == lm["captured"]:

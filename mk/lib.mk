@@ -95,7 +95,7 @@ $(T)/leakage/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/
 $(T)/constraints/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(HOLD_ROWS) $(B)/pex/dfrtp_1.ok
 	@$(REC) python3 char/resim.py --constraints $< $* $(B) $(B)/constraints/$* $(HOLD_ROWS)
 
-# after the tt resim and constraints checks: a case reads their runs back (resim-cache)
-$(T)/libdamage/%.result: tests/cases/libdamage/%.txt $(B)/lib/vibiasrings__tt_025C_1v80.lib char/resim.py char/libparse.py $(B)/venv/.ok $(CELLS:%=$(B)/pex/%.ok) | $(T)/constraints/tt_025C_1v80.result $(T)/resim/tt_025C_1v80.result
+# after the tt checks: a case reads their runs back (resim-cache), all but the one it changed
+$(T)/libdamage/%.result: tests/cases/libdamage/%.txt $(B)/lib/vibiasrings__tt_025C_1v80.lib char/resim.py char/libparse.py $(B)/venv/.ok $(CELLS:%=$(B)/pex/%.ok) | $(T)/constraints/tt_025C_1v80.result $(T)/resim/tt_025C_1v80.result $(T)/pincap/tt_025C_1v80.result $(T)/leakage/tt_025C_1v80.result
 	@$(REC) python3 char/resim.py --damage $< $(B)/lib/vibiasrings__tt_025C_1v80.lib tt_025C_1v80 $(B) $(B)/libdamage/$*
 # ==== end of Liberty views ===========================================================
