@@ -35,6 +35,7 @@ TOLS = {"cell_rise": TOL, "cell_fall": TOL, "rise_transition": 0.15, "fall_trans
 POWER_FLOOR = 0.02
 PT = 2          # table point index (slew, load)
 RPTS = 4000     # transient step: at most stop time / RPTS
+RUN_PTS = 2 * RPTS  # the most steps a run that holds several cells may take
 
 
 class Fail(Exception):
@@ -197,6 +198,30 @@ def load_sim():
     return vbsim
 
 
+def own_step(c):
+    """A cell's own step: its stop / RPTS, and a tenth of its quickest table entry (nti_1's
+    20 ps fall next to its 4.5 ns rise)."""
+    return min(c["tstop"] / RPTS, c["quick"] / 10)
+
+
+def runs(cells):
+    """The cells in runs: each cell takes its own step or a finer one (a slow cell never
+    coarsens a fast one's), and a run takes at most RUN_PTS steps (a cell with one fast
+    edge, nti_1, does not lengthen the others').  Every ngspice run loads the kit's
+    models first (some 5 s, more than most cells' own transient), so cells of one step
+    share a run."""
+    out = []
+    for cell in sorted(cells, key=lambda x: (own_step(cells[x]), x)):
+        c = cells[cell]
+        if out:
+            grp = [cells[x] for x in out[-1]] + [c]
+            if max(x["tstop"] for x in grp) / min(own_step(x) for x in grp) <= RUN_PTS:
+                out[-1].append(cell)
+                continue
+        out.append([cell])
+    return out
+
+
 def bench(cells, info, build, work):
     """One transient, one copy per cell; returns {cell: (rise delay, fall delay)} (s)."""
     vbsim = load_sim()
@@ -206,9 +231,7 @@ def bench(cells, info, build, work):
             ".option gmin=1e-15", "VDD vdd 0 %g" % vdd, "VPBS vpb 0 %g" % info["VPB"],
             "VNBS vnb 0 %g" % info["VNB"]]
     tstop = max(c["tstop"] for c in cells.values())
-    # the step resolves the fastest cell of the run: its stop / RPTS, and a tenth of its
-    # quickest table entry (nti_1's 20 ps fall next to its 4.5 ns rise)
-    step = min(min(c["tstop"] / RPTS, c["quick"] / 10) for c in cells.values())
+    step = min(own_step(c) for c in cells.values())     # the finest of the run's cells
     probes = []
     done = set()
     for k, (cell, c) in enumerate(sorted(cells.items())):
@@ -980,11 +1003,9 @@ def check(libpath, corner, build, work):
         cells[cell] = c
     if not cells:
         raise Fail("no cell with a timing arc")
-    # one transient per cell: each at its own step (a slow cell must not coarsen a fast
-    # one's, nor a cell with one fast edge, nti_1, lengthen the others' runs)
     got = {}
-    for n, cell in enumerate(sorted(cells)):
-        got.update(bench({cell: cells[cell]}, info, build, os.path.join(work, "run%d" % n)))
+    for n, run in enumerate(runs(cells)):
+        got.update(bench({cell: cells[cell] for cell in run}, info, build, os.path.join(work, "run%d" % n)))
     bad, worst = [], (0, "")
     lines = []
     for cell in sorted(cells):
