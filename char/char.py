@@ -16,7 +16,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -167,19 +166,10 @@ def sensitize(expr, pins, p):
 
 # ---- ngspice ---------------------------------------------------------------------------
 def run_spice(deck, work, name):
-    lib = vbsim.pdk_lib()
-    vbsim.need("ngspice")
-    vbsim.spiceinit(work, lib)
-    with open(os.path.join(work, name + ".sp"), "w") as f:
-        f.write("\n".join(deck) + "\n.end\n")
-    r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=work, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
-    log = r.stdout + r.stderr
-    with open(os.path.join(work, name + ".log"), "w") as f:
-        f.write(log)
-    if r.returncode:
-        raise Bad("ngspice failed on %s/%s.sp (see .log)" % (work, name))
-    return log
+    try:
+        return vbsim.spice(deck, work, name, vbsim.pdk_lib())
+    except vbsim.Fail as e:
+        raise Bad(str(e))
 
 
 def header(corner, title):

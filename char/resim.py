@@ -207,9 +207,9 @@ def own_step(c):
 def runs(cells):
     """The cells in runs: each cell takes its own step or a finer one (a slow cell never
     coarsens a fast one's), and a run takes at most RUN_PTS steps (a cell with one fast
-    edge, nti_1, does not lengthen the others').  Every ngspice run loads the kit's
-    models first (some 5 s, more than most cells' own transient), so cells of one step
-    share a run."""
+    edge, nti_1, does not lengthen the others').  Each run costs about 1 s of its own
+    (ngspice reads the models and netlists, Python the waveforms), more than many cells'
+    transients: at tt_025C_1v80 17 runs of one cell took 34 s, 8 shared ones 25 s."""
     out = []
     for cell in sorted(cells, key=lambda x: (own_step(cells[x]), x)):
         c = cells[cell]

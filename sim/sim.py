@@ -422,10 +422,42 @@ def spiceinit(work, lib):
         f.write("set num_threads=1\n")
 
 
+LEGACY = "* Legacy discrete models"
+
+
+def models(lib, work):
+    """WORK/models.lib.spice: the kit's library LIB, each section without its legacy
+    discrete models (the corners/ and rescap/ includes after LEGACY: RF devices, vpp caps,
+    SONOS, SRAM cells), every include by its full path.  The cells use the continuous fets
+    only, and the legacy models took 5.8 of the 6.1 s of an extracted vb__inv_1's transient
+    at tt, in each of several hundred runs (the figures are the same to the last digit
+    without them; a device of theirs would stop the run as unknown)."""
+    out, legacy = [], False
+    for line in open(lib).read().splitlines():
+        w = line.split()
+        if line.startswith(LEGACY):
+            legacy = True
+            continue
+        if w[:1] == [".endl"]:
+            legacy = False
+        elif legacy:
+            continue
+        elif w[:1] == [".include"] and len(w) == 2:
+            line = ".include %s" % os.path.join(os.path.dirname(lib), w[1].strip("\"'"))
+        out.append(line)
+    with open(os.path.join(work, "models.lib.spice"), "w") as f:
+        f.write("\n".join(out) + "\n")
+    return "models.lib.spice"               # ngspice runs in WORK
+
+
 def spice(deck, work, name, lib):
-    """Run ngspice in batch mode on DECK (a list of lines); return the log text."""
+    """Run ngspice in batch mode on DECK (a list of lines); return the log text.  The
+    deck's '.lib "LIB" section' line reads the kit's models without the legacy part
+    (models())."""
     need("ngspice")
     spiceinit(work, lib)
+    kit = '.lib "%s" ' % lib
+    deck = ['.lib "%s" %s' % (models(lib, work), l[len(kit):]) if l.startswith(kit) else l for l in deck]
     sp = os.path.join(work, name + ".sp")
     with open(sp, "w") as f:
         f.write("\n".join(deck) + "\n.end\n")

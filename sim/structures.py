@@ -36,7 +36,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "sim"))
-from sim import Netlist, pex_path, spiceinit  # noqa: E402  (one extracted-netlist reader for all benches)
+from sim import Netlist, pex_path, spice, Fail as SimFail  # noqa: E402  (one netlist reader and one ngspice runner for all benches)
 TEMP = 27
 PAD_LOAD = 1e-12
 
@@ -91,16 +91,10 @@ def ports(path, name):
 
 def run(deck, work, tag):
     os.makedirs(work, exist_ok=True)
-    spiceinit(work, lib())
-    sp = os.path.join(work, tag + ".sp")
-    with open(sp, "w") as f:
-        f.write("\n".join(deck) + "\n.end\n")
-    r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=work, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
-    with open(os.path.join(work, tag + ".log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    if r.returncode:
-        raise Fail("ngspice failed on %s (see %s.log)" % (sp, tag))
+    try:
+        spice(deck, work, tag, lib())
+    except SimFail as e:
+        raise Fail(str(e))
 
 
 def wave(path):

@@ -64,7 +64,7 @@ on these small decks more threads cost 2.5 x the CPU for little time.
 | sta/<corner> | OpenSTA `read_liberty`: no error, no warning (char/sta.sh) |
 | libparse/<corner> | liberty-parser (PyPI, pinned in char/requirements.txt, installed by make in `$(B)/venv`) reads the file; pg and related pins are checked, and every input pin must have a capacitance (char/libparse.py) |
 | pincap/<corner> | every corner: `char/resim.py --pincap`, a bench of its own: each input pin of each cell in one copy per state of the other inputs in which the pin switches an output (a flop: D with CLK low, CLK with D high, RESET_B with Q high), an ideal ramp at the file's middle slew up and down, the charge its source delivers over each edge (trapezoid sum over the written waveform) / VPWR; capacitance, rise_ and fall_capacitance within 10 % of the range over the states (mux2_1 S: 4.2-5.6 fF) |
-| resim/<corner> | every corner: char/resim.py, an independent plain transient per cell (its own step or a finer one: stop / 4000, at most a tenth of its quickest table entry; cells of one step share a run of at most 8000 steps, since each ngspice run first loads the kit's models, some 5 s; VPWR metered per copy; waveforms written out, crossings and energies found in Python) at the middle table point of one arc (the first unate arc; dfrtp_1: CLK -> Q), at the corner the library's name states (process, temperature, VPWR, VNB/VPB from the name, the voltage_map checked against it; the header's own account of what was run is not read).  cell_rise and cell_fall within 10 %, rise_ and fall_transition (the file's slew thresholds) within 15 %; rise_power and fall_power within 15 %, or 2 % of the load's C VDD^2 where that is more (VPWR energy over the edge, its own windows of 20 x the slower delay, less each state's standing current, the mean over a settled stretch, less C VDD^2 for a rise; the input rises first, as in the file; a flop's clear is let go 10 delays before its CLK edge); an entry missing from the arc fails |
+| resim/<corner> | every corner: char/resim.py, an independent plain transient per cell (its own step or a finer one: stop / 4000, at most a tenth of its quickest table entry; cells of one step share a run of at most 8000 steps, since each run costs about 1 s of its own; VPWR metered per copy; waveforms written out, crossings and energies found in Python) at the middle table point of one arc (the first unate arc; dfrtp_1: CLK -> Q), at the corner the library's name states (process, temperature, VPWR, VNB/VPB from the name, the voltage_map checked against it; the header's own account of what was run is not read).  cell_rise and cell_fall within 10 %, rise_ and fall_transition (the file's slew thresholds) within 15 %; rise_power and fall_power within 15 %, or 2 % of the load's C VDD^2 where that is more (VPWR energy over the edge, its own windows of 20 x the slower delay, less each state's standing current, the mean over a settled stretch, less C VDD^2 for a rise; the input rises first, as in the file; a flop's clear is let go 10 delays before its CLK edge); an entry missing from the arc fails |
 | libbugs/<case> | char/libbugs.sh: tests/fixtures/libbugs/<case>.patch (transition_swap, ss_on_tt_models) applied to a copy of char/, sim/sim.py and sim.cfg and the cell lists in `$(B)/libbugs/`, which characterizes one group of the corner again (the other groups are the build's), writes the corner's Liberty, and resim (the product's) must fail on it |
 | constraints/<corner> | every corner with dfrtp_1 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v90): `char/resim.py --constraints`, a bench of its own (one flop copy per D edge and state, the D edge's offset after CLK bisected in Python, 10 halvings of +/- the slowest CLK -> Q, one ngspice run per step; Q read three time units U after the edge, U = 3 x the slowest CLK -> Q at the least load, as the characterizer reads it).  The boundary b of each edge with Q first at D's old value and at its new value; setup must be >= -b(old) and hold >= the larger b, each at most 2 ps inside and at most max(8 ps, 20 %) outside; RESET_B's release likewise (D at 1, Q cleared): recovery >= -b and removal >= b within the same limits.  The verdict does not rest on the bisected b (as fine as its last halving: 1 ps at tt_025C_1v80, 36 ps at tt_025C_0v90): one more run simulates each entry's two limit points (an edge 2 ps inside the entry must do what the entry promises, one max(8 ps, 20 %) outside must not).  setup + hold >= 0 per edge and recovery + removal >= 0; and the rows of tests/fixtures/hold/c-hold.rows (known answers from an independent bench at tt and ss) must give their Q, each bounding the file's hold (a captured edge) or setup (a kept one) |
 | libdamage/<case> | tests/cases/libdamage/*.txt: a table of a cell scaled (inv_1 cell_fall x 0.5; rise_transition x 1.152 / 0.849 just past 15 %, x 1.148 / 0.852 just inside, which must pass), resim must fail naming it; or a constraint set or swapped, or a pin capacitance scaled or dropped, the constraints, pincap or libparse check must name the expected problem (`# expect: PASS`: it must pass): D's capacitance dropped (libparse), halved, x 0.900 / 0.905 and x 1.105 / 1.100 (pincap); hold entries swapped, hold rise 0.1 ps past its lower limit and 0.2 ps inside, setup fall 0.2 ps past its upper limit and 0.2 ps inside, setup + hold of the fall edge -1.1 ps |

@@ -40,7 +40,11 @@ it); the decks, waveforms and a per-vector table are in `$(B)/sim/<corner>/<cell
    `USE_POWER_PINS` (the two must agree; X or Z fails).
 3. **ngspice** (batch) on the extracted netlist: `.lib combined/sky130.lib.spice <corner>`,
    `combined/spinit` copied to `.spiceinit` beside each deck, `.temp 27` at every
-   corner, `.option gmin=1e-15`.
+   corner, `.option gmin=1e-15`.  The one runner (`spice()` in `sim/sim.py`, which every
+   bench and the characterizer call) reads each section without its legacy discrete
+   models (RF devices, vpp caps, SONOS, SRAM: no cell uses them) from a copy of the
+   section's lines beside the deck, every include still the kit's own file: an
+   inverter's transient takes 0.3 s instead of 6 s, to the same last digit.
 
 ## The checks (kind per cell in `sim/sim.cfg`; no line = logic at 1.8 V)
 
