@@ -25,7 +25,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOL = 0.10
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 # delays 10 %, transitions 15 % (the two benches' step control differs most on the 20-80 %
-# times of slow edges: nand2_lvt_1's fall at tt_025C_0v90, 10.4 %), internal power 15 %
+# times of slow edges: sti_lvt_1's fall at tt_025C_0v90, 6.6 %), internal power 15 %
 # (the characterizer's settling window is shortest against nti_1's slow rise: 12.9 % at
 # tt_025C_1v80_rbb0v40), or POWER_FLOOR x the load's C VDD^2 where that is more (an
 # internal energy near zero, the fall of an inverter, has no relative error to speak
