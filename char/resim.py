@@ -273,6 +273,18 @@ def bench(cells, info, build, work):
     return cached(build, deck, repr((info["slew"], info["derate"])), measure)
 
 
+def integral(ts, i, a, b):
+    """(the trapezoid sum of current I over the samples TS in [A, B], the first and last
+    sample's time): a current that rings from step to step averages out."""
+    q, t_first, t_last = 0.0, None, None
+    for n in range(1, len(ts)):
+        if ts[n - 1] >= a and ts[n] <= b:
+            q += (i[n] + i[n - 1]) / 2 * (ts[n] - ts[n - 1])
+            t_first = ts[n - 1] if t_first is None else t_first
+            t_last = ts[n]
+    return q, t_first, t_last
+
+
 def figures(w, cells, info, tstop):
     """{cell: {entry: value}} measured from the waveforms W of bench()'s run."""
     vdd = info["VPWR"]
@@ -293,14 +305,7 @@ def figures(w, cells, info, tstop):
             return None
 
         def charge(ta, tb):
-            """VPWR's charge over the samples in [ta, tb] (trapezoid sum: a current that
-            rings from step to step averages out), and the first and last sample's time."""
-            q, t_first, t_last = 0.0, None, None
-            for n in range(1, len(ts)):
-                if ts[n - 1] >= ta and ts[n] <= tb:
-                    q += (im[n] + im[n - 1]) / 2 * (ts[n] - ts[n - 1])
-                    t_first = ts[n - 1] if t_first is None else t_first
-                    t_last = ts[n]
+            q, t_first, t_last = integral(ts, im, ta, tb)
             if t_last is None:
                 raise Fail("%s: no samples in [%g, %g]" % (cell, ta, tb))
             return q, t_first, t_last
@@ -629,16 +634,10 @@ def cap_bench(items, info, slew, build, work):
         w = vbsim.read_wrdata(os.path.join(work, "cap.txt"))
         ts = w["time"]
 
-        def charge(i, a, b):
-            q = 0.0
-            for n in range(1, len(ts)):
-                if ts[n - 1] >= a and ts[n] <= b:
-                    q += (i[n] + i[n - 1]) / 2 * (ts[n] - ts[n - 1])
-            return abs(q)
         out = []
         for k, (cell, pin, side, caps, _) in enumerate(items):
             i = w["i(vp%d)" % k] if "i(vp%d)" % k in w else w["i(VP%d)" % k]
-            first, second = charge(i, t0, t1) / vdd, charge(i, t1, tend) / vdd
+            first, second = (abs(integral(ts, i, a, b)[0]) / vdd for a, b in ((t0, t1), (t1, tend)))
             out.append((second, first) if side.get("__q") else (first, second))
         return out
     # a pin capacitance damage case changes no deck: its run is read back
@@ -833,8 +832,8 @@ def read_rows(path, corner):
     return rows
 
 
-def limit_points(limits, name, kind, edge, v, want):
-    """Append to LIMITS the two points that decide entry V of KIND (setup, hold, recovery,
+def limit_points(name, kind, edge, v, want):
+    """The two points that decide entry V of KIND (setup, hold, recovery,
     removal) for EDGE against the bench's boundary WANT: an entry at most CONS_SOUND
     inside it and at most max(CONS_TIGHT) outside.  Setup and recovery bound an edge
     before CLK that must be captured: at x = -V - CONS_SOUND it must be, at -V + tight it
@@ -844,11 +843,11 @@ def limit_points(limits, name, kind, edge, v, want):
     tight = max(CONS_TIGHT[0], CONS_TIGHT[1] * abs(want))
     states = ("old", "new") if kind == "hold" else ("old",)
     before = kind in ("setup", "recovery")
-    for side, x in (("sound", -v - CONS_SOUND if before else v + CONS_SOUND),
-                    ("tight", -v + tight if before else v - tight)):
-        limits.append({"name": name, "edge": edge, "value": v, "bench": want, "side": side,
-                       "tight": tight, "captured": before == (side == "sound"),   # promised
-                       "offsets": [(edge, x, st) for st in states]})
+    return [{"name": name, "edge": edge, "value": v, "bench": want, "side": side, "tight": tight,
+             "captured": before == (side == "sound"),     # the outcome the entry promises
+             "offsets": [(edge, x, st) for st in states]}
+            for side, x in (("sound", -v - CONS_SOUND if before else v + CONS_SOUND),
+                            ("tight", -v + tight if before else v - tight))]
 
 
 def check_constraints(libpath, corner, build, work, rowfile=None):
@@ -869,7 +868,7 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
         if bad:
             continue
         b = boundaries(cell, f, info, slew, build, os.path.join(work, cell))
-        limits = []
+        entries = []                # per entry: its two limit points
         for e in ("rise", "fall"):
             su, ho = ent[("setup", e)], ent[("hold", e)]
             need = {"setup": -b[(e, "old")], "hold": max(b[(e, "old")], b[(e, "new")])}
@@ -882,7 +881,7 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
             summary.append("%s D %s setup %+.1f / hold %+.1f ps (bench %+.1f / %+.1f)" % (
                 cell, e, su * 1e12, ho * 1e12, need["setup"] * 1e12, need["hold"] * 1e12))
             for kind, v in (("setup", su), ("hold", ho)):
-                limit_points(limits, "%s %s %s_constraint" % (cell, kind, e), kind, e, v, need[kind])
+                entries.append(limit_points("%s %s %s_constraint" % (cell, kind, e), kind, e, v, need[kind]))
             if su + ho < 0:
                 bad.append("%s D %s: setup + hold = %+.1f ps, a capture window of negative width"
                            % (cell, e, (su + ho) * 1e12))
@@ -898,17 +897,17 @@ def check_constraints(libpath, corner, build, work, rowfile=None):
             # the same limits as setup (recovery: a release before CLK the edge must see)
             # and hold (removal: a release after CLK the edge must not see)
             for kind, v, want in (("recovery", rc, -br), ("removal", rm, br)):
-                limit_points(limits, "%s %s" % (cell, kind), kind, "release", v, want)
+                entries.append(limit_points("%s %s" % (cell, kind), kind, "release", v, want))
             if rc + rm < 0:
                 bad.append("%s %s: recovery + removal = %+.1f ps, a window of negative width"
                            % (cell, f["clear"][0], (rc + rm) * 1e12))
         # the verdict: each entry's two limit points simulated, not the bisected boundary,
         # which is only as fine as its last halving (36 ps at tt_025C_0v90); one run per
-        # entry (limit_points appends two), so a copy that changes one entry runs only its
-        got = []
-        for n in range(0, len(limits), 2):
-            got += capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "limits%d" % (n // 2)),
-                                [o for lm in limits[n:n + 2] for o in lm["offsets"]])
+        # entry, so a copy that changes one entry simulates that entry's points alone
+        got, limits = [], [lm for pair in entries for lm in pair]
+        for n, pair in enumerate(entries):
+            got += capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "limits%d" % n),
+                                [o for lm in pair for o in lm["offsets"]])
         for lm in limits:
             cap, got = got[:len(lm["offsets"])], got[len(lm["offsets"]):]
             if any(cap) == lm["captured"]:
