@@ -7,9 +7,9 @@
   char/char.py lib CORNER BUILD OUT       join the cell groups into one Liberty file
   char/char.py jobs                       print "CORNER CELL" for every job (make uses it)
 
-One ngspice start per cell x corner (two more for the flop's constraints): every arc is
-an independent copy of the cell in one deck; slews and loads are stepped inside the same
-run with `alter` (no re-parse, no model reload).  Standard library only.
+One ngspice start per cell x corner (and one per bisection step of the flop's
+constraints): every arc is an independent copy of the cell in one deck; slews and loads
+are stepped inside the same run with `alter` (no re-parse, no model reload).  Standard library only.
 """
 import json
 import math
@@ -585,22 +585,28 @@ BISECT = 12     # halvings of 2 W: 0.7 ps at tt_025C_1v80 (7 left 22 ps, coarser
                 # entries themselves)
 READ_U = 3      # Q read 3 time units after the test edge (char/resim.py reads it there too)
 CONS_NPTS = 450 # transient steps per time unit
+PUSH = 0.10     # an entry's edge may lengthen CLK -> Q by this much over its value with the
+                # edge far from the clock (the field's push-out criterion)
+GLITCH = 0.10   # ... and a removal's release may move Q by this much of VDD
 
 
 def constraints(cell, c, corner, net, work, pincap, dq):
     """Setup/hold on D, recovery/removal on RESET_B, against the CLK rising edge, at the
     third table slew (both pins) and the first load.  One copy of the flop per
-    constraint, all bisected together in one ngspice run (the offsets are altered from
-    the control language): first the offset +W (must pass), then -W (must fail), then
-    BISECT halvings.  Pass = Q is within 10 % of VDD of the value the check wants when it
-    is read, READ_U time units U after the test edge's 50 % point (U = 3 x the slowest
-    CLK -> Q at the least load DQ, or the slew if longer).  Near the boundary the flop
-    resolves slowly (at tt_025C_0v90 a clear released 70 ps before it is captured more
-    than 3 U after the edge), so an entry depends on when Q is read: that time is stated
-    by the cell's own delay, not by the run's window.  The entry's edge is the
-    D edge it bounds, as Liberty reads it (rise_constraint: D rising): setup_rise times a
-    D rise before CLK (Q must take the 1), hold_rise a D rise after CLK (Q must keep the
-    0 it had at the clock edge)."""
+    constraint, all in one ngspice run per step: first the offset +W (far from the clock:
+    each copy's reference CLK -> Q; all must pass), then -W (all must fail), then BISECT
+    halvings.  An entry is where the flop still keeps the promise its CLK -> Q table
+    makes, not where it only just decides: a copy passes when Q ends within 10 % of VDD of
+    the value the check wants, read READ_U time units U after the test edge's 50 % point
+    (U = 3 x the slowest CLK -> Q at the least load DQ, or the slew if longer), and
+    reaches it (its last 50 % crossing) no more than PUSH later than the reference (setup,
+    hold, recovery; Q switches in each); removal passes when Q, cleared, stays within
+    GLITCH x VDD of 0 throughout.  Near the capture boundary CLK -> Q grows without
+    bound (at tt_025C_1v80 a D rise 35 ps after CLK is taken 0.50 ns after it, 0.36 ns
+    with D early; 38 ps after, not within 3 ns), so a boundary is no entry a path can be
+    timed with.  The entry's edge is the D edge it bounds, as Liberty reads it
+    (rise_constraint: D rising): setup_rise times a D rise before CLK (Q, at 0, must take
+    the 1), hold_rise a D rise after CLK (Q, at 1, must take the 0 D had at the edge)."""
     vdd = corner["vdd"]
     slews, loads = axes(corner, c)
     sl = slews[2]
@@ -615,81 +621,82 @@ def constraints(cell, c, corner, net, work, pincap, dq):
     # the step: U / CONS_NPTS (at tt_025C_0v90 a step of a settling window's 2 W / 300,
     # 0.47 ns, moved the hold boundary by 7 ps)
     dt = U / CONS_NPTS
-    deck = header(corner, "%s %s: constraints" % (cell, corner["name"])) + [net.text]
-    deck.append("VCLK clk 0 " + pwl([(0, 0), (T0, 0), (T0 + tr, vdd), (T0 + tr + W * 0.8, vdd),
-                                     (T0 + 2 * tr + W * 0.8, 0), (T1, 0), (T1 + tr, vdd)]))
-    # per copy: (pwl of D as a function of x, pwl of RESET_B, wanted Q); x in the
-    # control language is the vector xK; times are strings of let-expressions.
-    spec = []
-    for k, name in enumerate(CONS):
-        rb = [("0", 0), ("%g" % (0.3 * W), 0), ("%g" % (0.3 * W + fast), vdd)]
+    clk = pwl([(0, 0), (T0, 0), (T0 + tr, vdd), (T0 + tr + W * 0.8, vdd),
+               (T0 + 2 * tr + W * 0.8, 0), (T1, 0), (T1 + tr, vdd)])
+    rel = [(0, 0), (0.3 * W, 0), (0.3 * W + fast, vdd)]      # clear released at the start
+
+    def copy(name, x):
+        """(D points, RESET_B points, the value Q must end with) of one copy at offset x."""
         if name.startswith(("setup", "hold")):
             edge = 1 if name.endswith("rise") else 0     # D's value after the timed edge
-            # v: the value D has at the clock edge, which Q must end with
+            # v: the value D has at the clock edge, which Q must end with; Q holds 1 - v
+            # before it (the prepare edge took it), so Q switches in every copy
             v = edge if name.startswith("setup") else 1 - edge
             if name.startswith("setup"):
-                d = [("0", 1 - v), ("%g-x%d-%g" % (tc, k, tr / 2), 1 - v), ("%g-x%d+%g" % (tc, k, tr / 2), v)]
+                d = [(0, 1 - v), (tc - x - tr / 2, 1 - v), (tc - x + tr / 2, v)]
             else:
-                d = [("0", 1 - v), ("%g" % (T0 + tr + 0.5 * W), 1 - v), ("%g" % (T0 + tr + 0.5 * W + fast), v),
-                     ("%g+x%d-%g" % (tc, k, tr / 2), v), ("%g+x%d+%g" % (tc, k, tr / 2), 1 - v)]
-            d = [(t, lv * vdd) for t, lv in d]
-            want = v
-        else:
-            d = [("0", vdd), ("%g" % tend, vdd)]
-            sgn = "-" if name == "recovery" else "+"
-            rb = [("0", 0), ("%g%sx%d-%g" % (tc, sgn, k, tr / 2), 0), ("%g%sx%d+%g" % (tc, sgn, k, tr / 2), vdd)]
-            want = 1 if name == "recovery" else 0
-        spec.append((name, d, rb, want))
+                d = [(0, 1 - v), (T0 + tr + 0.5 * W, 1 - v), (T0 + tr + 0.5 * W + fast, v),
+                     (tc + x - tr / 2, v), (tc + x + tr / 2, 1 - v)]
+            return [(t, lv * vdd) for t, lv in d], rel, v
+        t = tc - x if name == "recovery" else tc + x
+        return [(0, vdd), (tend, vdd)], [(0, 0), (t - tr / 2, 0), (t + tr / 2, vdd)], \
+            1 if name == "recovery" else 0
+
+    deck = header(corner, "%s %s: constraints" % (cell, corner["name"])) + [net.text, "VCLK clk 0 " + clk]
+    for k in range(len(CONS)):
         nodes = ff_nodes(k, "")
         nodes["CLK"] = "clk"
         nodes["VPWR"] = "vdd"
-        deck += ["VD%d d%d 0 PWL(0 0 1 0)" % (k, k), "VR%d r%d 0 PWL(0 0 1 0)" % (k, k),
-                 "CL%d q%d 0 %g" % (k, k, loads[0]), net.inst("XF%d" % k, nodes, "f%d" % k)]
-    ctl = [".control", "save " + " ".join("v(q%d)" % k for k in range(len(CONS)))]
-    for k in range(len(CONS)):
-        ctl += ["set lo%d = %g" % (k, -W), "set hi%d = %g" % (k, W)]
+        deck += ["CL%d q%d 0 %g" % (k, k, loads[0]), net.inst("XF%d" % k, nodes, "f%d" % k)]
 
-    def step(xexpr, tag):
-        out = []
-        for k, (name, d, rb, want) in enumerate(spec):
-            out.append("let x%d = %s" % (k, xexpr.replace("K", str(k))))
-            for nm, pts in (("VD", d), ("VR", rb)):
-                vals = []
-                for n, (t, v) in enumerate(pts):
-                    out.append("let t%d_%d = %s" % (k, n, t))
-                    vals.append("$&t%d_%d %g" % (k, n, v))
-                out.append("alter @%s%d[pwl] = [ %s ]" % (nm, k, " ".join(vals)))
-        out.append("tran %g %g" % (dt, tend))
-        for k, (name, d, rb, want) in enumerate(spec):
-            out.append("meas tran q%d FIND v(q%d) AT=%g" % (k, k, tread))
-            out.append("let p%d = abs(q%d - %g) lt %g" % (k, k, want * vdd, 0.1 * vdd))
-        out.append("echo %s %s" % (tag, " ".join("p%d=$&p%d" % (k, k) for k in range(len(spec)))))
+    def step(xs, tag):
+        """Per copy (Q at the read, Q's last 50 % crossing less tc or None, Q's largest
+        distance from 0 after tc) for the offsets XS."""
+        src = []
+        for k, (name, x) in enumerate(zip(CONS, xs)):
+            d, rb, _ = copy(name, x)
+            src += ["VD%d d%d 0 %s" % (k, k, pwl(clean(d))), "VR%d r%d 0 %s" % (k, k, pwl(clean(rb)))]
+        run = os.path.join(work, "constraints")
+        ctl = [".control", "set wr_singlescale", "set wr_vecnames", "tran %g %g" % (dt, tend),
+               "wrdata q.txt " + " ".join("v(q%d)" % k for k in range(len(CONS))), "quit", ".endc"]
+        run_spice(deck + src + ctl, run, tag)
+        w = vbsim.read_wrdata(os.path.join(run, "q.txt"))
+        ts, out = w["time"], []
+        for k in range(len(CONS)):
+            q = w["v(q%d)" % k]
+            after = [n for n, t in enumerate(ts) if t >= tc]
+            cross = None
+            for n in after[1:]:
+                if (q[n - 1] - vdd / 2) * (q[n] - vdd / 2) <= 0 and q[n - 1] != q[n]:
+                    cross = ts[n - 1] + (ts[n] - ts[n - 1]) * (vdd / 2 - q[n - 1]) / (q[n] - q[n - 1]) - tc
+            out.append((q[-1], cross, max(abs(q[n]) for n in after)))
         return out
 
-    ctl += step("$hiK", "HI")
-    ctl += ["destroy all"]
-    ctl += step("$loK", "LO")
-    ctl += ["destroy all"]
+    def passes(k, got, ref):
+        name, (qend, cross, peak) = CONS[k], got[k]
+        want = copy(name, 0)[2]
+        if name == "removal":
+            return peak < GLITCH * vdd
+        return abs(qend - want * vdd) < 0.1 * vdd and cross is not None and cross <= (1 + PUSH) * ref[k][1]
+
+    far = step([W] * len(CONS), "far")
+    ref = far
+    hi, lo = [W] * len(CONS), [-W] * len(CONS)
+    near = step(lo, "near")
+    for k, name in enumerate(CONS):
+        if not passes(k, far, ref):
+            raise Bad("%s %s: %s fails at offset +%.3g s" % (cell, corner["name"], name, W))
+        if passes(k, near, ref):
+            raise Bad("%s %s: %s passes at offset -%.3g s" % (cell, corner["name"], name, W))
     for n in range(BISECT):
-        ctl += step("($loK + $hiK) / 2", "STEP")
-        for k in range(len(spec)):
-            ctl += ["if p%d" % k, "set hi%d = $&x%d" % (k, k), "else", "set lo%d = $&x%d" % (k, k), "end"]
-        ctl += ["destroy all"]
-    ctl += ["echo RESULT " + " ".join("hi%d=$hi%d lo%d=$lo%d" % (k, k, k, k) for k in range(len(spec))),
-            "quit", ".endc"]
-    log = run_spice(deck + ctl, work, "constraints")
-    for tag, want in (("HI", 1), ("LO", 0)):
-        got = values(log, tag)
-        if not got:
-            raise Bad("%s %s: constraint run gave no %s values" % (cell, corner["name"], tag))
-        for k, (name, *_r) in enumerate(spec):
-            if got[0].get("p%d" % k) != want:
-                raise Bad("%s %s: %s %s at offset %s%.3g s" % (cell, corner["name"], name,
-                          "fails" if want else "passes", "+" if want else "-", W))
-    r = values(log, "RESULT")
-    if not r:
-        raise Bad("%s %s: constraint bisection gave no result" % (cell, corner["name"]))
-    return {name: r[0]["hi%d" % k] for k, (name, *_r) in enumerate(spec)}
+        mid = [(a + b) / 2 for a, b in zip(lo, hi)]
+        got = step(mid, "step%d" % n)
+        for k in range(len(CONS)):
+            if passes(k, got, ref):
+                hi[k] = mid[k]
+            else:
+                lo[k] = mid[k]
+    return dict(zip(CONS, hi))
 
 
 def clean(pts):
@@ -861,12 +868,16 @@ def lib_header(corner):
    switched by a rising input follows the upper threshold VT+, the other the lower VT-.
    Ternary cells (vb__sti_1, vb__pti_1, vb__nti_1, vb__sti_lvt_1): binary-compatible arcs
    only (input at 0 V or VPWR); their 0.9 V middle level is not described here.
-   dfrtp_1: setup/hold/recovery/removal are scalars at slew %(cs)s ns, bisected (%(bisect)d
-   halvings from +/- one settling window; pass = Q within 10 %% of VDD of the value the
-   check wants %(nread)d x the slowest CLK -> Q at the least load, or the slew if longer,
-   after the CLK edge).
-   rise_constraint bounds a rising D, fall_constraint a falling D: setup, the D edge
-   before CLK that Q must take; hold, the D edge after CLK that Q must not take.
+   dfrtp_1: setup/hold/recovery/removal are scalars at slew %(cs)s ns and the least
+   load, bisected (%(bisect)d halvings from +/- one settling window).  An entry keeps
+   the promise of the CLK -> Q table, not only the capture: setup, the latest D edge
+   before CLK that Q takes no more than %(push)d %% later than with D early; hold, the
+   earliest D edge after CLK that Q keeps out, taking the value D had at the clock no
+   more than %(push)d %% late; recovery, as setup for RESET_B's release (Q takes D's 1);
+   removal, the earliest release after CLK that leaves Q, cleared, within %(glitch)d %% of
+   VDD of 0.  Q is read %(nread)d x the slowest CLK -> Q at the least load, or the slew
+   if longer, after the CLK edge.  rise_constraint bounds a rising D, fall_constraint a
+   falling D.
    Bias pins: VPB (pg_type nwell) and VNB (pg_type pwell) are related_bias_pin of every
    signal pin; they are driven apart from VPWR/VGND only through tapbias cells. */
 library (vibiasrings__%(name)s) {
@@ -920,7 +931,8 @@ library (vibiasrings__%(name)s) {
     index_2 ("%(i2)s");
   }
 """ % dict(name=name, model=corner["model"], temp=corner["temp"], vdd=vdd, vpb=corner["vpb"],
-           vnb=corner["vnb"], cs=num(slews[2] * 1e9), bisect=BISECT, nread=3 * READ_U, maxtr=num(slews[-1] * 1e9),
+           vnb=corner["vnb"], cs=num(slews[2] * 1e9), bisect=BISECT, push=round(PUSH * 100), glitch=round(GLITCH * 100),
+           nread=3 * READ_U, maxtr=num(slews[-1] * 1e9),
            i1=", ".join(num(s * 1e9) for s in slews), i2=", ".join(num(l * 1e12) for l in loads))
     return H
 

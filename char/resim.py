@@ -4,11 +4,12 @@ bench of its own (a plain transient of one copy per cell, waveforms written out 
 50 % crossings found here, not by char/char.py's measurement loop), and compare with the
 table at its middle point (index_1[2], index_2[2]): cell_rise and cell_fall of the
 first unate arc of each cell (dfrtp_1: CLK -> Q), within 10 %.  And, with --constraints,
-the setup and hold entries of each flop's data pin against boundaries bisected on a bench
-of its own (see "setup and hold" below), plus known-answer rows (ROWS).
+each flop's setup, hold, recovery and removal entries against what a bench of its own
+finds at them (see "setup, hold, recovery and removal" below), plus known-answer rows
+(ROWS files).
 
   char/resim.py LIB CORNER BUILD WORK
-  char/resim.py --constraints LIB CORNER BUILD WORK [ROWS]
+  char/resim.py --constraints LIB CORNER BUILD WORK [ROWS ...]
   char/resim.py --damage CASE LIB CORNER BUILD WORK   CASE: tests/cases/libdamage/*.txt;
           a table or a constraint of a copy of LIB changed; the check must FAIL on it.
 Standard library only.  Last line PASS or FAIL.
@@ -348,22 +349,49 @@ def figures(w, cells, info, tstop):
     return out
 
 
-# ---- setup and hold of a flop's data pin --------------------------------------------
-# A bench of its own (not char/char.py's): one flop copy per D edge and state; the offset
-# x of D's 50 % point after CLK's test edge is bisected in Python, one ngspice run per
-# step, to the boundary b: the edge is captured (Q ends at D's new value) for x < b, not
-# from x > b.  Two states before the test edge: Q at D's old value (capturing the edge
-# switches Q: the setup case) and Q at D's new value (D went back to the old value before
-# the clock, so keeping the edge out switches Q: the hold case a characterizer times).
-# Liberty must then say setup >= -b(old state) and hold >= the larger b of the two, for
-# each edge (or STA passes an edge the flop gets wrong), not more than CONS_TIGHT past
-# them (a factor of 2 or a swapped edge must fail), and setup + hold >= 0.
-CONS_STEPS = 10       # halvings of the bracket +/- R (R = the slowest CLK -> Q at the least
-                      # load): R / 512, 1 ps at tt_025C_1v80
-CONS_SOUND = 2e-12    # an entry may lie this much inside the boundary (the two benches'
-                      # own difference)
-CONS_TIGHT = (8e-12, 0.2)   # ... and at most max(8 ps, 20 % of |b|) outside it
-CONS_PTS = 450        # transient step: the time unit / CONS_PTS (about 1 ps at tt_025C_1v80)
+# ---- setup, hold, recovery and removal of a flop ---------------------------------------
+# A bench of its own (not char/char.py's): one flop copy per timed edge and state, Q on
+# LOAD, CLK and the timed pin ramps of the file's constraint slew, the waveforms written
+# out and read here; the offset x of the edge's 50 % point after CLK's test edge is
+# bisected in Python, one ngspice run per step.  STA reads an entry as a promise: an
+# edge that meets it is taken (or kept out), and Q then follows CLK by the file's CLK ->
+# Q table.  Near the capture boundary CLK -> Q grows without bound (at tt_025C_1v80 a D
+# rise 35 ps after CLK is taken 0.50 ns after it, 0.36 ns with D early), so each test
+# (TESTS) asks that the flop keep the promise:
+#   setup: Q at D's old value before the test edge; the D edge before CLK must be taken,
+#     Q switching no more than PUSH later than with D early;
+#   hold: Q at D's new value (D went back to the old value before the clock, which must
+#     take the old value); the D edge after CLK must be kept out, Q switching to the old
+#     value no more than PUSH later than with the edge late;
+#   recovery: the clear released before CLK, D at 1: as setup (Q must take the 1);
+#   removal: the clear released after CLK: Q must stay within GLITCH x VDD of 0.
+# The bench's boundary b of each test (the edge keeps the promise for x < b, setup and
+# recovery, or x > b, hold and removal) is reported; the verdict simulates each entry's
+# two limit points (limit_points()): at the entry the flop must keep the promise within
+# CONS_TOL of the file's own CLK -> Q table (removal: Q within GLITCH x VDD of 0 with the
+# release CONS_SOUND later; hold: with Q at D's old value before the edge, the edge must
+# be kept out too), and
+# max(CONS_TIGHT) nearer the clock it must break it by PUSH (GLITCH), or the entry gives
+# away more than that (a factor of 2 or a swapped edge fails).  setup + hold >= 0 for
+# each D edge, recovery + removal >= 0.
+PUSH = 0.10           # char/char.py's definition of an entry: CLK -> Q at most 10 % longer
+GLITCH = 0.10         # ... and a removal's Q within 10 % of VDD of 0
+CONS_TOL = 0.15       # at the entry: CLK -> Q within 15 % of the file's table (the two
+                      # benches' own difference: Q's load, the stimulus before the edge)
+CONS_SOUND = 2e-12    # a removal entry may lie this much inside the bench's boundary: Q's
+                      # glitch jumps from nothing to a capture within 0.02 ps (113.3 ps
+                      # after CLK at tt_025C_1v80), so no tolerance on it is one in time
+CONS_STEPS = 10       # halvings of the bracket [-2 R, R] (R = the slowest CLK -> Q at the
+                      # least load): 3 R / 1024, 1.3 ps at tt_025C_1v80
+CONS_TIGHT = (8e-12, 0.2)   # an entry at most max(8 ps, 20 % of |b|) short of the bench's b
+CONS_PTS = 450        # transient step: the time unit / CONS_PTS (about 3 ps at tt_025C_1v80)
+LOAD = 2e-15          # Q's load
+# (kind, edge): (state of Q before the test edge, the side of CLK the timed edge is on,
+# what the flop must keep)
+TESTS = {("setup", "rise"): ("old", "before", "switch"), ("setup", "fall"): ("old", "before", "switch"),
+         ("hold", "rise"): ("new", "after", "switch"), ("hold", "fall"): ("new", "after", "switch"),
+         ("recovery", "release"): ("old", "before", "switch"),
+         ("removal", "release"): ("old", "after", "still")}
 
 
 def scalar(body, name):
@@ -374,11 +402,28 @@ def scalar(body, name):
     return None
 
 
+def lookup(tab, x1, x2):
+    """Bilinear interpolation of a table (index_1, index_2, values) at (X1, X2), as STA
+    reads it (extrapolated from the last two points outside the range)."""
+    i1, i2, vals = tab
+
+    def seg(ix, x):
+        k = max(0, min(len(ix) - 2, sum(1 for v in ix[1:-1] if v <= x)))
+        return k, (x - ix[k]) / (ix[k + 1] - ix[k])
+    a, fa = seg(i1, x1)
+    b, fb = seg(i2, x2)
+    lo = vals[a][b] + (vals[a][b + 1] - vals[a][b]) * fb
+    hi = vals[a + 1][b] + (vals[a + 1][b + 1] - vals[a + 1][b]) * fb
+    return lo + (hi - lo) * fa
+
+
 def flops(text):
     """{cell: flop} for every cell with an ff group whose next_state is one pin and whose
     clock is a rising pin: pins, the clear pin and its active level, Q, the Liberty's
-    setup/hold entries of the data pin ({(setup|hold, rise|fall): s}) and the CLK -> Q
-    delays at the least load (for the bench's time unit)."""
+    setup/hold entries of the data pin ({(setup|hold, rise|fall): s}), recovery and
+    removal of the clear pin ({(recovery|removal, release): s}), the CLK -> Q delays at
+    the least load (for the bench's time unit) and the CLK -> Q tables ({rise|fall:
+    table})."""
     out = {}
     for cn, body, _, _ in groups(text, "cell"):
         ffs = groups(body, "ff")
@@ -390,7 +435,7 @@ def flops(text):
         pins = {p: pb for p, pb, _, _ in groups(body, "pin")}
         if clk not in pins or data not in pins:
             raise Fail("%s: ff clocked_on '%s', next_state '%s': not pins of the cell" % (cn, clk, data))
-        f = {"clk": clk, "data": data, "clear": None, "entries": {}, "q": None, "dq": []}
+        f = {"clk": clk, "data": data, "clear": None, "entries": {}, "q": None, "dq": [], "tables": {}}
         if clear:
             m = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)", clear)
             if not m or m.group(2) not in pins:
@@ -401,10 +446,11 @@ def flops(text):
                 f["q"] = p
                 for _, tb, _, _ in groups(pb, "timing"):
                     if attr(tb, "related_pin") == clk and attr(tb, "timing_type") == "rising_edge":
-                        for t in ("cell_rise", "cell_fall"):
-                            tab = table(tb, t)
+                        for e in ("rise", "fall"):
+                            tab = table(tb, "cell_" + e)
                             if tab:             # at the least load, every slew
                                 f["dq"] += [row[0] * 1e-9 for row in tab[2]]
+                                f["tables"][e] = tab
         for _, tb, _, _ in groups(pins[data], "timing"):
             kind = {"setup_rising": "setup", "hold_rising": "hold"}.get(attr(tb, "timing_type"))
             if kind and attr(tb, "related_pin") == clk:
@@ -421,8 +467,9 @@ def flops(text):
                     v = scalar(tb, rel + "_constraint")
                     if v is not None:
                         f["entries"][(kind, "release")] = v
-        if f["q"] is None or not f["dq"]:
-            raise Fail("%s: no output with function %s and a CLK rising_edge arc" % (cn, fvar))
+        if f["q"] is None or len(f["tables"]) != 2:
+            raise Fail("%s: no output with function %s and a CLK rising_edge arc with cell_rise "
+                       "and cell_fall" % (cn, fvar))
         out[cell] = f
     return out
 
@@ -434,12 +481,24 @@ def cons_slew(text):
     return float(m.group(1)) * 1e-9
 
 
-def capture_runs(cell, f, info, slew, build, work, offsets, strict=False):
-    """One transient: copy k has D make edge offsets[k] = (edge, x, state) with its 50 %
+def q_edge(edge, state):
+    """The edge Q makes when the test keeps its promise: the timed edge's own (Q at D's
+    old value before it), the other one (Q at D's new value: it takes the old); a
+    released clear lets Q take D's 1."""
+    if edge == "release":
+        return "rise"
+    return edge if state == "old" else {"rise": "fall", "fall": "rise"}[edge]
+
+
+def flop_runs(cell, f, info, slew, build, work, offsets, strict=False):
+    """One transient: copy k has the edge offsets[k] = (edge, x, state) with its 50 %
     point x after the CLK test edge's; state "old" or "new" is Q's value before the test
-    edge.  Returns per copy True (Q ends nearer D's new value) or False (nearer the old
-    one); STRICT: Q must end within 0.1 VDD of one (near the boundary Q may still be
-    resolving when it is read, and either answer is right there)."""
+    edge (D's old or new value).  Returns per copy {"switched": Q ends nearer the level
+    other than the one it had at the edge, "cross": Q's last 50 % crossing after the
+    edge, less the edge (s, None if none), "peak": Q's largest distance after the edge
+    from its level at the edge (V)}.  STRICT: Q must end within 0.1 VDD of a level (near
+    a boundary Q may still be resolving when it is read, and either answer is right
+    there)."""
     vbsim = load_sim()
     lib = vbsim.pdk_lib()
     vdd = info["VPWR"]
@@ -485,45 +544,77 @@ def capture_runs(cell, f, info, slew, build, work, offsets, strict=False):
                  f["data"]: "d%d" % k, f["q"]: "q%d" % k}
         if f["clear"]:
             nodes[f["clear"][0]] = "clr%d" % k if edge == "release" else "clr"
-        deck += ["CQ%d q%d 0 2f" % (k, k), net.inst("X%d" % k, nodes, "x%d" % k)]
+        deck += ["CQ%d q%d 0 %g" % (k, k, LOAD), net.inst("X%d" % k, nodes, "x%d" % k)]
         probes.append("v(q%d)" % k)
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "tran %g %g" % (U / CONS_PTS, tend), "wrdata cons.txt " + " ".join(probes),
              "quit", ".endc"]
+
     def run():
         vbsim.spice(deck, work, "cons", lib)
         w = vbsim.read_wrdata(os.path.join(work, "cons.txt"))
-        return [w["v(q%d)" % k][-1] for k in range(len(offsets))]
-    qs = cached(build, deck, "", run)
-    out = []
+        ts = w["time"]
+        n0 = next(n for n, t in enumerate(ts) if t >= t0)
+        out = []
+        for k in range(len(offsets)):
+            q = w["v(q%d)" % k]
+            at = q[n0 - 1] + (q[n0] - q[n0 - 1]) * (t0 - ts[n0 - 1]) / (ts[n0] - ts[n0 - 1])
+            cross = None
+            for n in range(n0, len(ts)):
+                a, b = q[n - 1] - vdd / 2, q[n] - vdd / 2
+                if a * b <= 0 and a != b:
+                    cross = ts[n - 1] + (ts[n] - ts[n - 1]) * a / (a - b) - t0
+            out.append({"end": q[-1], "at": at, "cross": cross,
+                        "peak": max(abs(v - at) for v in q[n0:])})
+        return out
+    res = cached(build, deck, "", run)
     for k, (edge, x, state) in enumerate(offsets):
-        q = qs[k]
-        new = 0 if edge == "fall" else vdd
-        if strict and min(abs(q - new), abs(q - (vdd - new))) > 0.1 * vdd:
-            raise Fail("%s: D %s at %+.4g ns: Q ends at %.3f V, neither level" % (cell, edge, x * 1e9, q))
-        out.append(abs(q - new) < vdd / 2)
-    return out
+        r = res[k]
+        if strict and min(abs(r["end"]), abs(r["end"] - vdd)) > 0.1 * vdd:
+            raise Fail("%s: %s at %+.4g ns: Q ends at %.3f V, neither level" % (
+                cell, "D " + edge if edge != "release" else "clear released", x * 1e9, r["end"]))
+        r["switched"] = abs(r["end"] - r["at"]) > vdd / 2
+    return res
 
 
-def boundaries(cell, f, info, slew, build, work):
-    """{(edge, state): b}: the D edge at x is captured for x < b (CONS_STEPS halvings)."""
+def keeps(test, r, ref, tol, vdd):
+    """Whether the flop keeps TEST's promise in run R: Q switches with its last 50 %
+    crossing at most TOL over REF ('switch'), or stays within TOL x VDD ('still')."""
+    if TESTS[test][2] == "still":
+        return r["peak"] <= tol * vdd
+    return r["switched"] and r["cross"] is not None and r["cross"] <= (1 + tol) * ref
+
+
+def offset(test, x):
+    edge = test[1]
+    return (edge, x, TESTS[test][0])
+
+
+def boundaries(cell, f, info, slew, build, work, tests):
+    """{test: (b, ref)}: the timed edge at x keeps the test's promise (PUSH, GLITCH) for
+    x < b (setup, recovery) or x > b (hold, removal); ref: the bench's own CLK -> Q with
+    the edge 2 R from the clock on the side that keeps it (CONS_STEPS halvings)."""
+    vdd = info["VPWR"]
     R = max(f["dq"])
-    keys = [(e, st) for e in ("rise", "fall") for st in ("old", "new")]
-    if f["clear"]:
-        keys.append(("release", "old"))
-    lo, hi = {k: -R for k in keys}, {k: R for k in keys}
-    ends = capture_runs(cell, f, info, slew, build, os.path.join(work, "ends"),
-                        [(e, x, st) for x in (-R, R) for e, st in keys], strict=True)
-    if ends != [True] * len(keys) + [False] * len(keys):
-        raise Fail("%s: D edges %.4g ns before / after CLK: captured %s, want captured "
-                   "before, not after" % (cell, R * 1e9, ends))
+    sgn = {t: -1 if TESTS[t][1] == "before" else 1 for t in tests}
+    ends = flop_runs(cell, f, info, slew, build, os.path.join(work, "ends"),
+                     [offset(t, s * sgn[t] * R) for t in tests for s in (2, -1)], strict=True)
+    ref, good, bad = {}, {}, {}
+    for n, t in enumerate(tests):
+        far, near = ends[2 * n], ends[2 * n + 1]
+        ref[t] = far["cross"]
+        if not keeps(t, far, ref[t], PUSH, vdd) or keeps(t, near, ref[t], PUSH, vdd):
+            raise Fail("%s %s: the edge %.4g ns from CLK on the %s side does not keep the "
+                       "promise, or %.4g ns on the other side still does" % (
+                           cell, " ".join(t), 2 * R * 1e9, TESTS[t][1], R * 1e9))
+        good[t], bad[t] = 2 * sgn[t] * R, -sgn[t] * R
     for n in range(CONS_STEPS):
-        mid = {k: (lo[k] + hi[k]) / 2 for k in keys}
-        got = capture_runs(cell, f, info, slew, build, os.path.join(work, "step%d" % n),
-                           [(e, mid[(e, st)], st) for e, st in keys])
-        for k, cap in zip(keys, got):
-            (lo if cap else hi)[k] = mid[k]
-    return {k: (lo[k] + hi[k]) / 2 for k in keys}
+        mid = {t: (good[t] + bad[t]) / 2 for t in tests}
+        got = flop_runs(cell, f, info, slew, build, os.path.join(work, "step%d" % n),
+                        [offset(t, mid[t]) for t in tests])
+        for t, r in zip(tests, got):
+            (good if keeps(t, r, ref[t], PUSH if TESTS[t][2] == "switch" else GLITCH, vdd) else bad)[t] = mid[t]
+    return {t: ((good[t] + bad[t]) / 2, ref[t]) for t in tests}
 
 
 # ---- input pin capacitance ------------------------------------------------------------
@@ -818,125 +909,178 @@ def check_leakage(libpath, corner, build, work):
 
 
 def read_rows(path, corner):
-    """Rows of a known-answer file for CORNER: [(edge, x s, state, captured)]."""
+    """Rows of a known-answer file for CORNER: [(edge, x s, state, expect)]; expect is
+    'captured' or 'kept' (where Q ends), a CLK -> Q in ps or 'none' (Q has not crossed
+    50 % within ROW_NONE of the edge)."""
     rows = []
     for n, line in enumerate(open(path), 1):
         w = line.split("#", 1)[0].split()
         if not w:
             continue
-        if len(w) != 5 or w[1] not in ("rise", "fall") or w[3] not in ("old", "new") \
-                or w[4] not in ("captured", "kept"):
-            raise Fail("%s line %d: want 'corner rise|fall x_ns old|new captured|kept'" % (path, n))
+        ok = len(w) == 5 and w[1] in ("rise", "fall") and w[3] in ("old", "new")
+        if ok and w[4] not in ("captured", "kept", "none"):
+            try:
+                ok = float(w[4]) > 0
+            except ValueError:
+                ok = False
+        if not ok:
+            raise Fail("%s line %d: want 'corner rise|fall x_ns old|new captured|kept|CLK->Q_ps|none'"
+                       % (path, n))
         if w[0] == corner:
-            rows.append((w[1], float(w[2]) * 1e-9, w[3], w[4] == "captured"))
+            e = w[4] if w[4] in ("captured", "kept", "none") else float(w[4]) * 1e-12
+            rows.append((w[1], float(w[2]) * 1e-9, w[3], e))
     return rows
 
 
-def limit_points(name, kind, edge, v, want):
-    """The two points that decide entry V of KIND (setup, hold, recovery,
-    removal) for EDGE against the bench's boundary WANT: an entry at most CONS_SOUND
-    inside it and at most max(CONS_TIGHT) outside.  Setup and recovery bound an edge
-    before CLK that must be captured: at x = -V - CONS_SOUND it must be, at -V + tight it
-    must not.  Hold and removal bound an edge after CLK that must not be: at x = V +
-    CONS_SOUND it must not be (in either state before it, for hold), at V - tight it must
-    (in one state at least)."""
+ROW_TOL = 0.02        # a known CLK -> Q within 2 % of the range the bench gives with the
+ROW_DX = 0.5e-12      # edge ROW_DX either side of the row's x (near the boundary CLK -> Q
+                      # is steeper than any two benches agree: at tt_025C_1v80 a D rise
+                      # 38.0 ps after CLK is taken 0.83 ns after it, one 38.1 ps after not
+                      # within 3 ns)
+ROW_NONE = 3e-9       # 'none': no crossing within 3 ns of the edge
+
+
+def limit_points(test, name, v, want, table_dq):
+    """The two points that decide entry V of TEST against the bench's boundary WANT: the
+    entry itself, where the flop must keep the test's promise within CONS_TOL of the
+    file's CLK -> Q TABLE_DQ (removal: within GLITCH, CONS_SOUND further from the clock),
+    and max(CONS_TIGHT) nearer the clock, where it must break it by PUSH (GLITCH).  Setup and recovery bound an edge before
+    CLK (at x = -V), hold and removal one after it (at x = V); hold's entry point also
+    runs with Q at D's old value before the edge, which must keep it out."""
     tight = max(CONS_TIGHT[0], CONS_TIGHT[1] * abs(want))
-    states = ("old", "new") if kind == "hold" else ("old",)
-    before = kind in ("setup", "recovery")
-    return [{"name": name, "edge": edge, "value": v, "bench": want, "side": side, "tight": tight,
-             "captured": before == (side == "sound"),     # the outcome the entry promises
-             "offsets": [(edge, x, st) for st in states]}
-            for side, x in (("sound", -v - CONS_SOUND if before else v + CONS_SOUND),
-                            ("tight", -v + tight if before else v - tight))]
+    before = TESTS[test][1] == "before"
+    x = -v if before else v
+    sound = CONS_SOUND if TESTS[test][2] == "still" else 0
+    states = [TESTS[test][0]] + (["old"] if test[0] == "hold" else [])
+    return [{"test": test, "name": name, "value": v, "bench": want, "side": side, "tight": tight,
+             "dq": table_dq, "x": px, "offsets": [(test[1], px, st) for st in (states if side == "entry" else states[:1])]}
+            for side, px in (("entry", x - sound if before else x + sound),
+                             ("tight", x + tight if before else x - tight))]
 
 
-def check_constraints(libpath, corner, build, work, rowfile=None):
+def verdict(f, lm, got, vdd):
+    """None, or the problem limit point LM shows in its runs GOT."""
+    test, v, edge = lm["test"], lm["value"], lm["test"][1]
+    what = ("a D %s" % edge if edge != "release" else "%s released" % f["clear"][0]) + \
+        " at %+.1f ps after CLK" % (lm["x"] * 1e12)
+    still = TESTS[test][2] == "still"
+    r = got[0]
+    if still:
+        how = "moves Q by %.0f %% of VDD" % (r["peak"] / vdd * 100)
+    elif not r["switched"]:
+        how = "leaves Q where it was"
+    else:
+        how = "gives CLK -> Q %.1f ps, %+.1f %% on the file's %.1f ps" % (
+            r["cross"] * 1e12, (r["cross"] / lm["dq"] - 1) * 100, lm["dq"] * 1e12)
+    if lm["side"] == "entry":
+        lim = GLITCH if still else CONS_TOL
+        if not keeps(test, r, lm["dq"], lim, vdd):
+            return "%s %+.1f ps: %s (%s) %s%s" % (
+                lm["name"], v * 1e12, what, "%.0f ps after the entry" % (CONS_SOUND * 1e12) if still
+                else "the entry", how, "" if not (still or r["switched"]) else
+                ", over the limit of %d %%%s" % (lim * 100, " of VDD" if still else ""))
+        if len(got) > 1 and got[1]["switched"]:
+            return "%s %+.1f ps: %s (the entry) is captured with Q at the old value before it" % (
+                lm["name"], v * 1e12, what)
+        return None
+    if keeps(test, r, lm["dq"], GLITCH if still else PUSH, vdd):
+        return "%s %+.1f ps is more than %.1f ps short of the bench's %+.1f ps: %s still %s, within %d %%%s" % (
+            lm["name"], v * 1e12, lm["tight"] * 1e12, lm["bench"] * 1e12, what, how,
+            (GLITCH if still else PUSH) * 100, " of VDD" if still else "")
+    return None
+
+
+def check_constraints(libpath, corner, build, work, *rowfiles):
     text = open(libpath).read()
     info = lib_info(text)
+    vdd = info["VPWR"]
     ffs = flops(text)
     if not ffs:
         raise Fail("no flop in %s" % libpath)
     slew = cons_slew(text)
-    rows = read_rows(rowfile, corner) if rowfile else []
+    rows = [r for p in rowfiles for r in read_rows(p, corner)]
     bad, lines, summary = [], [], []
     for cell, f in sorted(ffs.items()):
         ent = f["entries"]
-        for k in [(c, e) for c in ("setup", "hold") for e in ("rise", "fall")] + \
-                ([("recovery", "release"), ("removal", "release")] if f["clear"] else []):
-            if k not in ent:
-                bad.append("%s: no %s_rising entry for %s" % (cell, k[0], k[1]))
+        tests = [t for t in TESTS if t[1] != "release" or f["clear"]]
+        for t in tests:
+            if t not in ent:
+                bad.append("%s: no %s_rising entry for %s" % (cell, t[0], t[1]))
         if bad:
             continue
-        b = boundaries(cell, f, info, slew, build, os.path.join(work, cell))
+        dq = {e: lookup(f["tables"][e], slew * 1e9, LOAD * 1e12) * 1e-9 for e in ("rise", "fall")}
+        b = boundaries(cell, f, info, slew, build, os.path.join(work, cell), tests)
         entries = []                # per entry: its two limit points
-        for e in ("rise", "fall"):
-            su, ho = ent[("setup", e)], ent[("hold", e)]
-            need = {"setup": -b[(e, "old")], "hold": max(b[(e, "old")], b[(e, "new")])}
-            lines.append("%s %s %s %s: captured before %+.1f ps (Q at the old value) / %+.1f ps "
-                         "(Q at the new value); setup %+.1f ps (bench %+.1f), hold %+.1f ps "
-                         "(bench %+.1f), setup + hold %+.1f ps" % (
-                             cell, corner, f["data"], e, b[(e, "old")] * 1e12, b[(e, "new")] * 1e12,
-                             su * 1e12, need["setup"] * 1e12, ho * 1e12, need["hold"] * 1e12,
-                             (su + ho) * 1e12))
-            summary.append("%s D %s setup %+.1f / hold %+.1f ps (bench %+.1f / %+.1f)" % (
-                cell, e, su * 1e12, ho * 1e12, need["setup"] * 1e12, need["hold"] * 1e12))
-            for kind, v in (("setup", su), ("hold", ho)):
-                entries.append(limit_points("%s %s %s_constraint" % (cell, kind, e), kind, e, v, need[kind]))
-            if su + ho < 0:
-                bad.append("%s D %s: setup + hold = %+.1f ps, a capture window of negative width"
-                           % (cell, e, (su + ho) * 1e12))
-        if f["clear"]:
-            br = b[("release", "old")]
-            rc, rm = ent[("recovery", "release")], ent[("removal", "release")]
-            lines.append("%s %s %s release: the CLK edge captures before %+.1f ps; recovery %+.1f ps "
-                         "(bench %+.1f), removal %+.1f ps (bench %+.1f)" % (
-                             cell, corner, f["clear"][0], br * 1e12, rc * 1e12, -br * 1e12,
-                             rm * 1e12, br * 1e12))
-            summary.append("%s %s recovery %+.1f / removal %+.1f ps (bench %+.1f / %+.1f)" % (
-                cell, f["clear"][0], rc * 1e12, rm * 1e12, -br * 1e12, br * 1e12))
-            # the same limits as setup (recovery: a release before CLK the edge must see)
-            # and hold (removal: a release after CLK the edge must not see)
-            for kind, v, want in (("recovery", rc, -br), ("removal", rm, br)):
-                entries.append(limit_points("%s %s" % (cell, kind), kind, "release", v, want))
-            if rc + rm < 0:
-                bad.append("%s %s: recovery + removal = %+.1f ps, a window of negative width"
-                           % (cell, f["clear"][0], (rc + rm) * 1e12))
-        # the verdict: each entry's two limit points simulated, not the bisected boundary,
-        # which is only as fine as its last halving (36 ps at tt_025C_0v90); one run per
-        # entry, so a copy that changes one entry simulates that entry's points alone
-        got, limits = [], [lm for pair in entries for lm in pair]
+        for t in tests:
+            x, ref = b[t]
+            want = -x if TESTS[t][1] == "before" else x
+            tdq = dq[q_edge(t[1], TESTS[t][0])]
+            name = "%s %s %s_constraint" % (cell, t[0], t[1]) if t[1] != "release" else "%s %s" % (cell, t[0])
+            lines.append("%s %s %s: entry %+.1f ps, the bench's %+.1f ps (%s, CLK -> Q %.1f ps with the "
+                         "edge far, the file's %.1f ps)" % (
+                             cell, corner, name.split(" ", 1)[1], ent[t] * 1e12, want * 1e12,
+                             "Q within %d %% of VDD" % (GLITCH * 100) if TESTS[t][2] == "still"
+                             else "CLK -> Q within %d %%" % (PUSH * 100),
+                             (ref or 0) * 1e12, tdq * 1e12))
+            summary.append("%s %s %s %+.1f ps (bench %+.1f)" % (cell, t[0], t[1], ent[t] * 1e12, want * 1e12))
+            entries.append(limit_points(t, name, ent[t], want, tdq))
+        for e, pair in (("rise", ("setup", "hold")), ("fall", ("setup", "hold")),
+                        ("release", ("recovery", "removal"))):
+            if (pair[0], e) in ent and (pair[1], e) in ent and ent[(pair[0], e)] + ent[(pair[1], e)] < 0:
+                s = ent[(pair[0], e)] + ent[(pair[1], e)]
+                bad.append(("%s D %s: setup + hold = %+.1f ps, a capture window of negative width" % (cell, e, s * 1e12))
+                           if e != "release" else
+                           "%s %s: recovery + removal = %+.1f ps, a window of negative width" % (
+                               cell, f["clear"][0], s * 1e12))
+        # the verdict: each entry's two limit points simulated, not the bisected boundary;
+        # one run per entry, so a copy that changes one entry simulates that entry's alone
         for n, pair in enumerate(entries):
-            got += capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "limits%d" % n),
-                                [o for lm in pair for o in lm["offsets"]])
-        for lm in limits:
-            cap, got = got[:len(lm["offsets"])], got[len(lm["offsets"]):]
-            if any(cap) == lm["captured"]:
-                continue
-            v, want, edge = lm["value"], lm["bench"], lm["edge"]
-            what = "a D %s" % edge if edge != "release" else "%s released" % f["clear"][0]
-            how = "%s at %+.1f ps after CLK is %s" % (what, lm["offsets"][0][1] * 1e12,
-                                                      "not captured" if lm["captured"] else "captured")
-            if lm["side"] == "sound":
-                bad.append("%s %+.1f ps is below the bench's %+.1f ps: %s" % (
-                    lm["name"], v * 1e12, want * 1e12, how))
-            else:
-                bad.append("%s %+.1f ps is more than %.1f ps past the bench's %+.1f ps: %s" % (
-                    lm["name"], v * 1e12, lm["tight"] * 1e12, want * 1e12, how))
+            got = flop_runs(cell, f, info, slew, build, os.path.join(work, cell, "limits%d" % n),
+                            [o for lm in pair for o in lm["offsets"]])
+            for lm in pair:
+                mine, got = got[:len(lm["offsets"])], got[len(lm["offsets"]):]
+                p = verdict(f, lm, mine, vdd)
+                if p:
+                    bad.append(p)
         if rows:
-            got = capture_runs(cell, f, info, slew, build, os.path.join(work, cell, "rows"),
-                               [r[:3] for r in rows], strict=True)
-            for (e, x, st, want), cap in zip(rows, got):
+            # a capture row at its x; a CLK -> Q row ROW_DX either side of it
+            xs = [[0] if isinstance(w, str) and w != "none" else [-ROW_DX, ROW_DX] for *_r, w in rows]
+            got = flop_runs(cell, f, info, slew, build, os.path.join(work, cell, "rows"),
+                            [(e, x + dx, st) for (e, x, st, _w), d in zip(rows, xs) for dx in d])
+            for (e, x, st, want), dxs in zip(rows, xs):
+                rs, got = got[:len(dxs)], got[len(dxs):]
+                if want in ("captured", "kept"):
+                    cap = rs[0]["switched"] == (st == "old")
+                    ok = cap == (want == "captured")
+                    seen = "captured" if cap else "kept"
+                else:
+                    ds = [r["cross"] if r["switched"] and r["cross"] <= ROW_NONE else None for r in rs]
+                    seen = " / ".join("CLK -> Q %.1f ps" % (d * 1e12) if d is not None else "no CLK -> Q within 3 ns"
+                                      for d in ds) + " (x -/+ %.1f ps)" % (ROW_DX * 1e12)
+                    if want == "none":
+                        ok = None in ds
+                    else:
+                        fin = [d for d in ds if d is not None]
+                        ok = bool(fin) and (1 - ROW_TOL) * min(fin) <= want and \
+                            (None in ds or want <= (1 + ROW_TOL) * max(fin))
+                known = want if isinstance(want, str) else "CLK -> Q %.1f ps" % (want * 1e12)
                 lines.append("%s %s row: D %s at %+.1f ps, Q before at the %s value: %s (known: %s)"
-                             % (cell, corner, e, x * 1e12, st, "captured" if cap else "kept",
-                                "captured" if want else "kept"))
-                if cap != want:
+                             % (cell, corner, e, x * 1e12, st, seen, known))
+                if not ok:
                     bad.append("%s row D %s at %+.1f ps: the bench gives %s, the known answer %s" % (
-                        cell, e, x * 1e12, "captured" if cap else "kept", "captured" if want else "kept"))
-                kind, v = ("hold", ent[("hold", e)]) if want else ("setup", ent[("setup", e)])
-                if (want and not v > x) or (not want and not v > -x):
-                    bad.append("%s %s %s_constraint %+.1f ps: a D %s at %+.1f ps after CLK is %s "
-                               "(known answer)" % (cell, kind, e, v * 1e12, e, x * 1e12,
-                                                   "captured" if want else "kept"))
+                        cell, e, x * 1e12, seen, known))
+                # what the known answer says of the file's entries, with no bench: an edge
+                # captured after CLK bounds hold from below, one kept out before CLK or taken
+                # too late (CLK -> Q over the limit) setup
+                tdq = dq[q_edge(e, st)]
+                late = want == "none" or (not isinstance(want, str) and want > (1 + CONS_TOL) * tdq)
+                if want == "captured" and not ent[("hold", e)] > x:
+                    bad.append("%s hold %s_constraint %+.1f ps: a D %s at %+.1f ps after CLK is captured "
+                               "(known answer)" % (cell, e, ent[("hold", e)] * 1e12, e, x * 1e12))
+                if (want == "kept" or late) and st == "old" and not ent[("setup", e)] > -x:
+                    bad.append("%s setup %s_constraint %+.1f ps: a D %s at %+.1f ps after CLK is %s "
+                               "(known answer)" % (cell, e, ent[("setup", e)] * 1e12, e, x * 1e12,
+                                                   "kept out" if want == "kept" else "taken late (%s)" % known))
     v = report(work, "constraints", corner, lines, bad)
     if v:
         return v
@@ -1212,7 +1356,7 @@ def main(argv):
             if not os.path.exists(argv[1]):
                 raise Fail("no file %s" % argv[1])
             print(check_pincaps(*argv[1:]))
-        elif len(argv) in (5, 6) and argv[0] == "--constraints":
+        elif len(argv) >= 5 and argv[0] == "--constraints":
             for f in argv[1:2] + argv[5:]:
                 if not os.path.exists(f):
                     raise Fail("no file %s" % f)
@@ -1223,7 +1367,7 @@ def main(argv):
             print(check(*argv))
         else:
             print("FAIL resim: usage: resim.py [--damage CASE | --constraints] LIB CORNER BUILD "
-                  "WORK [ROWS]")
+                  "WORK [ROWS ...]")
     except Exception as e:       # the verdict line must be the last line, whatever happened
         print("FAIL resim %s: %s" % (argv[-3] if len(argv) >= 3 else "", e))
 

@@ -11,9 +11,9 @@
 # copy must make resim fail on the file the copy writes), pincap (every file: each input pin's capacitance
 # within 10 % of an independent bench's range over the pin's switching states), leakage
 # (every file: each state within 10 % of a DC operating point counting VPWR, VPB, VNB),
-# constraints (every file with a flop: its setup, hold, recovery and removal entries
-# against boundaries an independent bench finds, and the known-answer rows of
-# tests/fixtures/hold/c-hold.rows),
+# constraints (every file with a flop: at each setup, hold, recovery and removal entry
+# an independent bench must keep the CLK -> Q the file's table promises, and the
+# known-answer rows of tests/fixtures/hold/c-hold.rows and tests/fixtures/setup/c-setup.rows),
 # libdamage (a halved delay, swapped or shifted constraints, a dropped or scaled pin
 # capacitance, a scaled leakage must fail).
 LIB_ALL      := $(shell awk '{sub(/\#.*/,"")} NF {print $$1}' char/corners.cfg)
@@ -26,7 +26,7 @@ LIB_DAMAGE   := $(basename $(notdir $(wildcard tests/cases/libdamage/*.txt)))
 LIB_BUGS     := transition_swap:tt_025C_1v80:s1 ss_on_tt_models:ss_100C_1v60:s1
 # the corners with a group that holds dfrtp_1 (char/char.py groups, below)
 LIB_FF        = $(sort $(foreach g,$(LIB_GROUPS),$(if $(filter dfrtp_1,$(call lib_cells,$(g))),$(call lib_w,$(g),1))))
-HOLD_ROWS    := tests/fixtures/hold/c-hold.rows
+CONS_ROWS    := tests/fixtures/hold/c-hold.rows tests/fixtures/setup/c-setup.rows
 LIBREQ       := char/requirements.txt
 # One ngspice run per corner x group (char/char.py groups): words corner:group:cell,cell,...
 LIB_GROUPS   := $(shell python3 char/char.py groups | awk '{c = $$3; for (i = 4; i <= NF; i++) c = c "," $$i; print $$1 ":" $$2 ":" c}')
@@ -92,8 +92,8 @@ $(T)/pincap/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/p
 $(T)/leakage/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
 	@$(REC) python3 char/resim.py --leakage $< $* $(B) $(B)/leakage/$*
 
-$(T)/constraints/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(HOLD_ROWS) $(B)/pex/dfrtp_1.ok
-	@$(REC) python3 char/resim.py --constraints $< $* $(B) $(B)/constraints/$* $(HOLD_ROWS)
+$(T)/constraints/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CONS_ROWS) $(B)/pex/dfrtp_1.ok
+	@$(REC) python3 char/resim.py --constraints $< $* $(B) $(B)/constraints/$* $(CONS_ROWS)
 
 # after the tt checks: a case reads their runs back (resim-cache), all but the one it changed
 $(T)/libdamage/%.result: tests/cases/libdamage/%.txt $(B)/lib/vibiasrings__tt_025C_1v80.lib char/resim.py char/libparse.py $(B)/venv/.ok $(CELLS:%=$(B)/pex/%.ok) | $(T)/constraints/tt_025C_1v80.result $(T)/resim/tt_025C_1v80.result $(T)/pincap/tt_025C_1v80.result $(T)/leakage/tt_025C_1v80.result

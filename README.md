@@ -98,7 +98,7 @@ seconds and span per check folder and build step) and the wall time of the run.
 | pincap | every Liberty file: each input pin's capacitance (and rise/fall) within 10 % of what an independent bench draws (charge over an edge / VPWR) over the states in which the pin switches an output | `lib/*.lib` |
 | resim | every Liberty file, simulated at the corner its name states (process, temperature, VPWR and bias: a file made with other models fails): an independent transient per cell at the middle table point of one arc, cell_rise and cell_fall within 10 %, rise_ and fall_transition within 15 %, rise_ and fall_power within 15 % (or 2 % of the load's C VDD^2, for an internal energy near zero); a missing entry fails; a halved delay (`tests/cases/libdamage/`) must fail it | `lib/*.lib` |
 | libbugs | two deliberate characterizer bugs (`tests/fixtures/libbugs/`: every combinational arc's rise and fall transitions swapped; ss_100C_1v60 simulated on the tt models), each applied with `patch` to a copy of what `char/char.py` reads (`char/`, `sim/sim.py` and `sim.cfg`, the cell lists) in the build folder, which characterizes one group again and writes the corner's Liberty: resim must fail on it | tt_025C_1v80, ss_100C_1v60 |
-| constraints | every Liberty file with dfrtp_1: each D edge's setup and hold entries and RESET_B's recovery and removal against the capture boundary of an independent bench (Q read 9 x the slowest CLK -> Q after the clock, as the characterizer reads it): each entry at most 2 ps inside it and at most max(8 ps, 20 %) outside, decided by simulating the edge at those two points; setup + hold >= 0 per edge and recovery + removal >= 0; and the known-answer rows of `tests/fixtures/hold/c-hold.rows` | `lib/` at tt, ss, ff 1.8 V and tt 0.9 V |
+| constraints | every Liberty file with dfrtp_1: each entry against what STA reads it to promise, on an independent bench (Q on 2 fF): a D edge at each setup entry, a RESET_B release at the recovery entry, must be taken with CLK -> Q within 15 % of the file's own table; a D edge at each hold entry must be kept out, the clock's own value reaching Q within 15 % of the table; a release at the removal entry + 2 ps must leave Q within 10 % of VDD of 0; and an edge max(8 ps, 20 %) nearer the clock than each entry must break that (CLK -> Q over 10 %, or Q moved by 10 % of VDD), or the entry gives away more than that; setup + hold >= 0 per edge and recovery + removal >= 0; and the known-answer rows of `tests/fixtures/hold/c-hold.rows` and `tests/fixtures/setup/c-setup.rows` | `lib/` at tt, ss, ff 1.8 V and tt 0.9 V |
 | clean | run last (`verify/clean.py`): `git status --porcelain` empty and no tracked file written after the run's start; every `.spiceinit` under the build folder ends with `set num_threads=1` and every folder with an ngspice deck has one; no tracked file names `PDK_ROOT`, the checkout, `HOME` or the temp folder. `tests/cases/cleandamage/` must fail each for its cause, one just past each limit and one just inside | the checkout, `$(B)` |
 
 The abutment array (`build/tb/abut.gds`) places every cell side by side, as drawn and
@@ -114,7 +114,7 @@ that caught it, and a case no check catches fails the run.
 | `tests/cases/damage/` | li1, poly and met1 spacing cut below the rule (Magic DRC and KLayout); an li1 shape legal but inside the margin (margin); the only contact of inv_1's input, and dfrtp_1's single RESET_B mcon from `reports/single_contacts.md`, removed; nand2_1's input B and buf_8's stage link cut; mux2_1 A0/A1, dfrtp_1 D/CLK and nand2_lvt_1 A/B swapped; schmitt_inv_1's feedback cut; the tap's n-tap contacts removed; a tapbias p-tap moved onto VGND (LVS, and island LVS); bd_inv_1's input cut from its p-well (LVS) |
 | `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands: a cell held to a band it misses, and bands reaching into another level's reading (refused; 5 mV inside passes) |
 | `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net; one mcon moved one grid step, one cell's mcons or every cell's left out (lefpins, each naming the cell and cause) |
-| `tests/cases/libdamage/` | a Liberty delay halved, a transition table and a rise_power table just past and just inside 15 % on each side, a fall_power near zero just past and inside its floor (resim); dfrtp_1's hold entries on the swapped D edges, a hold and a removal entry just past and just inside the lower limit, a setup and a recovery entry just past and just inside the upper one, a negative setup + hold and recovery + removal (constraints); dfrtp_1's D capacitance left out (libparse), halved, and just past and inside 10 % on each side (pincap); one leakage state of inv_1 halved, just past and inside 10 % on each side, and a cell_leakage_power of VPWR alone (leakage) |
+| `tests/cases/libdamage/` | a Liberty delay halved, a transition table and a rise_power table just past and just inside 15 % on each side, a fall_power near zero just past and inside its floor (resim); dfrtp_1's hold entries on the swapped D edges, each setup, hold, recovery and removal entry just past and just inside its limit at the entry and its pessimistic limit, a negative setup + hold and recovery + removal (constraints); dfrtp_1's D capacitance left out (libparse), halved, and just past and inside 10 % on each side (pincap); one leakage state of inv_1 halved, just past and inside 10 % on each side, and a cell_leakage_power of VPWR alone (leakage) |
 | `tests/cases/pexdamage/` | the old ground-only extraction (pex-estimate, on inv_1, nand2_1, tgsw_1, dfrtp_1); extresist's coupling counted twice and an internal node's capacitance dropped (pex-complete); one net just past 3 % above and below, and just past each edge of the estimate band |
 | `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof), its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) and its access VPWR straps left out (LVS, and the proof's floating-node check) |
 | `tests/cases/xordamage/` | a kit cell's diff and poly traced into a copy of the library (`verify/xor_trace.py`) must be found, naming only that cell and its kit cell: inv_1 into inv_1 as drawn among all the cells as built, nand2_1 into our wider nand2_1 moved and mirrored, buf_2 with tops together, the kit's tap into our tap; one diff, poly or tap shape of a trace one grid step (0.005 um) longer is not equal and passes |
@@ -202,7 +202,9 @@ ternary cells, tapbias, biasend). `char/char.py` is our own characterizer (stdli
 VPB and VNB deliver: most of it is the off drains' junction current into the wells, which
 in a plain row the tap cells return to VPWR and VGND), pin capacitance,
 dfrtp_1 clock-to-Q, clear, setup/hold and recovery/removal (rise_constraint bounds a
-rising D, fall_constraint a falling one, as Liberty reads them; dfrtp_1's rise_power
+rising D, fall_constraint a falling one, as Liberty reads them; each entry is where Q
+still follows CLK no more than 10 % later than with the edge far from the clock, or,
+for removal, where the cleared Q stays within 10 % of VDD of 0; dfrtp_1's rise_power
 ends before CLK falls, so the falling clock's energy is not in it). Schmitt cells: the edge a
 rising input switches follows VT+, the other VT-. Ternary cells: binary-compatible arcs
 only. Pins VPWR/VGND are primary power/ground, VPB nwell, VNB pwell, and every signal pin
@@ -214,10 +216,11 @@ one slew its header states; the other points of each table are the characterizer
 alone.  Internal power is defined for one order of edges (the input rises from its DC
 operating point, then falls one settled window later): an edge's energy depends on the
 edge before it (schmitt_inv_1's output fall at tt_025C_0v90 takes 0.0025 pJ from DC,
-0.0030 pJ after a rise), and a file says nothing of the other order.  Constraints are
-defined by Q read 9 x the slowest CLK -> Q after the clock: at tt_025C_0v90 a RESET_B
-released 3.46 or 3.48 ns after the clock (removal entry 3.44 ns) leaves the flop still
-undecided then, and it captures D later.  Each run's values are in `build/resim/<corner>/report.txt` and
+0.0030 pJ after a rise), and a file says nothing of the other order.  Removal has
+no CLK -> Q to hold to its table: its entry is where a released clear stops moving Q, and
+that is the capture boundary itself (at tt_025C_1v80 Q does not move for a release
+113.34 ps after CLK and is captured at 113.32 ps), so the check allows the entry 2 ps
+inside the bench's boundary.  Each run's values are in `build/resim/<corner>/report.txt` and
 `build/constraints/<corner>/report.txt`.
 
 ## Layout of the repository

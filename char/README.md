@@ -9,7 +9,7 @@ per corner x group of cells (`char/char.py groups`; make target
 `$(B)/char/<corner>/<group>.ok`, progress `char [n/m] corner group: cells`): a group is
 every combinational cell with the same settling factor `slow=` (so one set of windows:
 s1, s4, s40, s120), with the cells without arcs joining the first; the flop is a group of
-its own (two runs: tables, constraints).  Every arc is an independent copy of its cell in
+its own (one run for the tables, one per bisection step of the constraints).  Every arc is an independent copy of its cell in
 the group's deck, and the 5 x 5 slew x load points are stepped inside the run with
 `alter` (no re-parse, no model reload).  `char/char.py lib` joins the cell groups into
 the corner's file.  ngspice runs with one thread (`set num_threads=1` in .spiceinit):
@@ -38,15 +38,21 @@ on these small decks more threads cost 2.5 x the CPU for little time.
   has one or the file is not written (dfrtp_1's D: measured with CLK low, the master
   latch open to D, 8.0 fF at tt; with CLK high D sees 1.6 fF).
 - dfrtp_1: CLK -> Q (rising_edge), RESET_B -> Q (clear), ff group; setup/hold on D and
-  recovery/removal on RESET_B are scalars, bisected together (one flop copy per
-  constraint, 12 halvings in the control language of one ngspice run; pass = Q within
-  10 % of VDD of the value the check wants when read 3 U after the clock edge, U = 3 x
-  the slowest CLK -> Q at the least load: near the boundary the flop resolves slowly, so
-  the entries are defined by that reading time; step U / 450).  Each entry times the D edge it names (rise_constraint: D
-  rising): setup, that edge before CLK, Q must take it; hold, that edge after CLK, Q must
-  keep the value D had at the clock edge (Q held the other value before it, so the flop
-  has to switch: the slower case, 20 ps more for a rising D at tt than with Q already
-  there).
+  recovery/removal on RESET_B are scalars at the third table slew and the least load,
+  bisected together (one flop copy per constraint, one ngspice run per step: first
+  every edge one settling window from the clock on the side that keeps the promise,
+  each copy's reference CLK -> Q, then one window on the other side, then 12 halvings;
+  step U / 450, Q read 3 U after the clock edge, U = 3 x the slowest CLK -> Q at the
+  least load).  An entry is where the flop still keeps what STA reads it to promise:
+  the edge taken (or kept out) and Q following CLK by the CLK -> Q table.  Near the
+  capture boundary CLK -> Q grows without bound (a D rise 35 ps after CLK at tt is
+  taken 0.50 ns after it, 0.36 ns with D early; 38 ps after, about 0.8 ns), so a copy
+  passes when Q switches to the value the check wants with its last 50 % crossing no
+  more than 10 % later than the reference (setup, hold, recovery), or, for removal,
+  when the cleared Q stays within 10 % of VDD of 0.  Each entry times the D edge it
+  names (rise_constraint: D rising): setup, that edge before CLK, Q must take it; hold,
+  that edge after CLK, Q must take the value D had at the clock edge (Q holds the other
+  value before it, so the flop has to switch and its delay shows).
 - Schmitt cells: an inverting cell's output fall is switched by the input crossing the
   upper threshold VT+, its rise by the lower VT-; the tables hold those delays (50 % of
   the input to 50 % of the output), so both thresholds show.  Buffers the other way round.
@@ -66,8 +72,8 @@ on these small decks more threads cost 2.5 x the CPU for little time.
 | pincap/<corner> | every corner: `char/resim.py --pincap`, a bench of its own: each input pin of each cell in one copy per state of the other inputs in which the pin switches an output (a flop: D with CLK low, CLK with D high, RESET_B with Q high), an ideal ramp at the file's middle slew up and down, the charge its source delivers over each edge (trapezoid sum over the written waveform) / VPWR; capacitance, rise_ and fall_capacitance within 10 % of the range over the states (mux2_1 S: 4.2-5.6 fF) |
 | resim/<corner> | every corner: char/resim.py, an independent plain transient per cell (its own step or a finer one: stop / 4000, at most a tenth of its quickest table entry; cells of one step share a run of at most 8000 steps, since each run costs about 1 s of its own; VPWR metered per copy; waveforms written out, crossings and energies found in Python) at the middle table point of one arc (the first unate arc; dfrtp_1: CLK -> Q), at the corner the library's name states (process, temperature, VPWR, VNB/VPB from the name, the voltage_map checked against it; the header's own account of what was run is not read).  cell_rise and cell_fall within 10 %, rise_ and fall_transition (the file's slew thresholds) within 15 %; rise_power and fall_power within 15 %, or 2 % of the load's C VDD^2 where that is more (VPWR energy over the edge, its own windows of 20 x the slower delay, less each state's standing current, the mean over a settled stretch, less C VDD^2 for a rise; the input rises first, as in the file; a flop's clear is let go 10 delays before its CLK edge); an entry missing from the arc fails |
 | libbugs/<case> | char/libbugs.sh: tests/fixtures/libbugs/<case>.patch (transition_swap, ss_on_tt_models) applied to a copy of char/, sim/sim.py and sim.cfg and the cell lists in `$(B)/libbugs/`, which characterizes one group of the corner again (the other groups are the build's), writes the corner's Liberty, and resim (the product's) must fail on it |
-| constraints/<corner> | every corner with dfrtp_1 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v90): `char/resim.py --constraints`, a bench of its own (one flop copy per D edge and state, the D edge's offset after CLK bisected in Python, 10 halvings of +/- the slowest CLK -> Q, one ngspice run per step; Q read three time units U after the edge, U = 3 x the slowest CLK -> Q at the least load, as the characterizer reads it).  The boundary b of each edge with Q first at D's old value and at its new value; setup must be >= -b(old) and hold >= the larger b, each at most 2 ps inside and at most max(8 ps, 20 %) outside; RESET_B's release likewise (D at 1, Q cleared): recovery >= -b and removal >= b within the same limits.  The verdict does not rest on the bisected b (as fine as its last halving: 1 ps at tt_025C_1v80, 36 ps at tt_025C_0v90): one more run simulates each entry's two limit points (an edge 2 ps inside the entry must do what the entry promises, one max(8 ps, 20 %) outside must not).  setup + hold >= 0 per edge and recovery + removal >= 0; and the rows of tests/fixtures/hold/c-hold.rows (known answers from an independent bench at tt and ss) must give their Q, each bounding the file's hold (a captured edge) or setup (a kept one) |
-| libdamage/<case> | tests/cases/libdamage/*.txt: a table of a cell scaled (inv_1 cell_fall x 0.5; rise_transition x 1.152 / 0.849 just past 15 %, x 1.148 / 0.852 just inside, which must pass), resim must fail naming it; or a constraint set or swapped, or a pin capacitance scaled or dropped, the constraints, pincap or libparse check must name the expected problem (`# expect: PASS`: it must pass): D's capacitance dropped (libparse), halved, x 0.900 / 0.905 and x 1.105 / 1.100 (pincap); hold entries swapped, hold rise 0.1 ps past its lower limit and 0.2 ps inside, setup fall 0.2 ps past its upper limit and 0.2 ps inside, setup + hold of the fall edge -1.1 ps |
+| constraints/<corner> | every corner with dfrtp_1 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v90): `char/resim.py --constraints`, a bench of its own (one flop copy per timed edge and state, Q on 2 fF, the edge's offset after CLK bisected in Python, 10 halvings of [-2 R, R], R the slowest CLK -> Q at the least load, one ngspice run per step; Q read 3 U after the edge, U = 3 R).  Each test asks what STA reads the entry to promise: setup (Q at D's old value) and recovery (the clear released before CLK, D at 1): the edge taken with CLK -> Q at most 10 % over its value with the edge far; hold (Q at D's new value, the clock taking the old one): the edge after CLK kept out, Q switching at most 10 % late; removal: Q, cleared, within 10 % of VDD of 0.  The bench's boundary of each is reported; the verdict simulates each entry's two limit points: at the entry the flop must keep the promise within 15 % of the file's own CLK -> Q table at the constraint slew and 2 fF (removal: within 10 % of VDD, released 2 ps after the entry, since Q's glitch jumps from nothing to a capture within 0.02 ps; hold: with Q already at D's old value the edge is kept out too), and max(8 ps, 20 % of the bench's boundary) nearer the clock it must break it (CLK -> Q more than 10 % over the table, or Q moved by more than 10 % of VDD).  setup + hold >= 0 per edge and recovery + removal >= 0; the rows of tests/fixtures/hold/c-hold.rows (captured or kept) and tests/fixtures/setup/c-setup.rows (CLK -> Q with D near the clock, within 2 % of the range the bench gives 0.5 ps either side of the row's offset) must agree with the bench, and each row bounds the file's entries with no bench: a captured edge after CLK, hold; a kept-out or late one before it, setup |
+| libdamage/<case> | tests/cases/libdamage/*.txt: a table of a cell scaled (inv_1 cell_fall x 0.5; rise_transition x 1.152 / 0.849 just past 15 %, x 1.148 / 0.852 just inside, which must pass), resim must fail naming it; or a constraint set or swapped, or a pin capacitance scaled or dropped, the constraints, pincap or libparse check must name the expected problem (`# expect: PASS`: it must pass): D's capacitance dropped (libparse), halved, x 0.900 / 0.905 and x 1.105 / 1.100 (pincap); hold entries swapped; each of setup rise, setup fall, hold rise, hold fall, recovery and removal just past and just inside its limit at the entry (CLK -> Q 15 % over the table, or Q moved by 10 % of VDD) and just past and just inside its pessimistic limit (the point max(8 ps, 20 %) nearer the clock still within 10 %), each by 0.1 to 0.2 ps; setup + hold of the fall edge -1.1 ps and recovery + removal -0.1 ps |
 
 liberty-parser (and what pip pulls with it: lark, numpy, sympy, mpmath) is the only
 Python package the project imports; it lives only in the venv under the build folder.
