@@ -188,7 +188,7 @@ RESULTS := \
 # (end-caps, tapbias) and an abutment array of them, built from the cells' own layout
 # (verify/island.tcl).  Checks: Magic DRC (full), the kit's KLayout deck and the margin
 # check on the island as placed; LVS of its flat extraction, every label of the cells
-# erased, against the hand-written tests/cases/bias/NAME.spice, with every nfet body
+# erased, against the island's schematic tests/cases/bias/NAME.spice, with every nfet body
 # on VNB and every pfet body on VPB.  A damage case in tests/cases/damage/ with an
 # "# island:" line must also break that island's LVS.
 ISLANDS     := $(basename $(notdir $(wildcard tests/cases/bias/*.island)))

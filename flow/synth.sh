@@ -13,7 +13,7 @@ say() { echo "$1 synth $mode${2:+: $2}"; [ "$1" = PASS ]; exit $?; }
 command -v yosys >/dev/null || say FAIL "yosys is not on PATH"
 case $mode in
   vb) P=vb__; extra=""; tie="vb__conb HI vb__conb LO"
-      # cells the design instantiates by hand, never picked by abc (special purpose)
+      # cells the design instantiates directly, never picked by abc (special purpose)
       dont="-dont_use vb__schmitt_* -dont_use vb__*lvt* -dont_use vb__sti_* -dont_use vb__pti_* -dont_use vb__nti_*" ;;
   hd) P=sky130_fd_sc_hd__; extra="read_verilog $root/flow/hd_map.v"; dont=""; tie="sky130_fd_sc_hd__conb_1 HI sky130_fd_sc_hd__conb_1 LO" ;;
   *) say FAIL "mode must be vb or hd, not '$mode'" ;;

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The routed block's schematic for LVS: OpenROAD's `write_verilog -include_pwr_gnd`
-   netlist as a SPICE .subckt, the cells' hand-written netlists/<cell>.spice before it.
+   netlist as a SPICE .subckt, the cells' schematics netlists/<cell>.spice before it.
      flow/v2spice.py NETLIST.v NETLISTS_DIR OUT.spice
    Pins are connected by name through each cell's .subckt port list; a cell pin the
    Verilog leaves open gets a net of its own.  Cells whose netlist has no devices (tap,

@@ -1,4 +1,4 @@
-* vb__bd_nand2_1: Y = !(A & B), bulk-driven, written by hand.  Each input is the body
+* vb__bd_nand2_1: Y = !(A & B), bulk-driven; source, not derived from the layout (LVS compares the layout's extraction with it).  Each input is the body
 * of its own devices (its island's isolated p-well and nwell); nfet gates VGN, pfet
 * gates VGP.  lvt, L 0.35: series nfets 12 x 1.75 each (A at VGND), pfets 0.42.
 .subckt vb__bd_nand2_1 A B VGN VGND VGP VPWR Y

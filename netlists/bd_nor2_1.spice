@@ -1,4 +1,4 @@
-* vb__bd_nor2_1: Y = !(A | B), bulk-driven, written by hand.  Each input is the body
+* vb__bd_nor2_1: Y = !(A | B), bulk-driven; source, not derived from the layout (LVS compares the layout's extraction with it).  Each input is the body
 * of its own devices; nfet gates VGN, pfet gates VGP.  lvt, L 0.35: parallel nfets
 * 2 x 1.75 each, series pfets 0.84 (A at VPWR).
 .subckt vb__bd_nor2_1 A B VGN VGND VGP VPWR Y

@@ -1,4 +1,4 @@
-* vb__bd_xor2_1: Y = A ^ B, bulk-driven, written by hand, as Y = NOR(AND(A,B), NOR(A,B)):
+* vb__bd_xor2_1: Y = A ^ B, bulk-driven; source, not derived from the layout (LVS compares the layout's extraction with it).  As Y = NOR(AND(A,B), NOR(A,B)):
 * N1 = NAND(A,B), N2 = !N1, N3 = NOR(A,B), Y = NOR(N2,N3).  Every device's body is
 * the net at its logic input; nfet gates VGN, pfet gates VGP.  lvt, L 0.35.
 .subckt vb__bd_xor2_1 A B VGN VGND VGP VPWR Y

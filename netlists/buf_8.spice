@@ -1,4 +1,4 @@
-* vb__buf_8: X = A, written by hand.  Stage 1 A -> a_n: 2 fingers of nfet 0.65 / hvt
+* vb__buf_8: X = A; source, not derived from the layout (LVS compares the layout's extraction with it).  Stage 1 A -> a_n: 2 fingers of nfet 0.65 / hvt
 * pfet 1.0 (1.3 / 2.0); stage 2 a_n -> X: 6 fingers of nfet 0.87 / hvt pfet 1.34 (5.22 / 8.04).
 .subckt vb__buf_8 A VGND VNB VPB VPWR X
 XMN01 a_n A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,5 +1,5 @@
 * vb__dfrtp_1: rising-edge D flip-flop, active-low asynchronous reset (RESET_B=0 -> Q=0).
-* Written by hand.  Topology (see cells/dfrtp_1.tcl):
+* Schematic: source, not derived from the layout (LVS compares the layout's extraction with it).  Topology (see cells/dfrtp_1.tcl):
 *   clock:  CLK -> inv -> clkn -> inv -> clkp
 *   master: TG1 D<->mA (on CLK=0), mB = NAND(mA, RESET_B), mF = !mB,
 *           TG2 mF<->mA (on CLK=1) closes the loop

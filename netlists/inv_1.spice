@@ -1,4 +1,4 @@
-* vb__inv_1: Y = !A, written by hand.
+* vb__inv_1: Y = !A; source, not derived from the layout (LVS compares the layout's extraction with it).
 .subckt vb__inv_1 A VGND VNB VPB VPWR Y
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15

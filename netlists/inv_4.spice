@@ -1,4 +1,4 @@
-* vb__inv_4: Y = !A, 4 finger(s) of nfet 0.65 / hvt pfet 1.0, written by hand.
+* vb__inv_4: Y = !A, 4 finger(s) of nfet 0.65 / hvt pfet 1.0; source, not derived from the layout (LVS compares the layout's extraction with it).
 .subckt vb__inv_4 A VGND VNB VPB VPWR Y
 XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,4 +1,4 @@
-* vb__mux2_1: X = S ? A1 : A0, written by hand.  Transmission-gate mux:
+* vb__mux2_1: X = S ? A1 : A0; source, not derived from the layout (LVS compares the layout's extraction with it).  Transmission-gate mux:
 * S -> S_B (inverter); A0 -> TG when S = 0, A1 -> TG when S = 1 (CMOS transmission
 * gates); TG -> TG_B -> X (two inverters, so X is driven and non-inverting).
 .subckt vb__mux2_1 A0 A1 S VGND VNB VPB VPWR X

@@ -1,4 +1,4 @@
-* vb__nand2_lvt_1: Y = !(A & B), written by hand.  Near-threshold (0.4 V) nand, all lvt,
+* vb__nand2_lvt_1: Y = !(A & B); source, not derived from the layout (LVS compares the layout's extraction with it).  Near-threshold (0.4 V) nand, all lvt,
 * L 0.35.  Pull-down: 8 series pairs of nfet fingers 0.65, A's finger at VGND, each
 * pair with its own middle node (a diffusion column shared by the two fingers);
 * pull-up: parallel pfets of 0.42.  Wn/Wp = 12.4 per input device.

@@ -1,4 +1,4 @@
-* vb__nti_1: negative ternary inverter, written by hand.  An inverter (MN1, MP) plus an
+* vb__nti_1: negative ternary inverter; source, not derived from the layout (LVS compares the layout's extraction with it).  An inverter (MN1, MP) plus an
 * nfet MN2 in parallel with its pull-down, gate A.
 * Body-bias cell: every nfet body is VNB, the pfet body is VPB.
 .subckt vb__nti_1 A VGND VNB VPB VPWR Y

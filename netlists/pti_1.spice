@@ -1,4 +1,4 @@
-* vb__pti_1: positive ternary inverter, written by hand.  An inverter (MP1, MN) plus a
+* vb__pti_1: positive ternary inverter; source, not derived from the layout (LVS compares the layout's extraction with it).  An inverter (MP1, MN) plus a
 * pfet MP2 in parallel with its pull-up, gate A.  Each pfet is three fingers of 1.33.
 * Body-bias cell: the nfet body is VNB, every pfet body is VPB.
 .subckt vb__pti_1 A VGND VNB VPB VPWR Y

@@ -1,4 +1,4 @@
-* vb__schmitt_buf_1: X = A with hysteresis, written by hand.
+* vb__schmitt_buf_1: X = A with hysteresis; source, not derived from the layout (LVS compares the layout's extraction with it).
 * Six-transistor feedback Schmitt stage (as vb__schmitt_inv_1, output sy; feedback nodes
 * fbn and fbp) followed by an inverter sy -> X.
 .subckt vb__schmitt_buf_1 A VGND VNB VPB VPWR X

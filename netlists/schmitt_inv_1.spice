@@ -1,4 +1,4 @@
-* vb__schmitt_inv_1: Y = !A with hysteresis, written by hand.
+* vb__schmitt_inv_1: Y = !A with hysteresis; source, not derived from the layout (LVS compares the layout's extraction with it).
 * Six-transistor feedback Schmitt: series nfets N1 (at VGND) and N2 (at Y) with the
 * feedback nfet NF (gate Y) from their node fbn to VPWR; series pfets P1 (at VPWR) and
 * P2 (at Y) with the feedback pfet PF (gate Y) from their node fbp to VGND.

@@ -1,4 +1,4 @@
-* vb__sti_1: standard ternary inverter, written by hand.  Split-drain inverter
+* vb__sti_1: standard ternary inverter; source, not derived from the layout (LVS compares the layout's extraction with it).  Split-drain inverter
 * (pull-up to node NA, pull-down to node NB, both gated by A) and two always-on
 * transmission gates as a divider: NA -> Y and Y -> NB (nfet gates VPWR, pfet gates VGND).
 * Body-bias cell: every nfet body is VNB, every pfet body is VPB.

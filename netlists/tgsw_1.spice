@@ -1,4 +1,4 @@
-* vb__tgsw_1: access switch of a vb::array site, written by hand.
+* vb__tgsw_1: access switch of a vb::array site; source, not derived from the layout (LVS compares the layout's extraction with it).
 * S = 1 / SB = 0: VIN <-> DA and DY <-> VOUT through CMOS transmission gates.
 * S = 0 / SB = 1: both gates off, DA held at VGND by the hold nfet.
 .subckt vb__tgsw_1 DA DY S SB VGND VIN VNB VOUT VPB VPWR

@@ -1,4 +1,4 @@
-* dfrtp_1_func.sp -- functional transient of the hand-written schematic netlists/dfrtp_1.spice
+* dfrtp_1_func.sp -- functional transient of the schematic netlists/dfrtp_1.spice
 * (no layout parasitics).  Run from sim/:  ngspice -b dfrtp_1_func.sp
 * U1: D pattern + asynchronous reset pulses.  U2: divide-by-2 (D = !Q through vb__inv_1).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

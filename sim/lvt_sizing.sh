@@ -23,8 +23,9 @@
 #   nand2 0.65 x 4 pairs: A 53.1 / 12.8 (0.24), B 46.0 / 10.6 (0.23)
 # The ratio saturates near 0.6-0.7: a stage's rise waits for the tail of its input's
 # nfet-driven fall, and in FO1 a wider nfet loads its own driver.  A longer pfet does
-# balance it, at a price (run by hand, pfet 0.42 x L, nfet 0.65 x 4): L 1.0 69.1 / 66.7
-# ns (0.96), L 2.0 144 / 174 ns (1.20): both delays grow about 3x over L 0.35.
+# balance it, at a price (an edited deck, not run by this script, which keeps L 0.35:
+# pfet 0.42 x L, nfet 0.65 x 4): L 1.0 69.1 / 66.7 ns (0.96), L 2.0 144 / 174 ns (1.20):
+# both delays grow about 3x over L 0.35.
 root=$(cd "$(dirname "$0")/.." && pwd)
 [ -n "${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
 b=${VB_BUILD:-build}; case $b in /*) ;; *) b=$root/$b ;; esac

@@ -3,7 +3,7 @@
 #   verify/island.sh build NAME MAGDIR WORK   layout WORK/NAME.gds (top NAME_hier) and the
 #                                             flat extraction WORK/NAME.spice (verify/island.tcl)
 #   verify/island.sh lvs NAME WORK            netgen: WORK/NAME.spice against the
-#                                             hand-written tests/cases/bias/NAME.spice
+#                                             schematic tests/cases/bias/NAME.spice
 #                                             (with the netlists/ of the cells it uses),
 #                                             and every extracted nfet body on VNB, every
 #                                             pfet body on VPB
@@ -67,7 +67,7 @@ case $what in
     [ -s "$lay" ] || say FAIL "no extraction $lay (build first)"
     sch=$root/tests/cases/bias/$name.spice
     [ -f "$sch" ] || say FAIL "no schematic tests/cases/bias/$name.spice"
-    # The schematic: the cells' own hand-written netlists, then the island.
+    # The schematic: the cells' own schematics (netlists/), then the island.
     cells=$(sed -n 's/^ *\(upper\|lower\): *//p' "$spec" | tr ' ' '\n' | tr -d '!' | sort -u)
     full=$work/$name.sch.spice
     : > "$full"

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# LVS of one cell: Magic extraction of the layout against the hand-written schematic.
+# LVS of one cell: Magic extraction of the layout against the schematic (source, not derived from the layout).
 #   verify/lvs.sh CELL MAGDIR WORKDIR [SCHEMATIC]   (default netlists/CELL.spice)
 # Prints one line "PASS lvs CELL" or "FAIL lvs CELL: why".  netgen exits 0 whatever
 # the result, so the verdict is read from its report: "Final result: Circuits match

@@ -3,7 +3,7 @@
 
     python3 verify/ternary_sizing.py CELL [WORKDIR]     (default build/ternary_sizing/CELL)
 
-Simulates the hand-written netlists/CELL.spice (no layout, no parasitics, as = ad = 0)
+Simulates the schematic netlists/CELL.spice (no layout, no parasitics, as = ad = 0)
 in ngspice with the kit's combined models at 27 C, gmin 1e-15, for corners tt ss ff sf
 fs and symmetric body bias b = -0.8 -0.4 0 +0.2 +0.4 V (positive = forward: VNB = +b,
 VPB = 1.8 - b).  Prints, per corner and bias, VOUT at VIN 0.9 V, the static supply

@@ -1,5 +1,5 @@
 // vb__bd_inv_1: Y = !A, bulk-driven (the inputs drive the wells; 0.4 V supply).
-// Behavioural model, written by hand.  Power pins with USE_POWER_PINS: VGN and VGP are
+// Behavioural model (source).  Power pins with USE_POWER_PINS: VGN and VGP are
 // the gate-bias pins (nfet gates, pfet gates), held at VPWR and VGND.
 `timescale 1ns / 1ps
 `default_nettype none

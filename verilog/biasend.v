@@ -1,5 +1,5 @@
 // vb__biasend: no logic: the end-cap of a body-bias island (no VNB pin).
-// Behavioural model, written by hand.  Power pins with USE_POWER_PINS.
+// Behavioural model (source).  Power pins with USE_POWER_PINS.
 `timescale 1ns / 1ps
 `default_nettype none
 

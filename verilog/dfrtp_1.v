@@ -1,5 +1,5 @@
 // vb__dfrtp_1: rising-edge D flip-flop, asynchronous active-low reset: Q = 0 while RESET_B is low
-// Behavioural model, written by hand.  Power pins with USE_POWER_PINS.
+// Behavioural model (source).  Power pins with USE_POWER_PINS.
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -1,5 +1,5 @@
 // vb__schmitt_buf_1: X = A, with hysteresis (not modelled)
-// Behavioural model, written by hand.  Power pins with USE_POWER_PINS.
+// Behavioural model (source).  Power pins with USE_POWER_PINS.
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -4,7 +4,7 @@
 //   A[0] = "above the low threshold", A[1] = "above the high threshold"; 2'b10 is not a
 //   level: the output is 2'bxx for it (and for any x/z input bit).
 // STI: 0 -> 2, 1 -> 1, 2 -> 0, i.e. Y = {~A[0], ~A[1]}.
-// Behavioural model, written by hand.  Power pins with USE_POWER_PINS.
+// Behavioural model (source).  Power pins with USE_POWER_PINS.
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -1,5 +1,5 @@
 // vb__tap: no logic: ties the nwell to VPWR and the substrate to VGND
-// Behavioural model, written by hand.  Power pins with USE_POWER_PINS.
+// Behavioural model (source).  Power pins with USE_POWER_PINS.
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -1,5 +1,5 @@
 // vb__tapbias: no logic: well ties to the VNB and VPB met2 straps (body-bias islands)
-// Behavioural model, written by hand.  Power pins with USE_POWER_PINS.
+// Behavioural model (source).  Power pins with USE_POWER_PINS.
 `timescale 1ns / 1ps
 `default_nettype none
 

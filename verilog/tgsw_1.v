@@ -1,7 +1,7 @@
 // vb__tgsw_1: access switch of a vb::array site.
 // S = 1, SB = 0: VIN <-> DA and DY <-> VOUT (bidirectional switches);
 // S = 0, SB = 1: both open, DA held at VGND (a pull-down, weaker than a switch's drive).
-// Behavioural model, written by hand.  Power pins with USE_POWER_PINS.
+// Behavioural model (source).  Power pins with USE_POWER_PINS.
 `timescale 1ns / 1ps
 `default_nettype none
 

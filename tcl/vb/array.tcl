@@ -46,7 +46,7 @@ proc vb::arr::bits {n} {
     return $k
 }
 
-# The output pin of a single-input cell (Y or X), from its hand-written schematic.
+# The output pin of a single-input cell (Y or X), from its schematic (netlists/CELL.spice).
 proc vb::arr::outpin {cell} {
     set sig [lmap p [split [vb::mac::ports $cell]] {expr {$p in {VGND VPWR VNB VPB} ? [continue] : $p}}]
     foreach o {Y X} {
@@ -164,7 +164,7 @@ proc vb::arr::trunk {net row drops crossings} {
 
 # A bulk-driven cell (3 rows tall, deep nwell, tcl/vb/bd.tcl) is the only cell of its
 # array; its pads are A0.., VIN<pin> per input, VOUT, VGN, VGP, VDUT, VGND, VPWR.
-# Routed clean: 2x2 of each bd cell, 4x4 of bd_inv_1 (mk/bd.mk); checked by hand also
+# Routed clean: 2x2 of each bd cell, 4x4 of bd_inv_1 (mk/bd.mk); also, outside mk/bd.mk,
 # 1x1 and 1x3 of bd_nor2_1, 3x2 and 2x4 of bd_nand2_1, 3x1 of bd_xor2_1, 8x4 and 4x8 of
 # bd_inv_1 (DRC, KLayout, margin, LVS).  Its rows are a band of 3 rows per array row: the select nand2_1 and inv_1 in the
 # band's lowest row, one tgsw_1 per input in the middle row (input k: VIN<pin> -> DA ->

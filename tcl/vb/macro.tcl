@@ -28,7 +28,7 @@
 # that pin's net); a net with no legal track stops the build with an error.
 #
 # Connectivity is written twice: the layout, and a reference netlist (.ref.spice) made
-# from the same connection list and the cells' hand-written netlists/*.spice port
+# from the same connection list and the cells' schematics netlists/*.spice port
 # order, never from the layout.  LVS compares the flat extraction with it.
 
 namespace eval vb::mac {
@@ -623,7 +623,7 @@ proc vb::mac::write {subckt_lines ports} {
     set dir [file normalize [file join [expr {$::vb::mac::outdir ne "" ? $::vb::mac::outdir : [file join $::vb::builddir struct]}] $name]]
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
-    # the reference netlist: every cell's hand-written schematic, then the macro
+    # the reference netlist: every cell's schematic, then the macro
     set cells {}
     foreach {i d} $M(insts) { lappend cells [lindex $d 0] }
     set txt "* $name: reference netlist written by vb::mac from the generator's connection list\n"

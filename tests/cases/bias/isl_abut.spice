@@ -1,4 +1,4 @@
-* isl_abut: the island of tests/cases/bias/isl_abut.island, written by hand.
+* isl_abut: the island of tests/cases/bias/isl_abut.island: source, not derived from the layout (island LVS compares the flat extraction with it).
 * Rows share VGND, each has its own VPWR rail; every body on the bias straps (nfets
 * VNB, pfets VPB).  Pins of the cell in row r (l lower, u upper) at position k (0 is
 * the left end-cap) are PIN_rk.

@@ -1,4 +1,4 @@
-* isl_nti_1: the island of tests/cases/bias/isl_nti_1.island, written by hand.
+* isl_nti_1: the island of tests/cases/bias/isl_nti_1.island: source, not derived from the layout (island LVS compares the flat extraction with it).
 * Two nti_1, one per row; the rows share VGND and have their own VPWR rail.  Every
 * body is on the bias straps: nfets VNB, pfets VPB (netlists/nti_1.spice).  Pins of
 * the cell in row r (l lower, u upper) at position k are PIN_rk.

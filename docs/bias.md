@@ -121,7 +121,7 @@ are listed apart: the STI's mid level is an n/p ratio, so they are its worst cas
 |---|---|
 | cells alone | every cell above in the plain checks like any row cell: between `tap` cells and in the abutment array (Magic full DRC, KLayout deck, margin), per-cell LVS (bodies by label, as every cell) |
 | islands | tests/cases/bias/*.island: each biased cell in a complete island (`isl_sti_1`, `isl_pti_1`, `isl_nti_1`, `isl_sti_lvt_1`) and `isl_abut`, every biased cell as drawn and mirrored in both rows with tapbias between pairs.  Magic DRC (full), the KLayout deck and the margin check on the island as placed |
-| bodies | the island is flattened (Magic gives an nfet in an isolated p-well the body VSUBS otherwise), every label of the cells is erased (no body label can name a well), and only the island's pins are put back: VGND, VPWR_LO/VPWR_HI, the first tapbias's VNB/VPB straps, each cell's A/Y.  The flat extraction must match the hand-written tests/cases/bias/NAME.spice (netgen, every nfet body VNB, every pfet body VPB), and every extracted device's body must read VNB (nfet) or VPB (pfet): a well reaches a bias net only through tapbias taps and metal |
+| bodies | the island is flattened (Magic gives an nfet in an isolated p-well the body VSUBS otherwise), every label of the cells is erased (no body label can name a well), and only the island's pins are put back: VGND, VPWR_LO/VPWR_HI, the first tapbias's VNB/VPB straps, each cell's A/Y.  The flat extraction must match the island's schematic tests/cases/bias/NAME.spice (netgen, every nfet body VNB, every pfet body VPB), and every extracted device's body must read VNB (nfet) or VPB (pfet): a well reaches a bias net only through tapbias taps and metal |
 | damage | tests/cases/damage/tapbias_on_vgnd.tcl moves the p-tap of tapbias onto VGND (via to the strap removed, li1 into the rail): per-cell LVS fails (VNB merges into VGND), and `isl_sti_1` built with that tapbias fails island LVS (every nfet body VGND) |
 
 ## Area overhead
