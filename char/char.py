@@ -33,7 +33,7 @@ DIGITS = 4                             # significant digits written to Liberty
 NPTS = 300                             # transient step: stop time / NPTS, at most
 TMAX = 2                               # TMAX x the corner step x sqrt(slow)
 BP_SPAN = 20                           # fine steps for BP_SPAN corner steps after an input edge
-WIN = 20                               # settling window: WIN x step x slow x (1 + load / 5 fF x drive)
+WIN = 40                               # settling window: WIN x step x slow x (1 + load / 5 fF x drive)
 
 
 class Bad(Exception):
@@ -243,6 +243,42 @@ def edge_energy(vdd, q, i_old, i_new, before, after):
     return vdd * (q - i_old * before - i_new * after)
 
 
+NSTEP = 8       # transient steps across each measured 20-80 % output edge, at least
+REFINE = 2      # runs more than the first, at most, to reach NSTEP
+
+
+def run_points(deck, save, point, steps, edges, work, what, corner):
+    """One ngspice run of every table point (POINT(i, j, dt): its control lines, dt its
+    largest step, from STEPS), then runs again of the points whose fastest measured output
+    edge (EDGES(values): their 20-80 % times) spans fewer than NSTEP steps, each with a
+    step of that edge / (2 NSTEP), until none does (at most REFINE runs more).  A step too
+    coarse for an output edge puts few points on it, and the crossings read between them
+    stretch its transition: mux2_1's A1 fall at tt_025C_1v80, slew 0.5 ns and 0.5 fF,
+    0.0352 ns at a 20 ps step, 0.0301 ns at 2 ps, 0.0300 ns resolved.  Returns
+    {(i, j): values}."""
+    steps, todo, pts = dict(steps), sorted(steps), {}
+    for n in range(REFINE + 1):
+        ctl = [".control"] + save
+        for i, j in todo:
+            ctl += point(i, j, steps[(i, j)])
+        log = run_spice(deck + ctl + ["quit", ".endc"], work, "tables" if n == 0 else "tables%d" % n)
+        got = {(int(pt["i"]), int(pt["j"])): pt for pt in values(log, "PT")}
+        if sorted(got) != todo:
+            raise Bad("%s %s: %d of %d table points" % (what, corner["name"], len(got), len(todo)))
+        pts.update(got)
+        fine = []
+        for p in todo:
+            e = [x for x in edges(got[p]) if x is not None and x > 0]
+            if e and min(e) < NSTEP * steps[p]:
+                steps[p] = min(e) / (2 * NSTEP)     # twice as fine: a resolved edge is
+                fine.append(p)                      # shorter than the coarse run's
+        todo = fine
+        if not todo:
+            return pts
+    raise Bad("%s %s: table points %s: an output edge spans fewer than %d steps after %d runs"
+              % (what, corner["name"], todo, NSTEP, REFINE + 1))
+
+
 def pin_order(cell, lef):
     return [p for p, use, _ in lef[cell][2] if use == "SIGNAL"]
 
@@ -345,67 +381,79 @@ def char_group(cells, cfg, corner, build, work, lef):
         deck.append("VIN%d in%d 0 0" % (k, k))
         deck.append("CL%d out%d 0 1f" % (k, k))
         deck.append(nets[a["cell"]].inst("XA%d" % k, nodes, "a%d" % k))
-    # leakage: one copy per cell, every input state of every cell in the same `op`s
-    states = {}
+    # leakage: one copy per cell, every input state of every cell in the same `op`s, in a
+    # run of its own (in the transient the copies would only add devices: at ff_n40C_1v95
+    # sti_lvt_1's copy stopped it, "timestep too small" on its VNB meter)
+    states, ldeck = {}, header(corner, "%s %s: leakage" % (" ".join(cells), corner["name"]))
+    ldeck += [nets[x].text for x in cells]
     for n, cell in enumerate(cells):
         if cell in comb:
             ins = ins_of[cell]
             states[cell] = [{p: (s >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)}
                             for s in range(2 ** len(ins))]
-            deck += leak_copy(nets[cell], ins, n)
+            ldeck += leak_copy(nets[cell], ins, n)
         else:
             states[cell] = [{}]
-            deck += static_copy(nets[cell], n)
+            ldeck += static_copy(nets[cell], n)
+    llog = run_spice(ldeck + [".control"] + leak_ops(cells, states, vdd) + ["quit", ".endc"], work, "leakage")
     deck += ["VBP bp 0 PWL(0 0 1 0)", "RBP bp 0 1k"]
-    ctl = [".control"] + leak_ops(cells, states, vdd)
+    pts = {}
     if arcs:
         c0 = cfg[comb[0]]
         slews, _ = axes(corner, c0)
         h = vdd / 2
-        ctl.append("save " + " ".join("v(in%d) v(out%d) i(VM%d) i(VIN%d)" % (k, k, k, k)
-                                      for k in range(len(arcs))))
-        for i, sl in enumerate(slews):
-            for j in range(len(LOAD_STEPS)):
-                tr = sl / (HI_TH - LO_TH)
-                W = window(corner, c0, sl, axes(corner, c0)[1][j])
-                td = tr
-                t1, t2 = td + tr + W, td + 2 * tr + 2 * W
-                for k, a in enumerate(arcs):
-                    ld = axes(corner, cfg[a["cell"]])[1][j]
-                    ctl.append("alter @VIN%d[pulse] = [ 0 %g %g %g %g %g %g ]" % (k, vdd, td, tr, tr, W, 4 * t2))
-                    ctl.append("alter CL%d = %g" % (k, ld))
-                if c0["slow"] > 1:      # coarse step (long windows): refine the edges
-                    ctl.append(bp_alter(corner, ((td, td + tr), (t1, t1 + tr)), t2))
-                ctl.append("tran %g %g" % (tstep(corner, c0, t2), t2))
-                fields = []
-                for k, a in enumerate(arcs):
-                    pos = a["meas"] == "positive_unate"
-                    e1, e2 = ("RISE", "FALL") if pos else ("FALL", "RISE")
-                    m = [("d1", "TRIG v(in%d) VAL=%g RISE=1 TARG v(out%d) VAL=%g %s=1" % (k, h, k, h, e1)),
-                         ("d2", "TRIG v(in%d) VAL=%g FALL=1 TARG v(out%d) VAL=%g %s=1" % (k, h, k, h, e2))]
-                    for nm, e in (("t1", e1), ("t2", e2)):
-                        a_, b_ = (LO_TH, HI_TH) if e == "RISE" else (HI_TH, LO_TH)
-                        m.append((nm, "TRIG v(out%d) VAL=%g %s=1 TARG v(out%d) VAL=%g %s=1"
-                                  % (k, a_ * vdd, e, k, b_ * vdd, e)))
-                    m += [("e1", "INTEG i(VM%d) FROM=%g TO=%g" % (k, td, t1)),
-                          ("e2", "INTEG i(VM%d) FROM=%g TO=%g" % (k, t1, t2)),
-                          ("i0", "AVG i(VM%d) FROM=0 TO=%g" % (k, td)),
-                          ("i1", "AVG i(VM%d) FROM=%g TO=%g" % (k, t1 - 0.1 * W, t1)),
-                          ("i2", "AVG i(VM%d) FROM=%g TO=%g" % (k, t2 - 0.1 * W, t2)),
-                          ("s1", "FIND v(out%d) AT=%g" % (k, t1 - 0.01 * W)),
-                          ("s2", "FIND v(out%d) AT=%g" % (k, t2 - 0.01 * W)),
-                          ("q1", "INTEG i(VIN%d) FROM=%g TO=%g" % (k, td, td + tr + 0.5 * W)),
-                          ("q2", "INTEG i(VIN%d) FROM=%g TO=%g" % (k, t1, t1 + tr + 0.5 * W))]
-                    for nm, spec in m:
-                        ctl.append("meas tran %s_%d %s" % (nm, k, spec))
-                        fields.append("%s_%d=$&%s_%d" % (nm, k, nm, k))
-                ctl.append("echo PT i=%d j=%d %s" % (i, j, " ".join(fields)))
-                ctl.append("destroy all")
-    ctl += ["quit", ".endc"]
-    log = run_spice(deck + ctl, work, "tables")
+        save = ["save " + " ".join("v(in%d) v(out%d) i(VM%d) i(VIN%d)" % (k, k, k, k)
+                                   for k in range(len(arcs)))]
+
+        def times(i, j):
+            tr = slews[i] / (HI_TH - LO_TH)
+            W = window(corner, c0, slews[i], axes(corner, c0)[1][j])
+            td = tr
+            return tr, W, td, td + tr + W, td + 2 * tr + 2 * W
+
+        def point(i, j, dt):
+            tr, W, td, t1, t2 = times(i, j)
+            ctl = []
+            for k, a in enumerate(arcs):
+                ld = axes(corner, cfg[a["cell"]])[1][j]
+                ctl.append("alter @VIN%d[pulse] = [ 0 %g %g %g %g %g %g ]" % (k, vdd, td, tr, tr, W, 4 * t2))
+                ctl.append("alter CL%d = %g" % (k, ld))
+            if c0["slow"] > 1:      # coarse step (long windows): refine the edges
+                ctl.append(bp_alter(corner, ((td, td + tr), (t1, t1 + tr)), t2))
+            ctl.append("tran %g %g 0 %g" % (dt, t2, dt))
+            fields = []
+            for k, a in enumerate(arcs):
+                pos = a["meas"] == "positive_unate"
+                e1, e2 = ("RISE", "FALL") if pos else ("FALL", "RISE")
+                m = [("d1", "TRIG v(in%d) VAL=%g RISE=1 TARG v(out%d) VAL=%g %s=1" % (k, h, k, h, e1)),
+                     ("d2", "TRIG v(in%d) VAL=%g FALL=1 TARG v(out%d) VAL=%g %s=1" % (k, h, k, h, e2))]
+                for nm, e in (("t1", e1), ("t2", e2)):
+                    a_, b_ = (LO_TH, HI_TH) if e == "RISE" else (HI_TH, LO_TH)
+                    m.append((nm, "TRIG v(out%d) VAL=%g %s=1 TARG v(out%d) VAL=%g %s=1"
+                              % (k, a_ * vdd, e, k, b_ * vdd, e)))
+                m += [("e1", "INTEG i(VM%d) FROM=%g TO=%g" % (k, td, t1)),
+                      ("e2", "INTEG i(VM%d) FROM=%g TO=%g" % (k, t1, t2)),
+                      ("i0", "AVG i(VM%d) FROM=0 TO=%g" % (k, td)),
+                      ("i1", "AVG i(VM%d) FROM=%g TO=%g" % (k, t1 - 0.1 * W, t1)),
+                      ("i2", "AVG i(VM%d) FROM=%g TO=%g" % (k, t2 - 0.1 * W, t2)),
+                      ("s1", "FIND v(out%d) AT=%g" % (k, t1 - 0.01 * W)),
+                      ("s2", "FIND v(out%d) AT=%g" % (k, t2 - 0.01 * W)),
+                      ("q1", "INTEG i(VIN%d) FROM=%g TO=%g" % (k, td, td + tr + 0.5 * W)),
+                      ("q2", "INTEG i(VIN%d) FROM=%g TO=%g" % (k, t1, t1 + tr + 0.5 * W))]
+                for nm, spec in m:
+                    ctl.append("meas tran %s_%d %s" % (nm, k, spec))
+                    fields.append("%s_%d=$&%s_%d" % (nm, k, nm, k))
+            ctl.append("echo PT i=%d j=%d %s" % (i, j, " ".join(fields)))
+            ctl.append("destroy all")
+            return ctl
+
+        pts = run_points(deck, save, point, {(i, j): tstep(corner, c0, times(i, j)[4]) for i in range(len(slews))
+                                             for j in range(len(LOAD_STEPS))},
+                         lambda pt: [pt.get("t%d_%d" % (n, k)) for k in range(len(arcs)) for n in (1, 2)],
+                         work, " ".join(comb), corner)
     out = {}
     for n, cell in enumerate(cells):
-        leakage = leak_values(log, cell, n, corner, states[cell], vdd)
+        leakage = leak_values(llog, cell, n, corner, states[cell], vdd)
         if cell in static:
             out[cell] = {"cell": cell, "kind": cfg[cell]["kind"], "corner": corner["name"], "leakage": leakage}
         else:
@@ -414,10 +462,6 @@ def char_group(cells, cfg, corner, build, work, lef):
                          "arcs": [], "leakage": leakage, "pincap": {}}
     if not arcs:
         return out
-    pts = values(log, "PT")
-    npts = len(SLEW_STEPS) * len(LOAD_STEPS)
-    if len(pts) != npts:
-        raise Bad("%s %s: %d of %d table points" % (" ".join(comb), corner["name"], len(pts), npts))
     for k, a in enumerate(arcs):
         cell, c = a["cell"], cfg[a["cell"]]
         slews, loads = axes(corner, c)
@@ -425,8 +469,7 @@ def char_group(cells, cfg, corner, build, work, lef):
         T = {n: [[None] * len(loads) for _ in slews] for n in
              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
         cap = {}
-        for pt in pts:
-            i, j = int(pt["i"]), int(pt["j"])
+        for (i, j), pt in sorted(pts.items()):
             g = lambda n: pt.get("%s_%d" % (n, k))
             for n in ("d1", "d2", "t1", "t2", "e1", "e2", "i0", "i1", "i2", "s1", "s2", "q1", "q2"):
                 if g(n) is None:
@@ -482,75 +525,79 @@ def char_ff(cell, c, corner, build, work, lef):
                  "VR%d r%d 0 0" % (k, k), "CL%d q%d 0 1f" % (k, k),
                  net.inst("XA%d" % k, ff_nodes(k, ""), "a%d" % k)]
     states = [{"CLK": (s >> 2) & 1, "D": (s >> 1) & 1, "RESET_B": s & 1} for s in range(8)]
-    deck += leak_copy(net, ["CLK", "D", "RESET_B"], 0)
-    ctl = [".control"] + leak_ops([cell], {cell: states}, vdd)
-    ctl.append("save v(c0) v(q0) v(r1) v(q1) i(VM0) i(VM1) i(VC0) i(VR1) i(VD0) i(VD1)")
-    for i, sl in enumerate(slews):
-        for j, ld in enumerate(loads):
-            tr = sl / (HI_TH - LO_TH)
-            W = window(corner, c, sl, ld)
-            T1 = W                         # first CLK edge starts (capture 1)
-            T2 = T1 + tr + 2.5 * W         # second CLK edge starts (capture 0)
-            tend = T2 + tr + W
-            # k0: RESET_B pulse at the start; CLK high for one window W after its first
-            # edge (the flop settles: the Q rise's energy ends there); D 1 until CLK has
-            # fallen, then 0
-            ctl.append("alter @VR0[pwl] = [ 0 0 %g 0 %g %g ]" % (0.3 * W, 0.3 * W + fast, vdd))
-            ctl.append("alter @VD0[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T1 + tr + 1.5 * W, vdd, T1 + tr + 1.5 * W + fast))
-            ctl.append("alter @VC0[pwl] = [ 0 0 %g 0 %g %g %g %g %g 0 %g 0 %g %g ]" % (
-                T1, T1 + tr, vdd, T1 + tr + W, vdd, T1 + tr + W + fast, T2, T2 + tr, vdd))
-            # k1: D rises (CLK low) at W / 4, one fast CLK edge captures it, RESET_B falls
-            # at T2 with the slew
-            ctl.append("alter @VD1[pwl] = [ 0 0 %g 0 %g %g ]" % (0.25 * W, 0.25 * W + fast, vdd))
-            ctl.append("alter @VC1[pwl] = [ 0 0 %g 0 %g %g ]" % (T1, T1 + fast, vdd))
-            ctl.append("alter @VR1[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T2, vdd, T2 + tr))
-            ctl += ["alter CL0 = %g" % ld, "alter CL1 = %g" % ld]
-            ctl.append("tran %g %g" % (tstep(corner, c, tend), tend))
-            m = [("dr", "TRIG v(c0) VAL=%g RISE=1 TARG v(q0) VAL=%g RISE=1" % (h, h)),
-                 ("df", "TRIG v(c0) VAL=%g RISE=2 TARG v(q0) VAL=%g FALL=1" % (h, h)),
-                 ("tr", "TRIG v(q0) VAL=%g RISE=1 TARG v(q0) VAL=%g RISE=1" % (LO_TH * vdd, HI_TH * vdd)),
-                 ("tf", "TRIG v(q0) VAL=%g FALL=1 TARG v(q0) VAL=%g FALL=1" % (HI_TH * vdd, LO_TH * vdd)),
-                 # the Q rise's energy ends before CLK falls (at T1 + tr + W): the
-                 # falling clock's own energy is not the CLK -> Q arc's
-                 ("er", "INTEG i(VM0) FROM=%g TO=%g" % (T1, T1 + tr + 0.99 * W)),
-                 ("ef", "INTEG i(VM0) FROM=%g TO=%g" % (T2, tend)),
-                 ("i0r", "AVG i(VM0) FROM=%g TO=%g" % (T1 - 0.1 * W, T1)),
-                 ("ir", "AVG i(VM0) FROM=%g TO=%g" % (T1 + tr + 0.89 * W, T1 + tr + 0.99 * W)),
-                 ("i0f", "AVG i(VM0) FROM=%g TO=%g" % (T2 - 0.1 * W, T2)),
-                 ("if", "AVG i(VM0) FROM=%g TO=%g" % (tend - 0.1 * W, tend)),
-                 ("s1", "FIND v(q0) AT=%g" % (T1 + tr + 0.99 * W)),
-                 ("s2", "FIND v(q0) AT=%g" % (tend - 0.01 * W)),
-                 ("qc", "INTEG i(VC0) FROM=%g TO=%g" % (T1, T1 + tr + 0.5 * W)),
-                 ("dc", "TRIG v(r1) VAL=%g FALL=1 TARG v(q1) VAL=%g FALL=1" % (h, h)),
-                 ("tc", "TRIG v(q1) VAL=%g FALL=1 TARG v(q1) VAL=%g FALL=1" % (HI_TH * vdd, LO_TH * vdd)),
-                 ("ec", "INTEG i(VM1) FROM=%g TO=%g" % (T2, tend)),
-                 ("i0c", "AVG i(VM1) FROM=%g TO=%g" % (T2 - 0.1 * W, T2)),
-                 ("ic", "AVG i(VM1) FROM=%g TO=%g" % (tend - 0.1 * W, tend)),
-                 ("s3", "FIND v(q1) AT=%g" % (T2 - 0.01 * W)),
-                 ("s4", "FIND v(q1) AT=%g" % (tend - 0.01 * W)),
-                 ("qr", "INTEG i(VR1) FROM=%g TO=%g" % (T2, T2 + tr + 0.5 * W)),
-                 # D's charge with CLK low (the master latch open to D: the larger load;
-                 # with CLK high D sees about a fifth of it)
-                 ("qdr", "INTEG i(VD1) FROM=%g TO=%g" % (0.25 * W, 0.75 * W + fast)),
-                 ("qdf", "INTEG i(VD0) FROM=%g TO=%g" % (T1 + tr + 1.5 * W, T1 + tr + 2 * W + fast))]
-            fields = []
-            for nm, spec in m:
-                ctl.append("meas tran %s %s" % (nm, spec))
-                fields.append("%s=$&%s" % (nm, nm))
-            ctl.append("echo PT i=%d j=%d %s" % (i, j, " ".join(fields)))
-            ctl.append("destroy all")
-    ctl += ["quit", ".endc"]
-    log = run_spice(deck + ctl, work, "tables")
-    leakage = leak_values(log, cell, 0, corner, states, vdd)
-    pts = values(log, "PT")
-    if len(pts) != len(slews) * len(loads):
-        raise Bad("%s %s: %d of %d table points" % (cell, corner["name"], len(pts), len(slews) * len(loads)))
+    ldeck = header(corner, "%s %s: leakage" % (cell, corner["name"])) + [net.text]
+    ldeck += leak_copy(net, ["CLK", "D", "RESET_B"], 0)
+    llog = run_spice(ldeck + [".control"] + leak_ops([cell], {cell: states}, vdd) + ["quit", ".endc"],
+                     work, "leakage")
+    save = ["save v(c0) v(q0) v(r1) v(q1) i(VM0) i(VM1) i(VC0) i(VR1) i(VD0) i(VD1)"]
+
+    def point(i, j, dt):
+        ld = loads[j]
+        tr = slews[i] / (HI_TH - LO_TH)
+        W = window(corner, c, slews[i], ld)
+        ctl = []
+        T1 = W                         # first CLK edge starts (capture 1)
+        T2 = T1 + tr + 2.5 * W         # second CLK edge starts (capture 0)
+        tend = T2 + tr + W
+        # k0: RESET_B pulse at the start; CLK high for one window W after its first
+        # edge (the flop settles: the Q rise's energy ends there); D 1 until CLK has
+        # fallen, then 0
+        ctl.append("alter @VR0[pwl] = [ 0 0 %g 0 %g %g ]" % (0.3 * W, 0.3 * W + fast, vdd))
+        ctl.append("alter @VD0[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T1 + tr + 1.5 * W, vdd, T1 + tr + 1.5 * W + fast))
+        ctl.append("alter @VC0[pwl] = [ 0 0 %g 0 %g %g %g %g %g 0 %g 0 %g %g ]" % (
+            T1, T1 + tr, vdd, T1 + tr + W, vdd, T1 + tr + W + fast, T2, T2 + tr, vdd))
+        # k1: D rises (CLK low) at W / 4, one fast CLK edge captures it, RESET_B falls
+        # at T2 with the slew
+        ctl.append("alter @VD1[pwl] = [ 0 0 %g 0 %g %g ]" % (0.25 * W, 0.25 * W + fast, vdd))
+        ctl.append("alter @VC1[pwl] = [ 0 0 %g 0 %g %g ]" % (T1, T1 + fast, vdd))
+        ctl.append("alter @VR1[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T2, vdd, T2 + tr))
+        ctl += ["alter CL0 = %g" % ld, "alter CL1 = %g" % ld]
+        ctl.append("tran %g %g 0 %g" % (dt, tend, dt))
+        m = [("dr", "TRIG v(c0) VAL=%g RISE=1 TARG v(q0) VAL=%g RISE=1" % (h, h)),
+             ("df", "TRIG v(c0) VAL=%g RISE=2 TARG v(q0) VAL=%g FALL=1" % (h, h)),
+             ("tr", "TRIG v(q0) VAL=%g RISE=1 TARG v(q0) VAL=%g RISE=1" % (LO_TH * vdd, HI_TH * vdd)),
+             ("tf", "TRIG v(q0) VAL=%g FALL=1 TARG v(q0) VAL=%g FALL=1" % (HI_TH * vdd, LO_TH * vdd)),
+             # the Q rise's energy ends before CLK falls (at T1 + tr + W): the
+             # falling clock's own energy is not the CLK -> Q arc's
+             ("er", "INTEG i(VM0) FROM=%g TO=%g" % (T1, T1 + tr + 0.99 * W)),
+             ("ef", "INTEG i(VM0) FROM=%g TO=%g" % (T2, tend)),
+             ("i0r", "AVG i(VM0) FROM=%g TO=%g" % (T1 - 0.1 * W, T1)),
+             ("ir", "AVG i(VM0) FROM=%g TO=%g" % (T1 + tr + 0.89 * W, T1 + tr + 0.99 * W)),
+             ("i0f", "AVG i(VM0) FROM=%g TO=%g" % (T2 - 0.1 * W, T2)),
+             ("if", "AVG i(VM0) FROM=%g TO=%g" % (tend - 0.1 * W, tend)),
+             ("s1", "FIND v(q0) AT=%g" % (T1 + tr + 0.99 * W)),
+             ("s2", "FIND v(q0) AT=%g" % (tend - 0.01 * W)),
+             ("qc", "INTEG i(VC0) FROM=%g TO=%g" % (T1, T1 + tr + 0.5 * W)),
+             ("dc", "TRIG v(r1) VAL=%g FALL=1 TARG v(q1) VAL=%g FALL=1" % (h, h)),
+             ("tc", "TRIG v(q1) VAL=%g FALL=1 TARG v(q1) VAL=%g FALL=1" % (HI_TH * vdd, LO_TH * vdd)),
+             ("ec", "INTEG i(VM1) FROM=%g TO=%g" % (T2, tend)),
+             ("i0c", "AVG i(VM1) FROM=%g TO=%g" % (T2 - 0.1 * W, T2)),
+             ("ic", "AVG i(VM1) FROM=%g TO=%g" % (tend - 0.1 * W, tend)),
+             ("s3", "FIND v(q1) AT=%g" % (T2 - 0.01 * W)),
+             ("s4", "FIND v(q1) AT=%g" % (tend - 0.01 * W)),
+             ("qr", "INTEG i(VR1) FROM=%g TO=%g" % (T2, T2 + tr + 0.5 * W)),
+             # D's charge with CLK low (the master latch open to D: the larger load;
+             # with CLK high D sees about a fifth of it)
+             ("qdr", "INTEG i(VD1) FROM=%g TO=%g" % (0.25 * W, 0.75 * W + fast)),
+             ("qdf", "INTEG i(VD0) FROM=%g TO=%g" % (T1 + tr + 1.5 * W, T1 + tr + 2 * W + fast))]
+        fields = []
+        for nm, spec in m:
+            ctl.append("meas tran %s %s" % (nm, spec))
+            fields.append("%s=$&%s" % (nm, nm))
+        ctl.append("echo PT i=%d j=%d %s" % (i, j, " ".join(fields)))
+        ctl.append("destroy all")
+        return ctl
+
+    pts = run_points(deck, save, point, {(i, j): tstep(corner, c, window(corner, c, slews[i], loads[j]) * 4.5
+                                                        + 2 * slews[i] / (HI_TH - LO_TH))
+                                          for i in range(len(slews)) for j in range(len(loads))},
+                     lambda pt: [pt.get(n) for n in ("tr", "tf", "tc")], work, cell, corner)
+    leakage = leak_values(llog, cell, 0, corner, states, vdd)
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
     Tq = {n: [[None] * len(loads) for _ in slews] for n in names}
     Tc = {n: [[None] * len(loads) for _ in slews] for n in ("cell_fall", "fall_transition", "fall_power")}
     pincap = {}
-    for pt in pts:
-        i, j = int(pt["i"]), int(pt["j"])
+    for (i, j), pt in sorted(pts.items()):
         for n, v in pt.items():
             if v is None:
                 raise Bad("%s %s: slew %g, load %g: measurement %s failed"

@@ -8,9 +8,9 @@ each flop's setup, hold, recovery and removal entries against what a bench of it
 finds at them (see "setup, hold, recovery and removal" below), plus known-answer rows
 (ROWS files).
 
-  char/resim.py LIB CORNER BUILD WORK
+  char/resim.py LIB CORNER BUILD WORK [ROWS ...]
   char/resim.py --constraints LIB CORNER BUILD WORK [ROWS ...]
-  char/resim.py --damage CASE LIB CORNER BUILD WORK   CASE: tests/cases/libdamage/*.txt;
+  char/resim.py --damage CASE LIB CORNER BUILD WORK [ROWS ...]   CASE: tests/cases/libdamage/*.txt;
           a table or a constraint of a copy of LIB changed; the check must FAIL on it.
 Standard library only.  Last line PASS or FAIL.
 """
@@ -25,16 +25,21 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOL = 0.10
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-# delays 10 %, transitions 15 % (the two benches' step control differs most on the 20-80 %
-# times of slow edges: sti_lvt_1's fall at tt_025C_0v90, 6.6 %), internal power 15 %
-# (the characterizer's settling window is shortest against nti_1's slow rise: 12.9 % at
-# tt_025C_1v80_rbb0v40), or POWER_FLOOR x the load's C VDD^2 where that is more (an
-# internal energy near zero, the fall of an inverter, has no relative error to speak
-# of); each catches a factor of 2 and a swapped edge.
+# delays 10 %, transitions 15 %, internal power 15 %, or POWER_FLOOR x the load's C VDD^2
+# where that is more (an internal energy near zero, the fall of an inverter, has no
+# relative error to speak of; the benches differ by at most 0.7 % of C VDD^2 on an energy
+# within a fifth of it, pti_1's fall at tt_025C_1v80_fbb0v40).  At the five table points
+# the benches differ most on nand2_lvt_1 at the 0.4 V corners (slew 1000 ns, 0.03 pF: its
+# rise 6.6 %, its fall energy 9.9 %) and on transitions by 1.5 %; each limit catches a
+# factor of 2 and a swapped edge.
 TOLS = {"cell_rise": TOL, "cell_fall": TOL, "rise_transition": 0.15, "fall_transition": 0.15,
         "rise_power": 0.15, "fall_power": 0.15}
-POWER_FLOOR = 0.02
-PT = 2          # table point index (slew, load)
+POWER_FLOOR = 0.005
+PT = 2          # the middle table point index (slew, load): pin capacitance, leakage
+# the table points each arc is re-simulated at: the middle and the four corners (a fast
+# input on the largest load: a window cut short; a slow one on the least: a fast output
+# edge against a coarse step)
+PTS = ((PT, PT), (0, 0), (0, 4), (4, 0), (4, 4))
 RPTS = 4000     # transient step: at most stop time / RPTS
 RUN_PTS = 2 * RPTS  # the most steps a run that holds several cells may take
 
@@ -172,12 +177,16 @@ def report(work, check, corner, lines, bad):
 
 
 def cached(build, deck, extra, run):
-    """RUN()'s result (JSON) for DECK: the same deck, measured by the same code (this
-    file's text and EXTRA, what else the measurement reads, are in the key), gives the
-    same result, so a run already made (a damage case on a copy that changed another
-    cell or entry) is read back from BUILD/resim-cache."""
-    key = hashlib.sha1(("\n".join(deck) + extra + open(os.path.abspath(__file__)).read())
-                       .encode()).hexdigest()
+    """RUN()'s result (JSON) for DECK: the same deck, measured by the same code (the
+    functions that run and measure, and EXTRA, what else the measurement reads, are in
+    the key; a limit is not), gives the same result, so a run already made (a damage case
+    on a copy that changed another cell or entry, or a copy of this file with another
+    limit) is read back from BUILD/resim-cache."""
+    import inspect
+    code = "".join(inspect.getsource(f) for f in (cached, bench, figures, integral, flop_runs,
+                                                   cap_bench, leak_bench, load_sim))
+    code += open(os.path.join(ROOT, "sim", "sim.py")).read()      # the runner
+    key = hashlib.sha1(("\n".join(deck) + extra + code).encode()).hexdigest()
     path = os.path.join(build, "resim-cache", key + ".json")
     if os.path.exists(path):
         return json.load(open(path))
@@ -224,7 +233,8 @@ def runs(cells):
 
 
 def bench(cells, info, build, work):
-    """One transient, one copy per cell; returns {cell: (rise delay, fall delay)} (s)."""
+    """One transient, one copy per cell and table point (CELLS: {key: copy}); returns
+    {key: {entry: value}}."""
     vbsim = load_sim()
     lib = vbsim.pdk_lib()
     vdd = info["VPWR"]
@@ -235,7 +245,8 @@ def bench(cells, info, build, work):
     step = min(own_step(c) for c in cells.values())     # the finest of the run's cells
     probes = []
     done = set()
-    for k, (cell, c) in enumerate(sorted(cells.items())):
+    for k, (key, c) in enumerate(sorted(cells.items())):
+        cell = c["cell"]
         net = vbsim.Netlist(vbsim.pex_path(build, cell), cell, "vb__" + cell)
         if cell not in done:
             deck.append(net.text)
@@ -271,7 +282,8 @@ def bench(cells, info, build, work):
     def measure():
         vbsim.spice(deck, work, "resim", lib)
         return figures(vbsim.read_wrdata(os.path.join(work, "resim.txt")), cells, info, tstop)
-    return cached(build, deck, repr((info["slew"], info["derate"])), measure)
+    got = cached(build, deck, repr((info["slew"], info["derate"])), measure)
+    return {key: got[str(c["k"])] for key, c in cells.items()}
 
 
 def integral(ts, i, a, b):
@@ -287,12 +299,13 @@ def integral(ts, i, a, b):
 
 
 def figures(w, cells, info, tstop):
-    """{cell: {entry: value}} measured from the waveforms W of bench()'s run."""
+    """{copy number: {entry: value}} measured from the waveforms W of bench()'s run."""
     vdd = info["VPWR"]
     ts = w["time"]
     out = {}
     lo_th, hi_th = info["slew"]
-    for cell, c in cells.items():
+    for key, c in cells.items():
+        cell = c["cell"]
         vi, vo = w["v(i%d)" % c["k"]], w["v(o%d)" % c["k"]]
         im = w.get("i(vm%d)" % c["k"]) or w["i(VM%d)" % c["k"]]
 
@@ -345,7 +358,7 @@ def figures(w, cells, info, tstop):
             en = energy(ea, eb, ti, old)
             # the output rise also charges the load from VPWR: Liberty leaves C VDD^2 out
             res[e + "_power"] = en - (c["load"] * vdd * vdd if out_rise else 0)
-        out[cell] = res
+        out[str(c["k"])] = res
     return out
 
 
@@ -1088,7 +1101,81 @@ def check_constraints(libpath, corner, build, work, *rowfiles):
                                            ", %d known-answer rows" % len(rows) if rows else "")
 
 
-def check(libpath, corner, build, work):
+def table_rows(text, corner, rowfiles):
+    """Known-answer rows ('corner cell pin slew_ns load_pF entry value', ns or pJ) for
+    CORNER, each held to the file's own table of that arc (the output pin's timing or
+    internal_power group related to PIN) at that point, within the entry's tolerance
+    (no power floor: a known answer is no figure near zero).  Returns (lines, problems)."""
+    lines, bad = [], []
+    cells = {cn[4:] if cn.startswith("vb__") else cn: body for cn, body, _, _ in groups(text, "cell")}
+    for path in rowfiles:
+        for n, line in enumerate(open(path), 1):
+            w = line.split("#", 1)[0].split()
+            if not w:
+                continue
+            if len(w) != 7 or w[5] not in ENTRIES:
+                raise Fail("%s line %d: want 'corner cell pin slew_ns load_pF entry value'" % (path, n))
+            if w[0] != corner:
+                continue
+            cell, pin, slew, load, name, known = w[1], w[2], float(w[3]), float(w[4]), w[5], float(w[6])
+            if cell not in cells:
+                raise Fail("%s line %d: the file has no cell %s" % (path, n, cell))
+            group = "internal_power" if name.endswith("power") else "timing"
+            tabs = [table(tb, name) for pn, pb, _, _ in groups(cells[cell], "pin")
+                    if attr(pb, "direction") == "output"
+                    for _, tb, _, _ in groups(pb, group) if attr(tb, "related_pin") == pin]
+            tabs = [t for t in tabs if t]
+            if not tabs:
+                bad.append("%s %s->: no %s table" % (cell, pin, name))
+                continue
+            got = lookup(tabs[0], slew, load)
+            err = abs(got - known) / abs(known)
+            unit = "pJ" if name.endswith("power") else "ns"
+            lines.append("%s %s %s->%s at slew %g ns, load %g pF: table %.4g %s, known answer %.4g %s "
+                         "(%+.1f %%, limit %.0f %%)" % (cell, corner, pin, name, slew, load, got, unit,
+                                                       known, unit, 100 * (got - known) / known,
+                                                       100 * TOLS[name]))
+            if err > TOLS[name]:
+                bad.append("%s %s %s table %.4g %s at slew %g ns, load %g pF vs the known answer %.4g %s "
+                           "(%.1f %%, limit %.0f %%)" % (cell, pin, name, got, unit, slew, load, known, unit,
+                                                        100 * err, 100 * TOLS[name]))
+    return lines, bad
+
+
+LIMIT_TOL = 0.005    # the file's 4 significant digits
+
+
+def limits(text):
+    """Each output pin's max_capacitance, and default_max_transition, against the range
+    the tables were characterized over (the largest load of the pin's own tables, the
+    largest slew of the file's): STA extrapolates past a table, so a limit there is one
+    the file cannot time, and a limit below it throws away what it can.  Returns (number
+    of pins, problems)."""
+    bad, n = [], 0
+    dmt = re.search(r"default_max_transition\s*:\s*([-0-9.eE+]+)", text)
+    slews = [max(float(x) for x in m.group(1).split(",")) for m in re.finditer(r"index_1\s*\(\s*\"([^\"]*)\"", text)]
+    if not dmt:
+        bad.append("no default_max_transition")
+    elif slews and abs(float(dmt.group(1)) - max(slews)) > LIMIT_TOL * max(slews):
+        bad.append("default_max_transition %s ns, but the tables reach %g ns" % (dmt.group(1), max(slews)))
+    for cn, body, _, _ in groups(text, "cell"):
+        for pn, pb, _, _ in groups(body, "pin"):
+            if attr(pb, "direction") != "output":
+                continue
+            loads = [float(x) for _, tb, _, _ in groups(pb, "timing")
+                     for m in re.finditer(r"index_2\s*\(\s*\"([^\"]*)\"", tb) for x in m.group(1).split(",")]
+            if not loads:
+                continue
+            n += 1
+            mc = attr(pb, "max_capacitance")
+            if mc is None:
+                bad.append("%s/%s has no max_capacitance (its tables reach %g pF)" % (cn, pn, max(loads)))
+            elif abs(float(mc) - max(loads)) > LIMIT_TOL * max(loads):
+                bad.append("%s/%s max_capacitance %s pF, but its tables reach %g pF" % (cn, pn, mc, max(loads)))
+    return n, bad
+
+
+def check(libpath, corner, build, work, *rowfiles):
     text = open(libpath).read()
     info = lib_info(text)
     cells, want, skipped = {}, {}, []
@@ -1102,24 +1189,20 @@ def check(libpath, corner, build, work):
         r = table(tb, "cell_rise")
         if r is None:
             raise Fail("%s: no cell_rise" % cell)
-        slew, load = r[0][PT] * 1e-9, r[1][PT] * 1e-12
-        want[cell] = {}
+        tabs = {}
         for name in ENTRIES[:4]:
-            t = table(tb, name)
-            if t is None:
+            tabs[name] = table(tb, name)
+            if tabs[name] is None:
                 raise Fail("%s: no %s" % (cell, name))
-            want[cell][name] = t[2][PT][PT] * 1e-9
         # the internal_power of the arc's output and related pin
         for pn, pb, _, _ in groups(body, "pin"):
             if pn == out:
                 for _, ib, _, _ in groups(pb, "internal_power"):
                     if attr(ib, "related_pin") == rel:
                         for name in ENTRIES[4:]:
-                            t = table(ib, name)
-                            if t is not None:
-                                want[cell][name] = t[2][PT][PT] * 1e-12      # pJ
-        c = {"kind": kind, "rel": rel, "out": out, "slew": slew, "load": load, "side": {},
-             "positive": True}
+                            if table(ib, name) is not None:
+                                tabs[name] = table(ib, name)
+        side, positive = {}, True
         # the input rises first, from the DC operating point, and falls one settled window
         # later, as the Liberty header states: inner nodes keep charge from the last edge
         # for longer than a window, so an edge's energy depends on which edge came before
@@ -1132,58 +1215,75 @@ def check(libpath, corner, build, work):
                 env = {q: (code >> (len(others) - 1 - i)) & 1 for i, q in enumerate(others)}
                 a, b = feval(func, dict(env, **{rel: 0})), feval(func, dict(env, **{rel: 1}))
                 if a != b:
-                    c["side"], c["positive"] = env, b > a
+                    side, positive = env, b > a
                     break
-        dmax = max(want[cell]["cell_rise"], want[cell]["cell_fall"])
-        quick = min(abs(want[cell][n]) for n in ENTRIES[:4])
-        ramp = slew / 0.6
-        # a flop's clear is let go at t0 / 4: it must settle before the CLK edge at t0
-        # (the current before the edge is the old state's)
-        c["t0"] = ramp + (10 * dmax if kind == "ff" else 0)
-        c["t1"] = c["t0"] + ramp + 20 * dmax + 2 * ramp
-        c["tstop"] = c["t1"] + ramp + 20 * dmax + 2 * ramp
-        c["quick"] = quick
-        cells[cell] = c
+        for pi, pj in PTS:
+            key = (cell, pi, pj)
+            slew, load = r[0][pi] * 1e-9, r[1][pj] * 1e-12
+            want[key] = {n: t[2][pi][pj] * (1e-12 if n.endswith("power") else 1e-9) for n, t in tabs.items()}
+            c = {"cell": cell, "kind": kind, "rel": rel, "out": out, "slew": slew, "load": load,
+                 "side": side, "positive": positive}
+            dmax = max(want[key]["cell_rise"], want[key]["cell_fall"])
+            ramp = slew / 0.6
+            # a flop's clear is let go at t0 / 4: it must settle before the CLK edge at t0
+            # (the current before the edge is the old state's)
+            c["t0"] = ramp + (10 * dmax if kind == "ff" else 0)
+            c["t1"] = c["t0"] + ramp + 20 * dmax + 2 * ramp
+            c["tstop"] = c["t1"] + ramp + 20 * dmax + 2 * ramp
+            c["quick"] = min(abs(want[key][n]) for n in ENTRIES[:4])
+            cells[key] = c
     if not cells:
         raise Fail("no cell with a timing arc")
     got = {}
     for n, run in enumerate(runs(cells)):
-        got.update(bench({cell: cells[cell] for cell in run}, info, build, os.path.join(work, "run%d" % n)))
+        got.update(bench({key: cells[key] for key in run}, info, build, os.path.join(work, "run%d" % n)))
     bad, worst = [], (0, "")
     lines = []
-    for cell in sorted(cells):
+    for key in sorted(cells):
+        cell, c = key[0], cells[key]
+        where = "slew %.4g ns, load %.4g pF" % (c["slew"] * 1e9, c["load"] * 1e12)
         for name in ENTRIES:
-            if name not in want[cell]:
-                bad.append("%s %s->%s has no %s" % (cell, cells[cell]["rel"], cells[cell]["out"], name))
+            if name not in want[key]:
+                bad.append("%s %s->%s has no %s" % (cell, c["rel"], c["out"], name))
                 continue
-            t, s = want[cell][name], got[cell][name]
+            t, s = want[key][name], got[key][name]
             unit, scale = ("pJ", 1e12) if name.endswith("power") else ("ns", 1e9)
             # the limit as a fraction of the bench's figure (power: never below the floor)
             lim = TOLS[name]
             if name.endswith("power"):
-                lim = max(lim, POWER_FLOOR * cells[cell]["load"] * info["VPWR"] ** 2 / abs(s) if s else 1)
+                lim = max(lim, POWER_FLOOR * c["load"] * info["VPWR"] ** 2 / abs(s) if s else 1)
             err = abs(s - t) / abs(s) if s else 1
-            lines.append("%s %s %s->%s %s: table %.4g %s, re-simulated %.4g %s (%+.1f %%, limit %.0f %%)" % (
-                cell, corner, cells[cell]["rel"], cells[cell]["out"], name, t * scale, unit,
+            lines.append("%s %s %s->%s %s at %s: table %.4g %s, re-simulated %.4g %s (%+.1f %%, limit %.0f %%)" % (
+                cell, corner, c["rel"], c["out"], name, where, t * scale, unit,
                 s * scale, unit, 100 * (t - s) / s if s else 0, 100 * lim))
             if err / lim > worst[0]:
-                worst = (err / lim, "%s %s %.1f %% of %.0f %%" % (cell, name, 100 * err, 100 * lim))
+                worst = (err / lim, "%s %s at %s, %.1f %% of %.0f %%" % (cell, name, where, 100 * err, 100 * lim))
             if err > lim:
-                bad.append("%s %s table %.4g %s vs %.4g %s re-simulated (%.1f %%, limit %.1f %%)" % (
-                    cell, name, t * scale, unit, s * scale, unit, 100 * err, 100 * lim))
+                bad.append("%s %s table %.4g %s vs %.4g %s re-simulated at %s (%.1f %%, limit %.1f %%)" % (
+                    cell, name, t * scale, unit, s * scale, unit, where, 100 * err, 100 * lim))
+    rl, rb = table_rows(text, corner, rowfiles)
+    lines += rl
+    bad += rb
+    npins, lb = limits(text)
+    lines.append("limits: default_max_transition and %d output pins' max_capacitance against "
+                 "their tables' range" % npins)
+    bad += lb
     v = report(work, "resim", corner, lines, bad)
     if v:
         return v
-    return "PASS resim %s: %d cells, delays of 2 edges within %d %%, transitions within %d %%, " \
-           "internal power within %d %% (or %d %% of C VDD^2); nearest its limit: %s" % (
-               corner, len(cells), TOL * 100, TOLS["rise_transition"] * 100, TOLS["rise_power"] * 100,
-               POWER_FLOOR * 100, worst[1])
+    return "PASS resim %s: %d cells at %d table points, delays of 2 edges within %d %%, transitions " \
+           "within %d %%, internal power within %d %% (or %g %% of C VDD^2); nearest its limit: %s" % (
+               corner, len(set(k[0] for k in cells)), len(PTS), TOL * 100, TOLS["rise_transition"] * 100,
+               TOLS["rise_power"] * 100, POWER_FLOOR * 100, worst[1]) + \
+        ("; %d known-answer rows" % len(rl) if rl else "") + \
+        "; the limits of %d output pins at their tables' largest load" % npins
 
 
-def damage(case, libpath, corner, build, work):
+def damage(case, libpath, corner, build, work, *rowfiles):
     """tests/cases/libdamage/CASE.txt on a copy of LIB; '# cell:' and either
-    '# table: NAME' + '# factor: F' (that table of the cell's resim arc scaled: resim must
-    fail naming it) or '# constraint: TIMING_TYPE ENTRY = VALUE' / '# constraint:
+    '# table: NAME' + '# factor: F' [+ '# point: I J'] (that table of the cell's resim arc
+    scaled, or its one value at index_1 I and index_2 J: resim must fail naming it, or
+    what '# expect:' says, and no other cell) or '# constraint: TIMING_TYPE ENTRY = VALUE' / '# constraint:
     TIMING_TYPE swap' (a scalar set in ns, or the rise and fall entries exchanged; one
     line per edit) or
     '# pincap: PIN FACTOR' / '# pincap: PIN drop' (the pin's capacitance attributes scaled
@@ -1219,7 +1319,10 @@ def damage(case, libpath, corner, build, work):
         for k in ("table", "factor"):
             if k not in hdr:
                 raise Fail("%s has no '# %s:' line" % (case, k))
-        nbody = scale_table(hdr["cell"], body, hdr["table"], float(hdr["factor"]))
+        pt = [int(x) for x in hdr["point"].split()] if "point" in hdr else None
+        if pt is not None and len(pt) != 2:
+            raise Fail("%s: '# point:' wants two table indices" % case)
+        nbody = scale_table(hdr["cell"], body, hdr["table"], float(hdr["factor"]), pt)
     ntext = text[:s] + text[s:e].replace(body, nbody, 1) + text[e:]
     if ntext == text:
         raise Fail("the damage changed nothing")
@@ -1250,19 +1353,29 @@ def damage(case, libpath, corner, build, work):
                 name, {"constraint": "constraint", "pincap": "pin capacitance", "leakage": "leakage"}[kind[0]],
                 [p for p in probs if hdr["expect"] in p][0])
         return "FAIL libdamage %s: not caught as '%s' (%s)" % (name, hdr["expect"], verdict)
-    verdict = check(dlib, corner, build, work)
+    verdict = check(dlib, corner, build, work, *rowfiles)
     if hdr.get("expect") == "PASS":
         ok = verdict.startswith("PASS")
         return "%s libdamage %s: %s (%s)" % ("PASS" if ok else "FAIL", name,
                                              "passes as it must" if ok else "must pass", verdict)
-    if verdict.startswith("FAIL") and ("%s %s table" % (hdr["cell"], hdr["table"])) in verdict:
+    # caught: the damaged table named, and no other cell (the others are as characterized)
+    probs = [l[9:] for l in open(os.path.join(work, "report.txt")).read().splitlines()
+             if l.startswith("problem: ")]
+    others = [q for q in probs if not q.startswith(hdr["cell"] + " ")]
+    named = any(hdr["expect"] in q for q in probs) if "expect" in hdr else \
+        any(q.startswith("%s %s table" % (hdr["cell"], hdr["table"])) for q in probs)
+    if verdict.startswith("FAIL") and named and not others:
         return "PASS libdamage %s: resim caught it (%s)" % (name, verdict[5:])
-    return "FAIL libdamage %s: resim did not name %s %s (%s)" % (name, hdr["cell"], hdr["table"], verdict)
+    if others:
+        return "FAIL libdamage %s: resim names other cells too (%s)" % (name, others[0])
+    return "FAIL libdamage %s: resim did not name %s (%s)" % (
+        name, hdr.get("expect", "%s %s" % (hdr["cell"], hdr["table"])), verdict)
 
 
-def scale_table(cell, body, name, fac):
+def scale_table(cell, body, name, fac, point=None):
     """BODY with table NAME of the cell's resim arc (its timing group, or for rise_power
-    and fall_power the internal_power group of its output and related pin) scaled by FAC."""
+    and fall_power the internal_power group of its output and related pin) scaled by FAC:
+    every value, or the one at POINT (index_1, index_2)."""
     arc = pick_arc(cell, body)
     if arc is None:
         raise Fail("vb__%s has no arc" % cell)
@@ -1278,8 +1391,15 @@ def scale_table(cell, body, name, fac):
         raise Fail("vb__%s's arc has no %s" % (cell, name))
     _, b, ts, te = tabs[0]
     vi = b.index("values")
-    nb = b[:vi] + re.sub(r"-?[0-9.]+(?:[eE][-+]?\d+)?",
-                         lambda m: "%.4g" % (float(m.group(0)) * fac), b[vi + 6:]).join(["values", ""])
+    ncol = len(table(tb, name)[1])
+    count = [0]
+
+    def one(m):
+        k, count[0] = count[0], count[0] + 1
+        if point is not None and (k // ncol, k % ncol) != tuple(point):
+            return m.group(0)
+        return "%.4g" % (float(m.group(0)) * fac)
+    nb = b[:vi] + re.sub(r"-?[0-9.]+(?:[eE][-+]?\d+)?", one, b[vi + 6:]).join(["values", ""])
     ntb = tb[:ts] + tb[ts:te].replace(b, nb, 1) + tb[te:]
     return body.replace(tb, ntb, 1)
 
@@ -1346,7 +1466,7 @@ def edit_constraint(body, spec):
 
 def main(argv):
     try:
-        if len(argv) == 6 and argv[0] == "--damage":
+        if len(argv) >= 6 and argv[0] == "--damage":
             print(damage(*argv[1:]))
         elif len(argv) == 5 and argv[0] == "--leakage":
             if not os.path.exists(argv[1]):
@@ -1361,9 +1481,10 @@ def main(argv):
                 if not os.path.exists(f):
                     raise Fail("no file %s" % f)
             print(check_constraints(*argv[1:]))
-        elif len(argv) == 4:
-            if not os.path.exists(argv[0]):
-                raise Fail("no Liberty file %s" % argv[0])
+        elif len(argv) >= 4 and not argv[0].startswith("--"):
+            for f in argv[:1] + argv[4:]:
+                if not os.path.exists(f):
+                    raise Fail("no file %s" % f)
             print(check(*argv))
         else:
             print("FAIL resim: usage: resim.py [--damage CASE | --constraints] LIB CORNER BUILD "

@@ -81,7 +81,7 @@ seconds and span per check folder and build step) and the wall time of the run.
 | drc-magic | Magic, style `drc(full)`, counted on a flattened copy | each cell between two taps; the abutment array |
 | drc-klayout | the kit's `sky130A_mr.drc` with feol, beol, offgrid on | the same layouts |
 | margin | `verify/margin.py`: poly, diff/tap, li1, met1 spacing >= kit rule + 0.02 um | the same layouts |
-| lvs | Magic extraction vs the hand-written `netlists/<cell>.spice` in netgen; "Final result", property errors and port names are all read, and the schematic's `.subckt` line must be in the stated order, which a SPICE user instantiates by position: every pin that is not an output in alphabetical order, then the outputs (directions from `verilog/<cell>.v`, `verify/portorder.py`; the kit's order, e.g. `A B VGND VNB VPB VPWR Y`) | each cell |
+| lvs | Magic extraction vs the schematic `netlists/<cell>.spice` in netgen; "Final result", property errors and port names are all read, and the schematic's `.subckt` line must be in the stated order, which a SPICE user instantiates by position: every pin that is not an output in alphabetical order, then the outputs (directions from `verilog/<cell>.v`, `verify/portorder.py`; the kit's order, e.g. `A B VGND VNB VPB VPWR Y`) | each cell |
 | lvsdamage | `tests/cases/lvsdamage/`: inv_1's nfet W +1.08 % and pfet L +/-1.07 % (past netgen's 1 %: property errors), W +0.46 % (passes); nand2_1's A and B, or Y and A, exchanged on the `.subckt` line, and dfrtp_1's VPB and VPWR (port order) | inv_1, nand2_1, dfrtp_1 |
 | damage | a damaged copy of a cell (`tests/cases/damage/`) must fail the named check | see below |
 | badinput | bad input to the Tcl (`tests/cases/badinput/`, unknown cell; and `make -j` with no `PDK_ROOT`, a `PDK_ROOT` without sky130A (`nokit`), no tool) stops with a one-line error and writes nothing | |
@@ -96,8 +96,9 @@ seconds and span per check folder and build step) and the wall time of the run.
 | leakage | every Liberty file: each leakage_power state and cell_leakage_power within 10 % of an independent DC operating point that counts VPWR, VPB and VNB; not compared: dfrtp_1's four states with RESET_B high (its inputs do not fix what it holds, and a DC operating point lands on either value) and so its mean | `lib/*.lib` |
 | sta, libparse | OpenSTA `read_liberty` (no error or warning); liberty-parser in `$(B)/venv` reads every file, pg/bias pins checked, every input pin has a capacitance | `lib/*.lib` |
 | pincap | every Liberty file: each input pin's capacitance (and rise/fall) within 10 % of what an independent bench draws (charge over an edge / VPWR) over the states in which the pin switches an output | `lib/*.lib` |
-| resim | every Liberty file, simulated at the corner its name states (process, temperature, VPWR and bias: a file made with other models fails): an independent transient per cell at the middle table point of one arc, cell_rise and cell_fall within 10 %, rise_ and fall_transition within 15 %, rise_ and fall_power within 15 % (or 2 % of the load's C VDD^2, for an internal energy near zero); a missing entry fails; a halved delay (`tests/cases/libdamage/`) must fail it | `lib/*.lib` |
-| libbugs | two deliberate characterizer bugs (`tests/fixtures/libbugs/`: every combinational arc's rise and fall transitions swapped; ss_100C_1v60 simulated on the tt models), each applied with `patch` to a copy of what `char/char.py` reads (`char/`, `sim/sim.py` and `sim.cfg`, the cell lists) in the build folder, which characterizes one group again and writes the corner's Liberty: resim must fail on it | tt_025C_1v80, ss_100C_1v60 |
+| resim | every Liberty file, simulated at the corner its name states (process, temperature, VPWR and bias: a file made with other models fails): an independent transient per cell at the middle and the four corners of the tables of one arc, cell_rise and cell_fall within 10 %, rise_ and fall_transition within 15 %, rise_ and fall_power within 15 % (or 0.5 % of the load's C VDD^2, for an internal energy near zero); a missing entry fails; every output pin's max_capacitance must be its tables' largest load and default_max_transition the largest slew (within 0.5 %: the range the tables were characterized over); the known answers of `tests/fixtures/power/c-power.rows` and `tests/fixtures/trans/c-trans.rows` within the same limits (no floor); a halved delay (`tests/cases/libdamage/`) must fail it | `lib/*.lib` |
+| libbugs | three deliberate characterizer bugs (`tests/fixtures/libbugs/`: every combinational arc's rise and fall transitions swapped; ss_100C_1v60 simulated on the tt models; each combinational output's max_capacitance written from its tables' least load), each applied with `patch` to a copy of what `char/char.py` reads (`char/`, `sim/sim.py` and `sim.cfg`, the cell lists) in the build folder, which characterizes one group again and writes the corner's Liberty: resim must fail on it | tt_025C_1v80, ss_100C_1v60 |
+| checkbugs | a deliberate bug in a check (`tests/fixtures/checkbugs/`: resim's delay limit loosened from 10 % to 45 %), applied with `patch` to a copy of `char/`: the libdamage cases just past the delay limit must then get through (the case shows the limit is tested) | `char/resim.py` |
 | constraints | every Liberty file with dfrtp_1: each entry against what STA reads it to promise, on an independent bench (Q on 2 fF): a D edge at each setup entry, a RESET_B release at the recovery entry, must be taken with CLK -> Q within 15 % of the file's own table; a D edge at each hold entry must be kept out, the clock's own value reaching Q within 15 % of the table; a release at the removal entry + 2 ps must leave Q within 10 % of VDD of 0; and an edge max(8 ps, 20 %) nearer the clock than each entry must break that (CLK -> Q over 10 %, or Q moved by 10 % of VDD), or the entry gives away more than that; setup + hold >= 0 per edge and recovery + removal >= 0; and the known-answer rows of `tests/fixtures/hold/c-hold.rows` and `tests/fixtures/setup/c-setup.rows` | `lib/` at tt, ss, ff 1.8 V and tt 0.9 V |
 | clean | run last (`verify/clean.py`): `git status --porcelain` empty and no tracked file written after the run's start; every `.spiceinit` under the build folder ends with `set num_threads=1` and every folder with an ngspice deck has one; no tracked file names `PDK_ROOT`, the checkout, `HOME` or the temp folder. `tests/cases/cleandamage/` must fail each for its cause, one just past each limit and one just inside | the checkout, `$(B)` |
 
@@ -112,9 +113,9 @@ that caught it, and a case no check catches fails the run.
 | folder | cases (check that must fail) |
 |---|---|
 | `tests/cases/damage/` | li1, poly and met1 spacing cut below the rule (Magic DRC and KLayout); an li1 shape legal but inside the margin (margin); the only contact of inv_1's input, and dfrtp_1's single RESET_B mcon from `reports/single_contacts.md`, removed; nand2_1's input B and buf_8's stage link cut; mux2_1 A0/A1, dfrtp_1 D/CLK and nand2_lvt_1 A/B swapped; schmitt_inv_1's feedback cut; the tap's n-tap contacts removed; a tapbias p-tap moved onto VGND (LVS, and island LVS); bd_inv_1's input cut from its p-well (LVS) |
-| `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), leaky decap, untied tap, ternary bands: a cell held to a band it misses, and bands reaching into another level's reading (refused; 5 mV inside passes) |
+| `tests/cases/simdamage/` | the extracted simulation disagrees with the model: inverted models, D/CLK swap, A0/A1 swap, nand2 input open, buf_8 inner node cut, cut Schmitt feedback (hysteresis), the least hysteresis just above and just below schmitt_inv_1's own (the gate at its limit), leaky decap, untied tap, ternary bands: a cell held to a band it misses, and bands reaching into another level's reading (refused; 5 mV inside passes) |
 | `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net; one mcon moved one grid step, one cell's mcons or every cell's left out (lefpins, each naming the cell and cause) |
-| `tests/cases/libdamage/` | a Liberty delay halved, a transition table and a rise_power table just past and just inside 15 % on each side, a fall_power near zero just past and inside its floor (resim); dfrtp_1's hold entries on the swapped D edges, each setup, hold, recovery and removal entry just past and just inside its limit at the entry and its pessimistic limit, a negative setup + hold and recovery + removal (constraints); dfrtp_1's D capacitance left out (libparse), halved, and just past and inside 10 % on each side (pincap); one leakage state of inv_1 halved, just past and inside 10 % on each side, and a cell_leakage_power of VPWR alone (leakage) |
+| `tests/cases/libdamage/` | a Liberty delay halved, a delay table just past and just inside 10 % on each side, a transition table and a rise_power table just past and just inside 15 % on each side, one fall_power value near zero just past and inside its floor, nor2_1's rise_power at a point of a known-answer row just past and just inside 15 % on each side (resim, which must name that cell and no other); dfrtp_1's hold entries on the swapped D edges, each setup, hold, recovery and removal entry just past and just inside its limit at the entry and its pessimistic limit, a negative setup + hold and recovery + removal (constraints); dfrtp_1's D capacitance left out (libparse), halved, and just past and inside 10 % on each side (pincap); one leakage state of inv_1 halved, just past and inside 10 % on each side, and a cell_leakage_power of VPWR alone (leakage) |
 | `tests/cases/pexdamage/` | the old ground-only extraction (pex-estimate, on inv_1, nand2_1, tgsw_1, dfrtp_1); extresist's coupling counted twice and an internal node's capacitance dropped (pex-complete); one net just past 3 % above and below, and just past each edge of the estimate band |
 | `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof), its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) and its access VPWR straps left out (LVS, and the proof's floating-node check) |
 | `tests/cases/xordamage/` | a kit cell's diff and poly traced into a copy of the library (`verify/xor_trace.py`) must be found, naming only that cell and its kit cell: inv_1 into inv_1 as drawn among all the cells as built, nand2_1 into our wider nand2_1 moved and mirrored, buf_2 with tops together, the kit's tap into our tap; one diff, poly or tap shape of a trace one grid step (0.005 um) longer is not equal and passes |
@@ -187,7 +188,7 @@ allowed bias ranges: `docs/bias.md`. Simulation benches: `sim/README.md`.
 
 1. `cells/<cell>.tcl`: placement and wiring only, with the `vb::` package
    (`vb::cell`, `vb::fet`/`vb::place`, `vb::inv`, `vb::gatepc`, `vb::li`, `vb::spin`, ...).
-2. `netlists/<cell>.spice`: the schematic, written by hand.
+2. `netlists/<cell>.spice`: the schematic, source: not derived from the layout (LVS compares the layout's extraction with it).
 3. One line in `cells/cells.list`: the cell and the kit cell it is compared with.
 4. `make -j test`. A new wiring primitive goes in a file of its own in `tcl/vb/`.
 
@@ -210,10 +211,11 @@ rising input switches follows VT+, the other VT-. Ternary cells: binary-compatib
 only. Pins VPWR/VGND are primary power/ground, VPB nwell, VNB pwell, and every signal pin
 names them as related power, ground and bias pins. Details: `char/README.md`.
 
-**What the Liberty checks do not hold.** Each file is compared at one table point of one
-arc per cell (the middle slew and load; dfrtp_1: CLK -> Q) and each constraint at the
-one slew its header states; the other points of each table are the characterizer's
-alone.  Internal power is defined for one order of edges (the input rises from its DC
+**What the Liberty checks do not hold.** Each file is compared at five table points of
+one arc per cell (the middle slew and load and the four corners of the table; dfrtp_1:
+CLK -> Q), at the points of the known-answer rows, and each constraint at the one slew
+its header states; the other 20 points of each table, and the other arcs' tables, are
+the characterizer's alone.  Internal power is defined for one order of edges (the input rises from its DC
 operating point, then falls one settled window later): an edge's energy depends on the
 edge before it (schmitt_inv_1's output fall at tt_025C_0v90 takes 0.0025 pJ from DC,
 0.0030 pJ after a rise), and a file says nothing of the other order.  Removal has
@@ -229,7 +231,7 @@ inside the bench's boundary.  Each run's values are in `build/resim/<corner>/rep
                    macro.tcl, ring.tcl, chain.tcl, array.tcl (test structures)
     tcl/build.tcl  entry point of `make cells`
     cells/         one Tcl file per cell; cells.list (row cells), bd.list, array.list
-    netlists/      hand-written schematics
+    netlists/      schematics (source, not derived from the layout)
     verify/        DRC, LVS, margin, damage, bad-input checks and report generators
     tests/cases/   damage and bad-input cases written by the project
     char/          the Liberty characterizer and its checks; lib/ its committed output

@@ -43,12 +43,12 @@ tied low) and has no island.
 | die area (um2) | 6441.18 | 2184.60 | 2.95 |
 | utilization (logic area / core area) | 0.337 | 0.387 |  |
 | routed DRC violations (TritonRoute) | 0 | 0 |  |
-| worst setup slack, tt (ns) | 10.663 | 14.529 | |
-| worst setup slack at flip-flop D inputs, tt (ns) | 19.473 | 20.212 | |
-| worst hold slack, tt (ns) | 0.840 | 0.590 | |
-| worst setup slack, ss (ns) | 4.988 | 14.009 | |
-| worst setup slack at flip-flop D inputs, ss (ns) | 19.257 | 20.492 | |
-| worst hold slack, ss (ns) | 1.285 | 1.212 | |
+| worst setup slack, tt (ns) | 10.664 | 14.529 | |
+| worst setup slack at flip-flop D inputs, tt (ns) | 19.463 | 20.212 | |
+| worst hold slack, tt (ns) | 0.839 | 0.590 | |
+| worst setup slack, ss (ns) | 4.986 | 14.009 | |
+| worst setup slack at flip-flop D inputs, ss (ns) | 19.254 | 20.492 | |
+| worst hold slack, ss (ns) | 1.284 | 1.212 | |
 
 ## Checks on the routed vibiasrings block
 
@@ -57,8 +57,8 @@ tied low) and has no island.
 - `PASS drc-klayout vb`
 - `PASS lvs-block vb: circuits match uniquely, 614 devices after parallel merge`
 - `PASS cells-used: all 25 Liberty cells are in the routed block`
-- `PASS sta vb-tt: period 25 ns, worst setup slack 10.663 ns, worst hold slack 0.840 ns, worst setup slack at flip-flop D 19.473 ns`
-- `PASS sta vb-ss: period 25 ns, worst setup slack 4.988 ns, worst hold slack 1.285 ns, worst setup slack at flip-flop D 19.257 ns`
+- `PASS sta vb-tt: period 25 ns, worst setup slack 10.664 ns, worst hold slack 0.839 ns, worst setup slack at flip-flop D 19.463 ns`
+- `PASS sta vb-ss: period 25 ns, worst setup slack 4.986 ns, worst hold slack 1.284 ns, worst setup slack at flip-flop D 19.254 ns`
 
 ## Cells used (vibiasrings run)
 
