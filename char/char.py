@@ -214,20 +214,44 @@ def tstep(corner, c, tstop):
     return min(tstop / NPTS, TMAX * corner["step"] * math.sqrt(c.get("slow", 1.0)))
 
 
-def bp_alter(corner, edges, tstop):
-    """alter line for VBP, a dummy PWL source whose corners are breakpoints every half
-    corner step from each input edge start to BP_SPAN steps after its end: the output
-    edges are resolved finely, the settling tails take the coarse step."""
-    dt = corner["step"] / 2
-    ts = []
-    for t0, t1 in edges:
-        t, end = t0, t1 + BP_SPAN * corner["step"]
-        while t < end and t < tstop:
-            if not ts or t > ts[-1] + dt / 10:
-                ts.append(t)
-            t += dt
-    pts = " ".join("%.6g %g" % (t, (n % 2) * 1e-3) for n, t in enumerate(ts))
-    return "alter @VBP[pwl] = [ %s %.6g 0 ]" % (pts, tstop * 2)
+NBP = 16        # breakpoint sources (VBP0 ...): ngspice's alter takes fewer than 1000 words
+BP_EACH = 400   # breakpoints per source
+
+
+def bp_sources():
+    """The dummy PWL sources whose corners are a run's breakpoints (bp_alter())."""
+    return [l for n in range(NBP) for l in ("VBP%d bp%d 0 PWL(0 0 1 0)" % (n, n), "RBP%d bp%d 0 1k" % (n, n))]
+
+
+def bp_alter(spans, tstop):
+    """alter lines for bp_sources(): a breakpoint every dt over each span (t_a, t_b, dt),
+    the finest where spans overlap, so the edges the spans cover are resolved finely while
+    the settling tails take the run's coarse step; no span, no breakpoint."""
+    ts, t = [], max(0.0, min((a for a, _, _ in spans), default=tstop))
+    while t < tstop:
+        dts = [dt for a, b, dt in spans if a <= t < b]
+        if dts:
+            ts.append(t)
+            t += min(dts)
+        else:
+            later = [a for a, _, _ in spans if a > t]
+            if not later:
+                break
+            t = min(later)
+    if len(ts) > NBP * BP_EACH:
+        raise Bad("%d breakpoints, more than %d sources of %d take" % (len(ts), NBP, BP_EACH))
+    out = []
+    for n in range(NBP):
+        chunk = ts[n * BP_EACH:(n + 1) * BP_EACH]
+        pts = "".join("%.6g %g " % (t, (k % 2) * 1e-3) for k, t in enumerate(chunk)) or "0 0 "
+        out.append("alter @VBP%d[pwl] = [ %s%.6g 0 ]" % (n, pts, tstop * 2))
+    return out
+
+
+def input_spans(corner, edges):
+    """Breakpoint spans every half corner step from each input edge (t_a, t_b) to BP_SPAN
+    steps after its end (cells with long windows: the coarse step would skip the edges)."""
+    return [(a, b + BP_SPAN * corner["step"], corner["step"] / 2) for a, b in edges]
 
 
 def edge_energy(vdd, q, i_old, i_new, before, after):
@@ -248,31 +272,41 @@ REFINE = 2      # runs more than the first, at most, to reach NSTEP
 
 
 def run_points(deck, save, point, steps, edges, work, what, corner):
-    """One ngspice run of every table point (POINT(i, j, dt): its control lines, dt its
-    largest step, from STEPS), then runs again of the points whose fastest measured output
-    edge (EDGES(values): their 20-80 % times) spans fewer than NSTEP steps, each with a
-    step of that edge / (2 NSTEP), until none does (at most REFINE runs more).  A step too
-    coarse for an output edge puts few points on it, and the crossings read between them
-    stretch its transition: mux2_1's A1 fall at tt_025C_1v80, slew 0.5 ns and 0.5 fF,
-    0.0352 ns at a 20 ps step, 0.0301 ns at 2 ps, 0.0300 ns resolved.  Returns
-    {(i, j): values}."""
-    steps, todo, pts = dict(steps), sorted(steps), {}
+    """One ngspice run of every table point (POINT(i, j, dt, spans): its control lines, dt
+    its largest step, from STEPS, spans what bp_alter() refines), then runs again of the
+    points with an output edge (EDGES(i, j, values): each edge's 50 % time and 20-80 %
+    time) that spans fewer than NSTEP steps, with breakpoints every 1 / (2 NSTEP) of that
+    edge around it, until none does (at most REFINE runs more).  A step too coarse for an
+    output edge puts few points on it, and the crossings read between them stretch its
+    transition: mux2_1's A1 fall at tt_025C_1v80, slew 0.5 ns and 0.5 fF, 0.0352 ns at a
+    20 ps step, 0.0300 ns resolved.  Only the edge is refined: a finer step over a slow
+    cell's whole window (nti_1's 20 ps fall beside its 4.5 ns rise) took 20 times the run.
+    Returns {(i, j): values}."""
+    spans = {p: [] for p in steps}
+    todo, pts = sorted(steps), {}
     for n in range(REFINE + 1):
         ctl = [".control"] + save
         for i, j in todo:
-            ctl += point(i, j, steps[(i, j)])
+            ctl += point(i, j, steps[(i, j)], spans[(i, j)])
         log = run_spice(deck + ctl + ["quit", ".endc"], work, "tables" if n == 0 else "tables%d" % n)
         got = {(int(pt["i"]), int(pt["j"])): pt for pt in values(log, "PT")}
         if sorted(got) != todo:
             raise Bad("%s %s: %d of %d table points" % (what, corner["name"], len(got), len(todo)))
         pts.update(got)
-        fine = []
+        redo = []
         for p in todo:
-            e = [x for x in edges(got[p]) if x is not None and x > 0]
-            if e and min(e) < NSTEP * steps[p]:
-                steps[p] = min(e) / (2 * NSTEP)     # twice as fine: a resolved edge is
-                fine.append(p)                      # shorter than the coarse run's
-        todo = fine
+            new = []
+            for c, w in edges(p[0], p[1], got[p]):
+                if c is None or not w or w <= 0 or w >= NSTEP * steps[p]:
+                    continue
+                a, b = c - 1.5 * w, c + 1.5 * w
+                if not any(sa <= a and b <= sb and dt <= w / NSTEP for sa, sb, dt in spans[p]):
+                    # the coarse run's edge may lie a step off the resolved one
+                    new.append((a - steps[p], b + steps[p], w / (2 * NSTEP)))
+            if new:
+                spans[p] += new
+                redo.append(p)
+        todo = redo
         if not todo:
             return pts
     raise Bad("%s %s: table points %s: an output edge spans fewer than %d steps after %d runs"
@@ -396,7 +430,7 @@ def char_group(cells, cfg, corner, build, work, lef):
             states[cell] = [{}]
             ldeck += static_copy(nets[cell], n)
     llog = run_spice(ldeck + [".control"] + leak_ops(cells, states, vdd) + ["quit", ".endc"], work, "leakage")
-    deck += ["VBP bp 0 PWL(0 0 1 0)", "RBP bp 0 1k"]
+    deck += bp_sources()
     pts = {}
     if arcs:
         c0 = cfg[comb[0]]
@@ -411,7 +445,7 @@ def char_group(cells, cfg, corner, build, work, lef):
             td = tr
             return tr, W, td, td + tr + W, td + 2 * tr + 2 * W
 
-        def point(i, j, dt):
+        def point(i, j, dt, spans):
             tr, W, td, t1, t2 = times(i, j)
             ctl = []
             for k, a in enumerate(arcs):
@@ -419,7 +453,8 @@ def char_group(cells, cfg, corner, build, work, lef):
                 ctl.append("alter @VIN%d[pulse] = [ 0 %g %g %g %g %g %g ]" % (k, vdd, td, tr, tr, W, 4 * t2))
                 ctl.append("alter CL%d = %g" % (k, ld))
             if c0["slow"] > 1:      # coarse step (long windows): refine the edges
-                ctl.append(bp_alter(corner, ((td, td + tr), (t1, t1 + tr)), t2))
+                spans = spans + input_spans(corner, ((td, td + tr), (t1, t1 + tr)))
+            ctl += bp_alter(spans, t2)
             ctl.append("tran %g %g 0 %g" % (dt, t2, dt))
             fields = []
             for k, a in enumerate(arcs):
@@ -449,7 +484,9 @@ def char_group(cells, cfg, corner, build, work, lef):
 
         pts = run_points(deck, save, point, {(i, j): tstep(corner, c0, times(i, j)[4]) for i in range(len(slews))
                                              for j in range(len(LOAD_STEPS))},
-                         lambda pt: [pt.get("t%d_%d" % (n, k)) for k in range(len(arcs)) for n in (1, 2)],
+                         lambda i, j, pt: [(None if pt.get("d%d_%d" % (n, k)) is None else
+                                            times(i, j)[n + 1] + times(i, j)[0] / 2 + pt["d%d_%d" % (n, k)],
+                                            pt.get("t%d_%d" % (n, k))) for k in range(len(arcs)) for n in (1, 2)],
                          work, " ".join(comb), corner)
     out = {}
     for n, cell in enumerate(cells):
@@ -529,9 +566,18 @@ def char_ff(cell, c, corner, build, work, lef):
     ldeck += leak_copy(net, ["CLK", "D", "RESET_B"], 0)
     llog = run_spice(ldeck + [".control"] + leak_ops([cell], {cell: states}, vdd) + ["quit", ".endc"],
                      work, "leakage")
+    deck += bp_sources()
     save = ["save v(c0) v(q0) v(r1) v(q1) i(VM0) i(VM1) i(VC0) i(VR1) i(VD0) i(VD1)"]
 
-    def point(i, j, dt):
+    def edges(i, j, pt):
+        """Q's rise and fall after CLK and its fall after RESET_B: (50 % time, 20-80 % time)."""
+        tr = slews[i] / (HI_TH - LO_TH)
+        W = window(corner, c, slews[i], loads[j])
+        T1, T2 = W, W + tr + 2.5 * W
+        return [(None if pt.get(d) is None else t + tr / 2 + pt[d], pt.get(w))
+                for d, w, t in (("dr", "tr", T1), ("df", "tf", T2), ("dc", "tc", T2))]
+
+    def point(i, j, dt, spans):
         ld = loads[j]
         tr = slews[i] / (HI_TH - LO_TH)
         W = window(corner, c, slews[i], ld)
@@ -552,6 +598,7 @@ def char_ff(cell, c, corner, build, work, lef):
         ctl.append("alter @VC1[pwl] = [ 0 0 %g 0 %g %g ]" % (T1, T1 + fast, vdd))
         ctl.append("alter @VR1[pwl] = [ 0 %g %g %g %g 0 ]" % (vdd, T2, vdd, T2 + tr))
         ctl += ["alter CL0 = %g" % ld, "alter CL1 = %g" % ld]
+        ctl += bp_alter(spans, tend)
         ctl.append("tran %g %g 0 %g" % (dt, tend, dt))
         m = [("dr", "TRIG v(c0) VAL=%g RISE=1 TARG v(q0) VAL=%g RISE=1" % (h, h)),
              ("df", "TRIG v(c0) VAL=%g RISE=2 TARG v(q0) VAL=%g FALL=1" % (h, h)),
@@ -591,7 +638,7 @@ def char_ff(cell, c, corner, build, work, lef):
     pts = run_points(deck, save, point, {(i, j): tstep(corner, c, window(corner, c, slews[i], loads[j]) * 4.5
                                                         + 2 * slews[i] / (HI_TH - LO_TH))
                                           for i in range(len(slews)) for j in range(len(loads))},
-                     lambda pt: [pt.get(n) for n in ("tr", "tf", "tc")], work, cell, corner)
+                     edges, work, cell, corner)
     leakage = leak_values(llog, cell, 0, corner, states, vdd)
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
     Tq = {n: [[None] * len(loads) for _ in slews] for n in names}

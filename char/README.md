@@ -27,11 +27,12 @@ on these small decks more threads cost 2.5 x the CPU for little time.
   (within 5 %) at the end of a window stops the run with an error.  Transient step: run
   length / 300, at most 2 x step x sqrt(slow); groups with slow > 1 also get breakpoints
   every half step over each input edge and 20 steps after it (their fast edge, e.g.
-  pti_1's rise, next to a slow one).  A table point whose fastest output edge (20-80 %)
-  spans fewer than 8 such steps runs again with a step of that edge / 16, and again if
-  still too coarse (at most twice): a coarse step puts few points on a fast edge and the
-  crossings read between them stretch its transition (mux2_1's A1 fall at tt, slew 0.5 ns
-  and 0.5 fF: 0.0352 ns at a 20 ps step, 0.0300 ns resolved).
+  pti_1's rise, next to a slow one).  A table point with an output edge (20-80 %) that
+  spans fewer than 8 such steps runs again with breakpoints every 1/16 of that edge over
+  it, and again if still too coarse (at most twice): a coarse step puts few points on a
+  fast edge and the crossings read between them stretch its transition (mux2_1's A1 fall
+  at tt, slew 0.5 ns and 0.5 fF: 0.0352 ns at a 20 ps step, 0.0300 ns resolved).  Only
+  the edge is refined: a finer step over a slow cell's whole window took 20 times the run.
 - internal_power: energy from VPWR per output edge, less C VDD^2 for an output rise and
   less each state's standing current: the old state's until the input's 50 % point, the
   new state's after it, each the mean over a settled stretch (ngspice AVG; one sample
@@ -83,7 +84,7 @@ on these small decks more threads cost 2.5 x the CPU for little time.
 | libbugs/<case> | char/libbugs.sh: tests/fixtures/libbugs/<case>.patch (transition_swap, ss_on_tt_models, max_capacitance_min) applied to a copy of char/, sim/sim.py and sim.cfg and the cell lists in `$(B)/libbugs/`, which characterizes one group of the corner again (the other groups are the build's), writes the corner's Liberty, and resim (the product's) must fail on it |
 | checkbugs/<patch>-<case> | char/checkbugs.sh: tests/fixtures/checkbugs/<patch>.patch (resim_delay_limit_45: the delay limit 45 % instead of 10 %) applied to a copy of char/ in `$(B)/checkbugs/`; the copy runs a libdamage case the product catches (inv_1_fall_high, inv_1_fall_low) and must let it through: the case is shown to test that limit |
 | constraints/<corner> | every corner with dfrtp_1 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v90): `char/resim.py --constraints`, a bench of its own (one flop copy per timed edge and state, Q on 2 fF, the edge's offset after CLK bisected in Python, 10 halvings of [-2 R, R], R the slowest CLK -> Q at the least load, one ngspice run per step; Q read 3 U after the edge, U = 3 R).  Each test asks what STA reads the entry to promise: setup (Q at D's old value) and recovery (the clear released before CLK, D at 1): the edge taken with CLK -> Q at most 10 % over its value with the edge far; hold (Q at D's new value, the clock taking the old one): the edge after CLK kept out, Q switching at most 10 % late; removal: Q, cleared, within 10 % of VDD of 0.  The bench's boundary of each is reported; the verdict simulates each entry's two limit points: at the entry the flop must keep the promise within 15 % of the file's own CLK -> Q table at the constraint slew and 2 fF (removal: within 10 % of VDD, released 2 ps after the entry, since Q's glitch jumps from nothing to a capture within 0.02 ps; hold: with Q already at D's old value the edge is kept out too), and max(8 ps, 20 % of the bench's boundary) nearer the clock it must break it (CLK -> Q more than 10 % over the table, or Q moved by more than 10 % of VDD).  setup + hold >= 0 per edge and recovery + removal >= 0; the rows of tests/fixtures/hold/c-hold.rows (captured or kept) and tests/fixtures/setup/c-setup.rows (CLK -> Q with D near the clock, within 2 % of the range the bench gives 0.5 ps either side of the row's offset) must agree with the bench, and each row bounds the file's entries with no bench: a captured edge after CLK, hold; a kept-out or late one before it, setup |
-| libdamage/<case> | tests/cases/libdamage/*.txt: a table of a cell scaled, or one value of it (inv_1 cell_fall x 0.5, x 1.1012 / 0.9018 just past 10 % at the worst of the five points, x 1.0988 / 0.9042 just inside, which must pass; rise_transition x 1.1510 / 0.8489 past 15 %, x 1.1484 / 0.8513 inside; rise_power x 1.1510 / 0.8510 past, x 1.1485 / 0.8533 inside; fall_power at slew 0.01 ns and 0.03 pF alone x 1.4270 past its floor, x 1.4220 inside; nor2_1's rise_power at slew 0.01 ns and 0.0125 pF, a point of the c-power rows resim does not simulate, x 0.8580 / 1.1630 past 15 % of the row, x 0.8600 / 1.1610 inside), resim must fail naming it and no other cell; or a constraint set or swapped, or a pin capacitance scaled or dropped, the constraints, pincap or libparse check must name the expected problem (`# expect: PASS`: it must pass): D's capacitance dropped (libparse), halved, x 0.900 / 0.905 and x 1.105 / 1.100 (pincap); hold entries swapped; each of setup rise, setup fall, hold rise, hold fall, recovery and removal just past and just inside its limit at the entry (CLK -> Q 15 % over the table, or Q moved by 10 % of VDD) and just past and just inside its pessimistic limit (the point max(8 ps, 20 %) nearer the clock still within 10 %), each by 0.1 to 0.2 ps; setup + hold of the fall edge -1.1 ps and recovery + removal -0.1 ps |
+| libdamage/<case> | tests/cases/libdamage/*.txt: a table of a cell scaled, or one value of it (inv_1 cell_fall x 0.5, x 1.1012 / 0.8995 just past 10 % at the worst of the five points, x 1.0988 / 0.9019 just inside, which must pass; rise_transition x 1.1510 / 0.8489 past 15 %, x 1.1484 / 0.8513 inside; rise_power x 1.1510 / 0.8510 past, x 1.1485 / 0.8533 inside; fall_power at slew 0.01 ns and 0.03 pF alone x 1.4060 past its floor, x 1.4030 inside; nor2_1's rise_power at slew 0.01 ns and 0.0125 pF, a point of the c-power rows resim does not simulate, x 0.8570 / 1.1620 past 15 % of the row, x 0.8590 / 1.1590 inside), resim must fail naming it and no other cell; or a constraint set or swapped, or a pin capacitance scaled or dropped, the constraints, pincap or libparse check must name the expected problem (`# expect: PASS`: it must pass): D's capacitance dropped (libparse), halved, x 0.9105 / 0.9135 and x 1.116 / 1.113 (pincap); hold entries swapped; each of setup rise, setup fall, hold rise, hold fall, recovery and removal just past and just inside its limit at the entry (CLK -> Q 15 % over the table, or Q moved by 10 % of VDD) and just past and just inside its pessimistic limit (the point max(8 ps, 20 %) nearer the clock still within 10 %), each by 0.1 to 0.2 ps; setup + hold of the fall edge -1.1 ps and recovery + removal -0.1 ps |
 
 liberty-parser (and what pip pulls with it: lark, numpy, sympy, mpmath) is the only
 Python package the project imports; it lives only in the venv under the build folder.
