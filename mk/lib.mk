@@ -41,7 +41,14 @@ comma := ,
 
 .PHONY: lib
 lib: $(LIB_CORNERS:%=lib/vibiasrings__%.lib)
-all: lib
+all: lib $(B)/vtiming.ok
+
+# The Verilog models' specify blocks (char/vtiming.py), from the tt file's middle table
+# point: written into verilog/ by make, compared with a fresh Liberty file by make test.
+VT_LIB       := vibiasrings__tt_025C_1v80.lib
+VT_DAMAGE    := $(basename $(notdir $(wildcard tests/cases/vtimingdamage/*.txt)))
+$(B)/vtiming.ok: lib/$(VT_LIB) char/vtiming.py char/resim.py
+	@python3 char/vtiming.py write lib/$(VT_LIB) verilog && mkdir -p $(B) && touch $@
 
 define LIB_GROUP_RULE
 $(B)/char/$(call lib_w,$(1),1)/$(call lib_w,$(1),2).ok: $(foreach c,$(call lib_cells,$(1)),$(B)/pex/$(c).ok) $(LIB_SRC)
@@ -71,7 +78,8 @@ LIB_RESULTS := \
   $(foreach b,$(LIB_BUGS),$(T)/libbugs/$(firstword $(subst :, ,$(b))).result) \
   $(LIB_ALL:%=$(T)/pincap/%.result) $(LIB_ALL:%=$(T)/leakage/%.result) \
   $(LIB_DAMAGE:%=$(T)/libdamage/%.result) \
-  $(foreach b,$(CHECK_BUGS),$(T)/checkbugs/$(subst :,-,$(b)).result)
+  $(foreach b,$(CHECK_BUGS),$(T)/checkbugs/$(subst :,-,$(b)).result) \
+  $(T)/vtiming/check.result $(VT_DAMAGE:%=$(T)/vtiming/%.result)
 RESULTS += $(LIB_RESULTS)
 
 $(T)/fresh/vibiasrings__%.lib.result: $(B)/lib/vibiasrings__%.lib char/libfresh.sh ALWAYS
@@ -99,6 +107,12 @@ $(T)/checkbugs/$(call lib_w,$(1),1)-$(call lib_w,$(1),2).result: tests/fixtures/
 	@$$(REC) char/checkbugs.sh $(call lib_w,$(1),1) tests/cases/libdamage/$(call lib_w,$(1),2).txt $(B)/lib/vibiasrings__tt_025C_1v80.lib tt_025C_1v80 $(B)
 endef
 $(foreach b,$(CHECK_BUGS),$(eval $(call CHECK_BUG_RULE,$(b))))
+
+$(T)/vtiming/check.result: $(B)/lib/$(VT_LIB) char/vtiming.py char/resim.py $(wildcard verilog/*.v)
+	@$(REC) python3 char/vtiming.py check $< verilog
+
+$(T)/vtiming/%.result: tests/cases/vtimingdamage/%.txt $(B)/lib/$(VT_LIB) char/vtiming.py char/resim.py $(wildcard verilog/*.v)
+	@$(REC) python3 char/vtiming.py damage $< $(B)/lib/$(VT_LIB) verilog $(B)/vtiming/$*
 
 $(T)/pincap/%.result: $(B)/lib/vibiasrings__%.lib char/resim.py $(CELLS:%=$(B)/pex/%.ok)
 	@$(REC) python3 char/resim.py --pincap $< $* $(B) $(B)/pincap/$*

@@ -19,5 +19,11 @@ module vb__buf_2 (
     supply0 VGND, VNB;
 `endif
     buf g0 (X, A);
+    // timing: from lib/vibiasrings__tt_025C_1v80.lib by char/vtiming.py: each delay at the
+    // tables' middle point (slew 0.08 ns, load 0.01 pF); STA reads the whole tables
+    specify
+        (A +=> X) = (0.1269, 0.1465);
+    endspecify
+    // end of timing
 endmodule
 `default_nettype wire

@@ -19,5 +19,11 @@ module vb__inv_lvt_1 (
     supply0 VGND, VNB;
 `endif
     not g0 (Y, A);
+    // timing: from lib/vibiasrings__tt_025C_1v80.lib by char/vtiming.py: each delay at the
+    // tables' middle point (slew 0.08 ns, load 0.005 pF); STA reads the whole tables
+    specify
+        (A -=> Y) = (0.2298, 0.02798);
+    endspecify
+    // end of timing
 endmodule
 `default_nettype wire

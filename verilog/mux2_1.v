@@ -23,5 +23,13 @@ module vb__mux2_1 (
     supply0 VGND, VNB;
 `endif
     assign X = S ? A1 : A0;
+    // timing: from lib/vibiasrings__tt_025C_1v80.lib by char/vtiming.py: each delay at the
+    // tables' middle point (slew 0.08 ns, load 0.005 pF); STA reads the whole tables
+    specify
+        (S => X) = (0.2048, 0.2208);
+        (A0 +=> X) = (0.1679, 0.1548);
+        (A1 +=> X) = (0.1713, 0.1537);
+    endspecify
+    // end of timing
 endmodule
 `default_nettype wire

@@ -21,5 +21,12 @@ module vb__nand2_1 (
     supply0 VGND, VNB;
 `endif
     nand g0 (Y, A, B);
+    // timing: from lib/vibiasrings__tt_025C_1v80.lib by char/vtiming.py: each delay at the
+    // tables' middle point (slew 0.08 ns, load 0.005 pF); STA reads the whole tables
+    specify
+        (A -=> Y) = (0.1097, 0.07656);
+        (B -=> Y) = (0.0993, 0.07371);
+    endspecify
+    // end of timing
 endmodule
 `default_nettype wire

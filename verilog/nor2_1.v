@@ -21,5 +21,12 @@ module vb__nor2_1 (
     supply0 VGND, VNB;
 `endif
     nor g0 (Y, A, B);
+    // timing: from lib/vibiasrings__tt_025C_1v80.lib by char/vtiming.py: each delay at the
+    // tables' middle point (slew 0.08 ns, load 0.005 pF); STA reads the whole tables
+    specify
+        (A -=> Y) = (0.1471, 0.06619);
+        (B -=> Y) = (0.1314, 0.06014);
+    endspecify
+    // end of timing
 endmodule
 `default_nettype wire

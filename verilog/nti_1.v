@@ -24,5 +24,11 @@ module vb__nti_1 (
     supply0 VGND, VNB;
 `endif
     assign Y = (A === 2'b00 || A === 2'b01 || A === 2'b11) ? {~A[0], ~A[0]} : 2'bxx;
+    // timing: from lib/vibiasrings__tt_025C_1v80.lib by char/vtiming.py: each delay at the
+    // tables' middle point (slew 0.08 ns, load 0.005 pF); STA reads the whole tables
+    specify
+        (A *> Y) = (4.501, 0.05029);
+    endspecify
+    // end of timing
 endmodule
 `default_nettype wire

@@ -92,6 +92,7 @@ seconds and span per check folder and build step) and the wall time of the run.
 | pex-complete | each net's total capacitance in the R+C netlist equals the C-only extraction's within 3 % (`verify/capcheck.py`, no code shared with the set-up) | each cell with devices, the kit's hd inv_1 / nand2_1, each macro |
 | pex-estimate | each net's extracted total within -10..+20 % of an estimate from the layout's areas, fringe and facing edges with the tech file's coefficients (`verify/capest.py`) | each cell, the two kit cells, each macro |
 | sim | ngspice on the Magic R+C extraction against the Verilog model run in Icarus, at tt and ss (`make sim`) | each cell; `tests/cases/simdamage/` must fail |
+| vtiming | every Verilog model of a cell with timing arcs: its specify block equals what `char/vtiming.py` writes from a fresh tt_025C_1v80 Liberty file (each arc's cell_rise and cell_fall at the middle table point; dfrtp_1's $setuphold and $recrem); `tests/cases/vtimingdamage/` (one delay, one constraint changed in a copy, the models not written again) must fail naming the model | `verilog/*.v` |
 | fresh | committed `docs/`, `reports/`, `lef/` and `lib/` equal what the sources generate | |
 | leakage | every Liberty file: each leakage_power state and cell_leakage_power within 10 % of an independent DC operating point that counts VPWR, VPB and VNB; not compared: dfrtp_1's four states with RESET_B high (its inputs do not fix what it holds, and a DC operating point lands on either value) and so its mean | `lib/*.lib` |
 | sta, libparse | OpenSTA `read_liberty` (no error or warning); liberty-parser in `$(B)/venv` reads every file, pg/bias pins checked, every input pin has a capacitance | `lib/*.lib` |
@@ -210,6 +211,15 @@ ends before CLK falls, so the falling clock's energy is not in it). Schmitt cell
 rising input switches follows VT+, the other VT-. Ternary cells: binary-compatible arcs
 only. Pins VPWR/VGND are primary power/ground, VPB nwell, VNB pwell, and every signal pin
 names them as related power, ground and bias pins. Details: `char/README.md`.
+
+**Verilog models (verilog/).** Each `verilog/<cell>.v` is a behavioural model. `make`
+writes into the model of every cell with timing arcs a specify block from
+lib/vibiasrings__tt_025C_1v80.lib: each arc's cell_rise and cell_fall at the middle table
+point (slew 0.08 ns, the middle load), and dfrtp_1's setup, hold, recovery and removal as
+$setuphold and $recrem.  A Verilog path holds one delay per edge, so a simulation with
+them times every edge as that one table point: timing over slew, load and corner is the
+Liberty files' alone (STA).  Icarus applies the paths with `-gspecify` and ignores the
+timing checks.
 
 **What the Liberty checks do not hold.** Each file is compared at five table points of
 one arc per cell (the middle slew and load and the four corners of the table; dfrtp_1:
