@@ -4,28 +4,39 @@
 #                             sky130_fd_sc_hd (the comparison run; no island)
 #   VB_NET     synthesised netlist (flow/synth.sh)
 #   VB_LIB     Liberty (tt) read for the placer's and router's timing view
+#   VB_SIGNOFF_LIBS  the Liberty files the sign-off times the block with (flow/sta.tcl,
+#              one per library corner): the design repair works to each one's limits
 #   VB_SITE_LEF, VB_CELL_LEF (vb) the site LEF and the cell LEF: the build's copies
 #              (make test reads no committed view; they equal lef/, cuts included)
-#   VB_OUT     output folder: vbblock.def/.odb, vbblock.v (with power pins), vbblock.spef,
-#              island.txt (the island's geometry, for the GDS merge), stats.txt
+#   VB_SPEC    the block's constraint file (flow/block.cfg): the clock and port
+#              constraints the design repair and the clock tree work to, the pins whose
+#              nets are left as they are (its slow entries), the RC corners to extract
+#   VB_OUT     output folder: vbblock.def/.odb, vbblock.v (with power pins),
+#              vbblock.RC.spef (one per RC corner of VB_SPEC), island.txt (the island's
+#              geometry, for the GDS merge), stats.txt
 # Stops with one line "pnr.tcl: ..." on bad input.
 set root [file dirname [file dirname [file normalize [info script]]]]
 proc fail {msg} { puts stderr "pnr.tcl: $msg"; exit 1 }
-foreach v {VB_LIBSET VB_NET VB_LIB VB_OUT PDK_ROOT} {
+foreach v {VB_LIBSET VB_NET VB_LIB VB_SIGNOFF_LIBS VB_SPEC VB_OUT PDK_ROOT} {
     if {![info exists env($v)]} { fail "$v is not set" }
 }
 set libset $env(VB_LIBSET)
 if {$libset ni {vb hd}} { fail "VB_LIBSET must be vb or hd, not '$libset'" }
-foreach f [list $env(VB_NET) $env(VB_LIB)] { if {![file exists $f]} { fail "no file $f" } }
+foreach f [concat [list $env(VB_NET) $env(VB_LIB)] $env(VB_SIGNOFF_LIBS)] { if {![file exists $f]} { fail "no file $f" } }
+source [file join $root flow spec.tcl]
+if {[catch {spec_read $env(VB_SPEC)} cfg]} { fail $cfg }
 set out [file normalize $env(VB_OUT)]
 file mkdir $out
-foreach f {stats.txt route_fail.txt vbblock.def placed.def vbblock.v vbblock.spef} { file delete -force $out/$f }
+foreach f [concat {stats.txt route_fail.txt vbblock.def placed.def vbblock.v} [glob -nocomplain -tails -directory $out *.spef]] { file delete -force $out/$f }
 # one thread, as every job of make -j (make runs one job per core)
 set_thread_count 1
 set t0 [clock milliseconds]
 set kit $env(PDK_ROOT)/sky130A
 set hdref $kit/libs.ref/sky130_fd_sc_hd
-set rcx $kit/libs.tech/openlane/rules.openrcx.sky130A.nom.magic
+set rcxdir $kit/libs.tech/openlane
+foreach rc [lsort -unique [dict values [dict get $cfg rc]]] {
+    if {![file exists $rcxdir/rules.openrcx.sky130A.$rc.magic]} { fail "no RC rules $rcxdir/rules.openrcx.sky130A.$rc.magic" }
+}
 
 read_lef $hdref/techlef/sky130_fd_sc_hd__nom.tlef
 if {$libset eq "vb"} {
@@ -39,14 +50,30 @@ if {$libset eq "vb"} {
     set site vbsite
     set tapm vb__tap
     set fills {vb__decap_4 vb__fill_4 vb__fill_2 vb__fill_1}
+    # the design repair inserts buffers only (see there); one clock-tree buffer type,
+    # as clock_tree_synthesis characterizes each type at every corner (three hd types
+    # took 10 s of a 19 s run), and buf_8 so that a leaf keeps its flip-flops and wire
+    # within max_capacitance at the max RC corner (buf_2 leaves passed it by a third)
+    set repairbufs {vb__buf_2 vb__buf_8}
+    set ctsroot vb__buf_8
+    set ctsbufs {vb__buf_8}
 } else {
     read_lef $hdref/lef/sky130_fd_sc_hd.lef
     set P sky130_fd_sc_hd__
     set site unithd
     set tapm sky130_fd_sc_hd__tapvpwrvgnd_1
     set fills {sky130_fd_sc_hd__decap_4 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
+    set repairbufs {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__buf_8}
+    set ctsroot sky130_fd_sc_hd__clkbuf_8
+    set ctsbufs {sky130_fd_sc_hd__clkbuf_4}
 }
-read_liberty $env(VB_LIB)
+# one timing corner per sign-off Liberty file (c0 the placer's own), so that the repair
+# below sees every corner's cells and limits
+set corners c0
+foreach f $env(VB_SIGNOFF_LIBS) { lappend corners c[llength $corners] }
+define_corners {*}$corners
+read_liberty -corner c0 $env(VB_LIB)
+foreach f $env(VB_SIGNOFF_LIBS) c [lrange $corners 1 end] { read_liberty -corner $c $f }
 read_verilog $env(VB_NET)
 link_design vbblock
 
@@ -258,17 +285,88 @@ if {$libset eq "vb"} {
 }
 
 # ---- place, fill, route ------------------------------------------------------------------
-set_wire_rc -signal -layer met2
-set_wire_rc -clock -layer met3
+# The repair's parasitics estimate: the tech LEF's per-layer R and C, the capacitance
+# x 5.  The sign-off reads OpenRCX extractions with the kit's rules, which give far more
+# than the LEF's values: on the block as routed before the repair, 0.27 pF of signal wire
+# estimated on the global routes, 0.59 pF extracted with the nom rules, 1.17 pF with max
+# and 1.11 pF with min (the kit's min and max files count about twice the nom file's
+# coupling).  x 5 brings the estimate to the max rules' level; single nets still come
+# out of the router with up to 1.6 times the capacitance estimated for them, so the
+# repair keeps half of each max_capacitance in hand.  No slew margin: nand2_lvt_1's
+# output rise from A is 0.41 ns at no load (tt), above 80 % of 0.5 ns, and repair_design
+# asked for a slew it cannot reach buffers that net until OpenROAD fails (26Q2: signal 11).
+set wire_c_scale 5
+foreach L {li1 met1 met2 met3 met4 met5} {
+    set l [$tech findLayer $L]
+    set lw [expr {[$l getWidth] / double($dbu)}]
+    set rc_($L) [list [expr {[$l getResistance] / $lw * 1e-3}] \
+        [expr {$wire_c_scale * ([$l getCapacitance] * $lw + 2 * [$l getEdgeCapacitance])}]]
+    set_layer_rc -layer $L -resistance [lindex $rc_($L) 0] -capacitance [lindex $rc_($L) 1]
+}
+set_wire_rc -signal -resistance [lindex $rc_(met2) 0] -capacitance [lindex $rc_(met2) 1]
+set_wire_rc -clock -resistance [lindex $rc_(met3) 0] -capacitance [lindex $rc_(met3) 1]
 global_placement -density 0.6 -pad_left 1 -pad_right 1
+
+# ---- design repair and the clock tree, to VB_SPEC's constraints -------------------------
+# Synthesis (abc) maps with no load limit, and the Verilog's own instances drive whatever
+# the source connects to them: the Schmitt input stages drove the whole clock and reset
+# nets (twice and three times the largest load they are characterized for), the counter
+# flip-flops their comparator, incrementer and ternary-cell inputs.  repair_design buffers
+# every net past a max_capacitance or max_transition of any sign-off corner; it leaves
+# clock nets alone, so the clock gets a buffer tree (clock_tree_synthesis).  It runs
+# after placement and again on the global routes.
+set per [dict get $cfg period]
+create_clock -name clk -period $per [get_ports [dict get $cfg clock_port]]
+set supplies [get_ports -quiet {VPWR VGND VPB VNB}]
+set_input_delay [expr {[dict get $cfg input_delay]*$per}] -clock clk \
+    [delete_from_list [all_inputs] [concat [get_ports [dict get $cfg clock_port]] $supplies]]
+set_output_delay [expr {[dict get $cfg output_delay]*$per}] -clock clk [delete_from_list [all_outputs] $supplies]
+set_load [dict get $cfg output_load] [delete_from_list [all_outputs] $supplies]
+set_input_transition [dict get $cfg input_transition] [all_inputs]
+# Buffers only: sizing would swap the instances the block holds on purpose for plain
+# cells of the same function (schmitt_inv_1 for inv_4, nand2_lvt_1 for nand2_1), and
+# set_dont_touch on them stops repair_design with an error (RSZ-3006) where it would
+# buffer a net into them.  The cells are checked unchanged below.
+foreach c [get_lib_cells *] { if {[get_name $c] ni $repairbufs} { set_dont_use $c } }
+# The intended slow pins' nets (VB_SPEC's slow entries) stay as they are: a buffer on a
+# ternary output would turn its middle level into a 0 or a 1.
+foreach e [dict get $cfg slow] {
+    lassign $e ls chk pin
+    if {$ls ne $libset} continue
+    set pn [get_pins -quiet $pin]
+    if {$pn eq ""} { fail "slow pin $pin of $env(VB_SPEC) is not in the netlist" }
+    set_dont_touch [get_nets -of_objects $pn]
+}
+set cells_before {}
+foreach i [$block getInsts] { dict set cells_before [$i getName] [[$i getMaster] getName] }
+proc cells_unchanged {} {
+    foreach i [$::block getInsts] {
+        set n [$i getName]
+        set m [[$i getMaster] getName]
+        if {[dict exists $::cells_before $n] && [dict get $::cells_before $n] ne $m} {
+            fail "the design repair made $n a $m (it was a [dict get $::cells_before $n])"
+        }
+    }
+}
+set repair {repair_design -cap_margin 50}
+estimate_parasitics -placement
+{*}$repair
+detailed_placement
+clock_tree_synthesis -root_buf $ctsroot -buf_list $ctsbufs -dont_use_dummy_load
+set_propagated_clock [all_clocks]
 detailed_placement
 foreach bk $isl_blk { odb::dbBlockage_destroy $bk }
 foreach fs $isl_fills { lappend island [place {*}$fs] }
+set_routing_layers -signal li1-met4
+global_route -allow_congestion
+estimate_parasitics -global_routing
+{*}$repair
+cells_unchanged
+detailed_placement
 check_placement -verbose
 filler_placement $fills
 connect_all
 write_db $out/placed.odb
-set_routing_layers -signal li1-met4
 global_route -allow_congestion
 write_def $out/placed.def
 # An explicit seed (the router's only one; the placers take none) and the router's
@@ -282,9 +380,13 @@ set ndrc [detailed_route_num_drvs]
 connect_all
 
 # ---- outputs ---------------------------------------------------------------------------
-define_process_corner -ext_model_index 0 nom
-extract_parasitics -ext_model_file $rcx
-write_spef $out/vbblock.spef
+# one extraction per RC corner VB_SPEC pairs with a library corner, each with its own
+# rules file (model 0 of each file)
+define_process_corner -ext_model_index 0 rc
+foreach rc [lsort -unique [dict values [dict get $cfg rc]]] {
+    extract_parasitics -ext_model_file $rcxdir/rules.openrcx.sky130A.$rc.magic
+    write_spef $out/vbblock.$rc.spef
+}
 write_def $out/vbblock.def
 write_db $out/vbblock.odb
 write_verilog -include_pwr_gnd $out/vbblock.v

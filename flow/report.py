@@ -1,18 +1,26 @@
 #!/usr/bin/env python3
 """reports/block.md from the block flow's outputs (make block-report).
-     flow/report.py BLOCKDIR RESULTDIR LIB_TT LIB_SS PERIOD OUT.md
+     flow/report.py BLOCKDIR RESULTDIR SPEC LIB_TT LIB_SS LIB_FF OUT.md
    BLOCKDIR holds vb/ and hd/ (stats.txt, vbblock.v, syn.v.stat); RESULTDIR the block's
-   *.result verdicts.  Run times are printed, not written (they change from run to
-   run).  Stops with one line on bad input."""
-import os, re, sys
+   *.result verdicts; SPEC the block's constraint file (flow/block.cfg), whose values the
+   report states.  Run times are printed, not written (they change from run to run).
+   Stops with one line on bad input."""
+import os, re, sys, textwrap
 from collections import Counter
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spec as specfile
 
 def fail(m):
     sys.exit(f"report.py: {m}")
 
-if len(sys.argv) != 7:
-    fail("usage: report.py BLOCKDIR RESULTDIR LIB_TT LIB_SS PERIOD OUT.md")
-bk, rd, lib_tt, lib_ss, period, out = sys.argv[1:]
+if len(sys.argv) != 8:
+    fail("usage: report.py BLOCKDIR RESULTDIR SPEC LIB_TT LIB_SS LIB_FF OUT.md")
+bk, rd, spec_path, lib_tt, lib_ss, lib_ff, out = sys.argv[1:]
+try:
+    spec = specfile.read(spec_path)
+except specfile.SpecError as e:
+    fail(str(e))
+CORNERS = ("tt", "ss", "ff")
 
 def read(p):
     try:
@@ -37,7 +45,7 @@ def slack(name):
     return (m.group(1), m.group(2), m.group(3) or "-") if m else ("-", "-", "-")
 
 S = {ls: stats(ls) for ls in ("vb", "hd")}
-rows = [("logic cells (no tap, fill, decap)", "logic_cells", 0),
+rows = [("logic cells (no tap, fill, decap; with the repair's buffers and clock tree)", "logic_cells", 0),
         ("instances in total", "instances", 0),
         ("logic cell area (um2)", "logic_area_um2", 0),
         ("core (um)", "core_um", None),
@@ -66,13 +74,45 @@ def shown(lib):
     return "lib/" + base if base.startswith("vibiasrings__") else lib
 
 
-L.append(f"- Liberty: `{shown(lib_tt)}` (synthesis, placement, STA tt), `{shown(lib_ss)}` (STA ss)")
-L.append(f"- Clock: {period} ns on `clk_in`, inputs and outputs 20 % of the period, 10 fF loads,")
-L.append("  propagated clock; parasitics from `extract_parasitics` with the kit's")
-L.append("  rules.openrcx.sky130A.nom.magic (SPEF). The STA check fails on any negative setup")
-L.append("  or hold slack and on any unconstrained endpoint. The slowest paths of the vb block")
-L.append("  end at the ternary probe outputs (weak vb__nti_1 pull-up into the 10 fF load), hence")
-L.append("  the clock; the \"flip-flop D inputs\" rows leave the output paths out.")
+def pct(x):
+    return f"{100 * x:g} %"
+
+
+def bullet(text):
+    """one list item, wrapped as the rest of the report"""
+    L.extend(textwrap.wrap(text, 88, initial_indent="- ", subsequent_indent="  ",
+                           break_on_hyphens=False))
+
+
+per, load_ff = spec["period"], spec["output_load"] * 1000
+bullet(f"Liberty: `{shown(lib_tt)}` (synthesis, placement, STA tt), `{shown(lib_ss)}` (STA ss), "
+       f"`{shown(lib_ff)}` (STA ff); the design repair works to all three.")
+bullet(f"Constraints, stated once in `{spec_path}` (flow/pnr.tcl, flow/sta.tcl and this report read "
+       f"it): clock {per:g} ns on `{spec['clock_port']}`, propagated; input delay "
+       f"{pct(spec['input_delay'])} of the period ({spec['input_delay'] * per:g} ns) on every input but "
+       f"the clock; output delay {pct(spec['output_delay'])} ({spec['output_delay'] * per:g} ns) and a "
+       f"{load_ff:g} fF load on every output; input transition {spec['input_transition']:g} ns. "
+       "Parasitics: `extract_parasitics` with the kit's OpenRCX rules, one SPEF per RC corner, each "
+       "library corner timed with its own: " + ", ".join(
+           f"{c} with rules.openrcx.sky130A.{r}.magic" for c, r in spec["rc"].items()) + ".")
+bullet("Sign-off (flow/sta.tcl, each corner): fails on any negative setup or hold slack, any "
+       "unconstrained endpoint, and any pin past its Liberty's max_transition or max_capacitance "
+       "(`report_check_types`, every pin) but the slow pins the constraint file lists, which must "
+       "be past it. The sta-used checks (flow/stacheck.py) compare what each run used, read back "
+       "from OpenSTA (its write_sdc; each net's wire capacitance against every extracted SPEF), "
+       "with the constraint file.")
+slow = [e for e in spec["slow"] if e[0] == "vb"]
+groups = {}
+for ls, chk, pin, why in slow:
+    groups.setdefault((chk, why), []).append(f"`{pin}`")
+if groups:
+    bullet("Listed slow pins of the vb block: " + "; ".join(
+        f"{', '.join(pins)} ({chk}): {why}" for (chk, why), pins in groups.items()) + ".")
+bullet("Design repair (flow/pnr.tcl): `repair_design` with the library's buffers after placement "
+       "and again on the global routes, `clock_tree_synthesis` for the clock; the instances the "
+       "Verilog names keep their cells. The slowest paths of the vb block end at the ternary probe "
+       f"outputs (weak long-channel drive into the {load_ff:g} fF load), hence the clock; the "
+       "\"flip-flop D inputs\" rows leave the output paths out.")
 L.append("- Body-bias island, built in the flow (flow/pnr.tcl): rows 0 and 1 share VGND; at")
 L.append("  their left end the ternary cells sit between tapbias columns and biasend end-caps,")
 L.append("  fixed before placement; the island's deep nwell and joining nwell are drawn in the")
@@ -86,7 +126,8 @@ L.append("## vibiasrings against sky130_fd_sc_hd, same Verilog, same script")
 L.append("")
 L.append("The hd run maps the explicit cells to hd cells of the same function (flow/hd_map.v:")
 L.append("Schmitt and lvt cells become plain hd cells; the ternary cells are dropped, outputs")
-L.append("tied low) and has no island.")
+L.append("tied low) and has no island; its synthesis leaves out the cells the kit's")
+L.append("drc_exclude.cells lists, as the kit's own flows do.")
 L.append("")
 L.append("| | vibiasrings | sky130_fd_sc_hd | ratio |")
 L.append("|---|---:|---:|---:|")
@@ -97,13 +138,14 @@ for label, key, _ in rows:
     except (ValueError, ZeroDivisionError):
         r = ""
     L.append(f"| {label} | {a} | {b} | {r} |")
-for c in ("tt", "ss"):
+for c in CORNERS:
     for i, kind in ((0, "setup slack"), (2, "setup slack at flip-flop D inputs"), (1, "hold slack")):
         L.append(f"| worst {kind}, {c} (ns) | {slack(f'sta-vb-{c}')[i]} | {slack(f'sta-hd-{c}')[i]} | |")
 L.append("")
 L.append("## Checks on the routed vibiasrings block")
 L.append("")
-for r in ("route-vb", "drc-magic-vb", "drc-klayout-vb", "lvs-vb", "cells-used-vb", "sta-vb-tt", "sta-vb-ss"):
+for r in ("route-vb", "drc-magic-vb", "drc-klayout-vb", "lvs-vb", "cells-used-vb") + tuple(
+        f"sta{u}-vb-{c}" for c in CORNERS for u in ("", "-used")):
     L.append(f"- `{verdict(r)}`")
 L.append("")
 L.append("## Cells used (vibiasrings run)")

@@ -15,7 +15,12 @@ case $mode in
   vb) P=vb__; extra=""; tie="vb__conb HI vb__conb LO"
       # cells the design instantiates directly, never picked by abc (special purpose)
       dont="-dont_use vb__schmitt_* -dont_use vb__*lvt* -dont_use vb__sti_* -dont_use vb__pti_* -dont_use vb__nti_*" ;;
-  hd) P=sky130_fd_sc_hd__; extra="read_verilog $root/flow/hd_map.v"; dont=""; tie="sky130_fd_sc_hd__conb_1 HI sky130_fd_sc_hd__conb_1 LO" ;;
+  hd) P=sky130_fd_sc_hd__; extra="read_verilog $root/flow/hd_map.v"; tie="sky130_fd_sc_hd__conb_1 HI sky130_fd_sc_hd__conb_1 LO"
+      # the kit's own list of hd cells its flows leave out (among them the _0 drives,
+      # e.g. o21ai_0, whose max_capacitance at ss a routed net of two loads passes)
+      ex=${PDK_ROOT:-}/sky130A/libs.tech/openlane/sky130_fd_sc_hd/drc_exclude.cells
+      [ -f "$ex" ] || say FAIL "no file $ex"
+      dont=$(awk 'NF {printf " -dont_use %s", $1}' "$ex") ;;
   *) say FAIL "mode must be vb or hd, not '$mode'" ;;
 esac
 mkdir -p "$(dirname "$out")"

@@ -14,13 +14,13 @@ module vbblock (
     input  wire       sel,
     output wire       clk_div,   // divided clock, through vb__buf_8
     output reg  [3:0] acc,
-    output wire       lv_out,    // near-threshold path: nand2_lvt_1 -> inv_lvt_1
+    output wire       lv_out,    // near-threshold path: nand2_lvt_1 -> buf_2 -> inv_lvt_1
     output wire       mux_out,   // through vb__buf_2
     output wire       clk_div_n, // vb__inv_2, and vb__inv_4 back to clk_div's phase
     output wire       clk_div_p,
     output wire       t_sti, t_pti, t_nti, t_stil   // ternary cells (island)
 );
-    wire clk, rst_n, tie_hi, tie_lo, lv_n, mux_x;
+    wire clk, rst_n, tie_hi, tie_lo, lv_n, lv_nb, mux_x;
     vb__schmitt_buf_1 u_clkin (.A(clk_in), .X(clk));
     vb__schmitt_inv_1 u_rstin (.A(rst_in), .Y(rst_n));
     vb__conb          u_tie   (.HI(tie_hi), .LO(tie_lo));
@@ -40,8 +40,12 @@ module vbblock (
         else if (en & (cnt == div)) acc <= acc + b;
 
     // explicit cells
+    // nand2_lvt_1 (sized for 0.4 V) rises from A in 0.41 ns into 0.5 fF and passes
+    // max_transition (0.5 ns, tt) at about 4.5 fF: it drives one small input beside it,
+    // and buf_2 drives inv_lvt_1's 18 fF input
     vb__nand2_lvt_1 u_lvn  (.A(en), .B(tog), .Y(lv_n));
-    vb__inv_lvt_1   u_lvi  (.A(lv_n), .Y(lv_out));
+    vb__buf_2       u_lvb  (.A(lv_n), .X(lv_nb));
+    vb__inv_lvt_1   u_lvi  (.A(lv_nb), .Y(lv_out));
     vb__mux2_1      u_mux  (.A0(acc[3]), .A1(tie_hi), .S(sel), .X(mux_x));
     vb__buf_2       u_mbuf (.A(mux_x), .X(mux_out));
     vb__inv_2       u_inv2 (.A(tog), .Y(clk_div_n));

@@ -11,13 +11,29 @@ toggle flip-flop) on vb__dfrtp_1, a 4-bit accumulator, and one explicit instance
 each cell synthesis does not pick (Schmitt input stages, lvt gates, conb, mux2_1,
 buf_2/buf_8, inv_2/inv_4, the four ternary inverters).
 
-- Liberty: `lib/vibiasrings__tt_025C_1v80.lib` (synthesis, placement, STA tt), `lib/vibiasrings__ss_100C_1v60.lib` (STA ss)
-- Clock: 25 ns on `clk_in`, inputs and outputs 20 % of the period, 10 fF loads,
-  propagated clock; parasitics from `extract_parasitics` with the kit's
-  rules.openrcx.sky130A.nom.magic (SPEF). The STA check fails on any negative setup
-  or hold slack and on any unconstrained endpoint. The slowest paths of the vb block
-  end at the ternary probe outputs (weak vb__nti_1 pull-up into the 10 fF load), hence
-  the clock; the "flip-flop D inputs" rows leave the output paths out.
+- Liberty: `lib/vibiasrings__tt_025C_1v80.lib` (synthesis, placement, STA tt),
+  `lib/vibiasrings__ss_100C_1v60.lib` (STA ss), `lib/vibiasrings__ff_n40C_1v95.lib` (STA
+  ff); the design repair works to all three.
+- Constraints, stated once in `flow/block.cfg` (flow/pnr.tcl, flow/sta.tcl and this
+  report read it): clock 25 ns on `clk_in`, propagated; input delay 20 % of the period
+  (5 ns) on every input but the clock; output delay 20 % (5 ns) and a 10 fF load on
+  every output; input transition 0.1 ns. Parasitics: `extract_parasitics` with the kit's
+  OpenRCX rules, one SPEF per RC corner, each library corner timed with its own:
+  tt_025C_1v80 with rules.openrcx.sky130A.nom.magic, ss_100C_1v60 with
+  rules.openrcx.sky130A.max.magic, ff_n40C_1v95 with rules.openrcx.sky130A.min.magic.
+- Sign-off (flow/sta.tcl, each corner): fails on any negative setup or hold slack, any
+  unconstrained endpoint, and any pin past its Liberty's max_transition or
+  max_capacitance (`report_check_types`, every pin) but the slow pins the constraint
+  file lists, which must be past it. The sta-used checks (flow/stacheck.py) compare what
+  each run used, read back from OpenSTA (its write_sdc; each net's wire capacitance
+  against every extracted SPEF), with the constraint file.
+- Listed slow pins of the vb block: `u_sti/Y`, `u_pti/Y`, `u_nti/Y`, `u_stil/Y`
+  (max_slew): ternary probe output, long-channel output devices.
+- Design repair (flow/pnr.tcl): `repair_design` with the library's buffers after
+  placement and again on the global routes, `clock_tree_synthesis` for the clock; the
+  instances the Verilog names keep their cells. The slowest paths of the vb block end at
+  the ternary probe outputs (weak long-channel drive into the 10 fF load), hence the
+  clock; the "flip-flop D inputs" rows leave the output paths out.
 - Body-bias island, built in the flow (flow/pnr.tcl): rows 0 and 1 share VGND; at
   their left end the ternary cells sit between tapbias columns and biasend end-caps,
   fixed before placement; the island's deep nwell and joining nwell are drawn in the
@@ -31,46 +47,54 @@ buf_2/buf_8, inv_2/inv_4, the four ternary inverters).
 
 The hd run maps the explicit cells to hd cells of the same function (flow/hd_map.v:
 Schmitt and lvt cells become plain hd cells; the ternary cells are dropped, outputs
-tied low) and has no island.
+tied low) and has no island; its synthesis leaves out the cells the kit's
+drc_exclude.cells lists, as the kit's own flows do.
 
 | | vibiasrings | sky130_fd_sc_hd | ratio |
 |---|---:|---:|---:|
-| logic cells (no tap, fill, decap) | 105 | 52 | 2.02 |
-| instances in total | 554 | 286 |  |
-| logic cell area (um2) | 1366.31 | 495.48 | 2.76 |
-| core (um) | 55.20 73.44 | 33.58 38.08 |  |
-| core area (um2) | 4053.89 | 1278.73 | 3.17 |
-| die area (um2) | 6441.18 | 2184.60 | 2.95 |
-| utilization (logic area / core area) | 0.337 | 0.387 |  |
+| logic cells (no tap, fill, decap; with the repair's buffers and clock tree) | 161 | 60 | 2.68 |
+| instances in total | 523 | 284 |  |
+| logic cell area (um2) | 2025.07 | 561.79 | 3.60 |
+| core (um) | 55.66 73.44 | 33.58 38.08 |  |
+| core area (um2) | 4087.67 | 1278.73 | 3.20 |
+| die area (um2) | 6482.47 | 2184.60 | 2.97 |
+| utilization (logic area / core area) | 0.495 | 0.439 |  |
 | routed DRC violations (TritonRoute) | 0 | 0 |  |
-| worst setup slack, tt (ns) | 10.664 | 14.529 | |
-| worst setup slack at flip-flop D inputs, tt (ns) | 19.463 | 20.212 | |
-| worst hold slack, tt (ns) | 0.839 | 0.590 | |
-| worst setup slack, ss (ns) | 4.986 | 14.009 | |
-| worst setup slack at flip-flop D inputs, ss (ns) | 19.254 | 20.492 | |
-| worst hold slack, ss (ns) | 1.284 | 1.212 | |
+| worst setup slack, tt (ns) | 10.474 | 14.529 | |
+| worst setup slack at flip-flop D inputs, tt (ns) | 19.447 | 20.225 | |
+| worst hold slack, tt (ns) | 0.571 | 0.577 | |
+| worst setup slack, ss (ns) | 2.128 | 13.968 | |
+| worst setup slack at flip-flop D inputs, ss (ns) | 19.075 | 20.516 | |
+| worst hold slack, ss (ns) | 0.958 | 1.293 | |
+| worst setup slack, ff (ns) | 12.581 | 14.694 | |
+| worst setup slack at flip-flop D inputs, ff (ns) | 19.517 | 20.089 | |
+| worst hold slack, ff (ns) | 0.441 | 0.420 | |
 
 ## Checks on the routed vibiasrings block
 
 - `PASS route vb: 0 routed DRC violations`
 - `PASS drc-magic vb`
 - `PASS drc-klayout vb`
-- `PASS lvs-block vb: circuits match uniquely, 614 devices after parallel merge`
+- `PASS lvs-block vb: circuits match uniquely, 838 devices after parallel merge`
 - `PASS cells-used: all 25 Liberty cells are in the routed block`
-- `PASS sta vb-tt: period 25 ns, worst setup slack 10.664 ns, worst hold slack 0.839 ns, worst setup slack at flip-flop D 19.463 ns`
-- `PASS sta vb-ss: period 25 ns, worst setup slack 4.986 ns, worst hold slack 1.284 ns, worst setup slack at flip-flop D 19.254 ns`
+- `PASS sta vb-tt: period 25 ns, worst setup slack 10.474 ns, worst hold slack 0.571 ns, worst setup slack at flip-flop D 19.447 ns; 162 max_slew and 159 max_capacitance checks, only the listed slow pins past a limit (u_nti/Y max_slew, u_pti/Y max_slew, u_sti/Y max_slew, u_stil/Y max_slew); RC nom`
+- `PASS sta-used vb-tt: clock clk_in 25 ns, input delay 5 ns on 11 inputs, output delay 5 ns and load 0.01 pF on 13 outputs, input transition 0.1 ns, parasitics of RC nom for tt_025C_1v80, as flow/block.cfg states`
+- `PASS sta vb-ss: period 25 ns, worst setup slack 2.128 ns, worst hold slack 0.958 ns, worst setup slack at flip-flop D 19.075 ns; 162 max_slew and 159 max_capacitance checks, only the listed slow pins past a limit (u_nti/Y max_slew, u_pti/Y max_slew, u_sti/Y max_slew, u_stil/Y max_slew); RC max`
+- `PASS sta-used vb-ss: clock clk_in 25 ns, input delay 5 ns on 11 inputs, output delay 5 ns and load 0.01 pF on 13 outputs, input transition 0.1 ns, parasitics of RC max for ss_100C_1v60, as flow/block.cfg states`
+- `PASS sta vb-ff: period 25 ns, worst setup slack 12.581 ns, worst hold slack 0.441 ns, worst setup slack at flip-flop D 19.517 ns; 162 max_slew and 159 max_capacitance checks, only the listed slow pins past a limit (u_nti/Y max_slew, u_pti/Y max_slew, u_sti/Y max_slew, u_stil/Y max_slew); RC min`
+- `PASS sta-used vb-ff: clock clk_in 25 ns, input delay 5 ns on 11 inputs, output delay 5 ns and load 0.01 pF on 13 outputs, input transition 0.1 ns, parasitics of RC min for ff_n40C_1v95, as flow/block.cfg states`
 
 ## Cells used (vibiasrings run)
 
 | cell | instances |
 |---|---:|
 | vb__biasend | 4 |
-| vb__buf_2 | 1 |
-| vb__buf_8 | 1 |
+| vb__buf_2 | 54 |
+| vb__buf_8 | 4 |
 | vb__conb | 1 |
-| vb__decap_4 | 251 |
+| vb__decap_4 | 169 |
 | vb__dfrtp_1 | 9 |
-| vb__fill_1 | 63 |
+| vb__fill_1 | 58 |
 | vb__fill_2 | 60 |
 | vb__fill_4 | 4 |
 | vb__inv_1 | 18 |
