@@ -63,7 +63,7 @@ Other targets, each in its own fragment `mk/<area>.mk`:
 | target | what | output |
 |---|---|---|
 | `make structures` | `vb::ring` / `vb::chain` / `vb::array` macros from `tcl/structures.tcl` (calls in `mk/structures.mk`) | `build/struct/<name>/` |
-| `make block` | the OpenROAD block `flow/vbblock.v`: Yosys, OpenROAD routing with the shipped `lef/vibiasrings.lef`, merged GDS, DRC, LVS, OpenSTA at tt and ss, and the same Verilog through sky130_fd_sc_hd | `build/block/`, `reports/block.md` |
+| `make block` | the OpenROAD block `flow/vbblock.v`: Yosys, OpenROAD design repair and routing with the shipped `lef/vibiasrings.lef`, merged GDS, DRC, LVS, OpenSTA sign-off at tt, ss and ff (slack and the Liberty's limits), and the same Verilog through sky130_fd_sc_hd (see "The block" below) | `build/block/`, `reports/block.md` |
 | `make bd` | the bulk-driven cells (`cells/bd.list`, 3-row macros) and each one's `vb::array` (calls in `mk/bd.mk`) | `build/gds/vb__bd_*.gds`, `build/struct/array_bd_*/`, `reports/bulk_driven.md` |
 | `make sim` | every simulation proof (cells, ternary VTCs, body effect, Schmitt, lvt ring, ring/chain/array macros) at tt and ss | `build/test/sim/` |
 | `make structures-report` | the macros' proofs at tt and ss, summarised | `reports/structures.md` |
@@ -118,7 +118,7 @@ that caught it, and a case no check catches fails the run.
 | `tests/cases/lefdamage/` | LEF pins moved off their shape or onto another net; one mcon moved one grid step, one cell's mcons or every cell's left out (lefpins, each naming the cell and cause) |
 | `tests/cases/libdamage/` | a Liberty delay halved, a delay table just past and just inside 10 % on each side, a transition table and a rise_power table just past and just inside 15 % on each side, one fall_power value near zero just past and inside its floor, nor2_1's rise_power at a point of a known-answer row just past and just inside 15 % on each side (resim, which must name that cell and no other); dfrtp_1's hold entries on the swapped D edges, each setup, hold, recovery and removal entry just past and just inside its limit at the entry and its pessimistic limit, a negative setup + hold and recovery + removal (constraints); dfrtp_1's D capacitance left out (libparse), halved, and just past and inside 10 % on each side (pincap); one leakage state of inv_1 halved, just past and inside 10 % on each side, and a cell_leakage_power of VPWR alone (leakage) |
 | `tests/cases/pexdamage/` | the old ground-only extraction (pex-estimate, on inv_1, nand2_1, tgsw_1, dfrtp_1); extresist's coupling counted twice and an internal node's capacitance dropped (pex-complete); one net just past 3 % above and below, and just past each edge of the estimate band |
-| `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, block LVS and DRC damage; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof), its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) and its access VPWR straps left out (LVS, and the proof's floating-node check) |
+| `tests/cases/sweepdamage/`, `structdamage/`, `blockdamage/`, `bddamage/` | leaky ternary outputs, a dead ring, a flat body-effect fit; a cut ring loop or chain, an array column select cut, array address bit 0 swapped with its complement (LVS; oscillation, chain or array check in `make sim`), met1 spacing in a ring and an array (DRC); block STA at an impossible clock or with an unclocked flop, a Liberty max_capacitance and max_transition 1 % below the value of the pin nearest it (that pin named; 1 % above passes), a ternary probe output's slow entry left out and one added for a pin within its limit, the STA script's input delay at 10 % and at 20.01 % of the period, a false path it adds and the nom SPEF read at ss (each named by the read-back check), block LVS and DRC damage, each named for its cause; a wrong bd model; a bd array's input B cut at one site (LVS and the array proof), its address bit 0 swapped (the array proof's island probes: the same circuit to LVS) and its access VPWR straps left out (LVS, and the proof's floating-node check) |
 | `tests/cases/xordamage/` | a kit cell's diff and poly traced into a copy of the library (`verify/xor_trace.py`) must be found, naming only that cell and its kit cell: inv_1 into inv_1 as drawn among all the cells as built, nand2_1 into our wider nand2_1 moved and mirrored, buf_2 with tops together, the kit's tap into our tap; one diff, poly or tap shape of a trace one grid step (0.005 um) longer is not equal and passes |
 | `tests/cases/cleandamage/` | a tracked file touched 1 ms after the run's start (and one 1 ms before, which passes), changed, or left untracked (clean tree); a `.spiceinit` without the setting, with 2 threads, set to 1 then 4, a deck folder without one (and one thread, which passes); a committed deck naming the kit's folder, a file naming a scratch folder (and `$PDK_ROOT` by name, which passes) |
 
@@ -184,6 +184,62 @@ LVS on each; `make sim` proves them on the extraction (`sim/structures.py`) and
 Sizes beside the kit's hd cells: `reports/cells.md`. The template, with every
 dimension and the yield margin: `docs/template.md`. Body bias, islands and the
 allowed bias ranges: `docs/bias.md`. Simulation benches: `sim/README.md`.
+
+## The block (make block)
+
+`flow/vbblock.v` through Yosys and OpenROAD with the shipped LEF, then DRC, LVS and
+OpenSTA (`mk/block.mk`; results in `reports/block.md`).
+
+**One statement of the constraints.** `flow/block.cfg` holds the clock (25 ns on
+`clk_in`), the input and output delays as fractions of the period, the input
+transition, the output load, the RC corner each library corner is timed with, and the
+pins allowed past a Liberty limit. `flow/pnr.tcl` (design repair, clock tree,
+extraction), `flow/sta.tcl` (sign-off) and `flow/report.py` read it; nothing else states
+them. After each STA run `flow/stacheck.py` (the sta-used checks) compares what OpenSTA
+held, read back from the run (its `write_sdc`, and each net's wire capacitance against
+every extracted SPEF), with the file: any other value, any constraint the file does not
+state, or parasitics of another RC corner fails, named.
+
+**RC corners.** The flow extracts once per RC corner with the kit's OpenRCX rules
+(`rules.openrcx.sky130A.{nom,max,min}.magic`): tt_025C_1v80 is timed with nom,
+ss_100C_1v60 with max, ff_n40C_1v95 with min. The kit's min and max files give about
+twice the nom file's coupling capacitance (on the block before the repair: 0.59 pF of
+signal wire with nom, 1.17 pF with max, 1.11 pF with min), so min is not a best-case
+wire corner; ff is timed with it as the file states, and the hold check at ff is no
+lower bound on wire delay.
+
+**Limits.** Each sign-off (tt, ss, ff; vb and the hd comparison) fails on any pin past
+its Liberty's max_transition or max_capacitance (`report_check_types`, every pin) that
+`flow/block.cfg` does not list as slow, and on a listed pin within its limit. Delays
+past a table's last point are extrapolations, so the slacks hold only where this check
+passes. Listed, by design: the four ternary probe outputs (`u_sti/Y`, `u_pti/Y`,
+`u_nti/Y`, `u_stil/Y`, max_transition only). Each drives its pin through long-channel
+devices that set its middle level and its static current, so its edge into the 10 fF
+probe load takes nanoseconds (tt 4 to 12 ns); a buffer would turn the middle level into
+a 0 or a 1, and the flow leaves these nets as they are.
+
+**Design repair.** Synthesis maps with no load limit, and the Verilog's own instances
+drive what it connects them to: without a repair the Schmitt input stages drove the
+whole clock and reset nets (0.06 and 0.09 pF against max_capacitance 0.03), the counter
+flip-flops their comparator, incrementer and ternary inputs, and the tt sign-off had 11
+max_transition and 10 max_capacitance violations (ss: 7 and 10) of which only the four
+ternary outputs are intended. `flow/pnr.tcl` now runs `repair_design` after placement
+and again on the global routes, with the library's buffers only (sizing would turn
+schmitt_inv_1 into inv_4 and nand2_lvt_1 into nand2_1; the flow fails if any instance's
+cell changes) and every sign-off corner's Liberty, and `clock_tree_synthesis` with
+buf_8. Its parasitics estimate is brought to the max rules' level (the tech LEF's wire
+capacitance x 5) with half of each max_capacitance kept in hand, since single nets come
+out of the router with up to 1.6 times their estimate. `flow/vbblock.v` puts a buf_2
+between nand2_lvt_1 and inv_lvt_1: nand2_lvt_1 (sized for 0.4 V) rises from A in 0.41 ns
+into 0.5 fF at tt and reaches max_transition (0.5 ns) at about 4.5 fF, below
+inv_lvt_1's 18 fF input.
+
+**What it does not hold.** The margins are the router's and the kit's: nand2_lvt_1's
+output reaches 96.5 % of max_transition at tt (0.482 of 0.5 ns; no placement gives it
+less load than one input beside it), and a change to the design or the flow can leave
+a net the estimate misjudged past a limit, which the sign-off then names. The hd comparison
+synthesizes without the cells the kit's `drc_exclude.cells` lists, as the kit's flows
+do (o21ai_0 passed its max_capacitance at ss on a net of two loads).
 
 ## Adding a cell
 
