@@ -52,36 +52,36 @@ drc_exclude.cells lists, as the kit's own flows do.
 
 | | vibiasrings | sky130_fd_sc_hd | ratio |
 |---|---:|---:|---:|
-| logic cells (no tap, fill, decap; with the repair's buffers and clock tree) | 161 | 60 | 2.68 |
-| instances in total | 523 | 284 |  |
-| logic cell area (um2) | 2025.07 | 561.79 | 3.60 |
+| logic cells (no tap, fill, decap; with the repair's buffers and clock tree) | 162 | 60 | 2.70 |
+| instances in total | 526 | 284 |  |
+| logic cell area (um2) | 2036.33 | 561.79 | 3.62 |
 | core (um) | 55.66 73.44 | 33.58 38.08 |  |
 | core area (um2) | 4087.67 | 1278.73 | 3.20 |
 | die area (um2) | 6482.47 | 2184.60 | 2.97 |
-| utilization (logic area / core area) | 0.495 | 0.439 |  |
+| utilization (logic area / core area) | 0.498 | 0.439 |  |
 | routed DRC violations (TritonRoute) | 0 | 0 |  |
-| worst setup slack, tt (ns) | 10.474 | 14.529 | |
-| worst setup slack at flip-flop D inputs, tt (ns) | 19.447 | 20.225 | |
-| worst hold slack, tt (ns) | 0.571 | 0.577 | |
-| worst setup slack, ss (ns) | 2.128 | 13.968 | |
-| worst setup slack at flip-flop D inputs, ss (ns) | 19.075 | 20.516 | |
-| worst hold slack, ss (ns) | 0.958 | 1.293 | |
-| worst setup slack, ff (ns) | 12.581 | 14.694 | |
-| worst setup slack at flip-flop D inputs, ff (ns) | 19.517 | 20.089 | |
-| worst hold slack, ff (ns) | 0.441 | 0.420 | |
+| worst setup slack, tt (ns) | 10.470 | 14.529 | |
+| worst setup slack at flip-flop D inputs, tt (ns) | 19.350 | 20.225 | |
+| worst hold slack, tt (ns) | 0.565 | 0.577 | |
+| worst setup slack, ss (ns) | 2.112 | 13.968 | |
+| worst setup slack at flip-flop D inputs, ss (ns) | 18.802 | 20.516 | |
+| worst hold slack, ss (ns) | 0.943 | 1.293 | |
+| worst setup slack, ff (ns) | 12.572 | 14.694 | |
+| worst setup slack at flip-flop D inputs, ff (ns) | 19.377 | 20.089 | |
+| worst hold slack, ff (ns) | 0.435 | 0.420 | |
 
 ## Checks on the routed vibiasrings block
 
 - `PASS route vb: 0 routed DRC violations`
 - `PASS drc-magic vb`
 - `PASS drc-klayout vb`
-- `PASS lvs-block vb: circuits match uniquely, 838 devices after parallel merge`
+- `PASS lvs-block vb: circuits match uniquely, 842 devices after parallel merge`
 - `PASS cells-used: all 25 Liberty cells are in the routed block`
-- `PASS sta vb-tt: period 25 ns, worst setup slack 10.474 ns, worst hold slack 0.571 ns, worst setup slack at flip-flop D 19.447 ns; 162 max_slew and 159 max_capacitance checks, only the listed slow pins past a limit (u_nti/Y max_slew, u_pti/Y max_slew, u_sti/Y max_slew, u_stil/Y max_slew); RC nom`
+- `PASS sta vb-tt: period 25 ns, worst setup slack 10.470 ns, worst hold slack 0.565 ns, worst setup slack at flip-flop D 19.350 ns; 163 max_slew and 160 max_capacitance checks, only the listed slow pins past a limit (u_nti/Y max_slew, u_pti/Y max_slew, u_sti/Y max_slew, u_stil/Y max_slew); RC nom`
 - `PASS sta-used vb-tt: clock clk_in 25 ns, input delay 5 ns on 11 inputs, output delay 5 ns and load 0.01 pF on 13 outputs, input transition 0.1 ns, parasitics of RC nom for tt_025C_1v80, as flow/block.cfg states`
-- `PASS sta vb-ss: period 25 ns, worst setup slack 2.128 ns, worst hold slack 0.958 ns, worst setup slack at flip-flop D 19.075 ns; 162 max_slew and 159 max_capacitance checks, only the listed slow pins past a limit (u_nti/Y max_slew, u_pti/Y max_slew, u_sti/Y max_slew, u_stil/Y max_slew); RC max`
+- `PASS sta vb-ss: period 25 ns, worst setup slack 2.112 ns, worst hold slack 0.943 ns, worst setup slack at flip-flop D 18.802 ns; 163 max_slew and 160 max_capacitance checks, only the listed slow pins past a limit (u_nti/Y max_slew, u_pti/Y max_slew, u_sti/Y max_slew, u_stil/Y max_slew); RC max`
 - `PASS sta-used vb-ss: clock clk_in 25 ns, input delay 5 ns on 11 inputs, output delay 5 ns and load 0.01 pF on 13 outputs, input transition 0.1 ns, parasitics of RC max for ss_100C_1v60, as flow/block.cfg states`
-- `PASS sta vb-ff: period 25 ns, worst setup slack 12.581 ns, worst hold slack 0.441 ns, worst setup slack at flip-flop D 19.517 ns; 162 max_slew and 159 max_capacitance checks, only the listed slow pins past a limit (u_nti/Y max_slew, u_pti/Y max_slew, u_sti/Y max_slew, u_stil/Y max_slew); RC min`
+- `PASS sta vb-ff: period 25 ns, worst setup slack 12.572 ns, worst hold slack 0.435 ns, worst setup slack at flip-flop D 19.377 ns; 163 max_slew and 160 max_capacitance checks, only the listed slow pins past a limit (u_nti/Y max_slew, u_pti/Y max_slew, u_sti/Y max_slew, u_stil/Y max_slew); RC min`
 - `PASS sta-used vb-ff: clock clk_in 25 ns, input delay 5 ns on 11 inputs, output delay 5 ns and load 0.01 pF on 13 outputs, input transition 0.1 ns, parasitics of RC min for ff_n40C_1v95, as flow/block.cfg states`
 
 ## Cells used (vibiasrings run)
@@ -89,13 +89,13 @@ drc_exclude.cells lists, as the kit's own flows do.
 | cell | instances |
 |---|---:|
 | vb__biasend | 4 |
-| vb__buf_2 | 54 |
+| vb__buf_2 | 55 |
 | vb__buf_8 | 4 |
 | vb__conb | 1 |
-| vb__decap_4 | 169 |
+| vb__decap_4 | 165 |
 | vb__dfrtp_1 | 9 |
-| vb__fill_1 | 58 |
-| vb__fill_2 | 60 |
+| vb__fill_1 | 60 |
+| vb__fill_2 | 64 |
 | vb__fill_4 | 4 |
 | vb__inv_1 | 18 |
 | vb__inv_2 | 1 |
