@@ -569,22 +569,23 @@ def char_ff(cell, c, corner, build, work, lef):
     deck += bp_sources()
     save = ["save v(c0) v(q0) v(r1) v(q1) i(VM0) i(VM1) i(VC0) i(VR1) i(VD0) i(VD1)"]
 
-    def edges(i, j, pt):
-        """Q's rise and fall after CLK and its fall after RESET_B: (50 % time, 20-80 % time)."""
+    def times(i, j):
         tr = slews[i] / (HI_TH - LO_TH)
         W = window(corner, c, slews[i], loads[j])
-        T1, T2 = W, W + tr + 2.5 * W
+        T1 = W                         # first CLK edge starts (capture 1)
+        T2 = T1 + tr + 2.5 * W         # second CLK edge starts (capture 0)
+        return tr, W, T1, T2, T2 + tr + W
+
+    def edges(i, j, pt):
+        """Q's rise and fall after CLK and its fall after RESET_B: (50 % time, 20-80 % time)."""
+        tr, _, T1, T2, _ = times(i, j)
         return [(None if pt.get(d) is None else t + tr / 2 + pt[d], pt.get(w))
                 for d, w, t in (("dr", "tr", T1), ("df", "tf", T2), ("dc", "tc", T2))]
 
     def point(i, j, dt, spans):
         ld = loads[j]
-        tr = slews[i] / (HI_TH - LO_TH)
-        W = window(corner, c, slews[i], ld)
+        tr, W, T1, T2, tend = times(i, j)
         ctl = []
-        T1 = W                         # first CLK edge starts (capture 1)
-        T2 = T1 + tr + 2.5 * W         # second CLK edge starts (capture 0)
-        tend = T2 + tr + W
         # k0: RESET_B pulse at the start; CLK high for one window W after its first
         # edge (the flop settles: the Q rise's energy ends there); D 1 until CLK has
         # fallen, then 0
@@ -635,8 +636,7 @@ def char_ff(cell, c, corner, build, work, lef):
         ctl.append("destroy all")
         return ctl
 
-    pts = run_points(deck, save, point, {(i, j): tstep(corner, c, window(corner, c, slews[i], loads[j]) * 4.5
-                                                        + 2 * slews[i] / (HI_TH - LO_TH))
+    pts = run_points(deck, save, point, {(i, j): tstep(corner, c, times(i, j)[4])
                                           for i in range(len(slews)) for j in range(len(loads))},
                      edges, work, cell, corner)
     leakage = leak_values(llog, cell, 0, corner, states, vdd)

@@ -45,14 +45,11 @@ def read(path):
             if n != 2:
                 raise SpecError(f"{at}: {k} wants one fraction of the period")
             s[k] = _num(w[1], 0, 0.999, f"{k} (a fraction of the period)", at)
-        elif k == "input_transition":
+        elif k in ("input_transition", "output_load"):
+            unit = "ns" if k == "input_transition" else "pF"
             if n != 2:
-                raise SpecError(f"{at}: {k} wants one value in ns")
-            s[k] = _num(w[1], 0, 1e3, f"{k} (ns)", at)
-        elif k == "output_load":
-            if n != 2:
-                raise SpecError(f"{at}: {k} wants one value in pF")
-            s[k] = _num(w[1], 0, 1e3, f"{k} (pF)", at)
+                raise SpecError(f"{at}: {k} wants one value in {unit}")
+            s[k] = _num(w[1], 0, 1e3, f"{k} ({unit})", at)
         elif k == "rc":
             if n != 3:
                 raise SpecError(f"{at}: rc wants CORNER RC")
