@@ -15,8 +15,11 @@ p=$root/tests/fixtures/checkbugs/$patch_.patch
 [ -f "$case_" ] || say FAIL "no case $case_"
 b=$(cd "$build" && pwd)
 d=$b/checkbugs/$patch_/$name
-rm -rf "$d"; mkdir -p "$d/src"
-cp -r "$root/char" "$root/sim" "$d/src/"
+rm -rf "$d"; mkdir -p "$d/src/sim"
+# what the check reads: char/, and sim/sim.py (its runner) with sim.cfg (not sim/'s
+# committed decks: every deck folder of the build has its .spiceinit)
+cp -r "$root/char" "$d/src/"
+cp "$root/sim/sim.py" "$root/sim/sim.cfg" "$d/src/sim/"
 (cd "$d/src" && patch -s -p1 < "$p") > "$d/patch.log" 2>&1 || say FAIL "the patch does not apply (see $d/patch.log)"
 cmp -s "$d/src/char/resim.py" "$root/char/resim.py" && say FAIL "the patch changed nothing"
 r=$(python3 "$d/src/char/resim.py" --damage "$case_" "$lib" "$corner" "$b" "$d/work" | tail -1)
