@@ -34,19 +34,14 @@ class Fail(Exception):
 
 
 def middle(tb, name):
-    """The written value of table NAME at the middle point, as the file spells it."""
-    for _, b, _, _ in rs.groups(tb, name):
-        rows = re.findall(r"\"([^\"]*)\"", b[b.index("values"):])
-        return rows[MID].split(",")[MID].strip()
-    return None
+    """Table NAME's value at the middle point, as the file writes it (4 digits)."""
+    t = rs.table(tb, name)
+    return None if t is None else "%g" % t[2][MID][MID]
 
 
-def scalar(tb, name):
-    for _, b, _, _ in rs.groups(tb, name):
-        m = re.search(r"values\s*\(\s*\"\s*([-0-9.eE+]+)\s*\"", b)
-        if m:
-            return m.group(1)
-    return None
+def constraint(tb, name):
+    v = rs.scalar(tb, name)
+    return None if v is None else "%g" % round(v * 1e9, 12)
 
 
 def blocks(text, libname, vector):
@@ -87,7 +82,7 @@ def blocks(text, libname, vector):
                 for _, tb, _, _ in rs.groups(pb, "timing"):
                     if rs.attr(tb, "related_pin") == clk:
                         for e in ("rise", "fall"):
-                            ent[(rs.attr(tb, "timing_type"), e)] = scalar(tb, e + "_constraint")
+                            ent[(rs.attr(tb, "timing_type"), e)] = constraint(tb, e + "_constraint")
                 for e, edge in (("rise", "posedge"), ("fall", "negedge")):
                     su, ho = ent.get(("setup_rising", e)), ent.get(("hold_rising", e))
                     if su is not None and ho is not None:
