@@ -7,9 +7,11 @@
   char/char.py lib CORNER BUILD OUT       join the cell groups into one Liberty file
   char/char.py jobs                       print "CORNER CELL" for every job (make uses it)
 
-One ngspice start per cell x corner (and one per bisection step of the flop's
-constraints): every arc is an independent copy of the cell in one deck; slews and loads
-are stepped inside the same run with `alter` (no re-parse, no model reload).  Standard library only.
+One ngspice start per corner x group of cells for the tables (and one more per table
+points run again with their fast edges refined), one for the leakage operating points,
+one per bisection step of the flop's constraints: every arc is an independent copy of
+the cell in one deck; slews and loads are stepped inside the same run with `alter` (no
+re-parse, no model reload).  Standard library only.
 """
 import json
 import math
@@ -416,8 +418,8 @@ def char_group(cells, cfg, corner, build, work, lef):
         deck.append("CL%d out%d 0 1f" % (k, k))
         deck.append(nets[a["cell"]].inst("XA%d" % k, nodes, "a%d" % k))
     # leakage: one copy per cell, every input state of every cell in the same `op`s, in a
-    # run of its own (in the transient the copies would only add devices: at ff_n40C_1v95
-    # sti_lvt_1's copy stopped it, "timestep too small" on its VNB meter)
+    # run of its own: in the tables' transients (the first run and each refined one) the
+    # copies would only add devices to every step
     states, ldeck = {}, header(corner, "%s %s: leakage" % (" ".join(cells), corner["name"]))
     ldeck += [nets[x].text for x in cells]
     for n, cell in enumerate(cells):
@@ -697,7 +699,7 @@ def constraints(cell, c, corner, net, work, pincap, dq):
     hold, recovery; Q switches in each); removal passes when Q, cleared, stays within
     GLITCH x VDD of 0 throughout.  Near the capture boundary CLK -> Q grows without
     bound (at tt_025C_1v80 a D rise 35 ps after CLK is taken 0.50 ns after it, 0.36 ns
-    with D early; 38 ps after, not within 3 ns), so a boundary is no entry a path can be
+    with D early; 38.0 ps after, 0.82 ns; 38.1 ps after, not within 3 ns), so a boundary is no entry a path can be
     timed with.  The entry's edge is the D edge it bounds, as Liberty reads it
     (rise_constraint: D rising): setup_rise times a D rise before CLK (Q, at 0, must take
     the 1), hold_rise a D rise after CLK (Q, at 1, must take the 0 D had at the edge)."""
